@@ -12,7 +12,7 @@ CODE_START, CODE_WINDOW = 25 * US, 12.5 * US
 PULSE_DELAY, PULSE_WIDTH, EDGE = 6 * US, 1 * US, 20 * NS
 CODESTEP_START, CODESTEP_WINDOW = 5 * US, 3 * US
 CODESTEP_CODES = [1, 2, 3, 4, 5, 6, 7, 6, 5, 4, 3, 2, 1, 0]
-STEP_TIME, STEP_END = 10 * US, 30 * US
+STEP_TIME, RELEASE_TIME, RELEASE_END = 10 * US, 30 * US, 50 * US
 
 
 def nominal(code, vref=1.2):
@@ -42,14 +42,24 @@ def function(folder, vref):
     show("startup_us", startup / US if startup is not None else float("nan"))
 
 
+def settled(time, values, end):
+    return float(values[(time >= end - 1 * US) & (time <= end)].mean())
+
+
 def step(folder):
     time, (out, load, drain) = read_columns(folder / "step.dat", 3)
     before = value_at(time, load, STEP_TIME - 0.1 * US)
-    final = float(load[time >= STEP_END - 1 * US].mean())
-    show("undershoot_mv", 1e3 * undershoot(time, load, before, STEP_TIME, STEP_END))
-    recovery = settle_time(time, load, final, 0.005, STEP_TIME, STEP_END)
+    final = settled(time, load, RELEASE_TIME)
+    show("undershoot_mv", 1e3 * undershoot(time, load, before, STEP_TIME, RELEASE_TIME))
+    recovery = settle_time(time, load, final, 0.005, STEP_TIME, RELEASE_TIME)
     show("recovery_ns", recovery / NS if recovery is not None else float("nan"))
-    show("follower_vds_v", value_at(time, drain - out, STEP_END))
+    show("follower_vds_v", value_at(time, drain - out, RELEASE_TIME))
+
+    # release, against the no-load level before the step
+    idle = settled(time, load, RELEASE_END)
+    show("release_overshoot_mv", 1e3 * overshoot(time, load, before, RELEASE_TIME, RELEASE_END))
+    release = settle_time(time, load, idle, 0.005, RELEASE_TIME, RELEASE_END)
+    show("release_settle_ns", release / NS if release is not None else float("nan"))
 
 
 def codestep(folder, vref):

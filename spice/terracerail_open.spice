@@ -18,16 +18,18 @@ xdac vdd vss top tap c0 c0b c1 c1b c2 c2b string_dac
 * loop
 xdivider out fb vss sense_divider
 xamp vdd vss tap fb vg_amp ibp_amp ibn_amp error_amp
-xcore vdd vss vg_core out xd xg ibp_core ibn_core ssf_core
+xarray vdd vss vg_core out xd xg ibp_core ibn_core ssf_array
+xnetwork vdd vss vg_core xg ssf_network
 xbias vdd vss ibias ibp_core ibp_amp ibn_core ibn_amp bias_mirrors
 
 * estimated wire loads until the core is drawn
+* the shunt node's share is the floorplan's estimate of the array wiring and the route to the network
 cwire_tap tap vss 30f
 cwire_fb fb vss 40f
 cwire_vg_amp vg_amp vss 40f
 cwire_vg_core vg_core vss 60f
-cwire_xd xd vss 150f
-cwire_xg xg vss 150f
+cwire_xd xd vss 750f
+cwire_xg xg vss 750f
 cwire_out out vss 300f
 cwire_top top vss 20f
 

@@ -2,7 +2,8 @@
 
 A cell file lists ports and kit devices in SPICE order, with the reason for
 each size after a semicolon. Every device pin gets a net label, so the
-schematic netlists exactly as the cell file reads.
+schematic netlists exactly as the cell file reads. A line that names another
+cell of the same folder places that cell's symbol, which is typed out too.
 """
 
 import re
@@ -21,6 +22,7 @@ COLUMNS, PITCH_X, PITCH_Y = 6, 420, 260
 
 
 def read_cell(path):
+    folder = Path(path).parent
     ports, devices = [], []
     for number, raw in enumerate(Path(path).read_text().splitlines(), 1):
         line, _, reason = raw.partition(";")
@@ -31,6 +33,12 @@ def read_cell(path):
             ports += [(PORT_SYMBOLS[words[0]], name) for name in words[1:]]
             continue
         model = next((word for word in words if word in SYMBOLS), None)
+        if model is None and (folder / f"{words[-1]}.cir").is_file():
+            child = [name for _, name in read_cell(folder / f"{words[-1]}.cir")[0]]
+            if len(words) - 2 != len(child):
+                raise SystemExit(f"{path}:{number}: {words[-1]} takes {len(child)} nets")
+            devices.append((words[0], words[-1], words[1:-1], child, reason.strip()))
+            continue
         if model is None:
             raise SystemExit(f"{path}:{number}: no kit device in '{raw.strip()}'")
         at = words.index(model)
@@ -51,6 +59,12 @@ def schematic(path):
     labels = 0
     for index, (name, model, nets, values, reason) in enumerate(devices):
         x, y = (index % COLUMNS) * PITCH_X, (index // COLUMNS) * PITCH_Y
+        if model not in SYMBOLS:
+            out.append(f"C {{{model}.sym}} {x} {y} 0 0 {{name={name}}}")
+            for pin, net in enumerate(nets):
+                labels += 1
+                out.append(f"C {{lab_pin.sym}} {x - 60} {y - 40 + 20 * pin} 0 0 {{name=l{labels} sig_type=std_logic lab={net}}}")
+            continue
         symbol, pins = SYMBOLS[model]
         values = {"model": model, **values} if model != "cap_mim_m3_1" else values
         if model.endswith(("fet_g5v0d10v5", "05v0_nvt")) or model == "cap_mim_m3_1":
@@ -66,7 +80,27 @@ def schematic(path):
     return "\n".join(out) + "\n"
 
 
+def symbol(path):
+    """A box with one pin a port, pins top to bottom in port order, for a cell placed by another."""
+    ports = read_cell(path)[0]
+    height = 20 * len(ports) + 20
+    out = ["v {xschem version=3.4.5 file_version=1.2}",
+           'K {type=subcircuit\nformat="@name @pinlist @symname"\ntemplate="name=x1"\n}',
+           "G {}", "V {}", "S {}", "E {}",
+           f"B 4 -40 -60 40 {height - 60} {{}}",
+           "T {@symname} -35 -80 0 0 0.2 0.2 {}", "T {@name} 45 -80 0 0 0.2 0.2 {}"]
+    directions = {"ipin": "in", "opin": "out", "iopin": "inout"}
+    for pin, (kind, name) in enumerate(ports):
+        y = -40 + 20 * pin
+        out.append(f"B 5 -62.5 {y - 2.5} -57.5 {y + 2.5} {{name={name} dir={directions[kind]}}}")
+        out.append(f"L 4 -60 {y} -40 {y} {{}}")
+        out.append(f"T {{{name}}} -35 {y - 6} 0 0 0.15 0.15 {{}}")
+    return "\n".join(out) + "\n"
+
+
 if __name__ == "__main__":
     for source in sys.argv[1:]:
         target = Path(source).parent.parent / (Path(source).stem + ".sch")
         target.write_text(schematic(source))
+        for child in {model for _, model, *_ in read_cell(source)[1] if model not in SYMBOLS}:
+            (target.parent / f"{child}.sym").write_text(symbol(Path(source).parent / f"{child}.cir"))

@@ -1,0 +1,24 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {typed out by xschem/draw.py from xschem/cells/ssf_network.cir} 0 -200 0 0 0.3 0.3 {}
+C {iopin.sym} 0 -120 0 0 {name=p1 lab=vdd}
+C {iopin.sym} 120 -120 0 0 {name=p2 lab=vss}
+C {iopin.sym} 240 -120 0 0 {name=p3 lab=vg}
+C {iopin.sym} 360 -120 0 0 {name=p4 lab=xg}
+C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=Rz model=res_high_po W=5.73 L=19.5 mult=1}
+C {lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=xg}
+C {lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=zx}
+C {lab_pin.sym} -20 0 0 1 {name=l3 sig_type=std_logic lab=vss}
+T {1.2 kohm, less follower current to move the shunt node} -40 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 420 0 0 0 {name=Cz W=30 L=30 MF=110 spiceprefix=X}
+C {lab_pin.sym} 420 -30 0 0 {name=l4 sig_type=std_logic lab=zx}
+C {lab_pin.sym} 420 30 0 0 {name=l5 sig_type=std_logic lab=vdd}
+T {200 pF} 380 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 840 0 0 0 {name=Cvg W=30 L=30 MF=12 spiceprefix=X}
+C {lab_pin.sym} 840 -30 0 0 {name=l6 sig_type=std_logic lab=vg}
+C {lab_pin.sym} 840 30 0 0 {name=l7 sig_type=std_logic lab=vss}
+T {22 pF holds vg through a load step} 800 50 0 0 0.2 0.2 {}
