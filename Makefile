@@ -1,12 +1,14 @@
 CELLS := ssf_slice ssf_array ssf_network error_amp string_dac gain_trim sense_divider bias_mirrors switch_driver
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3
+PYTHON_EXE ?= python3
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 NETLISTS := $(CELLS:%=build/%.spice)
 
-.PHONY: all setup netlists schematics check-schematics levels test pytest signoff clean
+.PHONY: all setup netlists layout picture schematics check-schematics levels crossings test pytest signoff clean
 
-all: netlists
+all: netlists layout
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy matplotlib pytest
@@ -18,6 +20,19 @@ build/%.spice: xschem/%.sch
 	@mkdir -p build $(HOME)/.xschem
 	xschem -n -s -q -x --tcl 'set undo_type memory; append XSCHEM_LIBRARY_PATH :[file normalize xschem]' --rcfile $(XSCHEMRC) -o build -N $*.spice $<
 	@test -s $@
+
+# the drawn output array; Magic reads the script in batch, and stdin is closed so
+# that an error in the script ends Magic instead of leaving it at its prompt
+layout: build/layout/ssf_array.gds
+
+build/layout/ssf_array.gds: layout/ssf_array.tcl
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ssf_array.tcl < /dev/null
+	@test -s $@
+
+# the committed picture of the array
+picture: build/layout/ssf_array.gds
+	$(PYTHON_EXE) layout/render.py
 
 schematics:
 	$(PYTHON) xschem/draw.py $(CELLS:%=xschem/cells/%.cir)
@@ -33,11 +48,20 @@ check-schematics:
 levels: setup netlists
 	signoff sim signoff/terracerail.toml function --corner tt
 
+# each block's shortest bench at the four crossings, once, outside CI; the
+# results are recorded in doc/crossings.rst
+CROSSINGS := ss_cold_typ_rc,ff_hot_low_vdd,ss_low_rc,ff_high_rc
+crossings: setup netlists layout
+	@mkdir -p build
+	@status=0; signoff sim benches/crossings.toml function step codestep biasloss loop_outer loop_inner iq --corner $(CROSSINGS) --out build/crossings > build/crossings.log 2>&1 || status=$$?; \
+	cat build/crossings.log; exit $$status
+
 pytest: netlists
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: netlists layout
 	@start=$$(date +%s); status=0; \
+	signoff run signoff/ssf_array.toml || status=$$?; \
 	signoff run signoff/terracerail.toml || status=$$?; \
 	echo "signoff wall time: $$(( $$(date +%s) - start )) s"; \
 	echo "open items (signoff/pending):"; cat signoff/pending; \

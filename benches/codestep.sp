@@ -2,6 +2,7 @@ TerraceRail adjacent code changes, no load: 0 up to 7 and back, a change every 3
 
 .include ../spice/terracerail.spice
 .include fixture.inc
+.include bias.inc
 .param vdd=3.3 vref=1.2
 
 vsupply vdd 0 {vdd}

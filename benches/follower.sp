@@ -2,6 +2,7 @@ TerraceRail follower bandwidth: vg driven at AC with the outer loop closed at DC
 
 .include ../spice/terracerail_open.spice
 .include fixture.inc
+.include bias.inc
 .include pins.inc
 .param vdd=3.3 vref=1.2 code=0 trim=8
 

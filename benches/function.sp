@@ -2,6 +2,7 @@ TerraceRail function: power-up, code walk and row-reset pulses
 
 .include ../spice/terracerail.spice
 .include fixture.inc
+.include bias.inc
 .param vdd=3.3 vref=1.2
 
 * supply ramp, then a code every 12.5 us from 25 us with a 1 us row-reset pulse 6 us into each

@@ -2,6 +2,7 @@ TerraceRail quiescent supply current, no load, every code
 
 .include ../spice/terracerail.spice
 .include fixture.inc
+.include bias.inc
 .include pins.inc
 .param vdd=3.3 vref=1.2 code=0 trim=8
 

@@ -113,6 +113,7 @@ def write_deck(folder, header, netlist):
         f'.include "{netlist}"',
         f'.include "{ROOT}/spice/terracerail.spice"',
         f'.include "{ROOT}/benches/fixture.inc"',
+        f'.include "{ROOT}/benches/bias.inc"',
         f'.include "{ROOT}/benches/pins.inc"',
         ".param code=5 trim=8",
         "vsupply vdd 0 {vdd}",

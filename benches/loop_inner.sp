@@ -2,6 +2,7 @@ TerraceRail inner loop: double injection between the follower drains and the pas
 
 .include ../spice/terracerail_open.spice
 .include fixture.inc
+.include bias.inc
 .include pins.inc
 .param vdd=3.3 vref=1.2 iload=0 code=0 trim=8
 

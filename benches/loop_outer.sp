@@ -2,6 +2,7 @@ TerraceRail outer loop: double injection between the amplifier output and the fo
 
 .include ../spice/terracerail_open.spice
 .include fixture.inc
+.include bias.inc
 .include pins.inc
 .param vdd=3.3 vref=1.2 iload=0 code=0 trim=8
 

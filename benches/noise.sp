@@ -2,6 +2,7 @@ TerraceRail output noise at the pin, 10 Hz to 1 MHz, every code
 
 .include ../spice/terracerail.spice
 .include fixture.inc
+.include bias.inc
 .include pins.inc
 .param vdd=3.3 vref=1.2 code=0 trim=8
 

@@ -13,6 +13,7 @@ PULSE_DELAY, PULSE_WIDTH, EDGE = 6 * US, 1 * US, 20 * NS
 CODESTEP_START, CODESTEP_WINDOW = 5 * US, 3 * US
 CODESTEP_CODES = [1, 2, 3, 4, 5, 6, 7, 6, 5, 4, 3, 2, 1, 0]
 STEP_TIME, RELEASE_TIME, RELEASE_END = 10 * US, 30 * US, 50 * US
+BIAS_ARRIVAL, BIAS_END = 40 * US, 80 * US
 
 
 def nominal(code, vref=1.2):
@@ -73,6 +74,15 @@ def codestep(folder, vref):
         show(f"final_error_code{code}_mv", 1e3 * (final - nominal(code, vref)))
 
 
+def biasloss(folder):
+    time, (out,) = read_columns(folder / "biasloss.dat", 1)
+    show("absent_peak_v", float(out[time <= BIAS_ARRIVAL].max()))
+    show("peak_v", float(out.max()))
+    final = settled(time, out, BIAS_END)
+    start = settle_time(time, out, final, 0.005, BIAS_ARRIVAL, BIAS_END)
+    show("settle_us", start / US if start is not None else float("nan"))
+
+
 def loop(folder, name):
     for code in range(8):
         frequency, (forward, returned) = read_complex(folder / f"{name}_v_{code}", 2)
@@ -88,7 +98,7 @@ def loop(folder, name):
 
 def main(argv):
     if len(argv) != 2:
-        raise SystemExit("usage: post.py function|step|codestep|loop_outer|loop_inner")
+        raise SystemExit("usage: post.py function|step|codestep|biasloss|loop_outer|loop_inner")
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vref = float(os.environ.get("SIGNOFF_VREF", "1.2"))
     bench = argv[1]
@@ -99,6 +109,8 @@ def main(argv):
             step(folder)
         elif bench == "codestep":
             codestep(folder, vref)
+        elif bench == "biasloss":
+            biasloss(folder)
         elif bench in ("loop_outer", "loop_inner"):
             loop(folder, bench)
         else:

@@ -2,6 +2,7 @@ TerraceRail supply rejection at 100 kHz, 10 mA load, every code
 
 .include ../spice/terracerail.spice
 .include fixture.inc
+.include bias.inc
 .include pins.inc
 .param vdd=3.3 vref=1.2 iload=0.01 code=0 trim=8
 

@@ -2,6 +2,7 @@ TerraceRail load step: 0 to 10 mA with 20 ns edges at 10 us, released at 30 us
 
 .include ../spice/terracerail.spice
 .include fixture.inc
+.include bias.inc
 .include pins.inc
 .param vdd=3.3 vref=1.2 code=7 trim=8
 

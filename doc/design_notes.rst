@@ -70,9 +70,29 @@ upward ones (876 to 1003 ns at tt, 1072 ns at ff_hot before the change
 above). While the sink slews the output down at about 0.37 V/us, the
 follower is cut off and the amplifier keeps integrating, so the output
 undershoots the new level by about 38 mV and rings back. The compensation
-change above brought the worst case to 930 ns at ff_hot. The replica-referenced
-vg limit of the design review (case C1) is not built, so the margin rests on
-the loop alone.
+change above brought the worst case to 930 ns at ff_hot, 70 ns inside the
+limit.
+
+The replica-referenced vg limit of the design review (case C1) was then
+built on a scratch copy of the schematic: a follower replica whose source
+sits at the output and a clamp that holds vg about 20 mV below the replica's
+gate. ``codestep`` at ff_hot on that copy gave 1217 ns, worse than without
+it. The clamp stops vg, but the
+amplifier's Miller capacitor keeps integrating behind it, and the clamp's
+floor lowers the current that slews the follower gate when the error
+reverses. Variants with the clamp sinking at the amplifier's first stage, or
+at a quarter or an eighth of the replica density, gave 934 to 956 ns in the
+same kind of scratch run. The clamp also doubled the overshoot on the load
+release at ff_hot (``step`` on a scratch copy: 64 to 140 mV). None of these
+copies was kept. The clamp was dropped.
+
+The cure is in the compensation: the nulling resistor went from 12 to
+14 kohm and the Miller capacitor from 7.8 to 9.8 pF, which moves the
+amplifier's zero from about 1.7 to about 1.2 MHz and lowers the gain that
+winds up while the follower is cut off. In the sign-off run that also drew
+the output array (table in the README), ``code_change`` is 735 ns at ff_hot,
+683 ns at ss_cold and 643 ns at tt, the outer loop keeps 68.9 degrees at
+worst (ff_hot, no load) and crosses over between 1.17 and 2.55 MHz.
 
 Amplifier offset under mismatch
 -------------------------------
@@ -132,3 +152,80 @@ row-reset pulse. On the schematic it is 63 mV at tt, 45 mV at ss_cold and
 level is read 5 us after the release. The ``step`` bench prints the
 follower's drain-source voltage at 10 mA. It is 0.25 V at ss_cold and the
 1.7 V code, the tightest case, against the 0.15 V that the plan asks.
+
+Undershoot margin before drawing
+--------------------------------
+
+With the shunt node loaded by the floorplan's first estimate of 1.5 pF of
+wiring, ``step`` at ff_hot gave 79.2 mV of undershoot, 0.8 mV inside the
+limit. One knob at a time on the schematic, at ff_hot and the 1.0 V code:
+
+- doubling the gate-hold capacitor on vg from 11 to 22 pF: 3.2 mV less;
+- Rz from 0.9 to 1.2 kohm: 4 mV less, at a cost of 3.4 degrees of shunt-loop
+  margin;
+- the bias source of each slice 18% wider, 32 uA, which pulls the shunt node
+  down faster: 2.2 mV less;
+- the pass device from 10 to 8 mm in all, less gate capacitance on the
+  shunt node: 1.9 mV less, and more shunt-loop margin;
+- the follower doubled to 400 um a slice: 85 mV, worse; at 120 um a slice
+  about the same as at 200 um.
+
+All four useful changes together gave 68.5 mV at ff_hot with the 1.5 pF
+estimate, 45 mV at ss_cold and 55 mV at tt, within the specification's
+current budgets (the whole driver draws at most 564 uA with no load in the
+sign-off run). Once drawn, the array's own wiring on the shunt node
+extracted at 0.32 pF on xd and 0.72 pF on xg, below the estimate; with
+0.15 pF of route left as an estimate, the sign-off run gives 69.0 mV at
+ff_hot, 56.0 mV at tt and 45.9 mV at ss_cold on the extracted array, with
+the shunt loop at 53.2 degrees at worst (tt, 10 mA).
+
+Bias loss drives the rail to the supply
+---------------------------------------
+
+With the supply up and no bias current, the follower's current source is
+off, the follower pulls the pass gates low, and the pass device turns fully
+on: at ff_hot the output rose to about 3.0 V. When the bias arrived it fell
+about 470 mV below the level and took about 6 us to settle.
+
+A bias detector in the bias mirrors now mirrors the reference into a 10 uA
+pull-up against an always-on 2 uA pull-down, so ``bias_ok`` is high only
+while more than about a fifth of the bias is present, and an inverter gives
+``bias_low``. While the bias is low, a small pfet holds the shunt node at
+vdd, which keeps the pass device off, and a small nfet holds the follower
+gates at vss, so the follower cannot lift the output. The ``biasloss``
+bench (supply ramp, bias absent until 40 us, then a 2 us edge, codes 0 and
+7) gives an output of at most 0.165 V while the bias is absent, a peak of
+1.7033 V at the 1.7 V code, and settling within 5 mV of the level 2.0 to
+2.8 us after the bias arrives, at every corner of the sign-off run.
+
+At the 1.0 V code the output still rises to 1.197 to 1.207 V while the
+bias arrives before it settles to its level. Its cause was not traced in
+this work. The project's row bounds the output by the
+highest level plus 10 mV, which this meets; no limit applies to the
+overshoot above the selected level.
+
+Drawing the output array
+------------------------
+
+The first build of the array failed Magic's and KLayout's DRC in two ways.
+The dummies at the ends of the pfet rows had wells of their own, closer to
+the wells of the end slices than the 2 um that two thick-oxide nwells need
+(nwell.8), and in two places closer than 1.27 um (nwell.2a); one nwell now covers both pfet
+rows from end to end, since every pfet body is at vdd. Every via1 on a
+finger had less than 0.03 um of metal1 beside it (via.5a), since the
+generator's finger metal is narrower than a via1 with its surround; each via
+now gets its own metal1 patch. The array then passed DRC and LVS. It is
+313 x 53.5 um.
+
+The two mirror references sit in a column between slices 4 and 5, each in
+the row of the devices it feeds and drawn with the same finger, so that
+each reference lies at the centroid of the eight slices it feeds, four on
+each side, and a linear gradient along the row cancels. The reference fingers are not
+spread finger by finger among the slices: the sinks and bias sources have
+no row tighter than the shunt loop's margin and the undershoot, which the
+sign-off judges on the drawn array as it is.
+
+Simulated finger by finger, the extracted array holds 678 transistors in
+place of the schematic's 42, and the sign-off's wall time went from
+70 s to about 16 minutes on 8 cores, most of it in the mismatch runs of the
+level bench.

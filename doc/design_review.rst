@@ -2,7 +2,9 @@ Design review
 =============
 
 The plan was reviewed before any circuit was drawn, and again later from the
-specification and the plan alone. Each finding below names the failing case
+specification and the plan alone. When the output array was split for
+drawing, and the bias-loss and windup cures were planned, the changed plan
+was reviewed once more by a reviewer who had no part in it (N1 to N4). Each finding below names the failing case
 that was worked through, how serious it is, what was changed, and the test or
 run that now covers it. Figures quoted as results come from the runs named in
 the design notes.
@@ -64,9 +66,12 @@ the design notes.
      - Windup on a downward code change while the follower is cut off, and a
        slow load release while X and Cz are lifted by the bias source alone.
      - medium
-     - The vg limit is not built in this release (see C1). More lead in the
-       outer loop shortened the downward changes, and the release overshoot
-       is printed by the function bench.
+     - The vg limit was built on a scratch copy and made the downward
+       changes slower (see N1), so it is not in the design. The cure is in
+       the amplifier's compensation (design notes, windup), and the release
+       overshoot and settling are printed by the step and function benches.
+       The release itself is left to the class-AB sinking path of later
+       work.
      - ``code_change`` at every corner. The function bench measures each
        level 5 us after a 1 us row-reset pulse and prints the release
        overshoot; the codestep bench covers every adjacent change up and
@@ -77,8 +82,8 @@ the design notes.
      - medium
      - Follower idle current set against the X swing, X kept short in the
        layout.
-     - ``undershoot`` and ``recovery`` at every corner, rerun on the
-       extracted core once it is drawn. The step bench prints the
+     - ``undershoot`` and ``recovery`` at every corner, on the extracted
+       output array since it was drawn. The step bench prints the
        follower's drain-source voltage at 10 mA.
    * - C1
      - A vg clamp referenced one gate-source voltage below the output acts
@@ -86,11 +91,9 @@ the design notes.
        ff_hot its threshold lies above the settled gate, so it would fight
        the loop in steady state.
      - high
-     - The plan's clamp was not built. A limit must be referenced to the
-       gate of a matched replica follower whose source sits at the output,
-       act about 20 mV below it, and be shown off when settled at every
-       corner.
-     - ``code_change`` at every corner, open in the pending list.
+     - The plan's clamp was not built. The replica-referenced limit that
+       this finding asked for was built on a scratch copy and dropped (N1).
+     - ``code_change`` at every corner and at the crossings.
    * - C2
      - Stepping code and trim with ``alterparam`` and ``reset`` was said to
        redraw the mismatch terms, so a trimmed sample would not be the die
@@ -101,3 +104,85 @@ the design notes.
        ``alter`` only in any case, and repeats its first operating point at
        the end, failing if the level moved by more than 1 uV.
      - ``tests/test_mismatch_draw.py``; ``repeat_uv`` in every level run.
+   * - F1
+     - Bias loss drives the rail to the supply: with the supply up and no
+       bias current the follower's source is off, the pass device turns
+       fully on and the output rose to about 3.0 V at ff_hot, then fell
+       470 mV below its level when the bias arrived.
+     - high
+     - A bias detector in the bias mirrors holds the shunt node at vdd and
+       the follower gates at vss while the bias is below about a fifth of
+       its value (design notes, bias loss).
+     - ``bias_loss_peak`` and ``bias_loss_settle`` on the ``biasloss``
+       bench at every corner and at the crossings, codes 0 and 7.
+   * - F2
+     - Down-step windup: code_change was 930 ns at ff_hot, as the
+       amplifier wound the follower gate down while the class-A sink
+       slewed the output.
+     - high
+     - Compensation: 14 kohm and 9.8 pF in place of 12 kohm and 7.8 pF
+       (design notes, windup); the replica limit was worse (N1).
+     - ``code_change`` at every corner and at the crossings; 735 ns at
+       ff_hot in the sign-off run of the README.
+   * - F3
+     - Undershoot margin: 77.4 of 80 mV at ff_hot before the array's
+       wiring was known.
+     - high
+     - Larger gate-hold capacitor, Rz at 1.2 kohm, wider bias source, a
+       smaller pass device (design notes, undershoot margin).
+     - ``undershoot``, ``recovery`` and ``pm_inner`` at every corner on
+       the extracted array, and at the crossings.
+   * - F4
+     - Release: the output overshoots by about 93 mV at ff_hot when the
+       10 mA step ends, with only the class-A sink to pull it down.
+     - medium
+     - No cure here: the class-AB sinking path of later work. The figures
+       are printed and listed in the README.
+     - ``release_overshoot_mv`` and ``release_settle_ns`` of the step
+       bench, and the release overshoot of the function bench, at every
+       corner; no row judges them.
+   * - F5
+     - One slice, eight instances: the core was eight copies of the same
+       devices written out flat.
+     - low
+     - One slice subcircuit, instanced eight times in the array as in the
+       layout.
+     - LVS of the drawn array against that netlist, in the array's own
+       configuration.
+   * - N1
+     - The replica limit keeps the Miller integrator integrating behind
+       the clamp, and its floor slows the gate when the error reverses:
+       code change 930 to 1174 ns on the reviewer's copy, 1217 ns on a
+       second scratch copy.
+     - high
+     - Limit dropped; windup cured in the compensation (F2).
+     - ``code_change`` at every corner.
+   * - N2
+     - The replica limit doubles the release overshoot at ff_hot (64 to
+       140 mV, settling 0.60 to 3.3 us on the reviewer's copy).
+     - high
+     - Limit dropped.
+     - ``release_overshoot_mv`` and ``release_settle_ns`` of the step
+       bench.
+   * - N3
+     - The limit's clamp device cannot turn on at the top codes at ss_cold,
+       where it would need 1.38 V of gate-source voltage.
+     - low
+     - Limit dropped.
+     - None needed.
+   * - N4
+     - Start-up overshoot when the bias arrives late at the 1.7 V code:
+       1.783 V at ff_hot and 1.773 V at ss_cold on the reviewer's copy,
+       with the hold in place and the old compensation.
+     - high
+     - With the new compensation the peak at the 1.7 V code is 1.7033 V
+       at worst. At the 1.0 V code the output still rises to about 1.2 V
+       before it settles; no row applies to that (design notes, bias loss).
+     - ``bias_loss_peak`` at codes 0 and 7, every corner and the
+       crossings.
+
+What the reviewer checked and found in order: the hold while the bias is
+absent (at most 0.16 V), the quiescent current (560 to 570 uA), and the
+replica threshold (30 mV at ss_cold, 22 mV at ff_hot). What it did not check:
+phase margin with the larger Rz, mismatch, the crossings and the extracted
+array; those come from the runs named above.

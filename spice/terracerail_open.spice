@@ -19,17 +19,20 @@ xdac vdd vss top tap c0 c0b c1 c1b c2 c2b string_dac
 xdivider out fb vss sense_divider
 xamp vdd vss tap fb vg_amp ibp_amp ibn_amp error_amp
 xarray vdd vss vg_core out xd xg ibp_core ibn_core ssf_array
-xnetwork vdd vss vg_core xg ssf_network
-xbias vdd vss ibias ibp_core ibp_amp ibn_core ibn_amp bias_mirrors
+xnetwork vdd vss vg_core xg bias_ok bias_low ssf_network
+xbias vdd vss ibias ibp_core ibp_amp ibn_core ibn_amp bias_ok bias_low bias_mirrors
 
-* estimated wire loads until the core is drawn
-* the shunt node's share is the floorplan's estimate of the array wiring and the route to the network
+* estimated wire loads of the routes between blocks; the output array's own
+* wiring comes from its extracted layout (xd 0.32 pF, xg 0.72 pF), so only the
+* routes from its ports are estimated here
 cwire_tap tap vss 30f
 cwire_fb fb vss 40f
 cwire_vg_amp vg_amp vss 40f
 cwire_vg_core vg_core vss 60f
-cwire_xd xd vss 750f
-cwire_xg xg vss 750f
+* xd to xg tie and the route from xg to the network beside the array, about 200 um of metal2
+cwire_xd xd vss 50f
+cwire_xg xg vss 100f
+* out from the array's port to the pin
 cwire_out out vss 300f
 cwire_top top vss 20f
 

@@ -57,3 +57,33 @@ def test_release_that_never_settles_is_nan(tmp_path, capsys):
 def test_step_without_its_file_fails(tmp_path):
     with pytest.raises(MeasureError):
         post.step(tmp_path)
+
+
+def write_biasloss(folder, absent=0.3, peak=1.8, tau=2 * US):
+    time = np.arange(0, 80 * US + 1 * NS, 10 * NS)
+    out = np.where(time < 40 * US, absent * np.minimum(time / (10 * US), 1), 0.0)
+    arrived = time >= 40 * US
+    out[arrived] = 1.7 + (peak - 1.7) * np.exp(-(time[arrived] - 40 * US) / tau)
+    np.savetxt(folder / "biasloss.dat", np.column_stack([time, out]))
+    return folder
+
+
+def test_biasloss_figures_of_known_waveform(tmp_path, capsys):
+    post.biasloss(write_biasloss(tmp_path))
+    found = figures(capsys)
+    assert found["absent_peak_v"] == pytest.approx(0.3, abs=1e-6)
+    assert found["peak_v"] == pytest.approx(1.8, abs=1e-6)
+    assert found["settle_us"] == pytest.approx(2 * math.log(20), abs=0.05)
+
+
+def test_biasloss_peak_while_absent_is_its_own(tmp_path, capsys):
+    post.biasloss(write_biasloss(tmp_path, absent=2.9, peak=1.75))
+    found = figures(capsys)
+    assert found["absent_peak_v"] == pytest.approx(2.9, abs=1e-6)
+    assert found["peak_v"] == pytest.approx(2.9, abs=1e-6)
+
+
+def test_biasloss_garbled_file_fails(tmp_path):
+    (tmp_path / "biasloss.dat").write_text("0 1.0\n1e-6 nan\n")
+    with pytest.raises(MeasureError):
+        post.biasloss(tmp_path)

@@ -12,6 +12,8 @@ C {iopin.sym} 360 -120 0 0 {name=p4 lab=ibp_core}
 C {iopin.sym} 480 -120 0 0 {name=p5 lab=ibp_amp}
 C {iopin.sym} 600 -120 0 0 {name=p6 lab=ibn_core}
 C {iopin.sym} 720 -120 0 0 {name=p7 lab=ibn_amp}
+C {opin.sym} 840 -120 0 0 {name=p8 lab=bias_ok}
+C {opin.sym} 960 -120 0 0 {name=p9 lab=bias_low}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 0 0 0 {name=MN0 model=nfet_g5v0d10v5 W=5 L=4 nf=1 mult=2 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} -20 0 0 1 {name=l2 sig_type=std_logic lab=ibias}
@@ -54,3 +56,27 @@ C {lab_pin.sym} -20 260 0 1 {name=l26 sig_type=std_logic lab=pref}
 C {lab_pin.sym} 20 230 0 0 {name=l27 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 260 0 0 {name=l28 sig_type=std_logic lab=vdd}
 T {10 uA source for the amplifier's nmos bias} -40 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 420 260 0 0 {name=MP3 model=pfet_g5v0d10v5 W=10 L=4 nf=1 mult=2 spiceprefix=X}
+C {lab_pin.sym} 440 290 0 0 {name=l29 sig_type=std_logic lab=bias_ok}
+C {lab_pin.sym} 400 260 0 1 {name=l30 sig_type=std_logic lab=pref}
+C {lab_pin.sym} 440 230 0 0 {name=l31 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 440 260 0 0 {name=l32 sig_type=std_logic lab=vdd}
+T {10 uA pull-up while the bias is present} 380 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 840 260 0 0 {name=MN4 model=nfet_g5v0d10v5 W=0.42 L=20 nf=1 mult=1 spiceprefix=X}
+C {lab_pin.sym} 860 230 0 0 {name=l33 sig_type=std_logic lab=bias_ok}
+C {lab_pin.sym} 820 260 0 1 {name=l34 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 860 290 0 0 {name=l35 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 860 260 0 0 {name=l36 sig_type=std_logic lab=vss}
+T {always on, about 2 uA, so bias_ok falls below a fifth of the bias} 800 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1260 260 0 0 {name=MP4 model=pfet_g5v0d10v5 W=1 L=0.5 nf=1 mult=1 spiceprefix=X}
+C {lab_pin.sym} 1280 290 0 0 {name=l37 sig_type=std_logic lab=bias_low}
+C {lab_pin.sym} 1240 260 0 1 {name=l38 sig_type=std_logic lab=bias_ok}
+C {lab_pin.sym} 1280 230 0 0 {name=l39 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1280 260 0 0 {name=l40 sig_type=std_logic lab=vdd}
+T {inverter, no state} 1220 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1680 260 0 0 {name=MN5 model=nfet_g5v0d10v5 W=1 L=0.5 nf=1 mult=1 spiceprefix=X}
+C {lab_pin.sym} 1700 230 0 0 {name=l41 sig_type=std_logic lab=bias_low}
+C {lab_pin.sym} 1660 260 0 1 {name=l42 sig_type=std_logic lab=bias_ok}
+C {lab_pin.sym} 1700 290 0 0 {name=l43 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1700 260 0 0 {name=l44 sig_type=std_logic lab=vss}
+T {inverter, no state} 1640 310 0 0 0.2 0.2 {}

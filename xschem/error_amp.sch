@@ -78,12 +78,12 @@ C {lab_pin.sym} 1660 260 0 1 {name=l42 sig_type=std_logic lab=ibp}
 C {lab_pin.sym} 1700 230 0 0 {name=l43 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1700 260 0 0 {name=l44 sig_type=std_logic lab=vdd}
 T {100 uA, keeps 0.3 V at vg 2.6 V slow and cold} 1640 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2100 260 0 0 {name=R1 model=res_high_po W=1.41 L=50 mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2100 260 0 0 {name=R1 model=res_high_po W=1.41 L=58 mult=1}
 C {lab_pin.sym} 2100 230 0 0 {name=l45 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 2100 290 0 0 {name=l46 sig_type=std_logic lab=nz}
 C {lab_pin.sym} 2080 260 0 1 {name=l47 sig_type=std_logic lab=vss}
-T {12 kohm, zero near 1.7 MHz for the no-load margin at ff_hot} 2060 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 520 0 0 {name=C1 W=31 L=31 MF=4 spiceprefix=X}
+T {14 kohm, zero near 1.2 MHz, less windup on downward code changes} 2060 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 520 0 0 {name=C1 W=31 L=31 MF=5 spiceprefix=X}
 C {lab_pin.sym} 0 490 0 0 {name=l48 sig_type=std_logic lab=nz}
 C {lab_pin.sym} 0 550 0 0 {name=l49 sig_type=std_logic lab=vg}
-T {7.8 pF, bottom plate on the low-impedance side} -40 570 0 0 0.2 0.2 {}
+T {9.8 pF, crossover 1.2 to 2.5 MHz, bottom plate on the low-impedance side} -40 570 0 0 0.2 0.2 {}

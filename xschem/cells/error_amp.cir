@@ -23,5 +23,5 @@ MN5 vg n1 vss vss nfet_g5v0d10v5 W=6 L=2 nf=1 mult=10 ; same vgs as mn3 at 100 u
 MP4 vg ibp vdd vdd pfet_g5v0d10v5 W=18 L=3 nf=1 mult=10 ; 100 uA, keeps 0.3 V at vg 2.6 V slow and cold
 
 * compensation
-R1 n1 nz vss res_high_po W=1.41 L=50 mult=1 ; 12 kohm, zero near 1.7 MHz for the no-load margin at ff_hot
-C1 nz vg cap_mim_m3_1 W=31 L=31 MF=4 ; 7.8 pF, bottom plate on the low-impedance side
+R1 n1 nz vss res_high_po W=1.41 L=58 mult=1 ; 14 kohm, zero near 1.2 MHz, less windup on downward code changes
+C1 nz vg cap_mim_m3_1 W=31 L=31 MF=5 ; 9.8 pF, crossover 1.2 to 2.5 MHz, bottom plate on the low-impedance side

@@ -1,0 +1,384 @@
+# Output-stage transistor array ssf_array: eight ssf_slice instances, the two
+# mirror references between slices 4 and 5, and dummies at both ends of each row.
+# Batch run from the project's root:
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/ssf_array.tcl
+# writes build/layout/ssf_array.gds.
+#
+# Rows, bottom to top: sink Ms, follower Mf, bias source Mb (flipped), pass device
+# Mp (flipped). Each device is drawn by the kit's generator with its gate contacts
+# on one side only and a metal1 rail on the guard ring of the other side.
+# Horizontal wires: metal1 gate straps and rails, metal2 drain and source straps
+# over the fingers. Vertical wires inside a slice: metal3.
+# Every place comes from measured bounding boxes of the generated devices.
+
+# ---- sizes (W in um over all fingers, L in um), as in the schematic ----
+set mf_w 200;  set mf_l 1;   set mf_nf 20   ;# native follower
+set mb_w 65;   set mb_l 2;   set mb_nf 13   ;# bias source
+set mp_w 1000; set mp_l 0.5; set mp_nf 40   ;# pass device
+set ms_w 18;   set ms_l 2;   set ms_nf 9    ;# sink
+set mbr_w 20;  set mbr_l 2;  set mbr_nf 4   ;# reference of every Mb (net ibp)
+set msr_w 4;   set msr_l 2;  set msr_nf 2   ;# reference of every Ms (net ibn)
+set dum_nf 2                                ;# fingers of each dummy, at its row's finger width
+
+# ---- current density ----
+# DC average current density of metal1 and metal2, 2.8 mA per um of width at
+# Tj = 90 C (DCCURRENTDENSITY AVERAGE of layers met1 and met2 in the kit's
+# technology LEF for the sky130_fd_sc_hd library); one via1 cut carries 0.29 mA
+# (layer via of the same LEF). out and vdd run along the pass-device row on
+# metal2 straps sized for 10 mA at the port with 25% margin:
+# 10 mA / 2.8 mA/um * 1.25 = 4.5 um. A slice feeds 1.25 mA into each strap
+# through one via1 column on each of its 25 drain (or source) fingers, far more
+# than the 5 cuts that 1.25 mA needs.
+set j_m12 2.8
+set i_port 10.0
+set i_slice 1.25
+set strap_w [expr {ceil($i_port / $j_m12 * 1.25 * 10) / 10.0}]
+
+# ---- spacings (um) ----
+set gap_nn 0.0      ;# between the two nfet rows
+set gap_np 1.5      ;# between the follower row and the nwell of the bias row
+set gap_pp 0.0      ;# between the two pfet rows: their wells merge
+set mid_margin 3.0  ;# each side of the references in the middle column
+set m2_small 0.5    ;# straps that carry bias current only
+set m2_xd 0.4       ;# xd straps, narrow to keep xd light
+set m3_w 0.5        ;# vertical metal3 inside a slice
+set m3_pitch 1.2
+
+foreach {ref dev} {mbr mb msr ms} {
+    if {abs([set ${ref}_w] / [set ${ref}_nf] - [set ${dev}_w] / [set ${dev}_nf]) > 1e-9 ||
+        [set ${ref}_l] != [set ${dev}_l]} {
+        error "$ref must use the finger of $dev (same W/nf and L)"
+    }
+}
+
+# ---- helpers ----
+proc q {x} { return [format %.3f [expr {round($x / 0.005) * 0.005}]] }
+proc rect {layer x0 y0 x1 y1} {
+    box [q $x0] [q $y0] [q $x1] [q $y1]
+    paint $layer
+}
+proc inst_bbox {name} {
+    select clear
+    select cell $name
+    set b [select bbox]
+    select clear
+    return $b
+}
+proc layer_bbox {layer x0 y0 x1 y1} {
+    select clear
+    box [q $x0] [q $y0] [q $x1] [q $y1]
+    select area $layer
+    set b [select bbox]
+    select clear
+    return $b
+}
+# move an instance so that its bounding box starts at (x, y)
+proc place_at {name x y} {
+    lassign [inst_bbox $name] x0 y0
+    set dx [q [expr {$x - $x0}]]
+    set dy [q [expr {$y - $y0}]]
+    select cell $name
+    if {$dx > 0} {move e ${dx}um} elseif {$dx < 0} {move w [q [expr {-$dx}]]um}
+    if {$dy > 0} {move n ${dy}um} elseif {$dy < 0} {move s [q [expr {-$dy}]]um}
+    select clear
+}
+# a generated device at the origin; flip 1 puts the gate contacts at the bottom
+proc device {gen name w l nf flip {tie 0}} {
+    box 0 0 0 0
+    set fw [expr {double($w) / $nf}]
+    magic::gencell sky130::sky130_fd_pr__$gen $name w $fw l $l nf $nf \
+        guard 1 full_metal 1 topc 1 botc 0 viagb 100 viagt [expr {$tie ? 100 : 0}]
+    if {$flip} {
+        select clear
+        select cell $name
+        upsidedown
+        select clear
+    }
+}
+# measured geometry of a placed device
+proc devinfo {name chan diffc l nf flip} {
+    if {$nf < 2} {error "$name: the finger pitch is measured from two fingers or more"}
+    lassign [inst_bbox $name] x0 y0 x1 y1
+    lassign [layer_bbox $chan $x0 $y0 $x1 $y1] gx0 gy0 gx1 gy1
+    lassign [layer_bbox $diffc $x0 $y0 $x1 $y1] cx0 cy0 cx1 cy1
+    set pad [layer_bbox polycont $x0 $y0 $x1 $y1]
+    set p [expr {($gx1 - $gx0 - $l) / ($nf - 1)}]
+    set cw [expr {($cx1 - $cx0) - $nf * $p}]
+    set strips {}
+    for {set i 0} {$i <= $nf} {incr i} {
+        lappend strips [q [expr {$gx0 + $l / 2.0 - $p / 2.0 + $i * $p}]]
+    }
+    # the ring contact row on the rail side, and on the gate side for a tied device
+    if {$flip} {
+        set rail [layer_bbox viali $x0 $gy1 $x1 $y1]
+        set far [layer_bbox viali $x0 $y0 $x1 [expr {[lindex $pad 1] - 0.01}]]
+    } else {
+        set rail [layer_bbox viali $x0 $y0 $x1 $gy0]
+        set far [layer_bbox viali $x0 [expr {[lindex $pad 3] + 0.01}] $x1 $y1]
+    }
+    return [dict create bb [list $x0 $y0 $x1 $y1] g [list $gx0 $gy0 $gx1 $gy1] \
+        pad $pad rail $rail far $far strips $strips sw [expr {$cw + 0.06}] flip $flip]
+}
+proc width {info} { lassign [dict get $info bb] x0 y0 x1 y1; return [expr {$x1 - $x0}] }
+proc height {info} { lassign [dict get $info bb] x0 y0 x1 y1; return [expr {$y1 - $y0}] }
+
+# metal1 strap over the gate contacts, from x0 to x1
+proc gate_strap {info x0 x1} {
+    lassign [dict get $info pad] px0 py0 px1 py1
+    rect metal1 $x0 [expr {$py0 - 0.03}] $x1 [expr {$py1 + 0.03}]
+}
+# metal1 band over the ring contact row on the rail side, from x0 to x1
+proc rail_band {info x0 x1} {
+    lassign [dict get $info rail] rx0 ry0 rx1 ry1
+    rect metal1 $x0 [expr {$ry0 - 0.03}] $x1 [expr {$ry1 + 0.03}]
+}
+# metal1 from the fingers given by parity (0 even, 1 odd, 2 all) into the rail
+proc tie_strips {info parity} {
+    lassign [dict get $info g] gx0 gy0 gx1 gy1
+    lassign [dict get $info rail] rx0 ry0 rx1 ry1
+    set hw [expr {[dict get $info sw] / 2.0}]
+    set i 0
+    foreach x [dict get $info strips] {
+        if {$parity == 2 || $i % 2 == $parity} {
+            if {[dict get $info flip]} {
+                rect metal1 [expr {$x - $hw}] [expr {$gy1 - 0.1}] [expr {$x + $hw}] $ry1
+            } else {
+                rect metal1 [expr {$x - $hw}] $ry0 [expr {$x + $hw}] [expr {$gy0 + 0.1}]
+            }
+        }
+        incr i
+    }
+}
+# metal2 strap from x0 to x1 and y0 to y1, with via1 on the fingers of one parity
+proc sd_strap {info parity x0 y0 x1 y1} {
+    rect metal2 $x0 $y0 $x1 $y1
+    set i 0
+    foreach x [dict get $info strips] {
+        if {$i % 2 == $parity} {
+            # the finger's own metal1 is narrower than a via1 with its surround: widen it
+            rect metal1 [expr {$x - 0.16}] [expr {$y0 + 0.02}] [expr {$x + 0.16}] [expr {$y1 - 0.02}]
+            rect via1 [expr {$x - 0.13}] [expr {$y0 + 0.05}] [expr {$x + 0.13}] [expr {$y1 - 0.05}]
+        }
+        incr i
+    }
+}
+proc via12 {x y} {
+    rect metal1 [expr {$x - 0.18}] [expr {$y - 0.15}] [expr {$x + 0.18}] [expr {$y + 0.15}]
+    rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect via1 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+}
+proc via23 {x y} {
+    rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    rect via2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+}
+proc mid {a b} { return [expr {($a + $b) / 2.0}] }
+proc yrail {info} { lassign [dict get $info rail] a b c d; return [mid $b $d] }
+# a dummy: every finger, the gate and the ring on the rail
+proc tie_dummy {info} {
+    tie_strips $info 2
+    lassign [dict get $info pad] px0 py0 px1 py1
+    lassign [dict get $info far] fx0 fy0 fx1 fy1
+    gate_strap $info [expr {$px0 - 0.06}] [expr {$px1 + 0.06}]
+    set xs [mid $px0 $px1]
+    rect metal1 [expr {$xs - 0.2}] [expr {min($py0, $fy0)}] [expr {$xs + 0.2}] [expr {max($py1, $fy1)}]
+}
+
+set chan_n mvnmos;  set diffc_n mvndiffc
+set chan_f mvnnmos; set diffc_f mvndiffc
+set chan_p mvpmos;  set diffc_p mvpdiffc
+
+# ================= the slice =================
+load ssf_slice
+units microns
+device nfet_g5v0d10v5 Ms $ms_w $ms_l $ms_nf 0
+device nfet_05v0_nvt Mf $mf_w $mf_l $mf_nf 0
+device pfet_g5v0d10v5 Mb $mb_w $mb_l $mb_nf 1
+device pfet_g5v0d10v5 Mp $mp_w $mp_l $mp_nf 1
+
+set ws 0
+foreach d {Ms Mf Mb Mp} {
+    lassign [inst_bbox $d] x0 y0 x1 y1
+    set dw($d) [expr {$x1 - $x0}]
+    set dh($d) [expr {$y1 - $y0}]
+    set ws [expr {max($ws, $dw($d))}]
+}
+set ws [q $ws]
+set y 0
+foreach d {Ms Mf Mb Mp} gap [list $gap_nn $gap_np $gap_pp 0] {
+    place_at $d [q [expr {($ws - $dw($d)) / 2.0}]] $y
+    set y [q [expr {$y + $dh($d) + $gap}]]
+}
+set Ms [devinfo Ms $chan_n $diffc_n $ms_l $ms_nf 0]
+set Mf [devinfo Mf $chan_f $diffc_f $mf_l $mf_nf 0]
+set Mb [devinfo Mb $chan_p $diffc_p $mb_l $mb_nf 1]
+set Mp [devinfo Mp $chan_p $diffc_p $mp_l $mp_nf 1]
+
+# gate straps and rails run from edge to edge, so that abutting slices join
+foreach d [list $Ms $Mf $Mb $Mp] {
+    gate_strap $d 0 $ws
+    rail_band $d 0 $ws
+}
+# sources on their rails: Ms to vss, Mb and Mp to vdd (odd fingers are drains)
+tie_strips $Ms 0
+tie_strips $Mb 0
+tie_strips $Mp 0
+
+# metal2 straps over the fingers
+lassign [dict get $Ms bb] msx0 - msx1 -
+lassign [dict get $Ms g] - gy0 - gy1
+set ms_out [list [mid $gy0 $gy1]]
+sd_strap $Ms 1 $msx0 [expr {[mid $gy0 $gy1] - $m2_small / 2}] $msx1 [expr {[mid $gy0 $gy1] + $m2_small / 2}]
+
+lassign [dict get $Mf bb] mfx0 - mfx1 -
+lassign [dict get $Mf g] - gy0 - gy1
+set mf_out [expr {$gy0 + 0.2 + $m2_small / 2}]
+set mf_xd [expr {$gy1 - 0.2 - $m2_xd / 2}]
+sd_strap $Mf 0 $mfx0 [expr {$mf_out - $m2_small / 2}] $mfx1 [expr {$mf_out + $m2_small / 2}]
+sd_strap $Mf 1 0 [expr {$mf_xd - $m2_xd / 2}] $ws [expr {$mf_xd + $m2_xd / 2}]
+
+lassign [dict get $Mb bb] mbx0 - mbx1 -
+lassign [dict get $Mb g] - gy0 - gy1
+set mb_xd [expr {$gy0 + 0.2 + $m2_xd / 2}]
+sd_strap $Mb 1 $mbx0 [expr {$mb_xd - $m2_xd / 2}] $mbx1 [expr {$mb_xd + $m2_xd / 2}]
+
+lassign [dict get $Mp g] - gy0 - gy1
+if {$gy1 - $gy0 < 2 * $strap_w + 1.0} {error "Mp fingers are too short for the out and vdd straps"}
+set mp_out [expr {$gy0 + 0.2 + $strap_w / 2}]
+set mp_vdd [expr {$gy1 - 0.2 - $strap_w / 2}]
+sd_strap $Mp 1 0 [expr {$mp_out - $strap_w / 2}] $ws [expr {$mp_out + $strap_w / 2}]
+sd_strap $Mp 0 0 [expr {$mp_vdd - $strap_w / 2}] $ws [expr {$mp_vdd + $strap_w / 2}]
+
+# metal3 inside the slice: out, xd, vdd to the bias row, vss between the nfet rows
+set cx [expr {$ws / 2.0}]
+set x_out [expr {$cx - 0.5 * $m3_pitch}]
+set x_xd  [expr {$cx + 0.5 * $m3_pitch}]
+set x_vss [expr {$cx - 1.5 * $m3_pitch}]
+set x_vdd [expr {$cx + 1.5 * $m3_pitch}]
+proc m3_line {x ya yb} {
+    global m3_w
+    rect metal3 [expr {$x - $m3_w / 2}] [expr {min($ya, $yb) - 0.25}] [expr {$x + $m3_w / 2}] [expr {max($ya, $yb) + 0.25}]
+}
+m3_line $x_out $ms_out $mp_out
+foreach yy [list $ms_out $mf_out $mp_out] { via23 $x_out $yy }
+m3_line $x_xd $mf_xd $mb_xd
+foreach yy [list $mf_xd $mb_xd] { via23 $x_xd $yy }
+m3_line $x_vdd [yrail $Mb] $mp_vdd
+via12 $x_vdd [yrail $Mb]; via23 $x_vdd [yrail $Mb]; via23 $x_vdd $mp_vdd
+m3_line $x_vss [yrail $Ms] [yrail $Mf]
+foreach yy [list [yrail $Ms] [yrail $Mf]] { via12 $x_vss $yy; via23 $x_vss $yy }
+
+# ================= the array =================
+load ssf_array
+units microns
+set wm 0
+device pfet_g5v0d10v5 Mbr $mbr_w $mbr_l $mbr_nf 1
+device nfet_g5v0d10v5 Msr $msr_w $msr_l $msr_nf 0
+foreach d {Mbr Msr} {
+    lassign [inst_bbox $d] x0 y0 x1 y1
+    set wm [expr {max($wm, $x1 - $x0 + 2 * $mid_margin)}]
+}
+set wm [q $wm]
+for {set k 1} {$k <= 8} {incr k} {
+    set sx($k) [q [expr {($k - 1) * $ws + ($k > 4 ? $wm : 0)}]]
+    box $sx($k) 0 $sx($k) 0
+    getcell ssf_slice
+    identify slice$k
+    place_at slice$k $sx($k) 0
+}
+set mx0 [expr {4 * $ws}]
+set mx1 [expr {4 * $ws + $wm}]
+set ax1 [expr {8 * $ws + $wm}]
+
+# references in the middle column, each on its row's rail
+proc align_row {name info row_info x0} {
+    lassign [inst_bbox $name] bx0 by0 bx1 by1
+    set dy [expr {[yrail $row_info] - [yrail $info]}]
+    place_at $name $x0 [expr {$by0 + $dy}]
+}
+foreach {d row chan diffc l nf flip} [list Mbr $Mb $chan_p $diffc_p $mbr_l $mbr_nf 1 \
+                                          Msr $Ms $chan_n $diffc_n $msr_l $msr_nf 0] {
+    set info [devinfo $d $chan $diffc $l $nf $flip]
+    align_row $d $info $row [expr {$mx0 + ($wm - [width $info]) / 2.0}]
+    set R($d) [devinfo $d $chan $diffc $l $nf $flip]
+}
+# bridges across the middle column
+foreach d [list $Ms $Mf $Mb $Mp] {
+    gate_strap $d $mx0 $mx1
+    rail_band $d $mx0 $mx1
+}
+rect metal2 $mx0 [expr {$mf_xd - $m2_xd / 2}] $mx1 [expr {$mf_xd + $m2_xd / 2}]
+rect metal2 $mx0 [expr {$mp_out - $strap_w / 2}] $mx1 [expr {$mp_out + $strap_w / 2}]
+rect metal2 $mx0 [expr {$mp_vdd - $strap_w / 2}] $mx1 [expr {$mp_vdd + $strap_w / 2}]
+# each reference: sources on the rail, drain strap to its own gate outside the ring
+foreach d {Mbr Msr} {
+    set info $R($d)
+    tie_strips $info 0
+    lassign [dict get $info bb] bx0 - bx1 -
+    lassign [dict get $info g] - gy0 - gy1
+    lassign [dict get $info pad] - py0 - py1
+    set yd [mid $gy0 $gy1]
+    set xj [expr {$bx1 + $mid_margin / 2}]
+    sd_strap $info 1 $bx0 [expr {$yd - $m2_small / 2}] [expr {$xj + 0.2}] [expr {$yd + $m2_small / 2}]
+    rect metal2 [expr {$xj - 0.2}] [expr {min($yd, [mid $py0 $py1])}] [expr {$xj + 0.2}] [expr {max($yd, [mid $py0 $py1])}]
+    via12 $xj [mid $py0 $py1]
+}
+
+# dummies at both ends of each row, one row gap away from the end device
+set i 0
+foreach {row gen chan diffc w l nf flip} [list \
+        $Ms nfet_g5v0d10v5 $chan_n $diffc_n $ms_w $ms_l $ms_nf 0 \
+        $Mf nfet_05v0_nvt $chan_f $diffc_f $mf_w $mf_l $mf_nf 0 \
+        $Mb pfet_g5v0d10v5 $chan_p $diffc_p $mb_w $mb_l $mb_nf 1 \
+        $Mp pfet_g5v0d10v5 $chan_p $diffc_p $mp_w $mp_l $mp_nf 1] {
+    incr i
+    set edge [expr {($ws - [width $row]) / 2.0}]
+    foreach side {1 2} {
+        set d Md${i}_$side
+        device $gen $d [expr {double($w) / $nf * $dum_nf}] $l $dum_nf $flip 1
+        set info [devinfo $d $chan $diffc $l $dum_nf $flip]
+        if {$side == 1} {
+            set x0 [expr {-$edge - [width $info]}]
+        } else {
+            set x0 [expr {$ax1 + $edge}]
+        }
+        align_row $d $info $row $x0
+        set info [devinfo $d $chan $diffc $l $dum_nf $flip]
+        tie_dummy $info
+        lassign [dict get $info bb] bx0 - bx1 -
+        if {$side == 1} { rail_band $row $bx0 0 } else { rail_band $row $ax1 $bx1 }
+    }
+}
+
+# one nwell over both pfet rows from end to end: every pfet body is vdd, and a
+# single well leaves no well-to-well spacing between dummies, slices and references
+lassign [layer_bbox nwell -1000 -1000 2000 1000] nx0 ny0 nx1 ny1
+rect nwell $nx0 $ny0 $nx1 $ny1
+
+# ports, in the order of the schematic, on the bridges of the middle column
+proc port_label {name layer x0 y0 x1 y1} {
+    rect $layer $x0 $y0 $x1 $y1
+    label $name c $layer
+    port make
+}
+set lx0 [expr {$mx0 + 0.5}]
+set lx1 [expr {$mx0 + 1.5}]
+proc pad_y {info} { lassign [dict get $info pad] a b c d; return [mid $b $d] }
+port_label vdd metal2 $lx0 [expr {$mp_vdd - 0.5}] $lx1 [expr {$mp_vdd + 0.5}]
+port_label vss metal1 $lx0 [expr {[yrail $Ms] - 0.08}] $lx1 [expr {[yrail $Ms] + 0.08}]
+port_label vg metal1 $lx0 [expr {[pad_y $Mf] - 0.08}] $lx1 [expr {[pad_y $Mf] + 0.08}]
+port_label out metal2 $lx0 [expr {$mp_out - 0.5}] $lx1 [expr {$mp_out + 0.5}]
+port_label xd metal2 $lx0 [expr {$mf_xd - 0.15}] $lx1 [expr {$mf_xd + 0.15}]
+port_label xg metal1 $lx0 [expr {[pad_y $Mp] - 0.08}] $lx1 [expr {[pad_y $Mp] + 0.08}]
+port_label ibp metal1 $lx0 [expr {[pad_y $Mb] - 0.08}] $lx1 [expr {[pad_y $Mb] + 0.08}]
+port_label ibn metal1 $lx0 [expr {[pad_y $Ms] - 0.08}] $lx1 [expr {[pad_y $Ms] + 0.08}]
+
+select top cell
+lassign [select bbox] ax0 ay0 ax1 ay1
+select clear
+puts [format "ssf_array: %.2f x %.2f um, %.0f um2" [expr {$ax1 - $ax0}] [expr {$ay1 - $ay0}] \
+    [expr {($ax1 - $ax0) * ($ay1 - $ay0)}]]
+
+file mkdir build/layout
+gds write build/layout/ssf_array.gds
+quit -noprompt

@@ -4,15 +4,18 @@ TerraceRail is a programmable pixel-reset rail driver for a CMOS image sensor, a
 
 ```
  vref --[gain_trim]--+-----------+
-                     | string_dac|  tap   +-----------+  vg   +----------+  out
- code[2:0] -[driver]-+ 18 units  +------->| +         |------>| ssf_core |---+--- pin --2 ohm--+-- load
- trim[3:0] -[driver]-+ 8 taps    |   fb ->| - error   |       | 8 slices |   |                   1 nF
-                     +-----------+        |   amp     |       +----------+   |
-                                          +-----^-----+                      |
-            ibias --[bias_mirrors]--------------+----- core biases    [sense_divider] 2/3
+                     | string_dac|  tap   +-----------+  vg   +-----------+  out
+ code[2:0] -[driver]-+ 18 units  +------->| +         |------>| ssf_array |---+--- pin --2 ohm--+-- load
+ trim[3:0] -[driver]-+ 8 taps    |   fb ->| - error   |   |   | 8 slices  |   |                   1 nF
+                     +-----------+        |   amp     |   |   +-----------+   |
+                                          +-----^-----+   |     xd=xg |       |
+                                                |     +---+-----------+--+    |
+            ibias --[bias_mirrors]--------------+-----| ssf_network      |    |
+                     bias_ok, bias_low -------------->| Rz, Cz, Cvg, hold|  [sense_divider] 2/3
+                                                      +------------------+
 ```
 
-This release is a first cut of the whole driver at transistor level. Every row is met at the three corners on the schematic, with estimated wire loads. The output core is not drawn yet, so the two rows that the specification gives on the extracted core are judged on the schematic, and the level model does not exist yet.
+This release is a first cut of the whole driver at transistor level, with the output array drawn in Magic. Every row of the specification but the model's is met at the three corners, with the output array simulated from its extracted layout (capacitance only) and the other blocks from their schematics with estimated wire loads between blocks. The level model, the production trim and the datasheet do not exist yet.
 
 ## Pins
 
@@ -27,26 +30,43 @@ This release is a first cut of the whole driver at transistor level. Every row i
 
 ## Results
 
-Every figure below comes from the schematic netlists with estimated wire loads, simulated by `signoff sim signoff/terracerail.toml BENCH --corner CORNER` (one bench at one corner). The whole sign-off of `make test` on a clean clone gave the same worst figures, and took 70 s of wall time on 8 cores. The typical column is the tt corner. The worst column is the worst of tt, ss_cold (ss, 3.135 V, -20 C) and ff_hot (ff, 3.465 V, 85 C). Mismatch rows use 40 fixed-seed samples at tt at each end of the reference spread.
+Every figure below comes from one run of the whole sign-off, `signoff run signoff/terracerail.toml` on 2026-12-24, which took 15 min 50 s of wall time on 8 cores. In it the output array (`ssf_array`) is simulated from its layout as extracted by Magic with wiring capacitance, and every other block from its schematic, with estimated wire loads on the routes between blocks. The rows marked *extracted* are the ones that the specification asks on the extracted array. The typical column is the tt corner. The worst column is the worst of tt, ss_cold (ss, 3.135 V, -20 C, high R and C) and ff_hot (ff, 3.465 V, 85 C, low R and C), and the margin is its distance to the limit. Mismatch rows use 40 fixed-seed samples at tt at each end of the reference spread.
 
-| Row | Limit | Typical | Worst | Bench |
+| Row | Limit | Typical | Worst | Margin | Bench |
+|---|---|---|---|---|---|
+| Level error after trim, every code, 0 and 10 mA, vref 1.182 to 1.218 V | 10 mV | 2.84 mV | 2.84 mV (tt) | 7.16 mV | level |
+| Level error after trim, 40 mismatch samples | 10 mV | 3.15 mV | 3.15 mV | 6.85 mV | level |
+| Level before trim at the 1.5 V code, mean and 3 sigma (stretch) | none | -20.1 +- 7.3 mV at 1.182 V, +25.0 +- 7.3 mV at 1.218 V | | | level |
+| Model against transistors on level | 3 mV | not built | | | none yet |
+| Codes held through power-up, code walk and row-reset pulses | 8 | 8 | 8 | 0 | function |
+| Start-up from the supply ramp to within 5 mV | 20 us | 10.1 us | 10.1 us (ff_hot) | 9.9 us | function |
+| Undershoot on the 0 to 10 mA step, *extracted* | 80 mV | 56.0 mV | 69.0 mV (ff_hot, 1.0 V code) | 11.0 mV | step |
+| Undershoot, stretch | 40 mV | 56.0 mV | 69.0 mV | missed by 29.0 mV | step |
+| Recovery to within 5 mV, *extracted* | 500 ns | 105 ns | 122 ns (ff_hot, 1.0 V code) | 378 ns | step |
+| Adjacent-code change, no load, to within 5 mV | 1000 ns | 643 ns | 735 ns (ff_hot) | 265 ns | codestep |
+| Phase margin of the outer loop, 0 and 10 mA, every code | 45 deg | 83.3 deg | 68.9 deg (ff_hot, no load) | 23.9 deg | loop_outer |
+| Crossover of the outer loop | 1 to 3 MHz | 1.29 to 1.74 MHz | 1.17 to 2.55 MHz | 0.17 MHz low, 0.45 MHz high | loop_outer |
+| Phase margin of the shunt loop, 0 and 10 mA, every code | 45 deg | 53.2 deg | 53.2 deg (tt, 10 mA) | 8.2 deg | loop_inner |
+| Supply rejection at 100 kHz, 10 mA | 30 dB | 36.6 dB | 36.0 dB (ss_cold) | 6.0 dB | psrr |
+| Quiescent current, no load, worst code | 1.6 mA | 564 uA | | 1.04 mA | iq |
+| Output noise 10 Hz to 1 MHz from .noise (stretch) | 150 uV | 79.7 uV | 90.3 uV (ff_hot) | 59.7 uV | noise |
+| Output while the bias is absent, arrives and after, codes 0 and 7 (project row) | 1.71 V | 1.7028 V | 1.7033 V (ss_cold, 1.7 V code) | 6.7 mV | biasloss |
+| Settling after the bias arrives, to within 5 mV (project row) | 20 us | 2.83 us | 2.84 us (ss_cold, 1.0 V code) | 17.2 us | biasloss |
+| Current the drawn array sources at 1.7 V, shunt node 0.15 V above (array configuration, *extracted*) | 10.4 mA | | 25.3 mA (ss_cold) | 14.9 mA | array_source |
+
+Figures with no row, from the same run:
+
+| Figure | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|
-| Level error after trim, every code, 0 and 10 mA, vref 1.182 to 1.218 V | 10 mV | 2.84 mV | 2.84 mV (tt) | level |
-| Level error after trim, 40 mismatch samples | 10 mV | 3.17 mV | 3.17 mV | level |
-| Level before trim at the 1.5 V code, mean and 3 sigma (stretch) | none | -20.1 +- 7.3 mV at 1.182 V, +25.0 +- 7.3 mV at 1.218 V | | level |
-| Model against transistors on level | 3 mV | not built | | none yet |
-| Codes held through power-up, code walk and row-reset pulses | 8 | 8 | 8 | function |
-| Start-up from the supply ramp to within 5 mV | 20 us | 10.1 us | 10.1 us | function |
-| Undershoot on the 0 to 10 mA step (schematic, the row asks the extracted core) | 80 mV | 61.6 mV | 77.4 mV (ff_hot) | step |
-| Undershoot, stretch | 40 mV | 61.6 mV | 77.4 mV | step |
-| Recovery to within 5 mV (schematic, the row asks the extracted core) | 500 ns | 111 ns | 372 ns (ff_hot) | step |
-| Adjacent-code change, no load, to within 5 mV | 1000 ns | 634 ns | 930 ns (ff_hot) | codestep |
-| Phase margin of the outer loop, 0 and 10 mA, every code | 45 deg | 76.5 deg | 58.2 deg (ff_hot, no load) | loop_outer |
-| Crossover of the outer loop | 1 to 3 MHz | 1.44 to 1.92 MHz | 1.37 to 2.48 MHz | loop_outer |
-| Phase margin of the shunt loop, 0 and 10 mA, every code | 45 deg | 53.8 deg | 53.4 deg (ss_cold, 10 mA) | loop_inner |
-| Supply rejection at 100 kHz, 10 mA | 30 dB | 36.7 dB | 36.1 dB (ss_cold) | psrr |
-| Quiescent current, no load, worst code | 1.6 mA | 559 uA | | iq |
-| Output noise 10 Hz to 1 MHz from .noise (stretch) | 150 uV | 82.4 uV | 92.9 uV (ff_hot) | noise |
+| Overshoot when the 10 mA load steps back to 0 (*extracted*) | 45.2 mV | 33.6 mV | 63.6 mV | step |
+| Settling to within 5 mV after that release (*extracted*) | 566 ns | 299 ns | 683 ns | step |
+| Release overshoot after each 1 us row-reset pulse, worst code | 45.6 mV | 33.9 mV | 64.4 mV | function |
+| Follower drain-source voltage at 10 mA, 1.7 V code | 0.54 V | 0.24 V | 0.86 V | step |
+| Output while the bias is absent | 0.081 V | 0.022 V | 0.165 V | biasloss |
+
+The release is pulled down by the class-A sinks alone; its cure is the class-AB sinking path of later work. The drawn array is 313 x 53.5 um (`doc/ssf_array.png`, made by `make picture`). Its own configuration, `signoff run signoff/ssf_array.toml`, passes Magic's and KLayout's DRC with no errors and LVS, and judges the current row above.
+
+The crossings (slow and cold, fast and hot at low supply, and the resistors and capacitors against the transistors) were run once outside CI; `doc/crossings.rst` records the run and its results.
 
 Rows still open, and parts not built yet, are listed in `signoff/pending`, which CI prints.
 
@@ -56,12 +76,15 @@ The project needs the `signoff` command, which holds every row of the specificat
 
 ## Use
 
-On a fresh machine with the PDK under `$PDK_ROOT`, ngspice, xschem and `signoff`:
+On a fresh machine with the PDK under `$PDK_ROOT`, ngspice, xschem, Magic and `signoff` (which runs Magic, Netgen and KLayout itself):
 
 | Command | What it does |
 |---|---|
 | `make levels` | installs the Python packages, netlists the schematics and runs the whole driver at typical, printing its eight levels |
-| `make test` | installs the Python packages, checks the schematics against their cell files, runs the Python tests and the whole sign-off, and prints the pending list and the sign-off's wall time |
+| `make layout` | draws the output array with `layout/ssf_array.tcl` in Magic, in batch, and writes `build/layout/ssf_array.gds` |
+| `make picture` | renders the array to `doc/ssf_array.png` with KLayout's Python module (`$PYTHON_EXE`) |
+| `make crossings` | runs each block's shortest bench once at the four crossings of `benches/crossings.toml`, outside CI, into `build/crossings.log` |
+| `make test` | installs the Python packages, checks the schematics against their cell files, runs the Python tests, draws the array and runs the array's sign-off and the whole sign-off, and prints the pending list and the wall time |
 
 `.ci/run` installs the system packages it needs and calls `make test`.
 
@@ -72,9 +95,10 @@ On a fresh machine with the PDK under `$PDK_ROOT`, ngspice, xschem and `signoff`
 | `xschem/cells` | the leaf cells, a device a line with the reason for each size |
 | `xschem` | the xschem schematics typed out from the cell files by `xschem/draw.py`; `make schematics` writes them again |
 | `spice` | the levels above the leaf cells: `terracerail_open.spice` with both loop break points brought out, `terracerail.spice` with the pins only |
-| `benches` | the ngspice testbenches, the level bench and the measurement code |
-| `signoff` | the sign-off configuration, the locked copy of the limits and the pending list |
+| `layout` | the Magic script that draws the output array from the kit's device generators, and the script that renders its picture |
+| `benches` | the ngspice testbenches, the level bench, the measurement code and the crossings' corners |
+| `signoff` | the sign-off configurations of the driver and of the drawn array, the locked copy of the limits and the pending list |
 | `tests` | the Python tests, their input decks in `tests/cases` and the planted faults in `tests/faults` |
-| `doc` | the design review, the design notes and the records of attempts on rows out of reach |
+| `doc` | the design review, the design notes, the crossings, the array's picture and the records of attempts on rows out of reach |
 
 The output stage follows the super source follower of the paper "Current driver dedicated to power amplifiers" (B. Machado, A. Mariano, B. Leite, UFPR; in Portuguese), section III.B.
