@@ -2,12 +2,12 @@ Design review
 =============
 
 The plan was reviewed before any circuit was drawn, and again later from the
-specification and the plan alone. When the output array was split for
-drawing, and the bias-loss and windup cures were planned, the changed plan
-was reviewed once more by a reviewer who had no part in it (N1 to N4). Each finding below names the failing case
-that was worked through, how serious it is, what was changed, and the test or
-run that now covers it. Figures quoted as results come from the runs named in
-the design notes.
+specification and the plan alone. When the output array was split for drawing,
+and the bias-loss and windup cures were planned, the changed plan went to one
+more independent review, which had no part in them (N1 to N4). Each finding
+below names the failing case that was worked through, how serious it is, what
+was changed, and the test or run that now covers it. Figures quoted as results
+come from the runs named in the design notes.
 
 .. list-table::
    :header-rows: 1
@@ -50,7 +50,7 @@ the design notes.
        hour on 8 cores.
      - medium
      - The pre-trim spread shares the mismatch runs, and a level run is one
-       ngspice session of operating points.
+       ngspice run of operating points.
      - ``.ci/run`` prints the wall time of the sign-off.
    * - R4
      - Noise read through fully-on switches. The PDK gives a fully-on
@@ -152,14 +152,14 @@ the design notes.
    * - N1
      - The replica limit keeps the Miller integrator integrating behind
        the clamp, and its floor slows the gate when the error reverses:
-       code change 930 to 1174 ns on the reviewer's copy, 1217 ns on a
+       code change 930 to 1174 ns on the review's scratch copy, 1217 ns on a
        second scratch copy.
      - high
      - Limit dropped; windup cured in the compensation (F2).
      - ``code_change`` at every corner.
    * - N2
      - The replica limit doubles the release overshoot at ff_hot (64 to
-       140 mV, settling 0.60 to 3.3 us on the reviewer's copy).
+       140 mV, settling 0.60 to 3.3 us on the review's scratch copy).
      - high
      - Limit dropped.
      - ``release_overshoot_mv`` and ``release_settle_ns`` of the step
@@ -172,7 +172,7 @@ the design notes.
      - None needed.
    * - N4
      - Start-up overshoot when the bias arrives late at the 1.7 V code:
-       1.783 V at ff_hot and 1.773 V at ss_cold on the reviewer's copy,
+       1.783 V at ff_hot and 1.773 V at ss_cold on the review's scratch copy,
        with the hold in place and the old compensation.
      - high
      - With the new compensation the peak at the 1.7 V code is 1.7033 V
@@ -181,7 +181,7 @@ the design notes.
      - ``bias_loss_peak`` at codes 0 and 7, every corner and the
        crossings.
 
-What the reviewer checked and found in order: the hold while the bias is
+What the review checked and found in order: the hold while the bias is
 absent (at most 0.16 V), the quiescent current (560 to 570 uA), and the
 replica threshold (30 mV at ss_cold, 22 mV at ff_hot). What it did not check:
 phase margin with the larger Rz, mismatch, the crossings and the extracted

@@ -27,8 +27,8 @@ set dum_nf 2                                ;# fingers of each dummy, at its row
 # (layer via of the same LEF). out and vdd run along the pass-device row on
 # metal2 straps sized for 10 mA at the port with 25% margin:
 # 10 mA / 2.8 mA/um * 1.25 = 4.5 um. A slice feeds 1.25 mA into each strap
-# through one via1 column on each of its 25 drain (or source) fingers, far more
-# than the 5 cuts that 1.25 mA needs.
+# through a via1 on each of its 20 drain (or 21 source) fingers, each a column
+# of cuts across the strap, far more than the 5 cuts that 1.25 mA needs.
 set j_m12 2.8
 set i_port 10.0
 set i_slice 1.25
