@@ -229,3 +229,15 @@ Simulated finger by finger, the extracted array holds 678 transistors in
 place of the schematic's 42, and the sign-off's wall time went from
 70 s to about 16 minutes on 8 cores, most of it in the mismatch runs of the
 level bench.
+
+Late bias at the ss_low_rc crossing
+-----------------------------------
+
+At the ss_low_rc crossing (ss, 3.135 V, -20 C, low resistors and
+capacitors) the output rises to 1.718 V at the 1.7 V code when the bias
+arrives, over the project's 1.71 V bound. The input pair's tail follows the
+sense node up as the follower gate slews, and couples into the tap through
+the input devices' gate capacitance; the loop follows the raised tap past
+the level. A later release of the hold and input-pair wells at vdd did not
+mend it (``doc/attempts/bias_loss_crossing.rst``). Not fixed; listed in
+``signoff/pending``.

@@ -66,13 +66,13 @@ Figures with no row, from the same run:
 
 The release is pulled down by the class-A sinks alone; its cure is the class-AB sinking path of later work. The drawn array is 313 x 53.5 um (`doc/ssf_array.png`, made by `make picture`). Its own configuration, `signoff run signoff/ssf_array.toml`, passes Magic's and KLayout's DRC with no errors and LVS, and judges the current row above.
 
-The crossings (slow and cold, fast and hot at low supply, and the resistors and capacitors against the transistors) were run once outside CI; `doc/crossings.rst` records the run and its results.
+The crossings (slow and cold, fast and hot at low supply, and the resistors and capacitors against the transistors) were run once outside CI by `make crossings`; `doc/crossings.rst` records the run and its results. Every row that their benches judge is met there except the project's bias-loss peak at ss_low_rc (ss, 3.135 V, -20 C, low R and C): 1.718 V against 1.71 V at the 1.7 V code. That miss is listed in `signoff/pending`.
 
 Rows still open, and parts not built yet, are listed in `signoff/pending`, which CI prints.
 
 ## Sign-off
 
-The project needs the `signoff` command, which holds every row of the specification to its limit over the corners and mismatch samples and plants the listed faults. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failures that are all on the pending list.
+The project needs the `signoff` command, which holds every row of the specification to its limit over the corners and mismatch samples and plants the listed faults. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failures that are all on the pending list. `make test` runs the drawn array's configuration, whose last line is SIGNOFF PASS, and then the driver's, whose last line is SIGNOFF OPEN while the model's row is open.
 
 ## Use
 
