@@ -21,10 +21,10 @@ sign-off's time, and the production trim replaces it.
 Results
 -------
 
-From ``make crossings`` on 2026-12-24, with the output array simulated from
-its extracted layout (capacitance only) and every other block from its
-schematic. Each cell gives the range over the codes and loads that the row
-names.
+From ``make crossings`` on 2026-12-24, run after the last change to the
+circuit and the layout, with the output array simulated from its extracted
+layout (capacitance only) and every other block from its schematic. Each
+cell gives the range over the codes and loads that the row names.
 
 .. list-table::
    :header-rows: 1
@@ -40,35 +40,35 @@ names.
      - 8
      - 8
    * - Start-up, us (at most 20)
-     - 10.08
+     - 10.09
      - 10.10
      - 10.06
-     - 10.15
+     - 10.16
    * - Undershoot, mV (at most 80)
-     - 46.1 to 47.3
-     - 68.4 to 69.2
-     - 48.0 to 49.0
-     - 64.3 to 65.1
+     - 46.2 to 47.3
+     - 68.5 to 69.3
+     - 48.1 to 49.0
+     - 64.4 to 65.2
    * - Recovery, ns (at most 500)
-     - 65 to 82
-     - 111 to 123
-     - 70 to 83
-     - 108 to 138
+     - 64 to 81
+     - 110 to 123
+     - 69 to 83
+     - 106 to 138
    * - Code change, ns (at most 1000)
-     - 522 to 594
-     - 455 to 745
+     - 521 to 594
+     - 454 to 745
      - 419 to 644
-     - 500 to 760
+     - 378 to 760
    * - Outer-loop margin, deg (at least 45)
-     - 88.0 to 113.2
-     - 68.3 to 99.0
-     - 79.7 to 105.4
-     - 85.6 to 114.0
+     - 88.4 to 113.4
+     - 68.7 to 99.2
+     - 80.1 to 105.6
+     - 85.9 to 114.3
    * - Outer crossover, MHz (1 to 3)
      - 1.46 to 2.07
      - 1.15 to 1.43
      - 1.46 to 1.88
-     - 1.14 to 1.60
+     - 1.13 to 1.60
    * - Shunt-loop margin, deg (at least 45)
      - 55.1 to 88.3
      - 53.8 to 87.6
@@ -80,44 +80,52 @@ names.
      - 547 to 563
      - 553 to 566
    * - Bias-loss peak, V (at most 1.71, project row)
-     - 1.212 to 1.705
-     - 1.201 to 1.705
-     - **1.230 to 1.718, missed**
-     - 1.172 to 1.704
+     - 1.207 to 1.703
+     - 1.220 to 1.702
+     - 1.218 to 1.702
+     - 1.182 to 1.704
    * - Bias-loss settling, us (at most 20, project row)
-     - 2.03 to 2.93
-     - 1.95 to 2.67
-     - 1.86 to 2.96
-     - 2.55 to 2.62
+     - 3.56 to 4.14
+     - 3.10 to 3.71
+     - 3.23 to 3.97
+     - 3.75 to 3.84
    * - Release overshoot, mV (no row)
      - 36.1 to 36.2
      - 63.4 to 63.9
      - 39.7 to 39.8
-     - 53.1 to 53.6
+     - 53.2 to 53.6
    * - Release settling, ns (no row)
      - 311 to 364
-     - 671 to 674
-     - 414 to 434
-     - 694 to 721
+     - 672 to 681
+     - 431 to 435
+     - 692 to 722
 
-Every block works at every crossing, and every row of the specification that
-these benches judge is met there. Against the worst of the sign-off corners,
-the crossings give 0.2 mV more undershoot, 16 ns more recovery, 25 ns more
-code change (760 ns at ff_high_rc), 0.6 degrees less outer-loop margin and
+Every block works at every crossing, and every row that these benches judge
+is met there. Against the worst of the sign-off corners (README), the
+crossings give 0.3 mV more undershoot, 16 ns more recovery, about 25 ns more
+code change (760 ns at ff_high_rc), slightly less outer-loop margin and
 3.2 degrees less shunt-loop margin (50.0 degrees at ff_high_rc and 10 mA).
+No crossing was added to the sign-off's corners.
 
-The miss: bias arriving late at ss_low_rc
------------------------------------------
+The miss in the first run, and its mend
+---------------------------------------
 
-The project's bias-loss row is missed at ss_low_rc and the 1.7 V code: the
-output rises to 1.718 V, 8 mV over the 1.71 V bound, while it settles at
-1.702 V. When the hold lets go, the amplifier slews the follower gate at its
-Miller rate, about 2 V/us with the low capacitors, and the input pair's tail
-follows the sense node up by about 1.1 V. The tail couples into the tap
-through the input devices' gate capacitance, and the tap, with the string's
-tens of kilohms behind it, sits 30 to 50 mV above its level (45 to 75 mV at
-the output's scale) through the rise and recovers only after the output has
-passed its level. Two
-attempts, recorded in ``doc/attempts/bias_loss_crossing.rst``, did not mend
-it. The case is not a corner of the sign-off configuration, and the miss is
-listed in ``signoff/pending`` under ``bias_loss_crossing``.
+The first ``make crossings`` on 2026-12-24, before the soft start below,
+missed the project's bias-loss row at ss_low_rc and the 1.7 V code: the
+output rose to 1.718 V, 8 mV over the 1.71 V bound, and settled at 1.702 V.
+Every other row was met at every crossing in that run. When the hold let
+go, the amplifier slewed the follower gate at its Miller rate, about 2 V/us
+with the low capacitors, and the input pair's tail followed the sense node
+up by about 1.1 V. The tail coupled into the tap through the input devices'
+gate capacitance, the tap sat 30 to 50 mV above its level (45 to 75 mV at
+the output's scale) through the rise, and the loop followed it past the
+level.
+
+Three attempts are recorded in ``doc/attempts/bias_loss_crossing.rst``. The
+third mended it: a 9 pF capacitor from the amplifier's pmos bias node to vdd
+makes the amplifier's currents ramp up over about a microsecond when the
+bias arrives, so the output rises while the amplifier's slew rate is still
+low and meets its level without overshoot. The peak at the 1.7 V code is
+now the settled level at every corner and crossing (1.7037 V at worst, at
+ff_high_rc). At the 1.0 V code the output still rises to 1.18 to 1.22 V
+before it settles, under the row's bound; the design notes record it.

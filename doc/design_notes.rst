@@ -198,9 +198,9 @@ bench (supply ramp, bias absent until 40 us, then a 2 us edge, codes 0 and
 1.7033 V at the 1.7 V code, and settling within 5 mV of the level 2.0 to
 2.8 us after the bias arrives, at every corner of the sign-off run.
 
-At the 1.0 V code the output still rises to 1.197 to 1.207 V while the
-bias arrives before it settles to its level. Its cause was not traced in
-this work. The project's row bounds the output by the
+At the 1.0 V code the output still rises to about 1.2 V while the bias
+arrives, before it settles to its level (see the entry on the ss_low_rc
+crossing below for its cause). The project's row bounds the output by the
 highest level plus 10 mV, which this meets; no limit applies to the
 overshoot above the selected level.
 
@@ -214,16 +214,18 @@ the wells of the end slices than the 2 um that two thick-oxide nwells need
 rows from end to end, since every pfet body is at vdd. Every via1 on a
 finger had less than 0.03 um of metal1 beside it (via.5a), since the
 generator's finger metal is narrower than a via1 with its surround; each via
-now gets its own metal1 patch. The array then passed DRC and LVS. It is
-313 x 53.5 um.
+now gets its own metal1 patch. The array then passed DRC and LVS.
 
-The two mirror references sit in a column between slices 4 and 5, each in
-the row of the devices it feeds and drawn with the same finger, so that
-each reference lies at the centroid of the eight slices it feeds, four on
-each side, and a linear gradient along the row cancels. The reference fingers are not
-spread finger by finger among the slices: the sinks and bias sources have
-no row tighter than the shunt loop's margin and the undershoot, which the
-sign-off judges on the drawn array as it is.
+The mirror references were first drawn whole in one column between slices 4
+and 5. They are now split in halves, interdigitated with the slices: one
+half of each reference between slices 2 and 3, the other between slices 6
+and 7, each in the row of the devices it feeds and drawn with their finger,
+so that both references have their centroid at the array's centre. On the
+first build of that layout LVS found each reference at half its width: the
+kit's generator does not place a second use of an equal cell where one
+already sits, and both halves were generated at the origin before being
+moved. Each device is now generated at its own spot. The array is
+321.3 x 53.3 um.
 
 Simulated finger by finger, the extracted array holds 678 transistors in
 place of the schematic's 42, and the sign-off's wall time went from
@@ -234,10 +236,26 @@ Late bias at the ss_low_rc crossing
 -----------------------------------
 
 At the ss_low_rc crossing (ss, 3.135 V, -20 C, low resistors and
-capacitors) the output rises to 1.718 V at the 1.7 V code when the bias
-arrives, over the project's 1.71 V bound. The input pair's tail follows the
-sense node up as the follower gate slews, and couples into the tap through
-the input devices' gate capacitance; the loop follows the raised tap past
-the level. A later release of the hold and input-pair wells at vdd did not
-mend it (``doc/attempts/bias_loss_crossing.rst``). Not fixed; listed in
-``signoff/pending``.
+capacitors) the output rose to 1.718 V at the 1.7 V code when the bias
+arrived, over the project's 1.71 V bound. When the hold let go, the
+amplifier slewed the follower gate at its Miller rate; the input pair's tail
+followed the sense node up and coupled into the tap through the input
+devices' gate capacitance, and the loop followed the raised tap past the
+level. A later release of the hold made it worse, and input-pair wells at
+vdd gained 0.6 mV (``doc/attempts/bias_loss_crossing.rst``).
+
+The fix is a soft start: a 9 pF MIM capacitor from the amplifier's pmos bias
+node to vdd. When the bias arrives, the mirror's current must first pull
+that node down, so the amplifier's currents ramp up over about a
+microsecond and the output rises while its slew rate is still low. The peak
+at the 1.7 V code is now the settled level at every corner and crossing
+(``doc/crossings.rst``), and settling after the bias arrives takes 3.1 to
+4.3 us instead of 2.0 to 3.0 us. The capacitor also filters the
+amplifier's bias, and the supply rejection and noise moved by less than
+0.1 dB and 1 uV.
+
+At the 1.0 V code the output still rises to about 1.2 V when the bias
+arrives, and to 1.11 to 1.16 V at power-up in the ``function`` bench, before
+it settles: the tap, whose source resistance is highest at the bottom of the
+string, is kicked when the amplifier's bias arrives. No limit applies to it;
+it stays under the project's 1.71 V bound.

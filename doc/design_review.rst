@@ -112,7 +112,9 @@ come from the runs named in the design notes.
      - high
      - A bias detector in the bias mirrors holds the shunt node at vdd and
        the follower gates at vss while the bias is below about a fifth of
-       its value (design notes, bias loss).
+       its value, and a 9 pF capacitor on the amplifier's bias node ramps
+       its currents when the bias arrives, a soft start (design notes, bias
+       loss and the ss_low_rc crossing).
      - ``bias_loss_peak`` and ``bias_loss_settle`` on the ``biasloss``
        bench at every corner and at the crossings, codes 0 and 7.
    * - F2
@@ -175,9 +177,10 @@ come from the runs named in the design notes.
        1.783 V at ff_hot and 1.773 V at ss_cold on the review's scratch copy,
        with the hold in place and the old compensation.
      - high
-     - With the new compensation the peak at the 1.7 V code is 1.7033 V
-       at worst. At the 1.0 V code the output still rises to about 1.2 V
-       before it settles; no row applies to that (design notes, bias loss).
+     - With the new compensation and the soft start the peak at the 1.7 V
+       code is the settled level at every corner and crossing. At the
+       1.0 V code the output still rises to about 1.2 V before it settles;
+       no row applies to that (design notes, bias loss).
      - ``bias_loss_peak`` at codes 0 and 7, every corner and the
        crossings.
 

@@ -1,5 +1,8 @@
 # Output-stage transistor array ssf_array: eight ssf_slice instances, the two
-# mirror references between slices 4 and 5, and dummies at both ends of each row.
+# mirror references split in halves and interdigitated with the slices (one half
+# of each between slices 2 and 3, the other between slices 6 and 7, so that each
+# reference has its centroid at the array's centre), and dummies at both ends of
+# each row.
 # Batch run from the project's root:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/ssf_array.tcl
 # writes build/layout/ssf_array.gds.
@@ -16,8 +19,8 @@ set mf_w 200;  set mf_l 1;   set mf_nf 20   ;# native follower
 set mb_w 65;   set mb_l 2;   set mb_nf 13   ;# bias source
 set mp_w 1000; set mp_l 0.5; set mp_nf 40   ;# pass device
 set ms_w 18;   set ms_l 2;   set ms_nf 9    ;# sink
-set mbr_w 20;  set mbr_l 2;  set mbr_nf 4   ;# reference of every Mb (net ibp)
-set msr_w 4;   set msr_l 2;  set msr_nf 2   ;# reference of every Ms (net ibn)
+set mbr_w 10;  set mbr_l 2;  set mbr_nf 2   ;# each half of the reference of every Mb (net ibp)
+set msr_w 2;   set msr_l 2;  set msr_nf 1   ;# each half of the reference of every Ms (net ibn)
 set dum_nf 2                                ;# fingers of each dummy, at its row's finger width
 
 # ---- current density ----
@@ -83,8 +86,12 @@ proc place_at {name x y} {
     select clear
 }
 # a generated device at the origin; flip 1 puts the gate contacts at the bottom
+# Each device is generated at its own spot below the array, since the generator
+# does not place a second use of a cell where an equal one already sits.
+set ::spot 0
 proc device {gen name w l nf flip {tie 0}} {
-    box 0 0 0 0
+    incr ::spot
+    box 0 [expr {-100 * $::spot}] 0 [expr {-100 * $::spot}]
     set fw [expr {double($w) / $nf}]
     magic::gencell sky130::sky130_fd_pr__$gen $name w $fw l $l nf $nf \
         guard 1 full_metal 1 topc 1 botc 0 viagb 100 viagt [expr {$tie ? 100 : 0}]
@@ -97,13 +104,19 @@ proc device {gen name w l nf flip {tie 0}} {
 }
 # measured geometry of a placed device
 proc devinfo {name chan diffc l nf flip} {
-    if {$nf < 2} {error "$name: the finger pitch is measured from two fingers or more"}
     lassign [inst_bbox $name] x0 y0 x1 y1
     lassign [layer_bbox $chan $x0 $y0 $x1 $y1] gx0 gy0 gx1 gy1
     lassign [layer_bbox $diffc $x0 $y0 $x1 $y1] cx0 cy0 cx1 cy1
     set pad [layer_bbox polycont $x0 $y0 $x1 $y1]
-    set p [expr {($gx1 - $gx0 - $l) / ($nf - 1)}]
-    set cw [expr {($cx1 - $cx0) - $nf * $p}]
+    if {$nf >= 2} {
+        set p [expr {($gx1 - $gx0 - $l) / ($nf - 1)}]
+        set cw [expr {($cx1 - $cx0) - $nf * $p}]
+    } else {
+        # one finger: the contact column left of the gate gives its width
+        lassign [layer_bbox $diffc $cx0 $cy0 [expr {$gx0 - 0.01}] $cy1] lx0 - lx1 -
+        set cw [expr {$lx1 - $lx0}]
+        set p [expr {($cx1 - $cx0) - $cw}]
+    }
     set strips {}
     for {set i 0} {$i <= $nf} {incr i} {
         lappend strips [q [expr {$gx0 + $l / 2.0 - $p / 2.0 + $i * $p}]]
@@ -271,58 +284,67 @@ foreach yy [list [yrail $Ms] [yrail $Mf]] { via12 $x_vss $yy; via23 $x_vss $yy }
 # ================= the array =================
 load ssf_array
 units microns
+# two reference columns, after slice 2 and after slice 6; each holds one half of
+# each reference, in the row of the devices that it feeds
 set wm 0
-device pfet_g5v0d10v5 Mbr $mbr_w $mbr_l $mbr_nf 1
-device nfet_g5v0d10v5 Msr $msr_w $msr_l $msr_nf 0
-foreach d {Mbr Msr} {
-    lassign [inst_bbox $d] x0 y0 x1 y1
-    set wm [expr {max($wm, $x1 - $x0 + 2 * $mid_margin)}]
+foreach c {1 2} {
+    device pfet_g5v0d10v5 Mbr$c $mbr_w $mbr_l $mbr_nf 1
+    device nfet_g5v0d10v5 Msr$c $msr_w $msr_l $msr_nf 0
+    foreach d [list Mbr$c Msr$c] {
+        lassign [inst_bbox $d] x0 y0 x1 y1
+        set wm [expr {max($wm, $x1 - $x0 + 2 * $mid_margin)}]
+    }
 }
 set wm [q $wm]
 for {set k 1} {$k <= 8} {incr k} {
-    set sx($k) [q [expr {($k - 1) * $ws + ($k > 4 ? $wm : 0)}]]
+    set sx($k) [q [expr {($k - 1) * $ws + ($k > 2 ? $wm : 0) + ($k > 6 ? $wm : 0)}]]
     box $sx($k) 0 $sx($k) 0
     getcell ssf_slice
     identify slice$k
     place_at slice$k $sx($k) 0
 }
-set mx0 [expr {4 * $ws}]
-set mx1 [expr {4 * $ws + $wm}]
-set ax1 [expr {8 * $ws + $wm}]
+set cx0(1) [expr {2 * $ws}]
+set cx0(2) [expr {6 * $ws + $wm}]
+set ax1 [expr {8 * $ws + 2 * $wm}]
 
-# references in the middle column, each on its row's rail
 proc align_row {name info row_info x0} {
     lassign [inst_bbox $name] bx0 by0 bx1 by1
     set dy [expr {[yrail $row_info] - [yrail $info]}]
     place_at $name $x0 [expr {$by0 + $dy}]
 }
-foreach {d row chan diffc l nf flip} [list Mbr $Mb $chan_p $diffc_p $mbr_l $mbr_nf 1 \
-                                          Msr $Ms $chan_n $diffc_n $msr_l $msr_nf 0] {
-    set info [devinfo $d $chan $diffc $l $nf $flip]
-    align_row $d $info $row [expr {$mx0 + ($wm - [width $info]) / 2.0}]
-    set R($d) [devinfo $d $chan $diffc $l $nf $flip]
+foreach c {1 2} {
+    set mx0 $cx0($c)
+    set mx1 [expr {$mx0 + $wm}]
+    # the references, each on its row's rail
+    foreach {d row chan diffc l nf flip} [list Mbr$c $Mb $chan_p $diffc_p $mbr_l $mbr_nf 1 \
+                                              Msr$c $Ms $chan_n $diffc_n $msr_l $msr_nf 0] {
+        set info [devinfo $d $chan $diffc $l $nf $flip]
+        align_row $d $info $row [expr {$mx0 + ($wm - [width $info]) / 2.0}]
+        set R($d) [devinfo $d $chan $diffc $l $nf $flip]
+    }
+    # bridges across the column
+    foreach d [list $Ms $Mf $Mb $Mp] {
+        gate_strap $d $mx0 $mx1
+        rail_band $d $mx0 $mx1
+    }
+    rect metal2 $mx0 [expr {$mf_xd - $m2_xd / 2}] $mx1 [expr {$mf_xd + $m2_xd / 2}]
+    rect metal2 $mx0 [expr {$mp_out - $strap_w / 2}] $mx1 [expr {$mp_out + $strap_w / 2}]
+    rect metal2 $mx0 [expr {$mp_vdd - $strap_w / 2}] $mx1 [expr {$mp_vdd + $strap_w / 2}]
+    # each reference: sources on the rail, drain strap to its own gate outside the ring
+    foreach d [list Mbr$c Msr$c] {
+        set info $R($d)
+        tie_strips $info 0
+        lassign [dict get $info bb] bx0 - bx1 -
+        lassign [dict get $info g] - gy0 - gy1
+        lassign [dict get $info pad] - py0 - py1
+        set yd [mid $gy0 $gy1]
+        set xj [expr {$bx1 + $mid_margin / 2}]
+        sd_strap $info 1 $bx0 [expr {$yd - $m2_small / 2}] [expr {$xj + 0.2}] [expr {$yd + $m2_small / 2}]
+        rect metal2 [expr {$xj - 0.2}] [expr {min($yd, [mid $py0 $py1])}] [expr {$xj + 0.2}] [expr {max($yd, [mid $py0 $py1])}]
+        via12 $xj [mid $py0 $py1]
+    }
 }
-# bridges across the middle column
-foreach d [list $Ms $Mf $Mb $Mp] {
-    gate_strap $d $mx0 $mx1
-    rail_band $d $mx0 $mx1
-}
-rect metal2 $mx0 [expr {$mf_xd - $m2_xd / 2}] $mx1 [expr {$mf_xd + $m2_xd / 2}]
-rect metal2 $mx0 [expr {$mp_out - $strap_w / 2}] $mx1 [expr {$mp_out + $strap_w / 2}]
-rect metal2 $mx0 [expr {$mp_vdd - $strap_w / 2}] $mx1 [expr {$mp_vdd + $strap_w / 2}]
-# each reference: sources on the rail, drain strap to its own gate outside the ring
-foreach d {Mbr Msr} {
-    set info $R($d)
-    tie_strips $info 0
-    lassign [dict get $info bb] bx0 - bx1 -
-    lassign [dict get $info g] - gy0 - gy1
-    lassign [dict get $info pad] - py0 - py1
-    set yd [mid $gy0 $gy1]
-    set xj [expr {$bx1 + $mid_margin / 2}]
-    sd_strap $info 1 $bx0 [expr {$yd - $m2_small / 2}] [expr {$xj + 0.2}] [expr {$yd + $m2_small / 2}]
-    rect metal2 [expr {$xj - 0.2}] [expr {min($yd, [mid $py0 $py1])}] [expr {$xj + 0.2}] [expr {max($yd, [mid $py0 $py1])}]
-    via12 $xj [mid $py0 $py1]
-}
+set mx0 $cx0(1)
 
 # dummies at both ends of each row, one row gap away from the end device
 set i 0
@@ -355,7 +377,7 @@ foreach {row gen chan diffc w l nf flip} [list \
 lassign [layer_bbox nwell -1000 -1000 2000 1000] nx0 ny0 nx1 ny1
 rect nwell $nx0 $ny0 $nx1 $ny1
 
-# ports, in the order of the schematic, on the bridges of the middle column
+# ports, in the order of the schematic, on the bridges of the first reference column
 proc port_label {name layer x0 y0 x1 y1} {
     rect $layer $x0 $y0 $x1 $y1
     label $name c $layer

@@ -6,6 +6,7 @@
 * bias references
 MP0 ibp ibp vdd vdd pfet_g5v0d10v5 W=18 L=3 nf=1 mult=1 ; 10 uA diode, unit of every pmos source
 MN0 ibn ibn vss vss nfet_g5v0d10v5 W=1.2 L=4 nf=1 mult=1 ; weak diode, cascode gate near 1.7 V
+Cs ibp vdd cap_mim_m3_1 W=30 L=30 MF=5 ; 9 pF, the amplifier's currents ramp up over about 1 us when the bias arrives, a soft start
 
 * input pair
 MP1 tail ibp vdd vdd pfet_g5v0d10v5 W=18 L=3 nf=1 mult=2 ; 20 uA tail

@@ -2,19 +2,25 @@
 .ipin vg
 .iopin out xd xg ibp ibn
 
-* slices 1 to 4
+* slices 1 and 2
 X1 vdd vss vg out xd xg ibp ibn ssf_slice
 X2 vdd vss vg out xd xg ibp ibn ssf_slice
+
+* first halves of the mirror references, placed between slices 2 and 3
+Mbr1 ibp ibp vdd vdd pfet_g5v0d10v5 W=10 L=2 nf=2 mult=1 ; follower bias reference, half of 10 uA, the finger of Mb
+Msr1 ibn ibn vss vss nfet_g5v0d10v5 W=2 L=2 nf=1 mult=1 ; sink reference, half of 10 uA, the finger of Ms
+
+* slices 3 to 6
 X3 vdd vss vg out xd xg ibp ibn ssf_slice
 X4 vdd vss vg out xd xg ibp ibn ssf_slice
-
-* mirror references, placed between slices 4 and 5
-Mbr ibp ibp vdd vdd pfet_g5v0d10v5 W=20 L=2 nf=4 mult=1 ; follower bias reference, 10 uA
-Msr ibn ibn vss vss nfet_g5v0d10v5 W=4 L=2 nf=2 mult=1 ; sink reference, 10 uA
-
-* slices 5 to 8
 X5 vdd vss vg out xd xg ibp ibn ssf_slice
 X6 vdd vss vg out xd xg ibp ibn ssf_slice
+
+* second halves, between slices 6 and 7, so each reference is centred on the array
+Mbr2 ibp ibp vdd vdd pfet_g5v0d10v5 W=10 L=2 nf=2 mult=1 ; follower bias reference, other half
+Msr2 ibn ibn vss vss nfet_g5v0d10v5 W=2 L=2 nf=1 mult=1 ; sink reference, other half
+
+* slices 7 and 8
 X7 vdd vss vg out xd xg ibp ibn ssf_slice
 X8 vdd vss vg out xd xg ibp ibn ssf_slice
 

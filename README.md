@@ -64,9 +64,9 @@ Figures with no row, from the same run:
 | Follower drain-source voltage at 10 mA, 1.7 V code | 0.54 V | 0.24 V | 0.86 V | step |
 | Output while the bias is absent | 0.081 V | 0.022 V | 0.165 V | biasloss |
 
-The release is pulled down by the class-A sinks alone; its cure is the class-AB sinking path of later work. The drawn array is 313 x 53.5 um (`doc/ssf_array.png`, made by `make picture`). Its own configuration, `signoff run signoff/ssf_array.toml`, passes Magic's and KLayout's DRC with no errors and LVS, and judges the current row above.
+The release is pulled down by the class-A sinks alone; its cure is the class-AB sinking path of later work. The drawn array is 321.3 x 53.3 um (`doc/ssf_array.png`, made by `make picture`), with each mirror reference split in halves between slices 2 and 3 and between slices 6 and 7. Its own configuration, `signoff run signoff/ssf_array.toml`, passes Magic's and KLayout's DRC with no errors and LVS, and judges the current row above.
 
-The crossings (slow and cold, fast and hot at low supply, and the resistors and capacitors against the transistors) were run once outside CI by `make crossings`; `doc/crossings.rst` records the run and its results. Every row that their benches judge is met there except the project's bias-loss peak at ss_low_rc (ss, 3.135 V, -20 C, low R and C): 1.718 V against 1.71 V at the 1.7 V code. That miss is listed in `signoff/pending`.
+The crossings (slow and cold, fast and hot at low supply, and the resistors and capacitors against the transistors) were run outside CI by `make crossings`; `doc/crossings.rst` records the runs and their results. The first run missed the project's bias-loss peak at ss_low_rc (ss, 3.135 V, -20 C, low R and C), 1.718 V against 1.71 V; a soft start on the amplifier's bias mended it, and the last run meets every row that its benches judge at every crossing.
 
 Rows still open, and parts not built yet, are listed in `signoff/pending`, which CI prints.
 
