@@ -101,10 +101,10 @@ cell gives the range over the codes and loads that the row names.
      - 692 to 722
 
 Every block works at every crossing, and every row that these benches judge
-is met there. Against the worst of the sign-off corners (README), the
-crossings give 0.3 mV more undershoot, 16 ns more recovery, about 25 ns more
-code change (760 ns at ff_high_rc), slightly less outer-loop margin and
-3.2 degrees less shunt-loop margin (50.0 degrees at ff_high_rc and 10 mA).
+is met there. Against the worst of the sign-off corners (the README's
+results), the crossings give 0.2 mV more undershoot, 16 ns more recovery,
+about 25 ns more code change (760 ns at ff_high_rc), 0.5 degrees less
+outer-loop margin and 3.2 degrees less shunt-loop margin (50.0 degrees at ff_high_rc and 10 mA).
 No crossing was added to the sign-off's corners.
 
 The miss in the first run, and its mend

@@ -91,8 +91,8 @@ The cure is in the compensation: the nulling resistor went from 12 to
 amplifier's zero from about 1.7 to about 1.2 MHz and lowers the gain that
 winds up while the follower is cut off. In the sign-off run that also drew
 the output array (table in the README), ``code_change`` is 735 ns at ff_hot,
-683 ns at ss_cold and 643 ns at tt, the outer loop keeps 68.9 degrees at
-worst (ff_hot, no load) and crosses over between 1.17 and 2.55 MHz.
+683 ns at ss_cold and 643 ns at tt, the outer loop keeps 69.2 degrees at
+worst (ff_hot, no load) and crosses over between 1.16 and 2.56 MHz.
 
 Amplifier offset under mismatch
 -------------------------------
@@ -175,7 +175,7 @@ estimate, 45 mV at ss_cold and 55 mV at tt, within the specification's
 current budgets (the whole driver draws at most 564 uA with no load in the
 sign-off run). Once drawn, the array's own wiring on the shunt node
 extracted at 0.32 pF on xd and 0.72 pF on xg, below the estimate; with
-0.15 pF of route left as an estimate, the sign-off run gives 69.0 mV at
+0.15 pF of route left as an estimate, the sign-off run gives 69.1 mV at
 ff_hot, 56.0 mV at tt and 45.9 mV at ss_cold on the extracted array, with
 the shunt loop at 53.2 degrees at worst (tt, 10 mA).
 
@@ -195,8 +195,9 @@ vdd, which keeps the pass device off, and a small nfet holds the follower
 gates at vss, so the follower cannot lift the output. The ``biasloss``
 bench (supply ramp, bias absent until 40 us, then a 2 us edge, codes 0 and
 7) gives an output of at most 0.165 V while the bias is absent, a peak of
-1.7033 V at the 1.7 V code, and settling within 5 mV of the level 2.0 to
-2.8 us after the bias arrives, at every corner of the sign-off run.
+1.7033 V at the 1.7 V code, and settling within 5 mV of the level 3.1 to
+4.3 us after the bias arrives, at every corner of the sign-off run (with
+the soft start described below; 2.0 to 3.0 us before it).
 
 At the 1.0 V code the output still rises to about 1.2 V while the bias
 arrives, before it settles to its level (see the entry on the ss_low_rc

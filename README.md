@@ -30,36 +30,36 @@ This release is a first cut of the whole driver at transistor level, with the ou
 
 ## Results
 
-Every figure below comes from one run of the whole sign-off, `signoff run signoff/terracerail.toml` on 2026-12-24, which took 15 min 50 s of wall time on 8 cores. In it the output array (`ssf_array`) is simulated from its layout as extracted by Magic with wiring capacitance, and every other block from its schematic, with estimated wire loads on the routes between blocks. The rows marked *extracted* are the ones that the specification asks on the extracted array. The typical column is the tt corner. The worst column is the worst of tt, ss_cold (ss, 3.135 V, -20 C, high R and C) and ff_hot (ff, 3.465 V, 85 C, low R and C), and the margin is its distance to the limit. Mismatch rows use 40 fixed-seed samples at tt at each end of the reference spread.
+Every figure below comes from one run of the whole sign-off, `signoff run signoff/terracerail.toml`, made by `.ci/run` on a clean clone on 2026-12-24, which took 1097 s (18 min 17 s) of wall time on 8 cores; the drawn array's own row comes from `signoff run signoff/ssf_array.toml` in the same CI run. In it the output array (`ssf_array`) is simulated from its layout as extracted by Magic with wiring capacitance, and every other block from its schematic, with estimated wire loads on the routes between blocks. The rows marked *extracted* are the ones that the specification asks on the extracted array. The typical column is the tt corner. The worst column is the worst of tt, ss_cold (ss, 3.135 V, -20 C, high R and C) and ff_hot (ff, 3.465 V, 85 C, low R and C), and the margin is its distance to the limit. Mismatch rows use 40 fixed-seed samples at tt at each end of the reference spread.
 
 | Row | Limit | Typical | Worst | Margin | Bench |
 |---|---|---|---|---|---|
 | Level error after trim, every code, 0 and 10 mA, vref 1.182 to 1.218 V | 10 mV | 2.84 mV | 2.84 mV (tt) | 7.16 mV | level |
-| Level error after trim, 40 mismatch samples | 10 mV | 3.15 mV | 3.15 mV | 6.85 mV | level |
-| Level before trim at the 1.5 V code, mean and 3 sigma (stretch) | none | -20.1 +- 7.3 mV at 1.182 V, +25.0 +- 7.3 mV at 1.218 V | | | level |
+| Level error after trim, 40 mismatch samples | 10 mV | 3.17 mV | 3.17 mV | 6.83 mV | level |
+| Level before trim at the 1.5 V code, mean and 3 sigma (stretch) | none | -19.6 +- 8.4 mV at 1.182 V, +25.5 +- 8.5 mV at 1.218 V | | | level |
 | Model against transistors on level | 3 mV | not built | | | none yet |
 | Codes held through power-up, code walk and row-reset pulses | 8 | 8 | 8 | 0 | function |
 | Start-up from the supply ramp to within 5 mV | 20 us | 10.1 us | 10.1 us (ff_hot) | 9.9 us | function |
-| Undershoot on the 0 to 10 mA step, *extracted* | 80 mV | 56.0 mV | 69.0 mV (ff_hot, 1.0 V code) | 11.0 mV | step |
-| Undershoot, stretch | 40 mV | 56.0 mV | 69.0 mV | missed by 29.0 mV | step |
-| Recovery to within 5 mV, *extracted* | 500 ns | 105 ns | 122 ns (ff_hot, 1.0 V code) | 378 ns | step |
+| Undershoot on the 0 to 10 mA step, *extracted* | 80 mV | 56.0 mV | 69.1 mV (ff_hot, 1.0 V code) | 10.9 mV | step |
+| Undershoot, stretch | 40 mV | 56.0 mV | 69.1 mV | missed by 29.1 mV | step |
+| Recovery to within 5 mV, *extracted* | 500 ns | 104 ns | 122 ns (ff_hot, 1.0 V code) | 378 ns | step |
 | Adjacent-code change, no load, to within 5 mV | 1000 ns | 643 ns | 735 ns (ff_hot) | 265 ns | codestep |
-| Phase margin of the outer loop, 0 and 10 mA, every code | 45 deg | 83.3 deg | 68.9 deg (ff_hot, no load) | 23.9 deg | loop_outer |
-| Crossover of the outer loop | 1 to 3 MHz | 1.29 to 1.74 MHz | 1.17 to 2.55 MHz | 0.17 MHz low, 0.45 MHz high | loop_outer |
+| Phase margin of the outer loop, 0 and 10 mA, every code | 45 deg | 83.7 deg | 69.2 deg (ff_hot, no load) | 24.2 deg | loop_outer |
+| Crossover of the outer loop | 1 to 3 MHz | 1.29 to 1.74 MHz | 1.16 to 2.56 MHz | 0.16 MHz low, 0.44 MHz high | loop_outer |
 | Phase margin of the shunt loop, 0 and 10 mA, every code | 45 deg | 53.2 deg | 53.2 deg (tt, 10 mA) | 8.2 deg | loop_inner |
 | Supply rejection at 100 kHz, 10 mA | 30 dB | 36.6 dB | 36.0 dB (ss_cold) | 6.0 dB | psrr |
 | Quiescent current, no load, worst code | 1.6 mA | 564 uA | | 1.04 mA | iq |
-| Output noise 10 Hz to 1 MHz from .noise (stretch) | 150 uV | 79.7 uV | 90.3 uV (ff_hot) | 59.7 uV | noise |
+| Output noise 10 Hz to 1 MHz from .noise (stretch) | 150 uV | 79.1 uV | 89.5 uV (ff_hot) | 60.5 uV | noise |
 | Output while the bias is absent, arrives and after, codes 0 and 7 (project row) | 1.71 V | 1.7028 V | 1.7033 V (ss_cold, 1.7 V code) | 6.7 mV | biasloss |
-| Settling after the bias arrives, to within 5 mV (project row) | 20 us | 2.83 us | 2.84 us (ss_cold, 1.0 V code) | 17.2 us | biasloss |
+| Settling after the bias arrives, to within 5 mV (project row) | 20 us | 3.97 us | 4.25 us (ss_cold, 1.0 V code) | 15.8 us | biasloss |
 | Current the drawn array sources at 1.7 V, shunt node 0.15 V above (array configuration, *extracted*) | 10.4 mA | | 25.3 mA (ss_cold) | 14.9 mA | array_source |
 
 Figures with no row, from the same run:
 
 | Figure | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|
-| Overshoot when the 10 mA load steps back to 0 (*extracted*) | 45.2 mV | 33.6 mV | 63.6 mV | step |
-| Settling to within 5 mV after that release (*extracted*) | 566 ns | 299 ns | 683 ns | step |
+| Overshoot when the 10 mA load steps back to 0 (*extracted*) | 45.3 mV | 33.6 mV | 63.6 mV | step |
+| Settling to within 5 mV after that release (*extracted*) | 566 ns | 298 ns | 689 ns | step |
 | Release overshoot after each 1 us row-reset pulse, worst code | 45.6 mV | 33.9 mV | 64.4 mV | function |
 | Follower drain-source voltage at 10 mA, 1.7 V code | 0.54 V | 0.24 V | 0.86 V | step |
 | Output while the bias is absent | 0.081 V | 0.022 V | 0.165 V | biasloss |
