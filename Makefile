@@ -11,7 +11,7 @@ NETLISTS := $(CELLS:%=build/%.spice)
 all: netlists layout
 
 setup:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy matplotlib pytest
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
 
 netlists: $(NETLISTS)
 

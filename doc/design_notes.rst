@@ -196,8 +196,9 @@ gates at vss, so the follower cannot lift the output. The ``biasloss``
 bench (supply ramp, bias absent until 40 us, then a 2 us edge, codes 0 and
 7) gives an output of at most 0.165 V while the bias is absent, a peak of
 1.7033 V at the 1.7 V code, and settling within 5 mV of the level 3.1 to
-4.3 us after the bias arrives, at every corner of the sign-off run (with
-the soft start described below; 2.0 to 3.0 us before it).
+4.3 us after the bias arrives, at every corner of the sign-off run that
+CI made for the README's results (with the soft start described below;
+2.0 to 2.8 us in the earlier sign-off run without it).
 
 At the 1.0 V code the output still rises to about 1.2 V while the bias
 arrives, before it settles to its level (see the entry on the ss_low_rc
@@ -211,8 +212,8 @@ Drawing the output array
 The first build of the array failed Magic's and KLayout's DRC in two ways.
 The dummies at the ends of the pfet rows had wells of their own, closer to
 the wells of the end slices than the 2 um that two thick-oxide nwells need
-(nwell.8), and in two places closer than 1.27 um (nwell.2a); one nwell now covers both pfet
-rows from end to end, since every pfet body is at vdd. Every via1 on a
+(nwell.8), and in two places closer than 1.27 um (nwell.2a); one nwell now
+covers both pfet rows from end to end, since every pfet body is at vdd. Every via1 on a
 finger had less than 0.03 um of metal1 beside it (via.5a), since the
 generator's finger metal is narrower than a via1 with its surround; each via
 now gets its own metal1 patch. The array then passed DRC and LVS.
@@ -230,8 +231,8 @@ moved. Each device is now generated at its own spot. The array is
 
 Simulated finger by finger, the extracted array holds 678 transistors in
 place of the schematic's 42, and the sign-off's wall time went from
-70 s to about 16 minutes on 8 cores, most of it in the mismatch runs of the
-level bench.
+70 s to 16 to 18 minutes on 8 cores (1097 s in the run of the README's
+results), most of it in the mismatch runs of the level bench.
 
 Late bias at the ss_low_rc crossing
 -----------------------------------
