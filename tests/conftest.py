@@ -3,3 +3,5 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "trim"))
+sys.path.insert(0, str(ROOT / "model"))

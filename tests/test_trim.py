@@ -1,6 +1,8 @@
 import pytest
 
-from level import LevelError, bits, nominal, parse_level, pick_trim
+import math
+
+from trim import TRIM_STEP, LevelError, bits, nominal, parse_level, trim_code
 
 
 def test_parse_level_reads_the_pin():
@@ -41,26 +43,36 @@ def test_nominal_levels():
     assert nominal(7) == pytest.approx(1.7)
 
 
-def rising_levels(start, step):
-    return [start * (1 + step) ** trim for trim in range(16)]
+def at_code(code, level_at_centre):
+    return level_at_centre * (1 + TRIM_STEP) ** (code - 8)
 
 
-def test_pick_trim_finds_nearest_in_both_directions():
-    # a die 1.2% low needs about 3.6 steps up from trim 8 at 0.33% a step
-    low = rising_levels(1.5 * (1 - 0.012) / 1.0033 ** 8, 0.0033)
-    high = rising_levels(1.5 * (1 + 0.012) / 1.0033 ** 8, 0.0033)
-    assert pick_trim(low, 1.5) == 12
-    assert pick_trim(high, 1.5) == 4
+def test_trim_code_of_a_part_on_target():
+    # the nominal part lies midway between codes 7 and 8; ties go up
+    assert trim_code(1.5 * (1 + TRIM_STEP) ** 0.4) == 8
+    assert trim_code(1.5 * (1 + TRIM_STEP) ** 0.6) == 7
+    assert trim_code(1.5) == 8
 
 
-def test_pick_trim_does_not_depend_on_order_of_equal_distance():
-    levels = [1.49] * 16
-    levels[3], levels[9] = 1.501, 1.499
-    assert pick_trim(levels, 1.5) == 3
-    levels[3], levels[9] = 1.499, 1.501
-    assert pick_trim(levels, 1.5) == 3
+def test_trim_code_follows_the_sign_of_the_error():
+    # a part 1.2% low needs about 3.6 steps up, one 1.2% high as many down
+    assert trim_code(1.5 * (1 - 0.012)) == 12
+    assert trim_code(1.5 * (1 + 0.012)) == 4
 
 
-def test_pick_trim_needs_sixteen_levels():
+def test_trim_code_leaves_at_most_half_a_step():
+    for error in (-0.02, -0.011, -0.004, 0.0, 0.003, 0.009, 0.019):
+        measured = 1.5 * (1 + error)
+        code = trim_code(measured)
+        assert abs(math.log(at_code(code, measured) / 1.5)) <= math.log(1 + TRIM_STEP) / 2 + 1e-12
+
+
+def test_trim_code_clamps_at_both_ends():
+    assert trim_code(1.5 * 0.96) == 15
+    assert trim_code(1.5 * 1.04) == 0
+
+
+@pytest.mark.parametrize("measured", [float("nan"), float("inf"), 0.0, -1.5, 7.2, "1.5", None])
+def test_trim_code_refuses_a_garbled_measurement(measured):
     with pytest.raises(LevelError):
-        pick_trim([1.5] * 15, 1.5)
+        trim_code(measured)

@@ -1,0 +1,284 @@
+"""Block simulations that feed the level model, each an ngspice deck run in batch."""
+
+import re
+import subprocess
+import warnings
+from pathlib import Path
+
+import numpy as np
+
+from level import CODES, TRIMS, Blocks, ModelError, nominal
+
+ROOT = Path(__file__).resolve().parent.parent
+FAILURE = re.compile(r"(?i)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|iteration limit|singular matrix"
+                     r"|no such vector|can't find|not found")
+POINT = re.compile(r"^@ (\S+)((?: \S+)*)$")
+VALUE = re.compile(r"^(\S+) = (\S+)$")
+OUT_GRID = np.round(np.arange(0.85, 1.8501, 0.005), 6)
+LOADS = (0.0, 0.01)
+
+DRIVERS = [f"xdrive_{pin} vdd 0 {pin.replace('c', 'code').replace('t', 'trim')} {pin} {pin}b switch_driver"
+           for pin in ("c0", "c1", "c2", "t0", "t1", "t2", "t3")]
+
+
+def bits(value, count):
+    return [(value >> bit) & 1 for bit in range(count)]
+
+
+def pins(code, trim, vdd):
+    levels = [("vcode", bit, level) for bit, level in enumerate(bits(code, 3))]
+    levels += [("vtrim", bit, level) for bit, level in enumerate(bits(trim, 4))]
+    return [f"alter {name}{bit} dc={vdd * level:g}" for name, bit, level in levels]
+
+
+def deck(folder, name, header, netlist, lines, control):
+    path = Path(folder) / f"{name}.sp"
+    path.write_text("\n".join([f"* TerraceRail model block: {name}", f'.include "{header}"', f'.include "{netlist}"',
+                               *lines, ".control", "set num_threads=1", "set numdgt=12", *control, ".endc", ".end", ""]))
+    return path
+
+
+def run(path):
+    """Run a deck in batch; its standard output as lines, or ModelError."""
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, capture_output=True, text=True, timeout=1800)
+    lines = (result.stdout + result.stderr).splitlines()
+    path.with_suffix(".log").write_text("\n".join(lines) + "\n")
+    for line in lines:
+        if FAILURE.search(line):
+            raise ModelError(f"{path.name}: {line.strip()}")
+    if result.returncode:
+        raise ModelError(f"{path.name}: ngspice exited with {result.returncode}")
+    return lines
+
+
+def points(lines):
+    """The values printed after each '@ KEY ...' echo, as {(KEY, ...): {name: value}}."""
+    found, key = {}, None
+    for line in lines:
+        line = line.strip()
+        match = POINT.match(line)
+        if match:
+            key = (match[1], *match[2].split())
+            if key in found:
+                raise ModelError(f"point {key} was printed twice")
+            found[key] = {}
+            continue
+        match = VALUE.match(line)
+        if match and key is not None:
+            try:
+                found[key][match[1]] = float(match[2])
+            except ValueError:
+                raise ModelError(f"{match[1]} at {key} is not a number: {match[2]}") from None
+    return found
+
+
+def read_table(path, columns=2):
+    """A wrdata file of one sweep: the scale and each vector, as arrays."""
+    try:
+        with warnings.catch_warnings():
+            warnings.simplefilter("ignore")
+            data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise ModelError(f"{path}: {error}") from None
+    if data.shape[0] < 2 or data.shape[1] != columns or not np.all(np.isfinite(data)):
+        raise ModelError(f"{path}: expected a sweep of {columns} columns, got shape {data.shape}")
+    return data
+
+
+def crossing(x, y, target):
+    """The x at which y, monotonic over the sweep, passes target."""
+    x, y = np.asarray(x, dtype=float), np.asarray(y, dtype=float)
+    steps = np.diff(y)
+    if len(x) < 2 or not (np.all(steps > 0) or np.all(steps < 0)):
+        raise ModelError("the swept figure is not monotonic")
+    if not min(y[0], y[-1]) <= target <= max(y[0], y[-1]):
+        raise ModelError(f"{target:.6g} lies outside the sweep, {y[0]:.6g} to {y[-1]:.6g}")
+    order = np.argsort(y)
+    return float(np.interp(target, y[order], x[order]))
+
+
+def linear_at(x, y, at, span):
+    """Value and slope of y against x at x = at, fitted over |x - at| <= span."""
+    x, y = np.asarray(x, dtype=float), np.asarray(y, dtype=float)
+    near = np.abs(x - at) <= span
+    if np.count_nonzero(near) < 3:
+        raise ModelError(f"fewer than three points within {span:g} of {at:.6g}")
+    slope, value = np.polyfit(x[near] - at, y[near], 1)
+    return float(value), float(slope)
+
+
+class Bench:
+    """The block decks at one process corner and supply; each method runs at the listed temperatures."""
+
+    def __init__(self, folder, header, netlist, vdd, vref):
+        self.folder, self.header, self.netlist, self.vdd, self.vref = Path(folder), header, netlist, vdd, vref
+
+    def supply(self):
+        return [f"vsupply vdd 0 {self.vdd:g}"]
+
+    def bias(self):
+        return ["ibias 0 ibias 10u", "rbias ibias 0 10meg",
+                "xbias vdd 0 ibias ibp_core ibp_amp ibn_core ibn_amp bias_ok bias_low bias_mirrors"]
+
+    def reference(self, temps):
+        """Top of the string and the tap, every code at trim 8 and every trim at code 0."""
+        lines = [*self.supply(), f'.include "{ROOT}/benches/pins.inc"', ".param code=0 trim=8",
+                 f"vreference vref_source 0 {self.vref:g}", "rreference vref_source vref 1k", *DRIVERS,
+                 "xtrim vdd 0 vref top t0 t0b t1 t1b t2 t2b t3 t3b gain_trim",
+                 "xdac vdd 0 top tap c0 c0b c1 c1b c2 c2b string_dac",
+                 "* the amplifier's input and the route to it", "ctap tap 0 30f"]
+        control = []
+        settings = list(dict.fromkeys([(code, 8) for code in range(CODES)] + [(0, trim) for trim in range(TRIMS)]))
+        for temp in temps:
+            control.append(f"option temp={temp:g}")
+            for code, trim in settings:
+                control += [*pins(code, trim, self.vdd), "op", f"echo @ ref {temp:g} {code} {trim}",
+                            "print v(tap)", "print v(top)"]
+        found = points(run(deck(self.folder, "reference", self.header, self.netlist, lines, control)))
+        result = {}
+        for temp in temps:
+            def value(code, trim, name):
+                try:
+                    return found[("ref", f"{temp:g}", str(code), str(trim))][f"v({name})"]
+                except KeyError:
+                    raise ModelError(f"reference: no v({name}) at {temp} C, code {code}, trim {trim}") from None
+            ratio = np.array([value(code, 8, "tap") / value(code, 8, "top") for code in range(CODES)])
+            gain = np.array([value(0, trim, "top") / self.vref for trim in range(TRIMS)])
+            taps = {code: value(code, 8, "tap") for code in range(CODES)}
+            result[temp] = ratio, gain, taps
+        return result
+
+    def divider(self, temps):
+        lines = ["vout out 0 1.0", "xdivider out fb 0 sense_divider"]
+        control = []
+        for temp in temps:
+            control += [f"option temp={temp:g}"]
+            for code in range(CODES):
+                control += [f"alter vout dc={nominal(code):g}", "op", f"echo @ divider {temp:g} {code}", "print v(fb)"]
+        found = points(run(deck(self.folder, "divider", self.header, self.netlist, lines, control)))
+        try:
+            return {temp: np.array([found[("divider", f"{temp:g}", str(code))]["v(fb)"] / nominal(code)
+                                    for code in range(CODES)]) for temp in temps}
+        except KeyError as error:
+            raise ModelError(f"divider: a point is missing, {error}") from None
+
+    def follower(self, temps):
+        """The follower gate against the output with the shunt loop closed, at each load."""
+        lines = [*self.supply(), *self.bias(),
+                 "* the amplifier's bias branches end on the rails here",
+                 "vamp_p ibp_amp vdd 0", "vamp_n ibn_amp 0 0",
+                 "xarray vdd 0 vg out x x ibp_core ibn_core ssf_array",
+                 "xnetwork vdd 0 vg x bias_ok bias_low ssf_network",
+                 "xdivider out fb 0 sense_divider", "vgate vg 0 1.6", "iload out 0 0"]
+        control = []
+        for temp in temps:
+            control.append(f"option temp={temp:g}")
+            for index, load in enumerate(LOADS):
+                control += [f"alter iload dc={load:g}", "dc vgate 0.9 3.0 0.03",
+                            f"wrdata follower_{temp:g}_{index} v(out)"]
+        run(deck(self.folder, "follower", self.header, self.netlist, lines, control))
+        result = {}
+        for temp in temps:
+            tables = {}
+            for index, load in enumerate(LOADS):
+                data = read_table(self.folder / f"follower_{temp:g}_{index}")
+                vg, out = data[:, 0], data[:, 1]
+                used = (out > OUT_GRID[0] - 0.05) & (out < OUT_GRID[-1] + 0.05)
+                tables[load] = np.array([crossing(vg[used], out[used], level) for level in OUT_GRID]) - OUT_GRID
+            vg0 = np.array([nominal(code) + np.interp(nominal(code), OUT_GRID, tables[0.0]) for code in range(CODES)])
+            result[temp] = tables, vg0
+        return result
+
+    def amplifier(self, temps, taps, vg0, window=1e-3, step=8e-6, name="amplifier"):
+        """The inverting input at which vg passes vg0, from a sweep of the inverting input around each tap."""
+        lines = [*self.supply(), *self.bias(),
+                 "* the core's bias branches end on the rails here",
+                 "vcore_p ibp_core vdd 0", "vcore_n ibn_core 0 0",
+                 "xamp vdd 0 inp inn vg ibp_amp ibn_amp error_amp",
+                 "* the follower gates and the gate-hold capacitor", "cvg vg 0 22p",
+                 "vinp inp 0 0.8", "vinn inn 0 0.8"]
+        control = []
+        for temp in temps:
+            control.append(f"option temp={temp:g}")
+            for code in range(CODES):
+                centre = window[temp][code] if isinstance(window, dict) else taps[temp][code]
+                span = step * 120 if isinstance(window, dict) else window
+                control += [f"alter vinp dc={taps[temp][code]:.9f}",
+                            f"dc vinn {centre - span:.9f} {centre + span:.9f} {step:.4g}",
+                            f"wrdata {name}_{temp:g}_{code} v(vg)"]
+        run(deck(self.folder, name, self.header, self.netlist, lines, control))
+        result = {}
+        for temp in temps:
+            result[temp] = [read_table(self.folder / f"{name}_{temp:g}_{code}") for code in range(CODES)]
+        return result
+
+    def noise(self, temp, taps, balance, trim=8):
+        """Noise densities at the corner: the tap by code, the divider at fb, the amplifier at its input by code."""
+        sweep = "dec 20 10 1meg"
+        lines = [*self.supply(), *self.bias(), f'.include "{ROOT}/benches/pins.inc"', ".param code=0 trim=8",
+                 f"vreference vref_source 0 {self.vref:g} ac 1", "rreference vref_source vref 1k", *DRIVERS,
+                 "xtrim vdd 0 vref top t0 t0b t1 t1b t2 t2b t3 t3b gain_trim",
+                 "xdac vdd 0 top tap c0 c0b c1 c1b c2 c2b string_dac", "ctap tap 0 30f",
+                 "vout out 0 1.0 ac 1", "xdivider out fb 0 sense_divider", "cfb fb 0 40f",
+                 "vcore_p ibp_core vdd 0", "vcore_n ibn_core 0 0",
+                 "xamp vdd 0 inp inn vg ibp_amp ibn_amp error_amp", "cvg vg 0 22p",
+                 "vinp inp 0 0.8 ac 1", "vinn inn 0 0.8"]
+        control, analyses = [f"option temp={temp:g}"], 0
+        for code in range(CODES):
+            control += [*pins(code, trim, self.vdd), f"alter vinp dc={taps[code]:.9f}",
+                        f"alter vinn dc={balance[code]:.9f}", f"alter vout dc={nominal(code):g}"]
+            for name, output, source, vector in (("tap", "v(tap)", "vreference", "onoise_spectrum"),
+                                                 ("amplifier", "v(vg)", "vinp", "inoise_spectrum"),
+                                                 ("divider", "v(fb)", "vout", "onoise_spectrum")):
+                analyses += 1
+                control += [f"noise {output} {source} {sweep}",
+                            f"wrdata noise_{name}_{code} noise{2 * analyses - 1}.{vector}"]
+        run(deck(self.folder, "noise", self.header, self.netlist, lines, control))
+        result = {}
+        for code in range(CODES):
+            tables = [read_table(self.folder / f"noise_{name}_{code}") for name in ("tap", "amplifier", "divider")]
+            frequency = tables[0][:, 0]
+            if any(not np.allclose(table[:, 0], frequency) for table in tables):
+                raise ModelError(f"noise at code {code}: the three sweeps have different frequencies")
+            result[code] = frequency, *(table[:, 1] for table in tables)
+        return result
+
+    def blocks(self, temps):
+        reference = self.reference(temps)
+        beta = self.divider(temps)
+        follower = self.follower(temps)
+        taps = {temp: reference[temp][2] for temp in temps}
+        vg0 = {temp: follower[temp][1] for temp in temps}
+
+        # coarse sweep to find each balance, then a fine one around it
+        coarse = self.amplifier(temps, taps, vg0)
+        centres = {temp: [crossing(*balanced(data), vg0[temp][code]) for code, data in enumerate(coarse[temp])]
+                   for temp in temps}
+        fine = self.amplifier(temps, taps, vg0, window=centres, step=0.05e-6, name="amplifier_fine")
+
+        result, self.taps, self.balance = [], taps, {}
+        for temp in temps:
+            offset, gain = [], []
+            for code, data in enumerate(fine[temp]):
+                inn, vg = balanced(data)
+                # inn as a line in vg near vg0: its value is the offset, its slope -1/a
+                value, slope = linear_at(vg, inn, vg0[temp][code], 0.1)
+                if slope >= 0:
+                    raise ModelError(f"amplifier at {temp} C, code {code}: vg does not fall as inn rises")
+                offset.append(value - taps[temp][code])
+                gain.append(-1.0 / slope)
+            self.balance[temp] = [taps[temp][code] + offset[code] for code in range(CODES)]
+            ratio, trim_gain, _ = reference[temp]
+            result.append(Blocks(temp=temp, gain=trim_gain, ratio=ratio, beta=beta[temp], offset=np.array(offset),
+                                 a=np.array(gain), vg0=vg0[temp], out_grid=OUT_GRID,
+                                 vgs=follower[temp][0]).check())
+        return result
+
+
+def balanced(data):
+    """The part of an amplifier sweep between its output's rails, where vg falls with inn."""
+    inn, vg = data[:, 0], data[:, 1]
+    inside = (vg > 0.3) & (vg < 3.1)
+    if np.count_nonzero(inside) < 2:
+        raise ModelError("the amplifier's output never leaves its rails in the sweep")
+    return inn[inside], vg[inside]

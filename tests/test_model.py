@@ -1,0 +1,122 @@
+import math
+
+import numpy as np
+import pytest
+
+from blocks import OUT_GRID, crossing, linear_at, points, read_table
+from level import Blocks, Model, ModelError, fit_in_temperature, nominal, output_noise
+
+STEP = 0.00335
+
+
+def blocks(temp, offset=0.0, gain=1e4, vgs=0.6, regulation=0.05, beta=2 / 3):
+    # a tap of 1.0 V at code 5 and trim 8 from a 1.2 V reference, so 1.5 V at the output
+    trim_gain = 0.95 * (1 + STEP) ** (np.arange(16) - 8)
+    ratio = (2 / 3) * np.array([nominal(code) for code in range(8)]) / 1.2 / 0.95
+    return Blocks(temp=temp, gain=trim_gain, ratio=ratio, beta=np.full(8, beta), offset=np.full(8, offset),
+                  a=np.full(8, gain), vg0=np.array([nominal(code) + vgs for code in range(8)]), out_grid=OUT_GRID,
+                  vgs={0.0: np.full_like(OUT_GRID, vgs), 0.01: np.full_like(OUT_GRID, vgs + regulation)})
+
+
+def test_level_is_reference_times_ratio_and_trim_over_beta():
+    model = Model([blocks(27.0)])
+    assert model.level(5, 8, 1.2, 27.0) == pytest.approx(1.5, abs=1e-6)
+    assert model.level(0, 8, 1.2, 27.0) == pytest.approx(1.0, abs=1e-6)
+    assert model.level(5, 9, 1.2, 27.0) == pytest.approx(1.5 * (1 + STEP), abs=1e-6)
+    assert model.level(5, 8, 1.182, 27.0) == pytest.approx(1.5 * 1.182 / 1.2, abs=5e-6)
+
+
+def test_offset_and_divider_move_the_level_the_right_way():
+    # an inverting input that must sit 1 mV above the tap lifts the output by 1.5 mV
+    assert Model([blocks(27.0, offset=1e-3)]).level(5, 8, 1.2, 27.0) == pytest.approx(1.5015, abs=1e-6)
+    assert Model([blocks(27.0, offset=-1e-3)]).level(5, 8, 1.2, 27.0) == pytest.approx(1.4985, abs=1e-6)
+    assert Model([blocks(27.0, beta=0.6)]).level(5, 8, 1.2, 27.0) == pytest.approx(1.0 / 0.6, abs=5e-5)
+
+
+def test_load_regulation_is_the_gate_step_over_the_gain():
+    model = Model([blocks(27.0, gain=1e3, regulation=0.05)])
+    drop = model.level(5, 8, 1.2, 27.0) - model.level(5, 8, 1.2, 27.0, 0.01)
+    assert drop == pytest.approx(0.05 / 1e3 * 1.5, rel=2e-3)
+
+
+def test_temperature_terms_are_exact_at_the_simulated_points_and_quadratic_between():
+    points_ = [blocks(-20.0, offset=1e-3), blocks(27.0), blocks(85.0, offset=1e-3)]
+    model = Model(list(reversed(points_)))
+    assert model.level(5, 8, 1.2, -20.0) == pytest.approx(1.5015, abs=1e-6)
+    assert model.level(5, 8, 1.2, 27.0) == pytest.approx(1.5, abs=1e-6)
+    assert model.level(5, 8, 1.2, 85.0) == pytest.approx(1.5015, abs=1e-6)
+    assert 1.5 < model.level(5, 8, 1.2, 60.0) < 1.5015
+    with pytest.raises(ModelError):
+        model.level(5, 8, 1.2, 100.0)
+    with pytest.raises(ModelError):
+        fit_in_temperature([blocks(27.0), blocks(27.0)], 27.0)
+
+
+def test_incomplete_blocks_are_refused():
+    broken = blocks(27.0)
+    broken.offset = np.full(7, 0.0)
+    with pytest.raises(ModelError):
+        Model([broken])
+    broken = blocks(27.0)
+    broken.a[3] = math.nan
+    with pytest.raises(ModelError):
+        Model([broken])
+    with pytest.raises(ModelError):
+        Model([blocks(27.0)]).level(8, 8, 1.2, 27.0)
+    with pytest.raises(ModelError):
+        Model([blocks(27.0)]).level(5, 8, 1.2, 27.0, 0.005)
+
+
+def test_output_noise_sums_the_blocks_in_power_over_beta():
+    frequency = np.array([10.0, 1e6])
+    density, total = output_noise(frequency, [3e-9, 3e-9], [4e-9, 4e-9], [0.0, 0.0], 0.5)
+    assert density == pytest.approx([10e-9, 10e-9])
+    assert total == pytest.approx(10e-9 * math.sqrt(1e6 - 10))
+    with pytest.raises(ModelError):
+        output_noise(frequency, [3e-9, -3e-9], [0, 0], [0, 0], 0.5)
+    with pytest.raises(ModelError):
+        output_noise(frequency, [3e-9], [0, 0], [0, 0], 0.5)
+    with pytest.raises(ModelError):
+        output_noise(frequency[::-1], [3e-9, 3e-9], [0, 0], [0, 0], 0.5)
+
+
+def test_crossing_in_both_directions():
+    x = np.array([0.0, 1.0, 2.0])
+    assert crossing(x, [1.0, 2.0, 4.0], 3.0) == pytest.approx(1.5)
+    assert crossing(x, [4.0, 2.0, 1.0], 3.0) == pytest.approx(0.5)
+    with pytest.raises(ModelError):
+        crossing(x, [1.0, 3.0, 2.0], 2.5)
+    with pytest.raises(ModelError):
+        crossing(x, [1.0, 2.0, 4.0], 5.0)
+
+
+def test_linear_at_gives_value_and_slope():
+    x = np.linspace(1.0, 3.0, 21)
+    value, slope = linear_at(x, 2e-5 - 1e-5 * (x - 2.0), 2.0, 0.3)
+    assert value == pytest.approx(2e-5) and slope == pytest.approx(-1e-5)
+    with pytest.raises(ModelError):
+        linear_at(x, x, 2.0, 0.05)
+
+
+def test_points_are_read_by_key():
+    lines = ["@ ref 27 3 8", "v(tap) = 8.5e-01", "v(top) = 1.1e+00", "@ ref 27 4 8", "v(tap) = 9.0e-01"]
+    found = points(lines)
+    assert found[("ref", "27", "3", "8")] == {"v(tap)": 0.85, "v(top)": 1.1}
+    assert found[("ref", "27", "4", "8")] == {"v(tap)": 0.9}
+    with pytest.raises(ModelError):
+        points(lines + ["@ ref 27 3 8"])
+    with pytest.raises(ModelError):
+        points(["@ ref 27 3 8", "v(tap) = nine"])
+
+
+def test_read_table_refuses_missing_and_garbled_files(tmp_path):
+    good = tmp_path / "good"
+    good.write_text(" 1.0 2.0\n 2.0 3.0\n")
+    assert read_table(good)[:, 1] == pytest.approx([2.0, 3.0])
+    for name, text in (("short", " 1.0 2.0\n"), ("wide", " 1 2 3\n 2 3 4\n"), ("nan", " 1 2\n 2 nan\n"),
+                       ("text", " 1 2\n 2 x\n"), ("empty", "")):
+        (tmp_path / name).write_text(text)
+        with pytest.raises(ModelError):
+            read_table(tmp_path / name)
+    with pytest.raises(ModelError):
+        read_table(tmp_path / "absent")

@@ -1,0 +1,113 @@
+"""Spread before and after the production trim over the mismatch samples of a sign-off run.
+
+usage: python3 trim/report.py FOLDER [--samples N]
+
+FOLDER holds the trim bench's runs (build/signoff/terracerail/spec/level).
+"""
+
+import argparse
+import math
+import re
+import sys
+from collections import Counter
+from pathlib import Path
+
+RUN = re.compile(r"^(?P<corner>\w+?)_vref_(?P<vref>[0-9.]+)_sample_(?P<sample>\d+)$")
+LINE = re.compile(r"^(\w+) = (\S+)$")
+CODES, LEVEL_CODE, LEVEL = range(8), 5, 1.5
+
+
+class ReportError(RuntimeError):
+    pass
+
+
+def read_log(path):
+    """Every figure of one run's command.log, a name to a list of values."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise ReportError(f"{path}: {error.strerror}") from None
+    figures = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        match = LINE.match(line.strip())
+        if not match:
+            raise ReportError(f"{path}:{number}: not a figure: {line.strip()[:80]}")
+        try:
+            value = float(match[2])
+        except ValueError:
+            raise ReportError(f"{path}:{number}: {match[1]} is not a number") from None
+        if not math.isfinite(value):
+            raise ReportError(f"{path}:{number}: {match[1]} is {match[2]}")
+        figures.setdefault(match[1], []).append(value)
+    return figures
+
+
+def sample(figures, where):
+    """Pre-trim error, trim code, post-trim error at the 1.5 V code and worst post-trim error of one part."""
+    def one(name):
+        if len(figures.get(name, [])) != 1:
+            raise ReportError(f"{where}: expected one {name}, found {len(figures.get(name, []))}")
+        return figures[name][0]
+
+    levels = {(code, load): one(f"level_code{code}_{load}ma_v") for code in CODES for load in (0, 10)}
+    errors = [1e3 * (level - (1.0 + 0.1 * code)) for (code, _), level in levels.items()]
+    code = one("trim_code")
+    if code != int(code) or not 0 <= code <= 15:
+        raise ReportError(f"{where}: trim code {code} is not one of 0 to 15")
+    return {"pretrim_mv": one("pretrim_mv"), "trim_code": int(code),
+            "posttrim_mv": 1e3 * (levels[(LEVEL_CODE, 0)] - LEVEL),
+            "worst_mv": max(errors, key=abs)}
+
+
+def collect(folder, count):
+    """Samples by (corner, vref), each a list of count parts in sample order."""
+    groups = {}
+    for run in sorted(Path(folder).iterdir()) if Path(folder).is_dir() else []:
+        match = RUN.match(run.name)
+        if match:
+            key = (match["corner"], float(match["vref"]))
+            groups.setdefault(key, {})[int(match["sample"])] = sample(read_log(run / "command.log"), run.name)
+    if not groups:
+        raise ReportError(f"{folder}: no mismatch runs of the trim bench")
+    for (corner, vref), parts in groups.items():
+        if sorted(parts) != list(range(1, count + 1)):
+            raise ReportError(f"{corner} at vref {vref}: samples {sorted(parts)} are not 1 to {count}")
+    return {key: [parts[number] for number in sorted(parts)] for key, parts in groups.items()}
+
+
+def spread(values):
+    """Mean and 3 sigma, with the sample standard deviation."""
+    if len(values) < 2:
+        raise ReportError("a spread needs two samples at least")
+    mean = sum(values) / len(values)
+    sigma = math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
+    return mean, 3 * sigma
+
+
+def report(groups):
+    lines = ["| corner | vref (V) | samples | before trim, mean +- 3 sigma (mV) | after trim at 1.5 V, mean +- 3 sigma (mV) "
+             "| after trim, worst over codes and loads (mV) | trim codes |",
+             "|---|---|---|---|---|---|---|"]
+    for (corner, vref), parts in sorted(groups.items()):
+        before, after = spread([part["pretrim_mv"] for part in parts]), spread([part["posttrim_mv"] for part in parts])
+        worst = max((part["worst_mv"] for part in parts), key=abs)
+        codes = Counter(part["trim_code"] for part in parts)
+        histogram = ", ".join(f"{code}: {codes[code]}" for code in sorted(codes))
+        lines.append(f"| {corner} | {vref:.3f} | {len(parts)} | {before[0]:+.2f} +- {before[1]:.2f} "
+                     f"| {after[0]:+.2f} +- {after[1]:.2f} | {worst:+.2f} | {histogram} |")
+    return "\n".join(lines)
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("folder")
+    parser.add_argument("--samples", type=int, default=40)
+    arguments = parser.parse_args(argv)
+    try:
+        print(report(collect(arguments.folder, arguments.samples)))
+    except ReportError as error:
+        raise SystemExit(f"Error: {error}")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

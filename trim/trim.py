@@ -1,0 +1,158 @@
+"""Production trim of one part, then its level at every code at the corner.
+
+The test floor measures the 1.5 V code once, at trim code 8, 27 C and 3.3 V, and
+computes the trim code from that one figure. Every code is then judged at 0 and
+10 mA at the corner's own supply and temperature with that trim code. One ngspice
+process holds the whole run, so a mismatch sample stays the same die from the
+measurement to the last code.
+"""
+
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+from session import SimulationError, Simulator, check  # noqa: E402
+
+# test-floor conditions
+TRIM_CODE, TRIM_LEVEL = 5, 1.5
+TRIM_TEMP, TRIM_VDD = 27.0, 3.3
+CENTRE = 8
+
+# mean step of the gain trim in the schematic at 27 C, from the model bench's
+# trim gains; the section is a series resistance, so the step is nearly geometric
+TRIM_STEP = 0.00335
+
+LOADS = (0.0, 0.01)
+VALUE = re.compile(r"^v\((out|load)\)\s*=\s*(\S+)\s*$")
+WIRING = 2.0
+
+
+class LevelError(RuntimeError):
+    pass
+
+
+def nominal(code):
+    return 1.0 + 0.1 * code
+
+
+def bits(value, count):
+    return [(value >> bit) & 1 for bit in range(count)]
+
+
+def trim_code(measured, target=TRIM_LEVEL, step=TRIM_STEP, centre=CENTRE):
+    """The trim code that brings a level measured at the centre code nearest the target."""
+    if not isinstance(measured, (int, float)) or not math.isfinite(measured) or not 0.5 * target < measured < 2 * target:
+        raise LevelError(f"the trim measurement {measured!r} V is no level near {target} V")
+    steps = math.log(target / measured) / math.log(1 + step)
+    return min(15, max(0, centre + math.floor(steps + 0.5)))
+
+
+def parse_level(lines, load):
+    """The pin voltage that 'print v(out)' gave, checked against the load node, or LevelError."""
+    try:
+        check(lines)
+    except SimulationError as error:
+        raise LevelError(str(error)) from None
+    found = {}
+    for match in filter(None, map(VALUE.match, lines)):
+        if match[1] in found:
+            raise LevelError(f"v({match[1]}) was printed twice")
+        try:
+            found[match[1]] = float(match[2])
+        except ValueError:
+            raise LevelError(f"v({match[1]}) is not a number: {match[2]}") from None
+    if set(found) != {"out", "load"}:
+        raise LevelError(f"expected v(out) and v(load): {' | '.join(lines)[-300:]}")
+    if not 0 < found["out"] < 5:
+        raise LevelError(f"v(out) = {found['out']} is no level")
+    drop = found["out"] - found["load"]
+    if abs(drop - WIRING * load) > 1e-4:
+        raise LevelError(f"the wiring drops {1e3 * drop:.3g} mV, so the load of {1e3 * load:g} mA was not applied")
+    return found["out"]
+
+
+class Driver:
+    """The whole driver in a running ngspice session, set by alter and read by op."""
+
+    def __init__(self, simulator):
+        self.simulator = simulator
+
+    def set(self, code, trim, load, temp, vdd):
+        commands = [f"option temp={temp:g}", f"alter vsupply dc={vdd:g}", f"alter iload dc={load:g}"]
+        commands += [f"alter vcode{bit} dc={vdd * level:g}" for bit, level in enumerate(bits(code, 3))]
+        commands += [f"alter vtrim{bit} dc={vdd * level:g}" for bit, level in enumerate(bits(trim, 4))]
+        for command in commands:
+            try:
+                check(self.simulator.ask(command))
+            except SimulationError as error:
+                raise LevelError(str(error)) from None
+
+    def level(self, code, trim, load, temp, vdd):
+        self.set(code, trim, load, temp, vdd)
+        return parse_level(self.simulator.ask("op\nprint v(out)\nprint v(load)"), load)
+
+
+def write_deck(folder, header, netlist, name="level"):
+    deck = folder / f"{name}.sp"
+    deck.write_text("\n".join([
+        "* TerraceRail level and trim",
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        f'.include "{ROOT}/spice/terracerail.spice"',
+        f'.include "{ROOT}/benches/fixture.inc"',
+        f'.include "{ROOT}/benches/bias.inc"',
+        f'.include "{ROOT}/benches/pins.inc"',
+        ".param code=5 trim=8",
+        "vsupply vdd 0 {vdd}",
+        "iload load 0 0",
+        "xdut vdd 0 vref ibias code0 code1 code2 trim0 trim1 trim2 trim3 out terracerail",
+        ".end", ""]))
+    return deck
+
+
+def show(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def run(driver, vdd, temp):
+    measured = driver.level(TRIM_CODE, CENTRE, 0.0, TRIM_TEMP, TRIM_VDD)
+    show("pretrim_mv", 1e3 * (measured - TRIM_LEVEL))
+    trim = trim_code(measured)
+    show("trim_code", trim)
+
+    for code in range(8):
+        for load in LOADS:
+            level = driver.level(code, trim, load, temp, vdd)
+            show(f"level_code{code}_{int(load * 1e3)}ma_v", level)
+            show("error_mv", 1e3 * abs(level - nominal(code)))
+
+    # the die must not change within the run
+    again = driver.level(TRIM_CODE, CENTRE, 0.0, TRIM_TEMP, TRIM_VDD)
+    show("repeat_uv", 1e6 * abs(again - measured))
+    if abs(again - measured) > 1e-6:
+        raise LevelError(f"the trim measurement came back {1e6 * abs(again - measured):.3g} uV away")
+
+
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
+    except (KeyError, ValueError) as error:
+        raise SystemExit(f"Error: the trim bench runs under signoff, which sets SIGNOFF_* ({error})")
+    simulator = Simulator(write_deck(folder, header, netlist), folder / "ngspice.log")
+    try:
+        run(Driver(simulator), vdd, temp)
+    except (LevelError, SimulationError) as error:
+        raise SystemExit(f"Error: {error}")
+    finally:
+        simulator.close()
+
+
+if __name__ == "__main__":
+    sys.exit(main())
