@@ -1,4 +1,6 @@
-CELLS := ssf_slice ssf_array ssf_network error_amp string_dac gain_trim sense_divider bias_mirrors switch_driver
+TYPED_CELLS := ssf_slice ssf_array ssf_network string_dac gain_trim
+WIRED_CELLS := error_amp sense_divider bias_mirrors switch_driver
+CELLS := $(TYPED_CELLS) $(WIRED_CELLS)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 PYTHON_EXE ?= python3
@@ -35,13 +37,13 @@ picture: build/layout/ssf_array.gds
 	$(PYTHON_EXE) layout/render.py
 
 schematics:
-	$(PYTHON) xschem/draw.py $(CELLS:%=xschem/cells/%.cir)
+	$(PYTHON) xschem/draw.py $(TYPED_CELLS:%=xschem/cells/%.cir)
 
 check-schematics:
 	@mkdir -p build/drawn/cells
-	@cp $(CELLS:%=xschem/cells/%.cir) build/drawn/cells/
-	$(PYTHON) xschem/draw.py $(CELLS:%=build/drawn/cells/%.cir)
-	@for cell in $(CELLS); do sed 's|build/drawn/cells|xschem/cells|' build/drawn/$$cell.sch | cmp -s - xschem/$$cell.sch || { echo "xschem/$$cell.sch differs from its cell file"; exit 1; }; done
+	@cp $(TYPED_CELLS:%=xschem/cells/%.cir) build/drawn/cells/
+	$(PYTHON) xschem/draw.py $(TYPED_CELLS:%=build/drawn/cells/%.cir)
+	@for cell in $(TYPED_CELLS); do sed 's|build/drawn/cells|xschem/cells|' build/drawn/$$cell.sch | cmp -s - xschem/$$cell.sch || { echo "xschem/$$cell.sch differs from its cell file"; exit 1; }; done
 	@for symbol in build/drawn/*.sym; do cmp -s $$symbol xschem/$$(basename $$symbol) || { echo "xschem/$$(basename $$symbol) differs from its cell file"; exit 1; }; done
 
 # the whole driver at typical, its eight levels

@@ -4,79 +4,145 @@ K {}
 V {}
 S {}
 E {}
-T {typed out by xschem/draw.py from xschem/cells/bias_mirrors.cir} 0 -200 0 0 0.3 0.3 {}
-C {iopin.sym} 0 -120 0 0 {name=p1 lab=vdd}
-C {iopin.sym} 120 -120 0 0 {name=p2 lab=vss}
-C {ipin.sym} 240 -120 0 0 {name=p3 lab=ibias}
-C {iopin.sym} 360 -120 0 0 {name=p4 lab=ibp_core}
-C {iopin.sym} 480 -120 0 0 {name=p5 lab=ibp_amp}
-C {iopin.sym} 600 -120 0 0 {name=p6 lab=ibn_core}
-C {iopin.sym} 720 -120 0 0 {name=p7 lab=ibn_amp}
-C {opin.sym} 840 -120 0 0 {name=p8 lab=bias_ok}
-C {opin.sym} 960 -120 0 0 {name=p9 lab=bias_low}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 0 0 0 {name=MN0 model=nfet_g5v0d10v5 W=5 L=4 nf=1 mult=2 spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=ibias}
-C {lab_pin.sym} -20 0 0 1 {name=l2 sig_type=std_logic lab=ibias}
-C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vss}
-T {10 uA reference diode, long for matching} -40 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 420 0 0 0 {name=MN1 model=nfet_g5v0d10v5 W=5 L=4 nf=1 mult=2 spiceprefix=X}
-C {lab_pin.sym} 440 -30 0 0 {name=l5 sig_type=std_logic lab=ibp_core}
-C {lab_pin.sym} 400 0 0 1 {name=l6 sig_type=std_logic lab=ibias}
-C {lab_pin.sym} 440 30 0 0 {name=l7 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 440 0 0 0 {name=l8 sig_type=std_logic lab=vss}
-T {10 uA sink for the core's follower bias} 380 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 840 0 0 0 {name=MN2 model=nfet_g5v0d10v5 W=5 L=4 nf=1 mult=2 spiceprefix=X}
-C {lab_pin.sym} 860 -30 0 0 {name=l9 sig_type=std_logic lab=ibp_amp}
-C {lab_pin.sym} 820 0 0 1 {name=l10 sig_type=std_logic lab=ibias}
-C {lab_pin.sym} 860 30 0 0 {name=l11 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 860 0 0 0 {name=l12 sig_type=std_logic lab=vss}
-T {10 uA sink for the amplifier's pmos bias} 800 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1260 0 0 0 {name=MN3 model=nfet_g5v0d10v5 W=5 L=4 nf=1 mult=2 spiceprefix=X}
-C {lab_pin.sym} 1280 -30 0 0 {name=l13 sig_type=std_logic lab=pref}
-C {lab_pin.sym} 1240 0 0 1 {name=l14 sig_type=std_logic lab=ibias}
-C {lab_pin.sym} 1280 30 0 0 {name=l15 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1280 0 0 0 {name=l16 sig_type=std_logic lab=vss}
-T {10 uA into the pmos diode below} 1220 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1680 0 0 0 {name=MP0 model=pfet_g5v0d10v5 W=10 L=4 nf=1 mult=2 spiceprefix=X}
-C {lab_pin.sym} 1700 30 0 0 {name=l17 sig_type=std_logic lab=pref}
-C {lab_pin.sym} 1660 0 0 1 {name=l18 sig_type=std_logic lab=pref}
-C {lab_pin.sym} 1700 -30 0 0 {name=l19 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1700 0 0 0 {name=l20 sig_type=std_logic lab=vdd}
-T {pmos reference diode} 1640 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2100 0 0 0 {name=MP1 model=pfet_g5v0d10v5 W=10 L=4 nf=1 mult=2 spiceprefix=X}
-C {lab_pin.sym} 2120 30 0 0 {name=l21 sig_type=std_logic lab=ibn_core}
-C {lab_pin.sym} 2080 0 0 1 {name=l22 sig_type=std_logic lab=pref}
-C {lab_pin.sym} 2120 -30 0 0 {name=l23 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2120 0 0 0 {name=l24 sig_type=std_logic lab=vdd}
-T {10 uA source for the core's sinks} 2060 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 260 0 0 {name=MP2 model=pfet_g5v0d10v5 W=10 L=4 nf=1 mult=2 spiceprefix=X}
-C {lab_pin.sym} 20 290 0 0 {name=l25 sig_type=std_logic lab=ibn_amp}
-C {lab_pin.sym} -20 260 0 1 {name=l26 sig_type=std_logic lab=pref}
-C {lab_pin.sym} 20 230 0 0 {name=l27 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 260 0 0 {name=l28 sig_type=std_logic lab=vdd}
-T {10 uA source for the amplifier's nmos bias} -40 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 420 260 0 0 {name=MP3 model=pfet_g5v0d10v5 W=10 L=4 nf=1 mult=2 spiceprefix=X}
-C {lab_pin.sym} 440 290 0 0 {name=l29 sig_type=std_logic lab=bias_ok}
-C {lab_pin.sym} 400 260 0 1 {name=l30 sig_type=std_logic lab=pref}
-C {lab_pin.sym} 440 230 0 0 {name=l31 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 440 260 0 0 {name=l32 sig_type=std_logic lab=vdd}
-T {10 uA pull-up while the bias is present} 380 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 840 260 0 0 {name=MN4 model=nfet_g5v0d10v5 W=0.42 L=20 nf=1 mult=1 spiceprefix=X}
-C {lab_pin.sym} 860 230 0 0 {name=l33 sig_type=std_logic lab=bias_ok}
-C {lab_pin.sym} 820 260 0 1 {name=l34 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 860 290 0 0 {name=l35 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 860 260 0 0 {name=l36 sig_type=std_logic lab=vss}
-T {always on, about 2 uA, so bias_ok falls below a fifth of the bias} 800 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1260 260 0 0 {name=MP4 model=pfet_g5v0d10v5 W=1 L=0.5 nf=1 mult=1 spiceprefix=X}
-C {lab_pin.sym} 1280 290 0 0 {name=l37 sig_type=std_logic lab=bias_low}
-C {lab_pin.sym} 1240 260 0 1 {name=l38 sig_type=std_logic lab=bias_ok}
-C {lab_pin.sym} 1280 230 0 0 {name=l39 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1280 260 0 0 {name=l40 sig_type=std_logic lab=vdd}
-T {inverter, no state} 1220 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1680 260 0 0 {name=MN5 model=nfet_g5v0d10v5 W=1 L=0.5 nf=1 mult=1 spiceprefix=X}
-C {lab_pin.sym} 1700 230 0 0 {name=l41 sig_type=std_logic lab=bias_low}
-C {lab_pin.sym} 1660 260 0 1 {name=l42 sig_type=std_logic lab=bias_ok}
-C {lab_pin.sym} 1700 290 0 0 {name=l43 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1700 260 0 0 {name=l44 sig_type=std_logic lab=vss}
-T {inverter, no state} 1640 310 0 0 0.2 0.2 {}
+C {iopin.sym} 40 -640 0 1 {name=p1 lab=vdd}
+C {iopin.sym} 40 0 0 1 {name=p2 lab=vss}
+C {ipin.sym} 40 -190 0 0 {name=p3 lab=ibias}
+C {iopin.sym} 610 -140 0 0 {name=p4 lab=ibp_core}
+C {iopin.sym} 950 -140 0 0 {name=p5 lab=ibp_amp}
+C {iopin.sym} 610 -470 0 0 {name=p6 lab=ibn_core}
+C {iopin.sym} 950 -470 0 0 {name=p7 lab=ibn_amp}
+C {opin.sym} 1820 -340 0 0 {name=p8 lab=bias_ok}
+C {opin.sym} 2400 -300 0 0 {name=p9 lab=bias_low}
+B 4 100 -260 1480 -20 {dash=5 fill=false}
+T {ibias mirror} 115 -250 0 0 0.35 0.35 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 -90 0 0 {name=MN0 model=nfet_g5v0d10v5 W=5 L=4 nf=1 mult=2 spiceprefix=X}
+T {10 uA reference diode,
+long for matching} 325 -110 0 0 0.2 0.2 {}
+C {lab_pin.sym} 260 -90 0 1 {name=l1 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 540 -90 0 0 {name=MN1 model=nfet_g5v0d10v5 W=5 L=4 nf=1 mult=2 spiceprefix=X}
+T {10 uA sink for the core's
+follower bias} 665 -110 0 0 0.2 0.2 {}
+C {lab_pin.sym} 600 -90 0 1 {name=l2 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 880 -90 0 0 {name=MN2 model=nfet_g5v0d10v5 W=5 L=4 nf=1 mult=2 spiceprefix=X}
+T {10 uA sink for the
+amplifier's pmos bias} 1005 -110 0 0 0.2 0.2 {}
+C {lab_pin.sym} 940 -90 0 1 {name=l3 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1220 -90 0 0 {name=MN3 model=nfet_g5v0d10v5 W=5 L=4 nf=1 mult=2 spiceprefix=X}
+T {10 uA into the pmos
+reference diode} 1345 -110 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1280 -90 0 1 {name=l4 sig_type=std_logic lab=vss}
+C {lab_wire.sym} 380 -190 0 0 {name=l5 sig_type=std_logic lab=ibias}
+B 4 400 -620 1480 -380 {dash=5 fill=false}
+T {pmos mirror} 415 -610 0 0 0.35 0.35 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 540 -520 0 0 {name=MP1 model=pfet_g5v0d10v5 W=10 L=4 nf=1 mult=2 spiceprefix=X}
+T {10 uA source for
+the core's sinks} 665 -540 0 0 0.2 0.2 {}
+C {lab_pin.sym} 600 -520 0 1 {name=l6 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 880 -520 0 0 {name=MP2 model=pfet_g5v0d10v5 W=10 L=4 nf=1 mult=2 spiceprefix=X}
+T {10 uA source for the
+amplifier's nmos bias} 1005 -540 0 0 0.2 0.2 {}
+C {lab_pin.sym} 940 -520 0 1 {name=l7 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1220 -520 0 0 {name=MP0 model=pfet_g5v0d10v5 W=10 L=4 nf=1 mult=2 spiceprefix=X}
+T {pmos reference diode} 1345 -540 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1280 -520 0 1 {name=l8 sig_type=std_logic lab=vdd}
+C {lab_wire.sym} 700 -420 0 0 {name=l9 sig_type=std_logic lab=pref}
+B 4 1500 -620 1940 -20 {dash=5 fill=false}
+T {bias detector} 1515 -610 0 0 0.35 0.35 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1660 -520 0 0 {name=MP3 model=pfet_g5v0d10v5 W=10 L=4 nf=1 mult=2 spiceprefix=X}
+T {10 uA pull-up while
+the bias is present} 1785 -540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1660 -90 0 0 {name=MN4 model=nfet_g5v0d10v5 W=0.42 L=20 nf=1 mult=1 spiceprefix=X}
+T {always on, about 2 uA,
+so bias_ok falls below
+a fifth of the bias} 1785 -110 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1720 -520 0 1 {name=l10 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1720 -90 0 1 {name=l11 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1610 -90 0 0 {name=l12 sig_type=std_logic lab=vdd}
+C {lab_wire.sym} 1420 -360 0 0 {name=l13 sig_type=std_logic lab=pref}
+B 4 1960 -620 2360 -20 {dash=5 fill=false}
+T {inverter} 1975 -610 0 0 0.35 0.35 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2080 -380 0 0 {name=MP4 model=pfet_g5v0d10v5 W=1 L=0.5 nf=1 mult=1 spiceprefix=X}
+T {inverter, no state} 2205 -400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2080 -220 0 0 {name=MN5 model=nfet_g5v0d10v5 W=1 L=0.5 nf=1 mult=1 spiceprefix=X}
+T {inverter, no state} 2205 -240 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2140 -380 0 1 {name=l14 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2140 -220 0 1 {name=l15 sig_type=std_logic lab=vss}
+N 220 -60 220 0 {lab=vss}
+N 180 -90 180 -190 {lab=ibias}
+N 220 -90 260 -90 {lab=vss}
+N 560 -60 560 0 {lab=vss}
+N 520 -90 520 -190 {lab=ibias}
+N 560 -90 600 -90 {lab=vss}
+N 900 -60 900 0 {lab=vss}
+N 860 -90 860 -190 {lab=ibias}
+N 900 -90 940 -90 {lab=vss}
+N 1240 -60 1240 0 {lab=vss}
+N 1200 -90 1200 -190 {lab=ibias}
+N 1240 -90 1280 -90 {lab=vss}
+N 220 -120 220 -190 {lab=ibias}
+N 560 -120 560 -140 {lab=ibp_core}
+N 560 -140 610 -140 {lab=ibp_core}
+N 900 -120 900 -140 {lab=ibp_amp}
+N 900 -140 950 -140 {lab=ibp_amp}
+N 40 -190 180 -190 {lab=ibias}
+N 180 -190 220 -190 {lab=ibias}
+N 220 -190 380 -190 {lab=ibias}
+N 380 -190 520 -190 {lab=ibias}
+N 520 -190 860 -190 {lab=ibias}
+N 860 -190 1200 -190 {lab=ibias}
+N 560 -550 560 -640 {lab=vdd}
+N 560 -520 600 -520 {lab=vdd}
+N 900 -550 900 -640 {lab=vdd}
+N 900 -520 940 -520 {lab=vdd}
+N 1240 -550 1240 -640 {lab=vdd}
+N 1240 -520 1280 -520 {lab=vdd}
+N 560 -490 560 -470 {lab=ibn_core}
+N 560 -470 610 -470 {lab=ibn_core}
+N 520 -520 520 -420 {lab=pref}
+N 900 -490 900 -470 {lab=ibn_amp}
+N 900 -470 950 -470 {lab=ibn_amp}
+N 860 -520 860 -420 {lab=pref}
+N 1200 -520 1200 -450 {lab=pref}
+N 1200 -450 1200 -420 {lab=pref}
+N 1240 -450 1200 -450 {lab=pref}
+N 520 -420 700 -420 {lab=pref}
+N 700 -420 860 -420 {lab=pref}
+N 860 -420 1200 -420 {lab=pref}
+N 1240 -490 1240 -450 {lab=pref}
+N 1240 -450 1240 -360 {lab=pref}
+N 1240 -360 1240 -120 {lab=pref}
+N 1680 -550 1680 -640 {lab=vdd}
+N 1680 -60 1680 0 {lab=vss}
+N 1680 -520 1720 -520 {lab=vdd}
+N 1680 -90 1720 -90 {lab=vss}
+N 1640 -90 1610 -90 {lab=vdd}
+N 1240 -360 1420 -360 {lab=pref}
+N 1420 -360 1600 -360 {lab=pref}
+N 1600 -360 1600 -520 {lab=pref}
+N 1600 -520 1640 -520 {lab=pref}
+N 1680 -490 1680 -300 {lab=bias_ok}
+N 1680 -300 1680 -120 {lab=bias_ok}
+N 1680 -300 1780 -300 {lab=bias_ok}
+N 1780 -300 1780 -340 {lab=bias_ok}
+N 1780 -340 1820 -340 {lab=bias_ok}
+N 2100 -410 2100 -640 {lab=vdd}
+N 2100 -190 2100 0 {lab=vss}
+N 2100 -380 2140 -380 {lab=vdd}
+N 2100 -220 2140 -220 {lab=vss}
+N 1780 -300 2060 -300 {lab=bias_ok}
+N 2060 -380 2060 -300 {lab=bias_ok}
+N 2060 -300 2060 -220 {lab=bias_ok}
+N 2100 -350 2100 -300 {lab=bias_low}
+N 2100 -300 2100 -250 {lab=bias_low}
+N 2100 -300 2400 -300 {lab=bias_low}
+N 40 -640 560 -640 {lab=vdd}
+N 560 -640 900 -640 {lab=vdd}
+N 900 -640 1240 -640 {lab=vdd}
+N 1240 -640 1680 -640 {lab=vdd}
+N 1680 -640 2100 -640 {lab=vdd}
+N 40 0 220 0 {lab=vss}
+N 220 0 560 0 {lab=vss}
+N 560 0 900 0 {lab=vss}
+N 900 0 1240 0 {lab=vss}
+N 1240 0 1680 0 {lab=vss}
+N 1680 0 2100 0 {lab=vss}

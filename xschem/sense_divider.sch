@@ -4,26 +4,42 @@ K {}
 V {}
 S {}
 E {}
-T {typed out by xschem/draw.py from xschem/cells/sense_divider.cir} 0 -200 0 0 0.3 0.3 {}
-C {iopin.sym} 0 -120 0 0 {name=p1 lab=out}
-C {iopin.sym} 120 -120 0 0 {name=p2 lab=fb}
-C {iopin.sym} 240 -120 0 0 {name=p3 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=R1 model=res_high_po W=1.41 L=115 mult=1}
-C {lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=out}
-C {lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=fb}
-C {lab_pin.sym} -20 0 0 1 {name=l3 sig_type=std_logic lab=vss}
-T {upper third, 27 kohm} -40 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 420 0 0 0 {name=R2 model=res_high_po W=1.41 L=115 mult=1}
-C {lab_pin.sym} 420 -30 0 0 {name=l4 sig_type=std_logic lab=fb}
-C {lab_pin.sym} 420 30 0 0 {name=l5 sig_type=std_logic lab=mid}
-C {lab_pin.sym} 400 0 0 1 {name=l6 sig_type=std_logic lab=vss}
-T {lower two thirds, same unit as the upper third} 380 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 840 0 0 0 {name=R3 model=res_high_po W=1.41 L=115 mult=1}
-C {lab_pin.sym} 840 -30 0 0 {name=l7 sig_type=std_logic lab=mid}
-C {lab_pin.sym} 840 30 0 0 {name=l8 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 820 0 0 1 {name=l9 sig_type=std_logic lab=vss}
-T {lower two thirds, second unit} 800 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 0 0 0 {name=C1 W=31 L=31 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1260 -30 0 0 {name=l10 sig_type=std_logic lab=out}
-C {lab_pin.sym} 1260 30 0 0 {name=l11 sig_type=std_logic lab=fb}
-T {feed-forward 1.9 pF, lead near the crossover} 1220 50 0 0 0.2 0.2 {}
+C {iopin.sym} 40 -480 0 1 {name=p1 lab=out}
+C {iopin.sym} 1120 -330 0 0 {name=p2 lab=fb}
+C {iopin.sym} 40 0 0 1 {name=p3 lab=vss}
+B 4 180 -460 620 -40 {dash=5 fill=false}
+T {divider} 195 -450 0 0 0.35 0.35 {}
+C {sky130_fd_pr/res_high_po.sym} 300 -400 0 0 {name=R1 model=res_high_po W=1.41 L=115 mult=1}
+T {upper third, 27 kohm} 410 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 300 -260 0 0 {name=R2 model=res_high_po W=1.41 L=115 mult=1}
+T {lower two thirds, same
+unit as the upper third} 410 -280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 300 -120 0 0 {name=R3 model=res_high_po W=1.41 L=115 mult=1}
+T {lower two thirds,
+second unit} 410 -140 0 0 0.2 0.2 {}
+C {lab_pin.sym} 300 -190 0 0 {name=l1 sig_type=std_logic lab=mid}
+B 4 660 -460 1080 -240 {dash=5 fill=false}
+T {feed-forward} 675 -450 0 0 0.35 0.35 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 840 -400 0 0 {name=C1 W=31 L=31 MF=1 spiceprefix=X}
+T {1.9 pF, lead near
+the crossover} 950 -420 0 0 0.2 0.2 {}
+N 40 -480 300 -480 {lab=out}
+N 300 -480 300 -430 {lab=out}
+N 300 -370 300 -330 {lab=fb}
+N 300 -330 300 -290 {lab=fb}
+N 300 -230 300 -190 {lab=mid}
+N 300 -190 300 -150 {lab=mid}
+N 300 -90 300 0 {lab=vss}
+N 280 -400 220 -400 {lab=vss}
+N 280 -260 220 -260 {lab=vss}
+N 280 -120 220 -120 {lab=vss}
+N 220 -400 220 -260 {lab=vss}
+N 220 -260 220 -120 {lab=vss}
+N 220 -120 220 0 {lab=vss}
+N 40 0 220 0 {lab=vss}
+N 220 0 300 0 {lab=vss}
+N 300 -480 840 -480 {lab=out}
+N 840 -480 840 -430 {lab=out}
+N 840 -370 840 -330 {lab=fb}
+N 300 -330 840 -330 {lab=fb}
+N 840 -330 1120 -330 {lab=fb}

@@ -84,7 +84,7 @@ On a fresh machine with the PDK under `$PDK_ROOT`, ngspice, xschem, Magic and `s
 | `make layout` | draws the output array with `layout/ssf_array.tcl` in Magic, in batch, and writes `build/layout/ssf_array.gds` |
 | `make picture` | renders the array to `doc/ssf_array.png` with KLayout's Python module (`$PYTHON_EXE`) |
 | `make crossings` | runs each block's shortest bench once at the four crossings of `benches/crossings.toml`, outside CI, into `build/crossings.log` |
-| `make test` | installs the Python packages, checks the schematics against their cell files, runs the Python tests, draws the array and runs the array's sign-off and the whole sign-off, and prints the pending list and the wall time |
+| `make test` | installs the Python packages, checks the typed-out schematics against their cell files, runs the Python tests, draws the array and runs the array's sign-off and the whole sign-off, and prints the pending list and the wall time |
 
 `.ci/run` installs the system packages it needs and calls `make test`.
 
@@ -92,8 +92,8 @@ On a fresh machine with the PDK under `$PDK_ROOT`, ngspice, xschem, Magic and `s
 
 | Folder | Contents |
 |---|---|
-| `xschem/cells` | the leaf cells, a device a line with the reason for each size |
-| `xschem` | the xschem schematics typed out from the cell files by `xschem/draw.py`; `make schematics` writes them again |
+| `xschem/cells` | the leaf cells that `xschem/draw.py` types out, a device a line with the reason for each size |
+| `xschem` | the xschem schematics. The error amplifier, the bias mirrors, the switch driver and the sense divider are wired schematics and are their own source, with the reason for each size beside its device. The others are typed out from their cell files by `xschem/draw.py`, and `make schematics` writes them again |
 | `spice` | the levels above the leaf cells: `terracerail_open.spice` with both loop break points brought out, `terracerail.spice` with the pins only |
 | `layout` | the Magic script that draws the output array from the kit's device generators, and the script that renders its picture |
 | `benches` | the ngspice testbenches, the level bench, the measurement code and the crossings' corners |
