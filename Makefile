@@ -34,6 +34,13 @@ build/layout/ssf_array.gds: layout/ssf_array.tcl
 picture: build/layout/ssf_array.gds
 	$(PYTHON_EXE) layout/render.py
 
+# the datasheet's curves, drawn into doc/curves from the last sign-off run; RUN names that run in each footer
+.PHONY: curves
+curves: setup
+	@test -n "$(RUN)" || { echo 'name the run: make curves RUN="signoff run of DATE at commit HASH"'; exit 1; }
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	$(PYTHON) doc/curves.py build/signoff/terracerail/spec --run "$(RUN)"
+
 schematics:
 	$(PYTHON) xschem/draw.py $(CELLS:%=xschem/cells/%.cir)
 

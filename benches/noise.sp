@@ -27,5 +27,8 @@ foreach code 0 1 2 3 4 5 6 7
   noise v(out) vreference dec 20 10 1meg
   let vn_uvrms = onoise_total * 1e6
   print vn_uvrms
+  * the density lies in the spectrum plot that noise made just before the totals
+  setplot previous
+  wrdata noise_$code onoise_spectrum
 end
 .endc

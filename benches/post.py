@@ -83,13 +83,17 @@ def biasloss(folder):
     show("settle_us", start / US if start is not None else float("nan"))
 
 
+def loop_gain(folder, name, code):
+    frequency, (forward, returned) = read_complex(folder / f"{name}_v_{code}", 2)
+    other, (current,) = read_complex(folder / f"{name}_i_{code}", 1)
+    if len(other) != len(frequency):
+        raise MeasureError("the two injections were swept over different frequencies")
+    return frequency, return_ratio(forward, returned, -current)
+
+
 def loop(folder, name):
     for code in range(8):
-        frequency, (forward, returned) = read_complex(folder / f"{name}_v_{code}", 2)
-        other, (current,) = read_complex(folder / f"{name}_i_{code}", 1)
-        if len(other) != len(frequency):
-            raise MeasureError("the two injections were swept over different frequencies")
-        crossover, phase = margin(frequency, return_ratio(forward, returned, -current))
+        crossover, phase = margin(*loop_gain(folder, name, code))
         show("pm_deg", phase)
         show("ugf_mhz", crossover / 1e6)
         show(f"pm_code{code}_deg", phase)

@@ -1,4 +1,4 @@
-TerraceRail supply rejection at 100 kHz, 10 mA load, every code
+TerraceRail supply rejection at 100 kHz, 10 mA load, every code, and its curve at codes 0 and 7
 
 .include ../spice/terracerail.spice
 .include fixture.inc
@@ -25,5 +25,18 @@ foreach code 0 1 2 3 4 5 6 7
   ac lin 1 100k 100k
   let psrr_db = -db(v(out))
   print psrr_db
+end
+
+* the datasheet's curve, swept after the printed figures so that they stay untouched; written, not printed
+foreach code 0 7
+  let bit0 = $high * ($code % 2)
+  let bit1 = $high * (floor($code / 2) % 2)
+  let bit2 = $high * floor($code / 4)
+  alter vcode0 dc = $&bit0
+  alter vcode1 dc = $&bit1
+  alter vcode2 dc = $&bit2
+  ac dec 10 100 100meg
+  let rejection_db = -db(v(out))
+  wrdata psrr_$code rejection_db
 end
 .endc
