@@ -8,12 +8,12 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 NETLISTS := $(CELLS:%=build/%.spice)
 
-.PHONY: all setup netlists layout picture schematics check-schematics levels crossings test pytest signoff clean
+.PHONY: all setup netlists layout picture schematics check-schematics levels crossings model-sweep trim-drift trim-report test pytest signoff clean
 
 all: netlists layout
 
 setup:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest
 
 netlists: $(NETLISTS)
 
@@ -65,6 +65,23 @@ crossings: setup netlists layout
 	@status=0; signoff sim benches/crossings.toml function step codestep biasloss loop_outer loop_inner iq --corner $(CROSSINGS) --out build/crossings > build/crossings.log 2>&1 || status=$$?; \
 	cat build/crossings.log; exit $$status
 
+# the model's sweeps over every trim code, code and temperature, outside CI;
+# the results are recorded in doc/model.rst
+model-sweep: setup netlists layout
+	@mkdir -p build
+	@status=0; signoff sim benches/sweep.toml sweep --corner tt,ss_cold,ff_hot --out build/model-sweep > build/model-sweep.log 2>&1 || status=$$?; \
+	cat build/model-sweep.log; exit $$status
+
+# the drift that a trim at 27 C leaves at both ends of the temperature range, on the transistors at tt
+trim-drift: setup netlists layout
+	@mkdir -p build
+	@status=0; signoff sim signoff/terracerail.toml level --corner tt --samples 0 --at temp=-20,85 --out build/trim-drift > build/trim-drift.log 2>&1 || status=$$?; \
+	cat build/trim-drift.log; exit $$status
+
+# spread before and after the production trim over the mismatch samples of the last sign-off run
+trim-report:
+	$(PYTHON) trim/report.py build/signoff/terracerail/spec/level
+
 pytest: netlists
 	$(PYTHON) -m pytest -q tests
 
@@ -72,6 +89,7 @@ signoff: netlists layout
 	@start=$$(date +%s); status=0; \
 	signoff run signoff/ssf_array.toml || status=$$?; \
 	signoff run signoff/terracerail.toml || status=$$?; \
+	echo "production trim over the mismatch samples:"; $(PYTHON) trim/report.py build/signoff/terracerail/spec/level || status=$$?; \
 	echo "signoff wall time: $$(( $$(date +%s) - start )) s"; \
 	echo "open items (signoff/pending):"; cat signoff/pending; \
 	exit $$status

@@ -95,9 +95,12 @@ class Model:
         self.points = [blocks.check() for blocks in points]
         if not self.points:
             raise ModelError("no block figures")
+        self.fitted = {}
 
     def blocks(self, temp):
-        return fit_in_temperature(self.points, temp)
+        if temp not in self.fitted:
+            self.fitted[temp] = fit_in_temperature(self.points, temp)
+        return self.fitted[temp]
 
     @staticmethod
     def beta(blocks, out):

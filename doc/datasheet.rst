@@ -1,0 +1,348 @@
+TerraceRail datasheet
+=====================
+
+TerraceRail is a programmable pixel-reset rail driver for a CMOS image sensor,
+a hard macro on SKY130 built from g5v0d10v5 devices and the native
+nfet_05v0_nvt. A 3-bit code selects one of eight levels from 1.0 to 1.7 V in
+100 mV steps, and a 4-bit gain trim takes out the spread of the reference and
+the macro's own gain error. The output is a super source follower split into
+eight slices, held by a two-stage error amplifier that senses at the output
+pin. It recovers from 10 mA row-reset steps into 1 nF behind 2 ohms within a
+few hundred nanoseconds. The macro holds no logic, and every pin is static.
+
+.. code-block:: text
+
+                 +-----------------------------+
+         vdd ----|                             |
+         vss ----|                             |
+        vref ----|                             |
+       ibias ----|         terracerail         |---- out
+  code0..2  -/3--|                             |
+  trim0..3  -/4--|                             |
+                 +-----------------------------+
+
+The reference feeds a res_high_po string of 18 units through the trim
+section. A tree of transmission gates takes the tap of the selected code to the
+amplifier, and a 2/3 divider at the output pin closes the loop, so the level is
+1.5 times the tap. The follower's shunt loop through a PMOS pass device gives a
+few ohms of output impedance up to tens of megahertz, and class-A sinks at the
+output bias it.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Range
+     - Description
+   * - vdd
+     - supply
+     - 3.135 to 3.465 V
+     - supply
+   * - vss
+     - supply
+     - 0 V
+     - ground
+   * - vref
+     - input
+     - 1.182 to 1.218 V, source up to 1 kohm
+     - reference, 1.2 V with up to 1.5% spread from part to part; the string draws
+       about 2.8 uA
+   * - ibias
+     - input
+     - 10 uA into the pin
+     - bias current; the pin sits at one NMOS gate-source voltage above vss
+   * - code0, code1, code2
+     - input
+     - vss or vdd
+     - level select, code0 the least significant bit; code 0 gives 1.0 V and code 7
+       gives 1.7 V
+   * - trim0 .. trim3
+     - input
+     - vss or vdd
+     - gain trim, trim0 the least significant bit; the level rises by about 0.335%
+       a code, and the untrimmed level lies midway between trim codes 7 and 8
+   * - out
+     - output
+     - 1.0 to 1.7 V
+     - the rail, sensed at this pin; sources 0 to 10 mA and sinks only its own bias
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Range
+   * - Supply
+     - 3.135 to 3.465 V
+   * - Temperature
+     - -20 to 85 C
+   * - Reference
+     - 1.2 V +-1.5%, from a source of up to 1 kohm
+   * - Bias current
+     - 10 uA into ibias, from a source of at least 10 Mohm
+   * - Code and trim pins
+     - static at vss or vdd, driven through up to 1 kohm
+   * - Load
+     - 1 nF behind 2 ohm of wiring, 0 to 10 mA with edges of 20 ns or slower
+
+The step figures below are taken at the load node, behind the 2 ohm wiring, and
+against the level before the step. The level is taken at the pin.
+
+Electrical characteristics
+--------------------------
+
+Every figure in this table comes from one run of the whole sign-off,
+``signoff run signoff/terracerail.toml``, made by ``.ci/run`` on a clean clone
+on 2026-12-25 at commit 5e13514 for every row but the level, trim and model
+rows, whose circuits and benches are unchanged since, and on @@RUN@@ for
+those. The output array (``ssf_array``) is simulated from its layout as
+extracted by Magic with wiring capacitance (*extracted*), every other block from
+its schematic with estimated wire loads between blocks. The typical figure is
+the tt corner. The worst figure is the worst of tt, ss_cold (ss, 3.135 V,
+-20 C, high R and C) and ff_hot (ff, 3.465 V, 85 C, low R and C). Mismatch rows
+use 40 fixed-seed samples at tt at each end of the reference spread.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Conditions
+     - Limit
+     - Typical
+     - Worst
+     - View
+   * - Level error after trim
+     - every code, 0 and 10 mA, vref 1.182, 1.2 and 1.218 V
+     - +-10 mV
+     - @@LEVEL_TT@@
+     - @@LEVEL_WORST@@
+     - schematic, extracted array
+   * - Level error after trim, mismatch
+     - as above, 40 samples at each end of the reference spread
+     - +-10 mV
+     - @@MISMATCH@@
+     - @@MISMATCH@@
+     - schematic, extracted array
+   * - Level before trim at the 1.5 V code, mean and 3 sigma
+     - 40 samples, trim code 8
+     - none (stretch)
+     - @@PRETRIM@@
+     -
+     - schematic, extracted array
+   * - Model against transistors on level
+     - every code, trim codes 0, 8 and 15
+     - 3 mV
+     - @@MODEL_TT@@
+     - @@MODEL_WORST@@
+     - model and schematic
+   * - Codes held through power-up, code walk and row-reset pulses
+     - trim code 8, vref 1.2 V
+     - 8 codes
+     - 8
+     - 8
+     - schematic, extracted array
+   * - Start-up from the supply ramp to within 5 mV
+     -
+     - 20 us
+     - 10.1 us
+     - 10.1 us
+     - schematic, extracted array
+   * - Undershoot on the 0 to 10 mA step
+     - codes 0 and 7
+     - 80 mV
+     - 56.0 mV
+     - 69.1 mV (ff_hot, code 0)
+     - extracted
+   * - Undershoot, stretch
+     - codes 0 and 7
+     - 40 mV (stretch)
+     - 56.0 mV
+     - 69.1 mV, missed by 29.1 mV
+     - extracted
+   * - Recovery to within 5 mV of final
+     - codes 0 and 7
+     - 500 ns
+     - 104 ns
+     - 122 ns (ff_hot, code 0)
+     - extracted
+   * - Adjacent-code change from settled to within 5 mV
+     - no load, every change up and down
+     - 1000 ns
+     - 643 ns
+     - 735 ns (ff_hot)
+     - schematic, extracted array
+   * - Phase margin, outer loop
+     - every code, 0 and 10 mA
+     - 45 deg min
+     - 83.7 deg
+     - 69.2 deg (ff_hot, no load)
+     - schematic, extracted array
+   * - Crossover, outer loop
+     - every code, 0 and 10 mA
+     - 1 to 3 MHz
+     - 1.29 to 1.74 MHz
+     - 1.16 to 2.56 MHz
+     - schematic, extracted array
+   * - Phase margin, shunt loop
+     - every code, 0 and 10 mA
+     - 45 deg min
+     - 53.2 deg
+     - 53.2 deg (tt, 10 mA)
+     - schematic, extracted array
+   * - Supply rejection at 100 kHz
+     - 10 mA, every code
+     - 30 dB min
+     - 36.6 dB
+     - 36.0 dB (ss_cold)
+     - schematic, extracted array
+   * - Quiescent current
+     - no load, worst code, tt only
+     - 1.6 mA
+     - 564 uA
+     -
+     - schematic, extracted array
+   * - Output noise, 10 Hz to 1 MHz
+     - from .noise, every code
+     - 150 uV (stretch)
+     - 79.1 uV
+     - 89.5 uV (ff_hot)
+     - schematic, extracted array
+   * - Output noise, 10 Hz to 1 MHz, model
+     - from .noise of the blocks, every code
+     - none
+     - @@NOISE_MODEL_TT@@
+     - @@NOISE_MODEL_WORST@@
+     - model
+   * - Output while the bias is absent, arrives and after
+     - codes 0 and 7
+     - 1.71 V (project row)
+     - 1.7028 V
+     - 1.7033 V (ss_cold, code 7)
+     - schematic, extracted array
+   * - Settling after the bias arrives, to within 5 mV
+     - codes 0 and 7
+     - 20 us (project row)
+     - 3.97 us
+     - 4.25 us (ss_cold, code 0)
+     - schematic, extracted array
+
+Figures with no limit, from the same run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Overshoot when the 10 mA load steps back to 0 (extracted)
+     - 45.3 mV
+     - 33.6 mV
+     - 63.6 mV
+   * - Settling to within 5 mV after that release (extracted)
+     - 566 ns
+     - 298 ns
+     - 689 ns
+   * - Follower drain-source voltage at 10 mA, 1.7 V code
+     - 0.54 V
+     - 0.24 V
+     - 0.86 V
+
+The release is pulled down by the class-A sinks alone, so it overshoots more
+than the step undershoots and settles more slowly. Loads that release faster
+than the next row's reset must allow for it.
+
+Production trim
+---------------
+
+The trim is a gain trim. A set trim bit shorts its group of 1, 2, 4 or 8 unit
+segments of a series section between vref and the string, so every level moves
+by the same fraction, about 0.335% a trim code. One measurement at one code
+therefore sets all eight levels. Each part is trimmed as follows.
+
+1. Power the part at 3.3 V and 27 C with 10 uA into ibias, its reference at
+   vref and no load on out.
+2. Set code 5 (1.5 V) and trim code 8 (trim3 high, trim0 to trim2 low), and wait
+   at least 20 us for the level to settle.
+3. Measure the level at the out pin, V8, to within 0.2 mV.
+4. Compute the trim code as 8 + floor(ln(1.5 V / V8) / ln(1.00335) + 0.5), and
+   clamp it to 0 to 15.
+5. Store the code and drive it on trim0 to trim3 in operation.
+
+The trim leaves at most half a step, about 2.5 mV at the 1.5 V code and 2.9 mV
+at 1.7 V, plus the mismatch between codes. The trim range is -2.45% to +2.57%
+at the 1.5 V code (``make model-sweep``, model, tt), which covers the
+reference's +-1.5% and more than 3 sigma of the macro's own spread. The step
+grows from 0.328% at trim code 0 to 0.343% at code 15, which the formula's
+constant step leaves inside the half-step bound. ``trim/trim.py`` holds the
+computation, and the level bench of the sign-off runs this procedure on each
+part before it judges every code at the corner.
+
+Spread before and after trim, over 40 fixed-seed mismatch samples at tt at each
+end of the reference spread (``make trim-report`` on the sign-off run named
+above, schematic with the extracted array):
+
+@@TRIM_TABLE@@
+
+A trim at 27 C leaves little drift. On the transistors at tt with the trim from
+27 C, the worst level error over every code at 0 and 10 mA is 2.74 mV at -20 C
+and 3.01 mV at 85 C at vref 1.2 V, against 2.84 mV at 27 C, and within 0.4 mV
+at both ends of the reference spread (``make trim-drift`` of 2026-12-25,
+schematic with the extracted array). The model gives a drift of the 1.5 V level
+of 0.03 to 0.8 mV over -20 to 85 C across all trim codes (Level model, section Sweeps).
+
+Curves
+------
+
+Each curve is drawn by ``doc/curves.py`` (``make curves``) from the data of the
+sign-off run named in its footer.
+
+.. figure:: curves/level.png
+
+   Level error against code at each corner, 0 and 10 mA, after trim.
+
+.. figure:: curves/step.png
+
+   Load node on the 0 to 10 mA step and its release, codes 0 and 7.
+
+.. figure:: curves/loop_outer.png
+
+   Loop gain and phase of the outer loop, 0 and 10 mA.
+
+.. figure:: curves/loop_inner.png
+
+   Loop gain and phase of the shunt loop, 0 and 10 mA.
+
+.. figure:: curves/psrr.png
+
+   Supply rejection against frequency at 10 mA.
+
+.. figure:: curves/noise.png
+
+   Output noise density.
+
+.. figure:: curves/trim.png
+
+   Level error at the 1.5 V code before and after trim, and the trim codes, over
+   the mismatch samples.
+
+Layout
+------
+
+The output array is drawn in Magic by ``layout/ssf_array.tcl`` from the kit's
+device generators: eight slices of follower, pass device, bias source and sink,
+each mirror reference split in halves between slices 2 and 3 and between slices
+6 and 7, and dummies at both ends of every row. It measures 321.3 x 53.3 um
+(0.0171 mm2), passes DRC in Magic and KLayout and LVS, and its extracted
+netlist is what the sign-off simulates. The other blocks are not drawn yet, so
+the macro as a whole has no area yet.
+
+.. figure:: ssf_array.png
+
+   The drawn output array (``make picture``).

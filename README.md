@@ -15,7 +15,7 @@ TerraceRail is a programmable pixel-reset rail driver for a CMOS image sensor, a
                                                       +------------------+
 ```
 
-This release is a first cut of the whole driver at transistor level, with the output array drawn in Magic. Every row of the specification but the model's is met at the three corners, with the output array simulated from its extracted layout (capacitance only) and the other blocks from their schematics with estimated wire loads between blocks. The level model, the production trim and the datasheet do not exist yet.
+This release is the whole driver at transistor level with its output array drawn in Magic, its production trim, its level model and its datasheet (`doc/datasheet.rst`). Every row of the specification is met at the three corners, with the output array simulated from its extracted layout (capacitance only) and the other blocks from their schematics with estimated wire loads between blocks. The stretch undershoot of 40 mV is missed.
 
 ## Pins
 
@@ -72,7 +72,7 @@ Rows still open, and parts not built yet, are listed in `signoff/pending`, which
 
 ## Sign-off
 
-The project needs the `signoff` command, which holds every row of the specification to its limit over the corners and mismatch samples and plants the listed faults. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failures that are all on the pending list. `make test` runs the drawn array's configuration, whose last line is SIGNOFF PASS, and then the driver's, whose last line is SIGNOFF OPEN while the model's row is open.
+The project needs the `signoff` command, which holds every row of the specification to its limit over the corners and mismatch samples and plants the listed faults. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failures that are all on the pending list. `make test` runs the drawn array's configuration, whose last line is SIGNOFF PASS, and then the driver's, whose last line is SIGNOFF PASS with nothing pending. It then prints the spread before and after the production trim over the mismatch samples.
 
 ## Use
 
@@ -84,6 +84,10 @@ On a fresh machine with the PDK under `$PDK_ROOT`, ngspice, xschem, Magic and `s
 | `make layout` | draws the output array with `layout/ssf_array.tcl` in Magic, in batch, and writes `build/layout/ssf_array.gds` |
 | `make picture` | renders the array to `doc/ssf_array.png` with KLayout's Python module (`$PYTHON_EXE`) |
 | `make crossings` | runs each block's shortest bench once at the four crossings of `benches/crossings.toml`, outside CI, into `build/crossings.log` |
+| `make model-sweep` | runs the level model over every trim code, code, reference and temperature at the three corners, outside CI, into `build/model-sweep.log` and a table of levels in each run's folder |
+| `make trim-drift` | runs the trim bench at tt at -20 and 85 C with the trim taken at 27 C, outside CI, into `build/trim-drift.log` |
+| `make trim-report` | prints the spread before and after trim over the mismatch samples of the last sign-off run |
+| `make curves RUN="..."` | draws the datasheet's curves into `doc/curves` from the last sign-off run, naming that run in each footer; it installs matplotlib |
 | `make test` | installs the Python packages, checks the typed-out schematics against their cell files, runs the Python tests, draws the array and runs the array's sign-off and the whole sign-off, and prints the pending list and the wall time |
 
 `.ci/run` installs the system packages it needs and calls `make test`.
@@ -96,9 +100,11 @@ On a fresh machine with the PDK under `$PDK_ROOT`, ngspice, xschem, Magic and `s
 | `xschem` | the xschem schematics. The error amplifier, the bias mirrors, the switch driver and the sense divider are wired schematics and are their own source, with the reason for each size beside its device. The others are typed out from their cell files by `xschem/draw.py`, and `make schematics` writes them again |
 | `spice` | the levels above the leaf cells: `terracerail_open.spice` with both loop break points brought out, `terracerail.spice` with the pins only |
 | `layout` | the Magic script that draws the output array from the kit's device generators, and the script that renders its picture |
-| `benches` | the ngspice testbenches, the level bench, the measurement code and the crossings' corners |
+| `benches` | the ngspice testbenches, the measurement code, the crossings' corners and the sweep's configuration |
+| `trim` | the production trim, which is also the level bench of the sign-off, and its report over the mismatch samples |
+| `model` | the level model, the block simulations that feed it, its bench against the transistors and its long sweeps |
 | `signoff` | the sign-off configurations of the driver and of the drawn array, the locked copy of the limits and the pending list |
 | `tests` | the Python tests, their input decks in `tests/cases` and the planted faults in `tests/faults` |
-| `doc` | the design review, the design notes, the crossings, the array's picture and the records of attempts on rows out of reach |
+| `doc` | the datasheet and its curves with their script, the level model's record, the design review, the design notes, the crossings, the array's picture and the records of attempts |
 
 The output stage follows the super source follower of the paper "Current driver dedicated to power amplifiers" (B. Machado, A. Mariano, B. Leite, UFPR; in Portuguese), section III.B.
