@@ -1,10 +1,4 @@
-"""Level model against the transistors at one corner, and the model's output noise.
-
-The blocks are simulated at -20, 27 and 85 C at the corner's process and supply,
-the model is built from them, and the whole driver is then held against it at
-the corner's temperature at every code, at 0 and 10 mA with trim code 8 and at
-no load with trim codes 0 and 15.
-"""
+"""Level model against the whole driver at one corner, and the model's output noise."""
 
 import math
 import os
@@ -20,6 +14,7 @@ from session import SimulationError, Simulator  # noqa: E402
 from trim import Driver, LevelError, write_deck  # noqa: E402
 
 TEMPS = (-20.0, 27.0, 85.0)
+# both loads at trim code 8, no load at the ends of the trim range
 TRIMS = (0, 8, 15)
 LOADS = (0.0, 0.01)
 

@@ -1,8 +1,7 @@
-"""The level over every trim code, every code and temperature, from the model at one corner.
+"""The level over every trim code, code, reference and temperature, from the model at one corner.
 
-The model is built as the model bench builds it, from blocks at -20, 27 and 85 C.
-The whole driver is run at 0 and 55 C as a check of the model's temperature
-terms between those points. The table goes to sweep.csv in the run's folder.
+The whole driver is run at 0 and 55 C, between the temperatures that the model is
+built from, as a check of its temperature terms.
 """
 
 import csv

@@ -1,10 +1,7 @@
-"""Production trim of one part, then its level at every code at the corner.
+"""Production trim of one part from one measurement, then its level at every code at the corner.
 
-The test floor measures the 1.5 V code once, at trim code 8, 27 C and 3.3 V, and
-computes the trim code from that one figure. Every code is then judged at 0 and
-10 mA at the corner's own supply and temperature with that trim code. One ngspice
-process holds the whole run, so a mismatch sample stays the same die from the
-measurement to the last code.
+One ngspice process holds the whole run, so a mismatch sample stays the same die
+from the measurement to the last code.
 """
 
 import math
