@@ -1,12 +1,42 @@
-"""Waveform measurements shared by the benches' post scripts and the level search."""
+"""Measurements shared by the benches' post scripts, the trim report and the datasheet's curves."""
 
 import math
+import re
+from pathlib import Path
 
 import numpy as np
 
 
+FIGURE = re.compile(r"^([A-Za-z_]\w*) = (\S+)$")
+
+
 class MeasureError(ValueError):
     pass
+
+
+def read_figures(path):
+    """Every 'name = value' line of a command bench's log, as lists of values by name."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
+    figures = {}
+    for number, line in enumerate(lines, 1):
+        if not line.strip():
+            continue
+        match = FIGURE.match(line.strip())
+        if not match:
+            raise MeasureError(f"{path}:{number}: cannot parse '{line.strip()[:80]}'")
+        try:
+            value = float(match[2])
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: {match[1]} is not a number: {match[2]}") from None
+        if not math.isfinite(value):
+            raise MeasureError(f"{path}:{number}: {match[1]} is {match[2]}")
+        figures.setdefault(match[1], []).append(value)
+    if not figures:
+        raise MeasureError(f"{path} holds no figures")
+    return figures
 
 
 def _read_table(path, width):

@@ -1,13 +1,42 @@
-"""An interactive ngspice session for benches that step a circuit with alter and op."""
+"""The corner of a command bench's run, and an interactive ngspice session that steps a circuit with alter and op."""
 
+import math
+import os
 import re
 import subprocess
+from pathlib import Path
+from typing import NamedTuple
 
 FAILURE = re.compile(r"(?i)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|iteration limit|singular matrix")
 
 
 class SimulationError(RuntimeError):
     pass
+
+
+class Corner(NamedTuple):
+    folder: Path
+    header: str
+    netlist: str
+    vdd: float
+    temp: float
+    vref: float
+
+
+def corner(bench):
+    """The run's folder, netlists and corner, as signoff sets them for a command bench."""
+    try:
+        return Corner(Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                      float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]),
+                      float(os.environ["SIGNOFF_VREF"]))
+    except (KeyError, ValueError) as error:
+        raise SystemExit(f"Error: the {bench} bench runs under signoff, which sets SIGNOFF_* ({error})")
+
+
+def show(name, value):
+    if not math.isfinite(value):
+        raise SimulationError(f"{name} is {value}")
+    print(f"{name} = {value:.6g}", flush=True)
 
 
 def check(lines):

@@ -2,7 +2,6 @@
 
 import argparse
 import math
-import re
 import sys
 import textwrap
 from pathlib import Path
@@ -11,6 +10,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+import measure  # noqa: E402
 from measure import MeasureError, read_columns, value_at  # noqa: E402
 from post import RELEASE_TIME, STEP_TIME, loop_gain  # noqa: E402
 
@@ -23,7 +23,6 @@ SAMPLES = 40
 TRIM_CODE, TRIM_LEVEL = 5, 1.5
 US = 1e-6
 BEFORE, AFTER = 0.5 * US, 2.0 * US
-FIGURE = re.compile(r"^([A-Za-z_]\w*) = (\S+)$")
 
 
 class CurveError(ValueError):
@@ -37,28 +36,10 @@ def nominal(code):
 # reading
 
 def read_figures(path):
-    """Every 'name = value' line of a command bench's log, as lists of values by name."""
     try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as error:
-        raise CurveError(f"cannot read {path}: {error.strerror}") from None
-    figures = {}
-    for number, line in enumerate(lines, 1):
-        if not line.strip():
-            continue
-        match = FIGURE.match(line.strip())
-        if not match:
-            raise CurveError(f"{path}:{number}: cannot parse '{line.strip()}'")
-        try:
-            value = float(match[2])
-        except ValueError:
-            raise CurveError(f"{path}:{number}: {match[1]} is not a number: {match[2]}") from None
-        if not math.isfinite(value):
-            raise CurveError(f"{path}:{number}: {match[1]} is {match[2]}")
-        figures.setdefault(match[1], []).append(value)
-    if not figures:
-        raise CurveError(f"{path} holds no figures")
-    return figures
+        return measure.read_figures(path)
+    except MeasureError as error:
+        raise CurveError(str(error)) from None
 
 
 def single(figures, name, path):

@@ -1,7 +1,6 @@
 """Level model against the whole driver at one corner, and the model's output noise."""
 
 import math
-import os
 import sys
 from pathlib import Path
 
@@ -10,7 +9,7 @@ sys.path[:0] = [str(ROOT / "model"), str(ROOT / "trim"), str(ROOT / "benches")]
 
 from blocks import Bench  # noqa: E402
 from level import CODES, Model, ModelError, output_noise  # noqa: E402
-from session import SimulationError, Simulator  # noqa: E402
+from session import SimulationError, Simulator, corner, show  # noqa: E402
 from trim import Driver, LevelError, write_deck  # noqa: E402
 
 TEMPS = (-20.0, 27.0, 85.0)
@@ -19,20 +18,8 @@ TRIMS = (0, 8, 15)
 LOADS = (0.0, 0.01)
 
 
-def show(name, value):
-    if not math.isfinite(value):
-        raise ModelError(f"{name} is {value}")
-    print(f"{name} = {value:.6g}", flush=True)
-
-
 def main():
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
-        vref = float(os.environ["SIGNOFF_VREF"])
-    except (KeyError, ValueError) as error:
-        raise SystemExit(f"Error: the model bench runs under signoff, which sets SIGNOFF_* ({error})")
+    folder, header, netlist, vdd, temp, vref = corner("model")
     temps = sorted({*TEMPS, temp})
     try:
         bench = Bench(folder, header, netlist, vdd, vref)

@@ -5,8 +5,6 @@ built from, as a check of its temperature terms.
 """
 
 import csv
-import math
-import os
 import sys
 from pathlib import Path
 
@@ -17,7 +15,7 @@ sys.path[:0] = [str(ROOT / "model"), str(ROOT / "trim"), str(ROOT / "benches")]
 
 from blocks import Bench  # noqa: E402
 from level import CODES, TRIMS, Model, ModelError, nominal  # noqa: E402
-from session import SimulationError, Simulator  # noqa: E402
+from session import SimulationError, Simulator, corner, show  # noqa: E402
 from trim import TRIM_CODE, TRIM_TEMP, Driver, LevelError, trim_code, write_deck  # noqa: E402
 
 BUILT_AT = (-20.0, 27.0, 85.0)
@@ -26,19 +24,8 @@ TEMPS = np.arange(-20.0, 85.1, 5.0)
 VREFS = (1.182, 1.2, 1.218)
 
 
-def show(name, value):
-    if not math.isfinite(value):
-        raise ModelError(f"{name} is {value}")
-    print(f"{name} = {value:.6g}", flush=True)
-
-
 def main():
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        vdd, vref = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VREF"])
-    except (KeyError, ValueError) as error:
-        raise SystemExit(f"Error: the sweep runs under signoff, which sets SIGNOFF_* ({error})")
+    folder, header, netlist, vdd, _, vref = corner("sweep")
     try:
         model = Model(Bench(folder, header, netlist, vdd, vref).blocks(list(BUILT_AT)))
 

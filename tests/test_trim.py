@@ -76,3 +76,24 @@ def test_trim_code_clamps_at_both_ends():
 def test_trim_code_refuses_a_garbled_measurement(measured):
     with pytest.raises(LevelError):
         trim_code(measured)
+
+
+def test_show_refuses_a_figure_that_is_not_a_number(capsys):
+    from session import SimulationError, show
+    show("error_mv", 2.5)
+    assert capsys.readouterr().out == "error_mv = 2.5\n"
+    with pytest.raises(SimulationError):
+        show("error_mv", float("nan"))
+
+
+def test_a_bench_outside_signoff_stops(monkeypatch):
+    from session import corner
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_VREF"):
+        monkeypatch.setenv(name, "/tmp" if name == "SIGNOFF_DIR" else "3.3")
+    assert corner("trim").vref == 3.3
+    monkeypatch.setenv("SIGNOFF_VREF", "one")
+    with pytest.raises(SystemExit):
+        corner("trim")
+    monkeypatch.delenv("SIGNOFF_VREF")
+    with pytest.raises(SystemExit):
+        corner("trim")

@@ -12,8 +12,11 @@ import sys
 from collections import Counter
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+from measure import MeasureError, read_figures  # noqa: E402
+
 RUN = re.compile(r"^(?P<corner>\w+?)_vref_(?P<vref>[0-9.]+)_sample_(?P<sample>\d+)$")
-LINE = re.compile(r"^(\w+) = (\S+)$")
 CODES, LEVEL_CODE, LEVEL = range(8), 5, 1.5
 
 
@@ -24,22 +27,9 @@ class ReportError(RuntimeError):
 def read_log(path):
     """Every figure of one run's command.log, a name to a list of values."""
     try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise ReportError(f"{path}: {error.strerror}") from None
-    figures = {}
-    for number, line in enumerate(text.splitlines(), 1):
-        match = LINE.match(line.strip())
-        if not match:
-            raise ReportError(f"{path}:{number}: not a figure: {line.strip()[:80]}")
-        try:
-            value = float(match[2])
-        except ValueError:
-            raise ReportError(f"{path}:{number}: {match[1]} is not a number") from None
-        if not math.isfinite(value):
-            raise ReportError(f"{path}:{number}: {match[1]} is {match[2]}")
-        figures.setdefault(match[1], []).append(value)
-    return figures
+        return read_figures(path)
+    except MeasureError as error:
+        raise ReportError(str(error)) from None
 
 
 def sample(figures, where):

@@ -5,7 +5,6 @@ from the measurement to the last code.
 """
 
 import math
-import os
 import re
 import sys
 from pathlib import Path
@@ -13,7 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
-from session import SimulationError, Simulator, check  # noqa: E402
+from session import SimulationError, Simulator, check, corner, show  # noqa: E402
 
 # test-floor conditions
 TRIM_CODE, TRIM_LEVEL = 5, 1.5
@@ -112,10 +111,6 @@ def write_deck(folder, header, netlist, name="level"):
     return deck
 
 
-def show(name, value):
-    print(f"{name} = {value:.6g}", flush=True)
-
-
 def run(driver, vdd, temp):
     measured = driver.level(TRIM_CODE, CENTRE, 0.0, TRIM_TEMP, TRIM_VDD)
     show("pretrim_mv", 1e3 * (measured - TRIM_LEVEL))
@@ -136,15 +131,10 @@ def run(driver, vdd, temp):
 
 
 def main():
+    here = corner("trim")
+    simulator = Simulator(write_deck(here.folder, here.header, here.netlist), here.folder / "ngspice.log")
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
-    except (KeyError, ValueError) as error:
-        raise SystemExit(f"Error: the trim bench runs under signoff, which sets SIGNOFF_* ({error})")
-    simulator = Simulator(write_deck(folder, header, netlist), folder / "ngspice.log")
-    try:
-        run(Driver(simulator), vdd, temp)
+        run(Driver(simulator), here.vdd, here.temp)
     except (LevelError, SimulationError) as error:
         raise SystemExit(f"Error: {error}")
     finally:
