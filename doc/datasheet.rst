@@ -99,9 +99,7 @@ Electrical characteristics
 
 Every figure in this table comes from one run of the whole sign-off,
 ``signoff run signoff/terracerail.toml``, made by ``.ci/run`` on a clean clone
-on 2026-12-25 at commit 5e13514 for every row but the level, trim and model
-rows, whose circuits and benches are unchanged since, and on @@RUN@@ for
-those. The output array (``ssf_array``) is simulated from its layout as
+on 2026-12-25 at commit 00c6186, which took 960 s on 8 cores. The output array (``ssf_array``) is simulated from its layout as
 extracted by Magic with wiring capacitance (*extracted*), every other block from
 its schematic with estimated wire loads between blocks. The typical figure is
 the tt corner. The worst figure is the worst of tt, ss_cold (ss, 3.135 V,
@@ -120,26 +118,26 @@ use 40 fixed-seed samples at tt at each end of the reference spread.
    * - Level error after trim
      - every code, 0 and 10 mA, vref 1.182, 1.2 and 1.218 V
      - +-10 mV
-     - @@LEVEL_TT@@
-     - @@LEVEL_WORST@@
+     - 2.84 mV
+     - 2.84 mV (tt, vref 1.2 V, code 7)
      - schematic, extracted array
    * - Level error after trim, mismatch
      - as above, 40 samples at each end of the reference spread
      - +-10 mV
-     - @@MISMATCH@@
-     - @@MISMATCH@@
+     - 3.67 mV
+     - 3.67 mV (vref 1.218 V)
      - schematic, extracted array
    * - Level before trim at the 1.5 V code, mean and 3 sigma
      - 40 samples, trim code 8
      - none (stretch)
-     - @@PRETRIM@@
+     - -19.6 +- 8.4 mV at vref 1.182 V, +25.5 +- 8.5 mV at vref 1.218 V
      -
      - schematic, extracted array
    * - Model against transistors on level
      - every code, trim codes 0, 8 and 15
      - 3 mV
-     - @@MODEL_TT@@
-     - @@MODEL_WORST@@
+     - 0.31 uV
+     - 0.35 uV (ff_hot)
      - model and schematic
    * - Codes held through power-up, code walk and row-reset pulses
      - trim code 8, vref 1.2 V
@@ -214,10 +212,11 @@ use 40 fixed-seed samples at tt at each end of the reference spread.
      - 89.5 uV (ff_hot)
      - schematic, extracted array
    * - Output noise, 10 Hz to 1 MHz, model
-     - from .noise of the blocks, every code
+     - from .noise of the blocks, every code; the model holds its mid-band gain to
+       1 MHz, where the loop already rolls the density off
      - none
-     - @@NOISE_MODEL_TT@@
-     - @@NOISE_MODEL_WORST@@
+     - 86.8 uV
+     - 93.9 uV (ff_hot)
      - model
    * - Output while the bias is absent, arrives and after
      - codes 0 and 7
@@ -288,7 +287,30 @@ Spread before and after trim, over 40 fixed-seed mismatch samples at tt at each
 end of the reference spread (``make trim-report`` on the sign-off run named
 above, schematic with the extracted array):
 
-@@TRIM_TABLE@@
+.. list-table::
+   :header-rows: 1
+
+   * - vref
+     - Before trim, 1.5 V code, mean +- 3 sigma
+     - After trim, 1.5 V code, mean +- 3 sigma
+     - After trim, worst over every code, 0 and 10 mA
+     - Trim codes (code: parts)
+   * - 1.182 V
+     - -19.56 +- 8.42 mV
+     - -0.06 +- 4.48 mV
+     - +3.36 mV
+     - 11: 12, 12: 21, 13: 7
+   * - 1.218 V
+     - +25.51 +- 8.48 mV
+     - -0.01 +- 4.35 mV
+     - +3.67 mV
+     - 2: 11, 3: 21, 4: 8
+
+After trim the spread at the 1.5 V code is mostly that of the half-step
+quantisation, uniform over about +-2.5 mV, so its 3 sigma is close to 4.4 mV
+while the parts lie between -2.27 and +2.85 mV there. The mismatch of the trim
+segments moves each part's step a little, which takes the worst part past the
+nominal half step.
 
 A trim at 27 C leaves little drift. On the transistors at tt with the trim from
 27 C, the worst level error over every code at 0 and 10 mA is 2.74 mV at -20 C

@@ -74,6 +74,29 @@ shows that nothing the equations leave out, such as loading between blocks,
 leakage at the tap or interaction through the bias, moves the level. The temperature
 terms are checked against the whole driver at 0 and 55 C in the sweep below.
 
+In the sign-off run made by ``.ci/run`` on 2026-12-25 at commit 00c6186 the
+worst ``model.error_mv`` is 0.31 uV at tt, 0.32 uV at ss_cold and 0.35 uV at
+ff_hot (model against the schematic with the extracted output array).
+
+.. list-table:: Output noise from 10 Hz to 1 MHz, worst code, same run
+   :header-rows: 1
+
+   * - Corner
+     - Model, from the blocks' .noise
+     - Whole driver, noise bench
+   * - tt
+     - 86.8 uV
+     - 79.1 uV
+   * - ss_cold
+     - 80.6 uV
+     - 71.0 uV
+   * - ff_hot
+     - 93.9 uV
+     - 89.5 uV
+
+The model reads 5 to 14% high, because it holds the mid-band noise gain up to
+1 MHz, where the whole driver's density already falls with the loop gain.
+
 Sweeps
 ------
 

@@ -30,14 +30,14 @@ This release is the whole driver at transistor level with its output array drawn
 
 ## Results
 
-Every figure below comes from one run of the whole sign-off, `signoff run signoff/terracerail.toml`, made by `.ci/run` on a clean clone on 2026-12-24, which took 1097 s (18 min 17 s) of wall time on 8 cores; the drawn array's own row comes from `signoff run signoff/ssf_array.toml` in the same CI run. In it the output array (`ssf_array`) is simulated from its layout as extracted by Magic with wiring capacitance, and every other block from its schematic, with estimated wire loads on the routes between blocks. So every figure in both tables comes from the schematic with the extracted array in place; none comes from a model, which is not built yet. The rows marked *extracted* are the ones that the specification asks on the extracted array. The typical column is the tt corner. The worst column is the worst of tt, ss_cold (ss, 3.135 V, -20 C, high R and C) and ff_hot (ff, 3.465 V, 85 C, low R and C), and the margin is its distance to the limit. Mismatch rows use 40 fixed-seed samples at tt at each end of the reference spread.
+Every figure below comes from one run of the whole sign-off, `signoff run signoff/terracerail.toml`, made by `.ci/run` on a clean clone on 2026-12-25 at commit 00c6186, which took 960 s (16 min) of wall time on 8 cores and ended in SIGNOFF PASS; the drawn array's own row comes from `signoff run signoff/ssf_array.toml` in the same CI run. In it the output array (`ssf_array`) is simulated from its layout as extracted by Magic with wiring capacitance, and every other block from its schematic, with estimated wire loads on the routes between blocks. So every figure in both tables comes from the schematic with the extracted array in place, except the two marked *model*, which come from the level model that the model bench builds from block simulations at each corner. The rows marked *extracted* are the ones that the specification asks on the extracted array. The typical column is the tt corner. The worst column is the worst of tt, ss_cold (ss, 3.135 V, -20 C, high R and C) and ff_hot (ff, 3.465 V, 85 C, low R and C), and the margin is its distance to the limit. Mismatch rows use 40 fixed-seed samples at tt at each end of the reference spread.
 
 | Row | Limit | Typical | Worst | Margin | Bench |
 |---|---|---|---|---|---|
 | Level error after trim, every code, 0 and 10 mA, vref 1.182 to 1.218 V | 10 mV | 2.84 mV | 2.84 mV (tt) | 7.16 mV | level |
-| Level error after trim, 40 mismatch samples | 10 mV | 3.17 mV | 3.17 mV | 6.83 mV | level |
+| Level error after trim, 40 mismatch samples | 10 mV | 3.67 mV | 3.67 mV | 6.33 mV | level |
 | Level before trim at the 1.5 V code, mean and 3 sigma (stretch) | none | -19.6 +- 8.4 mV at 1.182 V, +25.5 +- 8.5 mV at 1.218 V | | | level |
-| Model against transistors on level | 3 mV | not built | | | none yet |
+| Model against transistors on level, every code (*model* against the schematic) | 3 mV | 0.31 uV | 0.35 uV (ff_hot) | 3.0 mV | model |
 | Codes held through power-up, code walk and row-reset pulses | 8 | 8 | 8 | 0 | function |
 | Start-up from the supply ramp to within 5 mV | 20 us | 10.1 us | 10.1 us (ff_hot) | 9.9 us | function |
 | Undershoot on the 0 to 10 mA step, *extracted* | 80 mV | 56.0 mV | 69.1 mV (ff_hot, 1.0 V code) | 10.9 mV | step |
@@ -50,6 +50,7 @@ Every figure below comes from one run of the whole sign-off, `signoff run signof
 | Supply rejection at 100 kHz, 10 mA | 30 dB | 36.6 dB | 36.0 dB (ss_cold) | 6.0 dB | psrr |
 | Quiescent current, no load, worst code | 1.6 mA | 564 uA | | 1.04 mA | iq |
 | Output noise 10 Hz to 1 MHz from .noise (stretch) | 150 uV | 79.1 uV | 89.5 uV (ff_hot) | 60.5 uV | noise |
+| Output noise 10 Hz to 1 MHz, summed from the blocks' .noise (*model*, no row) | none | 86.8 uV | 93.9 uV (ff_hot) | | model |
 | Output while the bias is absent, arrives and after, codes 0 and 7 (project row) | 1.71 V | 1.7028 V | 1.7033 V (ss_cold, 1.7 V code) | 6.7 mV | biasloss |
 | Settling after the bias arrives, to within 5 mV (project row) | 20 us | 3.97 us | 4.25 us (ss_cold, 1.0 V code) | 15.8 us | biasloss |
 | Current the drawn array sources at 1.7 V, shunt node 0.15 V above (array configuration, *extracted*) | 10.4 mA | | 25.3 mA (ss_cold) | 14.9 mA | array_source |
@@ -68,11 +69,22 @@ The release is pulled down by the class-A sinks alone; its cure is the class-AB 
 
 The crossings (slow and cold, fast and hot at low supply, and the resistors and capacitors against the transistors) were run outside CI by `make crossings`; `doc/crossings.rst` records the runs and their results. The first run missed the project's bias-loss peak at ss_low_rc (ss, 3.135 V, -20 C, low R and C), 1.718 V against 1.71 V; a soft start on the amplifier's bias mended it, and the last run meets every row that its benches judge at every crossing.
 
-Rows still open, and parts not built yet, are listed in `signoff/pending`, which CI prints.
+The level bench is the production trim (`trim/trim.py`): each part is measured once at the 1.5 V code, trim code 8, 27 C and 3.3 V, its trim code is computed from that figure, and every code is then judged at the corner with it. Over the mismatch samples the level at the 1.5 V code is -19.6 +- 8.4 mV (mean and 3 sigma) before trim at vref 1.182 V and +25.5 +- 8.5 mV at 1.218 V, and within -2.3 to +2.9 mV after it. The datasheet (`doc/datasheet.rst`) gives the procedure, the trim codes, the drift that a trim at 27 C leaves, and the curves. The level model and its sweeps over every trim code and temperature are described in `doc/model.rst`.
+
+Nothing is pending: `signoff/pending`, which CI prints, is empty. The stretch undershoot of 40 mV is missed by 29.1 mV and gates nothing.
 
 ## Sign-off
 
 The project needs the `signoff` command, which holds every row of the specification to its limit over the corners and mismatch samples and plants the listed faults. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failures that are all on the pending list. `make test` runs the drawn array's configuration, whose last line is SIGNOFF PASS, and then the driver's, whose last line is SIGNOFF PASS with nothing pending. It then prints the spread before and after the production trim over the mismatch samples.
+
+The planted faults are patches in `tests/faults` that the sign-off applies to a copy of the project. Each passed in the CI run named above.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| `swapped_taps` | taps 12 and 13 taken by the tree in the wrong order | `function_typical` |
+| `shunt_zero` | the shunt node's Rz drawn ten times too long | `pm_inner` |
+| `swapped_trim_weights` | the gate drives of the trim groups of 4 and 8 swapped, which moves the model's trim gains too | `level_error` |
+| `miswired_slice` | slice 7 placed over the second halves of the mirror references in the drawn array | LVS of `ssf_array` |
 
 ## Use
 
