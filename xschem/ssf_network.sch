@@ -19,7 +19,7 @@ T {1.2 kohm, less follower current to move the shunt node} -40 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 420 0 0 0 {name=Cz W=30 L=30 MF=110 spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 0 {name=l4 sig_type=std_logic lab=zx}
 C {lab_pin.sym} 420 30 0 0 {name=l5 sig_type=std_logic lab=vdd}
-T {200 pF} 380 50 0 0 0.2 0.2 {}
+T {200 pF, its zero with Rz below the no-load shunt crossover; larger slows the step recovery} 380 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 840 0 0 0 {name=Cvg W=30 L=30 MF=12 spiceprefix=X}
 C {lab_pin.sym} 840 -30 0 0 {name=l6 sig_type=std_logic lab=vg}
 C {lab_pin.sym} 840 30 0 0 {name=l7 sig_type=std_logic lab=vss}
