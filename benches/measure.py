@@ -96,13 +96,17 @@ def overshoot(time, values, before, start, stop):
 
 
 def settle_time(time, values, final, band, start, stop):
-    """Time from start until the signal enters the band about final for good, or None if it is outside at stop."""
+    """Time from start until the signal enters the band about final for good, or None if it is outside at stop.
+
+    A signal that never leaves the band raises MeasureError, because the event that
+    should have moved it did not happen.
+    """
     times, window = _window(time, values, start, stop)
     outside = np.abs(window - final) > band
     if outside[-1]:
         return None
     if not outside.any():
-        return 0.0
+        raise MeasureError(f"the signal stays within {1e3 * band:g} mV of {final:.6g} from {start:g} to {stop:g} s")
     last = int(np.nonzero(outside)[0][-1])
     # interpolate the crossing back into the band
     t0, t1, v0, v1 = times[last], times[last + 1], window[last], window[last + 1]

@@ -68,6 +68,17 @@ def test_settle_time_none_when_outside_at_end():
     assert settle_time(time, 1 + time * 1e5, 1.0, 0.005, 0.0, 1e-6) is None
 
 
+def test_settle_time_of_a_signal_that_never_leaves_the_band_fails():
+    time = np.linspace(0, 1e-6, 101)
+    with pytest.raises(MeasureError):
+        settle_time(time, np.full_like(time, 1.0), 1.0, 0.005, 0.0, 1e-6)
+    with pytest.raises(MeasureError):
+        settle_time(time, 1.0 + 0.004 * np.sin(time * 1e7), 1.0, 0.005, 0.0, 1e-6)
+    # leaving the band by one sample is an event
+    bump = np.where(np.arange(101) == 50, 1.006, 1.0)
+    assert settle_time(time, bump, 1.0, 0.005, 0.0, 1e-6) == pytest.approx(0.5e-6 + 0.01e-6 / 6, rel=1e-6)
+
+
 def test_undershoot_and_overshoot_signs():
     time = np.linspace(0, 1e-6, 1001)
     dip = 1.5 - 0.07 * np.exp(-((time - 0.5e-6) / 50e-9) ** 2)
