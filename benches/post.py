@@ -15,6 +15,11 @@ CODESTEP_CODES = [1, 2, 3, 4, 5, 6, 7, 6, 5, 4, 3, 2, 1, 0]
 STEP_TIME, RELEASE_TIME, RELEASE_END = 10 * US, 30 * US, 50 * US
 BIAS_ARRIVAL, BIAS_END = 40 * US, 80 * US
 
+# 10 mA through the 2 ohm wiring between out and load
+WIRING_DROP = 0.020
+CODE_STEP = 0.100
+TOLERANCE = 0.25
+
 
 def nominal(code, vref=1.2):
     return (1.0 + 0.1 * code) * vref / 1.2
@@ -24,15 +29,47 @@ def show(name, value):
     print(f"{name} = {value:.6g}")
 
 
+def mean_between(time, values, start, stop):
+    inside = (time >= start) & (time <= stop)
+    if not (time[0] <= start < stop <= time[-1]) or not inside.any():
+        raise MeasureError(f"the window {start:g} to {stop:g} s lies outside the run")
+    return float(values[inside].mean())
+
+
+def settled(time, values, end):
+    return mean_between(time, values, end - 1 * US, end)
+
+
+def check_drop(drop, expected, what):
+    """Raise MeasureError unless the wiring drop is expected within the tolerance (near 0 when none is)."""
+    if abs(drop - expected) > TOLERANCE * WIRING_DROP:
+        raise MeasureError(f"the wiring drops {1e3 * drop:.3g} mV {what}, not {1e3 * expected:g} mV")
+
+
+def check_move(moved, expected, what):
+    """Raise MeasureError unless the level moved by expected within the tolerance, in its direction."""
+    if abs(moved - expected) > TOLERANCE * abs(expected):
+        raise MeasureError(f"{what} moved the level by {1e3 * moved:+.3g} mV, not {1e3 * expected:+.3g} mV")
+
+
 def function(folder, vref):
     time, (out, load) = read_columns(folder / "function.dat", 2)
-    held = 0
+    held, levels = 0, []
     for code in range(8):
         start = CODE_START + code * CODE_WINDOW
         pulse = start + PULSE_DELAY
         release = pulse + EDGE + PULSE_WIDTH + EDGE
+
+        # the row-reset pulse must load the pin
+        check_drop(mean_between(time, out - load, pulse - 1 * US, pulse), 0.0, f"before the pulse at code {code}")
+        check_drop(mean_between(time, out - load, pulse + EDGE + PULSE_WIDTH / 2, pulse + EDGE + PULSE_WIDTH),
+                   WIRING_DROP, f"during the pulse at code {code}")
+
         before = value_at(time, out, pulse - 0.1 * US)
         after = value_at(time, out, release + 5 * US)
+        if levels:
+            check_move(after - levels[-1], CODE_STEP * vref / 1.2, f"the change to code {code}")
+        levels.append(after)
         target = nominal(code, vref)
         show(f"level_code{code}_v", after)
         show("release_overshoot_mv", 1e3 * overshoot(time, load, value_at(time, load, pulse - 0.1 * US), release, release + 5 * US))
@@ -43,12 +80,11 @@ def function(folder, vref):
     show("startup_us", startup / US if startup is not None else float("nan"))
 
 
-def settled(time, values, end):
-    return float(values[(time >= end - 1 * US) & (time <= end)].mean())
-
-
 def step(folder):
     time, (out, load, drain) = read_columns(folder / "step.dat", 3)
+    check_drop(settled(time, out - load, STEP_TIME), 0.0, "before the step")
+    check_drop(settled(time, out - load, RELEASE_TIME), WIRING_DROP, "before the release")
+
     before = value_at(time, load, STEP_TIME - 0.1 * US)
     final = settled(time, load, RELEASE_TIME)
     show("undershoot_mv", 1e3 * undershoot(time, load, before, STEP_TIME, RELEASE_TIME))
@@ -65,13 +101,16 @@ def step(folder):
 
 def codestep(folder, vref):
     time, (out,) = read_columns(folder / "codestep.dat", 1)
+    previous, level = 0, mean_between(time, out, CODESTEP_START - 0.2 * US, CODESTEP_START)
     for index, code in enumerate(CODESTEP_CODES):
         change = CODESTEP_START + index * CODESTEP_WINDOW
         end = change + CODESTEP_WINDOW
-        final = float(out[(time >= end - 0.2 * US) & (time <= end)].mean())
+        final = mean_between(time, out, end - 0.2 * US, end)
+        check_move(final - level, (code - previous) * CODE_STEP * vref / 1.2, f"the change from code {previous} to {code}")
         settle = settle_time(time, out, final, 0.005, change, end)
         show("settle_ns", settle / NS if settle is not None else float("nan"))
         show(f"final_error_code{code}_mv", 1e3 * (final - nominal(code, vref)))
+        previous, level = code, final
 
 
 def biasloss(folder):

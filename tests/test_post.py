@@ -9,7 +9,8 @@ from measure import MeasureError
 US, NS = 1e-6, 1e-9
 
 
-def write_step(folder, dip=0.06, tail=50 * NS, release=0.05, release_tail=100 * NS, ringing=0.0):
+def write_step(folder, dip=0.06, tail=50 * NS, release=0.05, release_tail=100 * NS, ringing=0.0, drop=0.02,
+               drop_before=0.0):
     time = np.arange(0, 50 * US + 1 * NS, 2 * NS)
     load = np.full_like(time, 1.0)
     loaded = (time >= 10 * US) & (time < 30 * US)
@@ -17,7 +18,7 @@ def write_step(folder, dip=0.06, tail=50 * NS, release=0.05, release_tail=100 * 
     released = time >= 30 * US
     load[released] = 1.0 + release * np.exp(-(time[released] - 30 * US) / release_tail)
     load[released] += ringing * np.cos(2 * np.pi * 1e6 * (time[released] - 30 * US))
-    out = load + 2 * np.where(loaded, 0.01, 0.0)
+    out = load + np.where(loaded, drop, np.where(time < 10 * US, drop_before, 0.0))
     drain = out + 0.3
     np.savetxt(folder / "step.dat", np.column_stack([time, out, time, load, time, drain]))
     return folder
@@ -54,6 +55,19 @@ def test_release_that_never_settles_is_nan(tmp_path, capsys):
     assert math.isnan(figures(capsys)["release_settle_ns"])
 
 
+@pytest.mark.parametrize("drop", [0.017, 0.024])
+def test_step_within_the_wiring_tolerance_passes(tmp_path, capsys, drop):
+    post.step(write_step(tmp_path, drop=drop))
+    assert figures(capsys)["undershoot_mv"] == pytest.approx(60, abs=0.5)
+
+
+@pytest.mark.parametrize("drop, drop_before", [(0.0, 0.0), (0.04, 0.0), (0.01, 0.0), (-0.02, 0.0), (0.02, 0.02)])
+def test_step_that_did_not_load_the_pin_fails(tmp_path, capsys, drop, drop_before):
+    with pytest.raises(MeasureError, match="wiring"):
+        post.step(write_step(tmp_path, drop=drop, drop_before=drop_before))
+    assert capsys.readouterr().out == ""
+
+
 def test_step_without_its_file_fails(tmp_path):
     with pytest.raises(MeasureError):
         post.step(tmp_path)
@@ -87,3 +101,200 @@ def test_biasloss_garbled_file_fails(tmp_path):
     (tmp_path / "biasloss.dat").write_text("0 1.0\n1e-6 nan\n")
     with pytest.raises(MeasureError):
         post.biasloss(tmp_path)
+
+
+def printed(capsys):
+    found = {}
+    for line in capsys.readouterr().out.splitlines():
+        name, _, value = line.partition(" = ")
+        found.setdefault(name, []).append(float(value))
+    return found
+
+
+def save(path, columns):
+    np.savetxt(path, np.column_stack(columns), fmt="%.10g")
+
+
+# function: power-up, a code every 12.5 us from 25 us, a 1 us pulse 6 us into each
+
+ERRORS = [0.002, -0.003, 0.001, 0.0, -0.004, 0.005, -0.001, 0.003]
+RISING = [0.010 * (code + 1) for code in range(8)]
+
+
+def write_function(folder, levels=None, overshoots=RISING, drops=(0.02,) * 8, early=None, vref=1.2, startup=2 * US,
+                   end=125 * US):
+    """A code walk with the given settled levels, release overshoots and wiring drops during each pulse.
+
+    early moves the level of one code by an amount from 1 us after its change until its pulse.
+    """
+    levels = levels or [post.nominal(code, vref) + error for code, error in enumerate(ERRORS)]
+    time = np.arange(0, end + 1 * NS, 20 * NS)
+    load = levels[0] * (1 - np.exp(-time / startup))
+    drop = np.zeros_like(time)
+    for code in range(8):
+        start = post.CODE_START + code * post.CODE_WINDOW
+        pulse = start + post.PULSE_DELAY
+        release = pulse + 2 * post.EDGE + post.PULSE_WIDTH
+        window = (time >= start) & (time < start + post.CODE_WINDOW)
+        if code:
+            load[window] = levels[code - 1] + (levels[code] - levels[code - 1]) * (1 - np.exp(-(time[window] - start) / (200 * NS)))
+        if early and early[0] == code:
+            load[(time >= start + 1 * US) & (time < pulse)] += early[1]
+        drop[(time >= pulse + post.EDGE) & (time <= pulse + post.EDGE + post.PULSE_WIDTH)] = drops[code]
+
+        # a 50 mV dip at the pulse's leading edge and a 25 mV rebound, which the release figure must not see
+        loaded = (time >= pulse) & (time < pulse + 0.5 * US)
+        since = time[loaded] - pulse
+        load[loaded] += -0.05 * np.exp(-since / (50 * NS)) + 0.025 * np.exp(-((since - 0.3 * US) / (50 * NS)) ** 2)
+        # the peak is held for 60 ns, so it does not hang on one sample
+        after = window & (time >= release - 10 * NS)
+        load[after] += overshoots[code] * np.exp(-np.maximum(time[after] - release - 50 * NS, 0) / (100 * NS))
+    save(folder / "function.dat", [time, load + drop, time, load])
+    return folder
+
+
+@pytest.mark.parametrize("overshoots", [RISING, RISING[::-1]])
+def test_function_figures_of_known_waveform(tmp_path, capsys, overshoots):
+    post.function(write_function(tmp_path, overshoots=overshoots), 1.2)
+    found = printed(capsys)
+    for code in range(8):
+        assert found[f"level_code{code}_v"] == pytest.approx([1.0 + 0.1 * code + ERRORS[code]], abs=1e-6)
+    assert found["release_overshoot_mv"] == pytest.approx([1e3 * value for value in overshoots], abs=0.05)
+    assert found["codes_ok"] == [8]
+    # 1 V rising with tau = 2 us enters 5 mV after 2 us * ln(200)
+    assert found["startup_us"] == pytest.approx([2 * math.log(200)], abs=0.05)
+
+
+def test_function_startup_follows_the_ramp(tmp_path, capsys):
+    post.function(write_function(tmp_path, startup=1 * US), 1.2)
+    assert printed(capsys)["startup_us"] == pytest.approx([math.log(200)], abs=0.05)
+
+
+@pytest.mark.parametrize("early, error, held", [(None, (5, 0.015), 7), ((2, 0.015), None, 7), ((2, -0.015), (5, -0.015), 6),
+                                                ((3, 0.009), (6, -0.009), 8)])
+def test_function_counts_codes_off_target_before_or_after_the_pulse(tmp_path, capsys, early, error, held):
+    levels = [1.0 + 0.1 * code for code in range(8)]
+    if error:
+        levels[error[0]] += error[1]
+    post.function(write_function(tmp_path, levels=levels, early=early), 1.2)
+    assert printed(capsys)["codes_ok"] == [held]
+
+
+def test_function_judges_levels_against_the_reference(tmp_path, capsys):
+    levels = [post.nominal(code, 1.218) for code in range(8)]
+    post.function(write_function(tmp_path, levels=levels), 1.218)
+    found = printed(capsys)
+    assert found["codes_ok"] == [8]
+    assert found["level_code7_v"] == pytest.approx([1.7 * 1.218 / 1.2], abs=1e-6)
+
+    # the same part judged against 1.2 V is 15 to 26 mV high at every code
+    post.function(tmp_path, 1.2)
+    assert printed(capsys)["codes_ok"] == [0]
+
+
+@pytest.mark.parametrize("change", [
+    lambda levels: levels.__setitem__(4, levels[3]),
+    lambda levels: levels.__setitem__(4, levels[3] + 0.05),
+    lambda levels: levels.__setitem__(4, levels[3] + 0.2),
+    lambda levels: levels.__setitem__(slice(3, 5), levels[4:2:-1]),
+])
+def test_function_code_change_that_did_not_happen_fails(tmp_path, change):
+    levels = [1.0 + 0.1 * code for code in range(8)]
+    change(levels)
+    with pytest.raises(MeasureError, match="code [34]"):
+        post.function(write_function(tmp_path, levels=levels), 1.2)
+
+
+@pytest.mark.parametrize("drops", [(0.02,) * 6 + (0.0, 0.02), (0.02, 0.02, 0.04) + (0.02,) * 5, (-0.02,) * 8])
+def test_function_pulse_that_did_not_load_the_pin_fails(tmp_path, drops):
+    with pytest.raises(MeasureError, match="during the pulse"):
+        post.function(write_function(tmp_path, drops=drops), 1.2)
+
+
+def test_function_load_before_the_pulse_fails(tmp_path):
+    folder = write_function(tmp_path)
+    time, (out, load) = post.read_columns(folder / "function.dat", 2)
+    out = out + np.where((time > 80 * US) & (time < 85 * US), 0.02, 0.0)
+    save(folder / "function.dat", [time, out, time, load])
+    with pytest.raises(MeasureError, match="before the pulse at code 4"):
+        post.function(folder, 1.2)
+
+
+def test_function_missing_short_or_garbled_file_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        post.function(tmp_path, 1.2)
+    write_function(tmp_path, end=100 * US)
+    with pytest.raises(MeasureError):
+        post.function(tmp_path, 1.2)
+    (tmp_path / "function.dat").write_text("0 1.0 0\n1e-6 1.0 1e-6\n")
+    with pytest.raises(MeasureError):
+        post.function(tmp_path, 1.2)
+
+
+# codestep: 0 up to 7 and back to 0, a change every 3 us from 5 us
+
+def write_codestep(folder, levels=None, taus=None, vref=1.2, errors=ERRORS, end=47 * US):
+    """The level before the first change and after each change, each change settling with its own tau."""
+    codes = [0, *post.CODESTEP_CODES]
+    levels = levels or [post.nominal(code, vref) + errors[code] for code in codes]
+    taus = taus or [100 * NS + 10 * NS * index for index in range(len(codes) - 1)]
+    time = np.arange(0, end + 1 * NS, 10 * NS)
+    out = np.full_like(time, levels[0])
+    for index in range(len(codes) - 1):
+        change = post.CODESTEP_START + index * post.CODESTEP_WINDOW
+        window = time >= change
+        out[window] = levels[index] + (levels[index + 1] - levels[index]) * (1 - np.exp(-(time[window] - change) / taus[index]))
+    save(folder / "codestep.dat", [time, out])
+    return folder, levels, taus
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_codestep_figures_of_known_waveform(tmp_path, capsys, order):
+    taus = [100 * NS + 10 * NS * index for index in range(14)][::order]
+    folder, levels, taus = write_codestep(tmp_path, taus=taus)
+    post.codestep(folder, 1.2)
+    found = printed(capsys)
+    expected = [tau * math.log(abs(levels[index + 1] - levels[index]) / 0.005) / NS for index, tau in enumerate(taus)]
+    assert found["settle_ns"] == pytest.approx(expected, abs=1)
+    for code in range(8):
+        count = post.CODESTEP_CODES.count(code)
+        assert found[f"final_error_code{code}_mv"] == pytest.approx([1e3 * ERRORS[code]] * count, abs=0.01)
+
+
+def test_codestep_judges_levels_against_the_reference(tmp_path, capsys):
+    folder, _, _ = write_codestep(tmp_path, vref=1.218)
+    post.codestep(folder, 1.218)
+    assert printed(capsys)["final_error_code7_mv"] == pytest.approx([1e3 * ERRORS[7]], abs=0.01)
+    post.codestep(folder, 1.2)
+    assert printed(capsys)["final_error_code7_mv"] == pytest.approx([1e3 * (ERRORS[7] + 0.015 * 1.7)], abs=0.01)
+
+
+def flat(levels, index, value):
+    return levels[:index] + [value] + levels[index + 1:]
+
+
+@pytest.mark.parametrize("index, change, named", [
+    (4, lambda levels: levels[3], "from code 3 to 4"),
+    (4, lambda levels: levels[3] + 0.05, "from code 3 to 4"),
+    (4, lambda levels: levels[3] + 0.2, "from code 3 to 4"),
+    (10, lambda levels: levels[9] + 0.1, "from code 5 to 4"),
+    (14, lambda levels: levels[13] - 0.05, "from code 1 to 0"),
+])
+def test_codestep_change_that_did_not_happen_fails(tmp_path, index, change, named):
+    _, levels, _ = write_codestep(tmp_path)
+    levels = flat(levels, index, change(levels))
+    folder, _, _ = write_codestep(tmp_path, levels=levels)
+    with pytest.raises(MeasureError, match=named):
+        post.codestep(folder, 1.2)
+
+
+def test_codestep_missing_short_or_garbled_file_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        post.codestep(tmp_path, 1.2)
+    write_codestep(tmp_path, end=40 * US)
+    with pytest.raises(MeasureError):
+        post.codestep(tmp_path, 1.2)
+    (tmp_path / "codestep.dat").write_text("0 1.0\n1e-6 one\n")
+    with pytest.raises(MeasureError):
+        post.codestep(tmp_path, 1.2)
+
