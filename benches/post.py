@@ -142,8 +142,16 @@ def loop(folder, name):
 def main(argv):
     if len(argv) != 2:
         raise SystemExit("usage: post.py function|step|codestep|biasloss|loop_outer|loop_inner")
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    vref = float(os.environ.get("SIGNOFF_VREF", "1.2"))
+    for name in ("SIGNOFF_DIR", "SIGNOFF_VREF"):
+        if not os.environ.get(name):
+            raise SystemExit(f"Error: {name} is not set; post.py runs under signoff")
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    try:
+        vref = float(os.environ["SIGNOFF_VREF"])
+    except ValueError:
+        raise SystemExit(f"Error: SIGNOFF_VREF is not a number: {os.environ['SIGNOFF_VREF']}") from None
+    if not 0.5 < vref < 2:
+        raise SystemExit(f"Error: SIGNOFF_VREF = {vref:g} V is no reference")
     bench = argv[1]
     try:
         if bench == "function":

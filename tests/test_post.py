@@ -298,3 +298,34 @@ def test_codestep_missing_short_or_garbled_file_fails(tmp_path):
     with pytest.raises(MeasureError):
         post.codestep(tmp_path, 1.2)
 
+
+# running under signoff
+
+@pytest.mark.parametrize("missing", ["SIGNOFF_DIR", "SIGNOFF_VREF"])
+def test_main_names_a_missing_variable(tmp_path, monkeypatch, missing):
+    write_codestep(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VREF", "1.2")
+    monkeypatch.delenv(missing)
+    monkeypatch.chdir(tmp_path)
+    with pytest.raises(SystemExit, match=missing):
+        post.main(["post.py", "codestep"])
+
+
+@pytest.mark.parametrize("vref", ["", "one", "12"])
+def test_main_refuses_a_garbled_reference(tmp_path, monkeypatch, vref):
+    write_codestep(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VREF", vref)
+    with pytest.raises(SystemExit, match="SIGNOFF_VREF"):
+        post.main(["post.py", "codestep"])
+
+
+def test_main_runs_a_bench_and_turns_a_failed_measurement_into_an_error(tmp_path, monkeypatch, capsys):
+    write_codestep(tmp_path, vref=1.182)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VREF", "1.182")
+    post.main(["post.py", "codestep"])
+    assert printed(capsys)["final_error_code0_mv"] == pytest.approx([1e3 * ERRORS[0]], abs=0.01)
+    with pytest.raises(SystemExit, match="Error: .*step.dat"):
+        post.main(["post.py", "step"])
