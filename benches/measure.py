@@ -79,7 +79,8 @@ def value_at(time, values, when):
 
 
 def _window(time, values, start, stop):
-    if not (time[0] <= start < stop <= time[-1]):
+    # allow 1 ps of rounding, because a window may end on the run's last time point
+    if not (time[0] - 1e-12 <= start < stop <= time[-1] + 1e-12):
         raise MeasureError(f"the window {start:g} to {stop:g} s lies outside the run")
     inside = (time >= start) & (time <= stop)
     return time[inside], values[inside]

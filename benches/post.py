@@ -15,7 +15,7 @@ CODESTEP_CODES = [1, 2, 3, 4, 5, 6, 7, 6, 5, 4, 3, 2, 1, 0]
 STEP_TIME, RELEASE_TIME, RELEASE_END = 10 * US, 30 * US, 50 * US
 BIAS_ARRIVAL, BIAS_END = 40 * US, 80 * US
 
-# 10 mA through the 2 ohm wiring between out and load
+# 10 mA through the 2 ohm wiring from out to load
 WIRING_DROP = 0.020
 CODE_STEP = 0.100
 TOLERANCE = 0.25
@@ -30,8 +30,9 @@ def show(name, value):
 
 
 def mean_between(time, values, start, stop):
+    # allow 1 ps of rounding, because a window may end on the run's last time point
     inside = (time >= start) & (time <= stop)
-    if not (time[0] <= start < stop <= time[-1]) or not inside.any():
+    if start < time[0] - 1e-12 or stop > time[-1] + 1e-12 or not start < stop or not inside.any():
         raise MeasureError(f"the window {start:g} to {stop:g} s lies outside the run")
     return float(values[inside].mean())
 

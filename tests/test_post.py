@@ -97,6 +97,15 @@ def test_biasloss_peak_while_absent_is_its_own(tmp_path, capsys):
     assert found["peak_v"] == pytest.approx(2.9, abs=1e-6)
 
 
+def test_windows_may_end_on_the_last_time_point(tmp_path, capsys):
+    # a run that ends a rounding error before the stop time
+    time = np.concatenate([np.arange(0, 79.99 * US, 10 * NS), [post.BIAS_END - 1e-13]])
+    out = np.where(time < 40 * US, 0.1, 1.7 + 0.1 * np.exp(-(time - 40 * US) / (2 * US)))
+    np.savetxt(tmp_path / "biasloss.dat", np.column_stack([time, out]), fmt="%.15e")
+    post.biasloss(tmp_path)
+    assert figures(capsys)["settle_us"] == pytest.approx(2 * math.log(20), abs=0.05)
+
+
 def test_biasloss_garbled_file_fails(tmp_path):
     (tmp_path / "biasloss.dat").write_text("0 1.0\n1e-6 nan\n")
     with pytest.raises(MeasureError):
