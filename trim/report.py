@@ -16,8 +16,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 from measure import MeasureError, read_figures  # noqa: E402
 
-RUN = re.compile(r"^(?P<corner>\w+?)_vref_(?P<vref>[0-9.]+)_sample_(?P<sample>\d+)$")
+RUN = re.compile(r"^(?P<corner>\w+?)_vref_(?P<vref>\d+(?:\.\d+)?)_sample_(?P<sample>[1-9]\d*)$")
+CORNER_RUN = re.compile(r"^\w+?_vref_\d+(?:\.\d+)?$")
 CODES, LEVEL_CODE, LEVEL = range(8), 5, 1.5
+MISMATCH_CORNER, REFERENCES = "tt", (1.182, 1.218)
 
 
 class ReportError(RuntimeError):
@@ -53,12 +55,24 @@ def collect(folder, count):
     """Samples by (corner, vref), each a list of count parts in sample order."""
     groups = {}
     for run in sorted(Path(folder).iterdir()) if Path(folder).is_dir() else []:
+        if not run.is_dir() or CORNER_RUN.match(run.name):
+            continue
         match = RUN.match(run.name)
-        if match:
-            key = (match["corner"], float(match["vref"]))
-            groups.setdefault(key, {})[int(match["sample"])] = sample(read_log(run / "command.log"), run.name)
+        if not match:
+            if (run / "command.log").exists() or "sample" in run.name or "vref" in run.name:
+                raise ReportError(f"{run}: a run of the trim bench that is not named CORNER_vref_V_sample_N")
+            continue
+        key, number = (match["corner"], float(match["vref"])), int(match["sample"])
+        if number in groups.get(key, {}):
+            raise ReportError(f"{run.name}: sample {number} at {key[0]}, vref {key[1]} comes twice")
+        part = sample(read_log(run / "command.log"), run.name)
+        groups.setdefault(key, {})[number] = {**part, "corner": key[0], "vref": key[1], "sample": number}
     if not groups:
         raise ReportError(f"{folder}: no mismatch runs of the trim bench")
+    expected = {(MISMATCH_CORNER, vref) for vref in REFERENCES}
+    if set(groups) != expected:
+        found = ", ".join(f"{corner} at {vref:g} V" for corner, vref in sorted(groups))
+        raise ReportError(f"{folder}: expected mismatch runs at {MISMATCH_CORNER}, vref 1.182 and 1.218 V, found {found}")
     for (corner, vref), parts in groups.items():
         if sorted(parts) != list(range(1, count + 1)):
             raise ReportError(f"{corner} at vref {vref}: samples {sorted(parts)} are not 1 to {count}")
