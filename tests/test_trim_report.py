@@ -2,18 +2,21 @@ from pathlib import Path
 
 import pytest
 
+import trim
 from report import ReportError, collect, read_log, report, sample, spread
 
 CASE = Path(__file__).parent / "cases" / "trim" / "command.log"
 
 
-def write_part(folder, name, pretrim, trim, shift_mv=0.0, code7_mv=0.0):
+def write_part(folder, name, pretrim, trim, shift_mv=0.0, code7_mv=0.0, unclamped=None):
     """A part from the committed case, its levels moved by shift_mv and code 7 by code7_mv more."""
     lines = []
     for line in CASE.read_text().splitlines():
         name_, value = line.split(" = ")
         if name_ == "pretrim_mv":
             value = f"{pretrim}"
+            if unclamped is not None:
+                lines.append(f"trim_code_unclamped = {unclamped}")
         elif name_ == "trim_code":
             value = f"{trim}"
         elif name_.startswith("level_code"):
@@ -149,3 +152,72 @@ def test_a_sample_named_twice_fails(tmp_path):
     with pytest.raises(ReportError, match="twice"):
         collect(tmp_path, 1)
 
+
+# parts at the end of the trim range
+
+def clamped_lines(table):
+    lines = table.splitlines()
+    return lines[lines.index("| corner | vref (V) | sample | trim code | unclamped code | before trim (mV) |") + 2:]
+
+
+def test_clamped_parts_are_listed_with_their_unclamped_codes(tmp_path):
+    write_part(tmp_path, "tt_vref_1.182_sample_1", -50.0, 15, unclamped=19)
+    write_part(tmp_path, "tt_vref_1.182_sample_2", -44.0, 15, unclamped=15)
+    write_part(tmp_path, "tt_vref_1.218_sample_1", 3.0, 7, unclamped=7)
+    write_part(tmp_path, "tt_vref_1.218_sample_2", 38.0, 0, unclamped=-3)
+    assert clamped_lines(report(collect(tmp_path, 2))) == ["| tt | 1.182 | 1 | 15 | 19 | -50.00 |",
+                                                           "| tt | 1.218 | 2 | 0 | -3 | +38.00 |"]
+
+
+def test_parts_at_either_end_are_listed_from_a_log_without_the_unclamped_code(tmp_path):
+    write_part(tmp_path, "tt_vref_1.182_sample_1", -12.0, 12)
+    write_part(tmp_path, "tt_vref_1.182_sample_2", -47.0, 15)
+    write_part(tmp_path, "tt_vref_1.218_sample_1", 41.0, 0)
+    write_part(tmp_path, "tt_vref_1.218_sample_2", 20.0, 2)
+    assert clamped_lines(report(collect(tmp_path, 2))) == ["| tt | 1.182 | 2 | 15 | not in the log | -47.00 |",
+                                                           "| tt | 1.218 | 1 | 0 | not in the log | +41.00 |"]
+
+
+def test_no_clamped_part_is_said(tmp_path):
+    write_group(tmp_path, "1.182", trim=15)
+    write_part(tmp_path, "tt_vref_1.218_sample_1", 0.0, 0, unclamped=0)
+    write_part(tmp_path, "tt_vref_1.218_sample_2", 0.0, 8, unclamped=8)
+    for number in (1, 2):
+        (tmp_path / f"tt_vref_1.182_sample_{number}" / "command.log").write_text(
+            (tmp_path / f"tt_vref_1.182_sample_{number}" / "command.log").read_text()
+            .replace("trim_code = 15", "trim_code_unclamped = 15\ntrim_code = 15"))
+    assert report(collect(tmp_path, 2)).splitlines()[-1] == "No trim code was clamped at 0 or 15."
+
+
+@pytest.mark.parametrize("change", [
+    lambda text: text.replace("trim_code = 12", "trim_code = 12\ntrim_code_unclamped = 13"),
+    lambda text: text.replace("trim_code = 12", "trim_code = 12\ntrim_code_unclamped = 12.5"),
+    lambda text: text.replace("trim_code = 12", "trim_code = 12\ntrim_code_unclamped = 12\ntrim_code_unclamped = 12"),
+    lambda text: text.replace("trim_code = 12", "trim_code = 12\ntrim_code_unclamped = -1"),
+    lambda text: text.replace("trim_code = 12", "trim_code = 12\ntrim_code_unclamped = nan"),
+])
+def test_a_garbled_unclamped_code_fails(tmp_path, change):
+    path = tmp_path / "command.log"
+    path.write_text(change(CASE.read_text()))
+    with pytest.raises(ReportError):
+        sample(read_log(path), "garbled")
+
+
+class Part:
+    """A die whose level is off by error, stepped by the trim as trim.py assumes."""
+
+    def __init__(self, error):
+        self.error = error
+
+    def level(self, code, trim_code, load, temp, vdd):
+        return (1.0 + 0.1 * code) * (1 + self.error) * (1 + trim.TRIM_STEP) ** (trim_code - trim.CENTRE)
+
+
+# 5% low needs 15.3 steps up, 4% high 11.7 steps down, 1.2% low 3.6 steps up
+@pytest.mark.parametrize("error, code, unclamped", [(-0.05, 15, 23), (0.04, 0, -4), (-0.012, 12, 12)])
+def test_the_trim_bench_prints_the_unclamped_code(tmp_path, capsys, error, code, unclamped):
+    trim.run(Part(error), 3.3, 27.0)
+    path = tmp_path / "command.log"
+    path.write_text(capsys.readouterr().out)
+    part = sample(read_log(path), "printed")
+    assert (part["trim_code"], part["unclamped"]) == (code, unclamped)

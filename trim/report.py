@@ -46,9 +46,24 @@ def sample(figures, where):
     code = one("trim_code")
     if code != int(code) or not 0 <= code <= 15:
         raise ReportError(f"{where}: trim code {code} is not one of 0 to 15")
-    return {"pretrim_mv": one("pretrim_mv"), "trim_code": int(code),
+
+    # logs from before the unclamped code was printed lack it
+    unclamped = None
+    if "trim_code_unclamped" in figures:
+        unclamped = one("trim_code_unclamped")
+        if unclamped != int(unclamped) or min(15, max(0, unclamped)) != code:
+            raise ReportError(f"{where}: unclamped trim code {unclamped:g} does not give trim code {code:g}")
+        unclamped = int(unclamped)
+    return {"pretrim_mv": one("pretrim_mv"), "trim_code": int(code), "unclamped": unclamped,
             "posttrim_mv": 1e3 * (levels[(LEVEL_CODE, 0)] - LEVEL),
             "worst_mv": max(errors, key=abs)}
+
+
+def clamped(part):
+    """Whether the part's trim code was held at 0 or 15, or may have been when its log lacks the unclamped code."""
+    if part["unclamped"] is None:
+        return part["trim_code"] in (0, 15)
+    return not 0 <= part["unclamped"] <= 15
 
 
 def collect(folder, count):
@@ -99,6 +114,18 @@ def report(groups):
         histogram = ", ".join(f"{code}: {codes[code]}" for code in sorted(codes))
         lines.append(f"| {corner} | {vref:.3f} | {len(parts)} | {before[0]:+.2f} +- {before[1]:.2f} "
                      f"| {after[0]:+.2f} +- {after[1]:.2f} | {worst:+.2f} | {histogram} |")
+
+    # parts at the end of the trim range
+    held = [part for _, parts in sorted(groups.items()) for part in parts if clamped(part)]
+    if not held:
+        lines += ["", "No trim code was clamped at 0 or 15."]
+        return "\n".join(lines)
+    lines += ["", "Trim codes clamped at 0 or 15 (a log without the unclamped code lists every part at 0 or 15):", "",
+              "| corner | vref (V) | sample | trim code | unclamped code | before trim (mV) |", "|---|---|---|---|---|---|"]
+    for part in held:
+        unclamped = "not in the log" if part["unclamped"] is None else f"{part['unclamped']}"
+        lines.append(f"| {part['corner']} | {part['vref']:.3f} | {part['sample']} | {part['trim_code']} | {unclamped} "
+                     f"| {part['pretrim_mv']:+.2f} |")
     return "\n".join(lines)
 
 

@@ -40,12 +40,16 @@ def bits(value, count):
     return [(value >> bit) & 1 for bit in range(count)]
 
 
-def trim_code(measured, target=TRIM_LEVEL, step=TRIM_STEP, centre=CENTRE):
-    """The trim code that brings a level measured at the centre code nearest the target."""
+def unclamped_code(measured, target=TRIM_LEVEL, step=TRIM_STEP, centre=CENTRE):
+    """The trim code that brings a level measured at the centre code nearest the target, before it is held to 0 to 15."""
     if not isinstance(measured, (int, float)) or not math.isfinite(measured) or not 0.5 * target < measured < 2 * target:
         raise LevelError(f"the trim measurement {measured!r} V is no level near {target} V")
     steps = math.log(target / measured) / math.log(1 + step)
-    return min(15, max(0, centre + math.floor(steps + 0.5)))
+    return centre + math.floor(steps + 0.5)
+
+
+def trim_code(measured, target=TRIM_LEVEL, step=TRIM_STEP, centre=CENTRE):
+    return min(15, max(0, unclamped_code(measured, target, step, centre)))
 
 
 def parse_level(lines, load):
@@ -114,6 +118,7 @@ def write_deck(folder, header, netlist, name="level"):
 def run(driver, vdd, temp):
     measured = driver.level(TRIM_CODE, CENTRE, 0.0, TRIM_TEMP, TRIM_VDD)
     show("pretrim_mv", 1e3 * (measured - TRIM_LEVEL))
+    show("trim_code_unclamped", unclamped_code(measured))
     trim = trim_code(measured)
     show("trim_code", trim)
 
