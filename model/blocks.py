@@ -65,6 +65,8 @@ def points(lines):
             continue
         match = VALUE.match(line)
         if match and key is not None:
+            if match[1] in found[key]:
+                raise ModelError(f"{match[1]} at {key} was printed twice")
             try:
                 found[key][match[1]] = float(match[2])
             except ValueError:

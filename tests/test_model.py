@@ -107,6 +107,8 @@ def test_points_are_read_by_key():
         points(lines + ["@ ref 27 3 8"])
     with pytest.raises(ModelError):
         points(["@ ref 27 3 8", "v(tap) = nine"])
+    with pytest.raises(ModelError, match="twice"):
+        points(lines + ["v(tap) = 9.1e-01"])
 
 
 def test_read_table_refuses_missing_and_garbled_files(tmp_path):
