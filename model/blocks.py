@@ -14,6 +14,8 @@ FAILURE = re.compile(r"(?i)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep 
                      r"|no such vector|can't find|not found")
 POINT = re.compile(r"^@ (\S+)((?: \S+)*)$")
 VALUE = re.compile(r"^(\S+) = (\S+)$")
+PLOT = re.compile(r"^@plot (\S+) (\S+) (\S+) (.+)$")
+SPECTRUM, INTEGRATED = "Noise Spectral Density Curves", "Integrated Noise"
 OUT_GRID = np.round(np.arange(0.85, 1.8501, 0.005), 6)
 LOADS = (0.0, 0.01)
 
@@ -72,6 +74,38 @@ def points(lines):
             except ValueError:
                 raise ModelError(f"{match[1]} at {key} is not a number: {match[2]}") from None
     return found
+
+
+def noise_commands(analysis, label, output, source, sweep, vector, table):
+    """Control lines for the deck's noise analysis number analysis, writing its vector to table.
+
+    ngspice numbers the plots itself, noise(2n-1) for the nth spectrum and noise(2n) for
+    its integral, so the lines echo both plots' names for check_noise_plots to hold.
+    """
+    return [f"noise {output} {source} {sweep}",
+            f"echo @plot {label} integrated $curplot $curplotname",
+            f"setplot noise{2 * analysis - 1}",
+            f"echo @plot {label} spectrum $curplot $curplotname",
+            f"wrdata {table} {vector}"]
+
+
+def check_noise_plots(lines, labels):
+    """Raise ModelError unless the analyses labelled in order left their plots under the expected names."""
+    found = {}
+    for line in lines:
+        match = PLOT.match(line.strip())
+        if match:
+            key = (match[1], match[2])
+            if key in found:
+                raise ModelError(f"the {match[2]} plot of noise analysis {match[1]} was reported twice")
+            found[key] = (match[3], match[4].strip())
+    for analysis, label in enumerate(labels, 1):
+        for kind, plot in (("spectrum", (f"noise{2 * analysis - 1}", SPECTRUM)),
+                           ("integrated", (f"noise{2 * analysis}", INTEGRATED))):
+            reported = found.get((label, kind))
+            if reported != plot:
+                named = "not reported" if reported is None else "{} ({})".format(*reported)
+                raise ModelError(f"noise analysis {label}: its {kind} plot is {named}, expected {plot[0]} ({plot[1]})")
 
 
 def read_table(path, columns=2):
@@ -225,17 +259,16 @@ class Bench:
                  "vcore_p ibp_core vdd 0", "vcore_n ibn_core 0 0",
                  "xamp vdd 0 inp inn vg ibp_amp ibn_amp error_amp", "cvg vg 0 22p",
                  "vinp inp 0 0.8 ac 1", "vinn inn 0 0.8"]
-        control, analyses = [f"option temp={temp:g}"], 0
+        control, labels = [f"option temp={temp:g}"], []
         for code in range(CODES):
             control += [*pins(code, trim, self.vdd), f"alter vinp dc={taps[code]:.9f}",
                         f"alter vinn dc={balance[code]:.9f}", f"alter vout dc={nominal(code):g}"]
             for name, output, source, vector in (("tap", "v(tap)", "vreference", "onoise_spectrum"),
                                                  ("amplifier", "v(vg)", "vinp", "inoise_spectrum"),
                                                  ("divider", "v(fb)", "vout", "onoise_spectrum")):
-                analyses += 1
-                control += [f"noise {output} {source} {sweep}",
-                            f"wrdata noise_{name}_{code} noise{2 * analyses - 1}.{vector}"]
-        run(deck(self.folder, "noise", self.header, self.netlist, lines, control))
+                labels.append(f"{name}_{code}")
+                control += noise_commands(len(labels), labels[-1], output, source, sweep, vector, f"noise_{name}_{code}")
+        check_noise_plots(run(deck(self.folder, "noise", self.header, self.netlist, lines, control)), labels)
         result = {}
         for code in range(CODES):
             tables = [read_table(self.folder / f"noise_{name}_{code}") for name in ("tap", "amplifier", "divider")]

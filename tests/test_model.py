@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from blocks import OUT_GRID, crossing, linear_at, points, read_table
+from blocks import OUT_GRID, check_noise_plots, crossing, deck, linear_at, noise_commands, points, read_table, run
 from level import Blocks, Model, ModelError, fit_in_temperature, nominal, output_noise
 
 STEP = 0.00335
@@ -122,3 +122,48 @@ def test_read_table_refuses_missing_and_garbled_files(tmp_path):
             read_table(tmp_path / name)
     with pytest.raises(ModelError):
         read_table(tmp_path / "absent")
+
+
+# noise plots
+
+PLOTS = ["@plot tap_0 integrated noise2 Integrated Noise", "@plot tap_0 spectrum noise1 Noise Spectral Density Curves",
+         "@plot divider_0 integrated noise4 Integrated Noise", "@plot divider_0 spectrum noise3 Noise Spectral Density Curves"]
+
+
+def test_noise_plots_are_held_to_their_numbers():
+    check_noise_plots(PLOTS, ["tap_0", "divider_0"])
+    with pytest.raises(ModelError, match="divider_0"):
+        check_noise_plots(PLOTS, ["divider_0", "tap_0"])
+    with pytest.raises(ModelError, match="tap_1"):
+        check_noise_plots(PLOTS, ["tap_0", "divider_0", "tap_1"])
+    with pytest.raises(ModelError, match="spectrum"):
+        check_noise_plots([line.replace("noise3", "noise4") for line in PLOTS], ["tap_0", "divider_0"])
+    with pytest.raises(ModelError, match="spectrum"):
+        check_noise_plots([line.replace("Spectral Density", "Operating Point") for line in PLOTS], ["tap_0", "divider_0"])
+    with pytest.raises(ModelError, match="twice"):
+        check_noise_plots(PLOTS + PLOTS[:1], ["tap_0", "divider_0"])
+    with pytest.raises(ModelError):
+        check_noise_plots([], ["tap_0"])
+
+
+def noise_deck(folder, extra=()):
+    # two dividers of 1 kohm and 4 kohm halves: 2 and 4 nV/rtHz thermal noise at the tap
+    (folder / "empty.inc").write_text("")
+    lines = ["v1 a 0 1 ac 1", "r1 a b 1k", "r2 b 0 1k", "v2 c 0 1 ac 1", "r3 c d 4k", "r4 d 0 4k"]
+    control = [*extra, "option temp=27"]
+    control += noise_commands(1, "b", "v(b)", "v1", "lin 3 1k 2k", "onoise_spectrum", "noise_b")
+    control += noise_commands(2, "d", "v(d)", "v2", "lin 3 1k 2k", "onoise_spectrum", "noise_d")
+    return deck(folder, "noise", folder / "empty.inc", folder / "empty.inc", lines, control)
+
+
+def test_noise_plots_as_ngspice_names_them(tmp_path):
+    check_noise_plots(run(noise_deck(tmp_path)), ["b", "d"])
+    four_k_t = 4 * 1.380649e-23 * 300.15
+    assert read_table(tmp_path / "noise_b")[:, 1] == pytest.approx(math.sqrt(four_k_t * 500), rel=1e-3)
+    assert read_table(tmp_path / "noise_d")[:, 1] == pytest.approx(math.sqrt(four_k_t * 2000), rel=1e-3)
+
+
+def test_an_earlier_noise_analysis_shifts_the_numbers_and_fails(tmp_path):
+    # noise1 is then another analysis's spectrum, and only the integral's name tells
+    with pytest.raises(ModelError, match="integrated plot is noise4 "):
+        check_noise_plots(run(noise_deck(tmp_path, ["noise v(d) v2 lin 3 1k 2k"])), ["b", "d"])
