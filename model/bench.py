@@ -1,6 +1,7 @@
 """Level model against the whole driver at one corner, and the model's output noise."""
 
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -9,13 +10,38 @@ sys.path[:0] = [str(ROOT / "model"), str(ROOT / "trim"), str(ROOT / "benches")]
 
 from blocks import Bench  # noqa: E402
 from level import CODES, Model, ModelError, output_noise  # noqa: E402
-from session import SimulationError, Simulator, corner, show  # noqa: E402
+from session import SimulationError, Simulator, check, corner, show  # noqa: E402
 from trim import Driver, LevelError, write_deck  # noqa: E402
 
 TEMPS = (-20.0, 27.0, 85.0)
 # both loads at trim code 8, no load at the ends of the trim range
 TRIMS = (0, 8, 15)
 LOADS = (0.0, 0.01)
+
+# points off the fit, at trim code 8: between the fit temperatures (both loads at the
+# first) and at the ends of the reference spread, at the corner's temperature
+BETWEEN = (55.0, 0.0)
+SPREAD = (1.182, 1.218)
+REFERENCE = re.compile(r"^v\(vref_source\)\s*=\s*(\S+)\s*$")
+
+
+def set_reference(simulator, vref):
+    """Move the reference source of the running driver, then read it back from an op."""
+    lines = check(simulator.ask(f"alter vreference dc={vref:g}\nop\nprint v(vref_source)"))
+    values = [match[1] for match in map(REFERENCE.match, lines) if match]
+    try:
+        moved = len(values) == 1 and abs(float(values[0]) - vref) <= 1e-6
+    except ValueError:
+        moved = False
+    if not moved:
+        raise SimulationError(f"the reference reads {values} after it was set to {vref:g} V")
+
+
+def compare(driver, model, code, trim, vref, temp, load, vdd, name):
+    transistors = driver.level(code, trim, load, temp, vdd)
+    predicted = model.level(code, trim, vref, temp, load)
+    show(name, predicted)
+    show("error_mv", 1e3 * abs(predicted - transistors))
 
 
 def main():
@@ -37,10 +63,21 @@ def main():
             for trim in TRIMS:
                 for code in range(CODES):
                     for load in LOADS if trim == 8 else LOADS[:1]:
-                        transistors = driver.level(code, trim, load, temp, vdd)
-                        predicted = model.level(code, trim, vref, temp, load)
-                        show(f"level_code{code}_trim{trim}_{int(load * 1e3)}ma_v", predicted)
-                        show("error_mv", 1e3 * abs(predicted - transistors))
+                        compare(driver, model, code, trim, vref, temp, load, vdd,
+                                f"level_code{code}_trim{trim}_{int(load * 1e3)}ma_v")
+
+            for between in BETWEEN:
+                for code in range(CODES):
+                    for load in LOADS if between == BETWEEN[0] else LOADS[:1]:
+                        compare(driver, model, code, 8, vref, between, load, vdd,
+                                f"level_code{code}_trim8_{int(load * 1e3)}ma_{between:g}c_v")
+
+            for end in SPREAD:
+                set_reference(simulator, end)
+                for code in range(CODES):
+                    compare(driver, model, code, 8, end, temp, 0.0, vdd,
+                            f"level_code{code}_trim8_0ma_vref{1e3 * end:.0f}mv_v")
+            set_reference(simulator, vref)
         finally:
             simulator.close()
 

@@ -167,3 +167,61 @@ def test_an_earlier_noise_analysis_shifts_the_numbers_and_fails(tmp_path):
     # noise1 is then another analysis's spectrum, and only the integral's name tells
     with pytest.raises(ModelError, match="integrated plot is noise4 "):
         check_noise_plots(run(noise_deck(tmp_path, ["noise v(d) v2 lin 3 1k 2k"])), ["b", "d"])
+
+
+# comparisons of the model bench
+
+class Reference:
+    """An ngspice session that answers the reference's read-back with answer."""
+
+    def __init__(self, answer):
+        self.answer, self.asked = answer, []
+
+    def ask(self, command):
+        self.asked.append(command)
+        return ["ngspice 3 -> op", *self.answer]
+
+
+def test_the_reference_is_moved_and_read_back():
+    from bench import set_reference
+    simulator = Reference(["v(vref_source) = 1.182000e+00"])
+    set_reference(simulator, 1.182)
+    assert simulator.asked[0].splitlines()[0] == "alter vreference dc=1.182"
+
+
+@pytest.mark.parametrize("answer", [["v(vref_source) = 1.200000e+00"], [], ["v(vref_source) = one"],
+                                    ["v(vref_source) = 1.182", "v(vref_source) = 1.182"],
+                                    ["Error: no such vector v(vref_source)"]])
+def test_a_reference_that_did_not_move_fails(answer):
+    from bench import set_reference
+    from session import SimulationError
+    with pytest.raises(SimulationError):
+        set_reference(Reference(answer), 1.182)
+
+
+class Transistors:
+    def __init__(self, level):
+        self.level_, self.asked = level, []
+
+    def level(self, code, trim, load, temp, vdd):
+        self.asked.append((code, trim, load, temp, vdd))
+        return self.level_
+
+
+class Predicted:
+    def __init__(self, level):
+        self.level_, self.asked = level, []
+
+    def level(self, code, trim, vref, temp, load):
+        self.asked.append((code, trim, vref, temp, load))
+        return self.level_
+
+
+@pytest.mark.parametrize("model, transistors", [(1.5032, 1.5), (1.5, 1.5032)])
+def test_compare_prints_the_model_level_and_the_error_either_way(capsys, model, transistors):
+    from bench import compare
+    driver, predicted = Transistors(transistors), Predicted(model)
+    compare(driver, predicted, 5, 8, 1.218, 55.0, 0.01, 3.3, "level_code5_trim8_10ma_55c_v")
+    assert capsys.readouterr().out == f"level_code5_trim8_10ma_55c_v = {model:g}\nerror_mv = 3.2\n"
+    assert driver.asked == [(5, 8, 0.01, 55.0, 3.3)]
+    assert predicted.asked == [(5, 8, 1.218, 55.0, 0.01)]
