@@ -15,10 +15,8 @@ CODESTEP_CODES = [1, 2, 3, 4, 5, 6, 7, 6, 5, 4, 3, 2, 1, 0]
 STEP_TIME, RELEASE_TIME, RELEASE_END = 10 * US, 30 * US, 50 * US
 BIAS_ARRIVAL, BIAS_END = 40 * US, 80 * US
 
-# 10 mA through the 2 ohm wiring from out to load
-WIRING_DROP = 0.020
-CODE_STEP = 0.100
-TOLERANCE = 0.25
+# 10 mA through the 2 ohm wiring, and the step between adjacent codes, each held within 25%
+WIRING_DROP, CODE_STEP, TOLERANCE = 0.020, 0.100, 0.25
 
 
 def nominal(code, vref=1.2):
