@@ -1,19 +1,22 @@
-TerraceRail quiescent supply current, no load, every code
+TerraceRail quiescent supply current, no load, every code, with the shares of the output cells and the amplifier
 
-.include ../spice/terracerail.spice
+.include ../spice/terracerail_open.spice
 .include fixture.inc
 .include bias.inc
 .include pins.inc
 .param vdd=3.3 vref=1.2 code=0 trim=8
 
+* one supply, split three ways so that each share can be read
 vsupply vdd 0 {vdd}
+vcells vdd_cells 0 {vdd}
+vamp vdd_amp 0 {vdd}
 iload load 0 0
 
-xdut vdd 0 vref ibias code0 code1 code2 trim0 trim1 trim2 trim3 out terracerail
+xdut vdd 0 vref ibias code0 code1 code2 trim0 trim1 trim2 trim3 out vg vg x x vdd_cells vdd_amp terracerail_open
 
 * a failed operating point would quietly fall back to a transient one, so the current is read from a transient
 .control
-save i(vsupply) v(out) v(vdd)
+save i(vsupply) i(vcells) i(vamp) v(out) v(vdd)
 op
 let high = v(vdd)
 set high = $&high
@@ -25,8 +28,13 @@ foreach code 0 1 2 3 4 5 6 7
   alter vcode1 dc = $&bit1
   alter vcode2 dc = $&bit2
   tran 10n 20u 0 50n
-  meas tran supply avg i(vsupply) from=18u to=20u
-  let iq_ua = -supply * 1e6
-  print iq_ua
+  meas tran rest avg i(vsupply) from=18u to=20u
+  meas tran cells avg i(vcells) from=18u to=20u
+  meas tran amplifier avg i(vamp) from=18u to=20u
+  let iq_ua = -(rest + cells + amplifier) * 1e6
+  let cells_ua = -cells * 1e6
+  let amp_ua = -amplifier * 1e6
+  let rest_ua = -rest * 1e6
+  print iq_ua cells_ua amp_ua rest_ua
 end
 .endc

@@ -230,7 +230,7 @@ class Bench:
         lines = [*self.supply(), *self.bias(),
                  "* the core's bias branches end on the rails here",
                  "vcore_p ibp_core vdd 0", "vcore_n ibn_core 0 0",
-                 "xamp vdd 0 inp inn vg ibp_amp ibn_amp error_amp",
+                 "xamp vdd 0 inp inn vg ibp_amp ibn_amp vdd error_amp",
                  "* the follower gates and the gate-hold capacitor", "cvg vg 0 22p",
                  "vinp inp 0 0.8", "vinn inn 0 0.8"]
         control = []
@@ -257,7 +257,7 @@ class Bench:
                  "xdac vdd 0 top tap c0 c0b c1 c1b c2 c2b string_dac", "ctap tap 0 30f",
                  "vout out 0 1.0 ac 1", "xdivider out fb 0 sense_divider", "cfb fb 0 40f",
                  "vcore_p ibp_core vdd 0", "vcore_n ibn_core 0 0",
-                 "xamp vdd 0 inp inn vg ibp_amp ibn_amp error_amp", "cvg vg 0 22p",
+                 "xamp vdd 0 inp inn vg ibp_amp ibn_amp vdd error_amp", "cvg vg 0 22p",
                  "vinp inp 0 0.8 ac 1", "vinn inn 0 0.8"]
         control, labels = [f"option temp={temp:g}"], []
         for code in range(CODES):

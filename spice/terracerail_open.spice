@@ -1,6 +1,6 @@
-* TerraceRail with both loop break points brought out
+* TerraceRail with both loop break points and the supplies of the output cells and the amplifier brought out
 
-.subckt terracerail_open vdd vss vref ibias code0 code1 code2 trim0 trim1 trim2 trim3 out vg_amp vg_core xd xg
+.subckt terracerail_open vdd vss vref ibias code0 code1 code2 trim0 trim1 trim2 trim3 out vg_amp vg_core xd xg vdd_cells vdd_amp
 
 * pin drivers
 xdrive_c0 vdd vss code0 c0 c0b switch_driver
@@ -17,9 +17,10 @@ xdac vdd vss top tap c0 c0b c1 c1b c2 c2b string_dac
 
 * loop
 xdivider out fb vss sense_divider
-xamp vdd vss tap fb vg_amp ibp_amp ibn_amp error_amp
-xarray vdd vss vg_core out xd xg ibp_core ibn_core ssf_array
-xnetwork vdd vss vg_core xg bias_ok bias_low ssf_network
+xamp vdd_amp vss tap fb vg_amp ibp_amp ibn_amp ramp error_amp
+xarray vdd_cells vss vg_core out xd xg ibp_core ibn_core ssf_array
+xnetwork vdd_cells vss vg_core xg run hold ssf_network
+xgood vdd vss tap ibp_core bias_low run hold ramp power_good
 xbias vdd vss ibias ibp_core ibp_amp ibn_core ibn_amp bias_ok bias_low bias_mirrors
 
 * estimated wire loads of the routes between blocks; the output array's own

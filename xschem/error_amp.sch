@@ -11,6 +11,7 @@ C {ipin.sym} 40 -380 0 0 {name=p4 lab=inn}
 C {opin.sym} 3000 -300 0 0 {name=p5 lab=vg}
 C {iopin.sym} 40 -500 0 1 {name=p6 lab=ibp}
 C {iopin.sym} 40 -220 0 1 {name=p7 lab=ibn}
+C {ipin.sym} 40 -300 0 0 {name=p8 lab=ss}
 B 4 100 -640 960 -460 {dash=5 fill=false}
 T {bias references} 115 -630 0 0 0.35 0.35 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 320 -580 0 0 {name=MP0 model=pfet_g5v0d10v5 W=18 L=3 nf=1 mult=1 spiceprefix=X}
@@ -163,3 +164,12 @@ N 40 0 340 0 {lab=vss}
 N 340 0 1040 0 {lab=vss}
 N 1040 0 1540 0 {lab=vss}
 N 1540 0 2600 0 {lab=vss}
+T {soft start} 1215 -890 0 0 0.35 0.35 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1300 -800 0 0 {name=MP5 model=pfet_g5v0d10v5 W=20 L=4 nf=1 mult=1 spiceprefix=X}
+C {lab_pin.sym} 1320 -770 0 0 {name=l90 sig_type=std_logic lab=n1}
+C {lab_pin.sym} 1280 -800 0 1 {name=l91 sig_type=std_logic lab=ss}
+C {lab_pin.sym} 1320 -830 0 0 {name=l92 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 1320 -800 0 0 {name=l93 sig_type=std_logic lab=tail}
+T {third input beside mp3, one finger: the lower of ss
+and inp takes the tail, so the level follows the ramp
+up and the tap takes over once the ramp passes it} 1260 -750 0 0 0.2 0.2 {}

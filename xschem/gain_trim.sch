@@ -28,115 +28,91 @@ C {lab_pin.sym} 400 0 0 1 {name=l5 sig_type=std_logic lab=t0}
 C {lab_pin.sym} 440 30 0 0 {name=l6 sig_type=std_logic lab=g0}
 C {lab_pin.sym} 440 0 0 0 {name=l7 sig_type=std_logic lab=vss}
 T {on-resistance in proportion to the group keeps the steps equal} 380 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 840 0 0 0 {name=M2 model=pfet_g5v0d10v5 W=0.42 L=0.5 nf=1 mult=8 spiceprefix=X}
-C {lab_pin.sym} 860 30 0 0 {name=l8 sig_type=std_logic lab=vref}
-C {lab_pin.sym} 820 0 0 1 {name=l9 sig_type=std_logic lab=t0b}
-C {lab_pin.sym} 860 -30 0 0 {name=l10 sig_type=std_logic lab=g0}
-C {lab_pin.sym} 860 0 0 0 {name=l11 sig_type=std_logic lab=vdd}
-T {minimum, nearly off at 1.2 V, scaled with the native} 800 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1260 0 0 0 {name=R2 model=res_high_po W=1.41 L=5.4 mult=1}
-C {lab_pin.sym} 1260 -30 0 0 {name=l12 sig_type=std_logic lab=s2}
-C {lab_pin.sym} 1260 30 0 0 {name=l13 sig_type=std_logic lab=g0}
-C {lab_pin.sym} 1240 0 0 1 {name=l14 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 840 0 0 0 {name=R2 model=res_high_po W=1.41 L=5.4 mult=1}
+C {lab_pin.sym} 840 -30 0 0 {name=l8 sig_type=std_logic lab=s2}
+C {lab_pin.sym} 840 30 0 0 {name=l9 sig_type=std_logic lab=g0}
+C {lab_pin.sym} 820 0 0 1 {name=l10 sig_type=std_logic lab=vss}
+T {trim segment, 0.33% of the string} 800 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1260 0 0 0 {name=R3 model=res_high_po W=1.41 L=5.4 mult=1}
+C {lab_pin.sym} 1260 -30 0 0 {name=l11 sig_type=std_logic lab=g1}
+C {lab_pin.sym} 1260 30 0 0 {name=l12 sig_type=std_logic lab=s2}
+C {lab_pin.sym} 1240 0 0 1 {name=l13 sig_type=std_logic lab=vss}
 T {trim segment, 0.33% of the string} 1220 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1680 0 0 0 {name=R3 model=res_high_po W=1.41 L=5.4 mult=1}
-C {lab_pin.sym} 1680 -30 0 0 {name=l15 sig_type=std_logic lab=g1}
-C {lab_pin.sym} 1680 30 0 0 {name=l16 sig_type=std_logic lab=s2}
-C {lab_pin.sym} 1660 0 0 1 {name=l17 sig_type=std_logic lab=vss}
-T {trim segment, 0.33% of the string} 1640 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_05v0_nvt.sym} 2100 0 0 0 {name=M3 model=nfet_05v0_nvt W=96 L=3 nf=8 mult=4 spiceprefix=X}
-C {lab_pin.sym} 2120 -30 0 0 {name=l18 sig_type=std_logic lab=g0}
-C {lab_pin.sym} 2080 0 0 1 {name=l19 sig_type=std_logic lab=t1}
-C {lab_pin.sym} 2120 30 0 0 {name=l20 sig_type=std_logic lab=g1}
-C {lab_pin.sym} 2120 0 0 0 {name=l21 sig_type=std_logic lab=vss}
-T {on-resistance in proportion to the group keeps the steps equal} 2060 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 260 0 0 {name=M4 model=pfet_g5v0d10v5 W=0.42 L=0.5 nf=1 mult=4 spiceprefix=X}
-C {lab_pin.sym} 20 290 0 0 {name=l22 sig_type=std_logic lab=g0}
-C {lab_pin.sym} -20 260 0 1 {name=l23 sig_type=std_logic lab=t1b}
-C {lab_pin.sym} 20 230 0 0 {name=l24 sig_type=std_logic lab=g1}
-C {lab_pin.sym} 20 260 0 0 {name=l25 sig_type=std_logic lab=vdd}
-T {minimum, nearly off at 1.2 V, scaled with the native} -40 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 420 260 0 0 {name=R4 model=res_high_po W=1.41 L=5.4 mult=1}
-C {lab_pin.sym} 420 230 0 0 {name=l26 sig_type=std_logic lab=s4}
-C {lab_pin.sym} 420 290 0 0 {name=l27 sig_type=std_logic lab=g1}
-C {lab_pin.sym} 400 260 0 1 {name=l28 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_05v0_nvt.sym} 1680 0 0 0 {name=M3 model=nfet_05v0_nvt W=96 L=3 nf=8 mult=4 spiceprefix=X}
+C {lab_pin.sym} 1700 -30 0 0 {name=l14 sig_type=std_logic lab=g0}
+C {lab_pin.sym} 1660 0 0 1 {name=l15 sig_type=std_logic lab=t1}
+C {lab_pin.sym} 1700 30 0 0 {name=l16 sig_type=std_logic lab=g1}
+C {lab_pin.sym} 1700 0 0 0 {name=l17 sig_type=std_logic lab=vss}
+T {on-resistance in proportion to the group keeps the steps equal} 1640 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2100 0 0 0 {name=R4 model=res_high_po W=1.41 L=5.4 mult=1}
+C {lab_pin.sym} 2100 -30 0 0 {name=l18 sig_type=std_logic lab=s4}
+C {lab_pin.sym} 2100 30 0 0 {name=l19 sig_type=std_logic lab=g1}
+C {lab_pin.sym} 2080 0 0 1 {name=l20 sig_type=std_logic lab=vss}
+T {trim segment, 0.33% of the string} 2060 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 260 0 0 {name=R5 model=res_high_po W=1.41 L=5.4 mult=1}
+C {lab_pin.sym} 0 230 0 0 {name=l21 sig_type=std_logic lab=s5}
+C {lab_pin.sym} 0 290 0 0 {name=l22 sig_type=std_logic lab=s4}
+C {lab_pin.sym} -20 260 0 1 {name=l23 sig_type=std_logic lab=vss}
+T {trim segment, 0.33% of the string} -40 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 420 260 0 0 {name=R6 model=res_high_po W=1.41 L=5.4 mult=1}
+C {lab_pin.sym} 420 230 0 0 {name=l24 sig_type=std_logic lab=s6}
+C {lab_pin.sym} 420 290 0 0 {name=l25 sig_type=std_logic lab=s5}
+C {lab_pin.sym} 400 260 0 1 {name=l26 sig_type=std_logic lab=vss}
 T {trim segment, 0.33% of the string} 380 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 840 260 0 0 {name=R5 model=res_high_po W=1.41 L=5.4 mult=1}
-C {lab_pin.sym} 840 230 0 0 {name=l29 sig_type=std_logic lab=s5}
-C {lab_pin.sym} 840 290 0 0 {name=l30 sig_type=std_logic lab=s4}
-C {lab_pin.sym} 820 260 0 1 {name=l31 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 840 260 0 0 {name=R7 model=res_high_po W=1.41 L=5.4 mult=1}
+C {lab_pin.sym} 840 230 0 0 {name=l27 sig_type=std_logic lab=g2}
+C {lab_pin.sym} 840 290 0 0 {name=l28 sig_type=std_logic lab=s6}
+C {lab_pin.sym} 820 260 0 1 {name=l29 sig_type=std_logic lab=vss}
 T {trim segment, 0.33% of the string} 800 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1260 260 0 0 {name=R6 model=res_high_po W=1.41 L=5.4 mult=1}
-C {lab_pin.sym} 1260 230 0 0 {name=l32 sig_type=std_logic lab=s6}
-C {lab_pin.sym} 1260 290 0 0 {name=l33 sig_type=std_logic lab=s5}
-C {lab_pin.sym} 1240 260 0 1 {name=l34 sig_type=std_logic lab=vss}
-T {trim segment, 0.33% of the string} 1220 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1680 260 0 0 {name=R7 model=res_high_po W=1.41 L=5.4 mult=1}
-C {lab_pin.sym} 1680 230 0 0 {name=l35 sig_type=std_logic lab=g2}
-C {lab_pin.sym} 1680 290 0 0 {name=l36 sig_type=std_logic lab=s6}
-C {lab_pin.sym} 1660 260 0 1 {name=l37 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_05v0_nvt.sym} 1260 260 0 0 {name=M5 model=nfet_05v0_nvt W=96 L=3 nf=8 mult=2 spiceprefix=X}
+C {lab_pin.sym} 1280 230 0 0 {name=l30 sig_type=std_logic lab=g1}
+C {lab_pin.sym} 1240 260 0 1 {name=l31 sig_type=std_logic lab=t2}
+C {lab_pin.sym} 1280 290 0 0 {name=l32 sig_type=std_logic lab=g2}
+C {lab_pin.sym} 1280 260 0 0 {name=l33 sig_type=std_logic lab=vss}
+T {on-resistance in proportion to the group keeps the steps equal} 1220 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1680 260 0 0 {name=R8 model=res_high_po W=1.41 L=5.4 mult=1}
+C {lab_pin.sym} 1680 230 0 0 {name=l34 sig_type=std_logic lab=s8}
+C {lab_pin.sym} 1680 290 0 0 {name=l35 sig_type=std_logic lab=g2}
+C {lab_pin.sym} 1660 260 0 1 {name=l36 sig_type=std_logic lab=vss}
 T {trim segment, 0.33% of the string} 1640 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_05v0_nvt.sym} 2100 260 0 0 {name=M5 model=nfet_05v0_nvt W=96 L=3 nf=8 mult=2 spiceprefix=X}
-C {lab_pin.sym} 2120 230 0 0 {name=l38 sig_type=std_logic lab=g1}
-C {lab_pin.sym} 2080 260 0 1 {name=l39 sig_type=std_logic lab=t2}
-C {lab_pin.sym} 2120 290 0 0 {name=l40 sig_type=std_logic lab=g2}
-C {lab_pin.sym} 2120 260 0 0 {name=l41 sig_type=std_logic lab=vss}
-T {on-resistance in proportion to the group keeps the steps equal} 2060 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 520 0 0 {name=M6 model=pfet_g5v0d10v5 W=0.42 L=0.5 nf=1 mult=2 spiceprefix=X}
-C {lab_pin.sym} 20 550 0 0 {name=l42 sig_type=std_logic lab=g1}
-C {lab_pin.sym} -20 520 0 1 {name=l43 sig_type=std_logic lab=t2b}
-C {lab_pin.sym} 20 490 0 0 {name=l44 sig_type=std_logic lab=g2}
-C {lab_pin.sym} 20 520 0 0 {name=l45 sig_type=std_logic lab=vdd}
-T {minimum, nearly off at 1.2 V, scaled with the native} -40 570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 420 520 0 0 {name=R8 model=res_high_po W=1.41 L=5.4 mult=1}
-C {lab_pin.sym} 420 490 0 0 {name=l46 sig_type=std_logic lab=s8}
-C {lab_pin.sym} 420 550 0 0 {name=l47 sig_type=std_logic lab=g2}
-C {lab_pin.sym} 400 520 0 1 {name=l48 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2100 260 0 0 {name=R9 model=res_high_po W=1.41 L=5.4 mult=1}
+C {lab_pin.sym} 2100 230 0 0 {name=l37 sig_type=std_logic lab=s9}
+C {lab_pin.sym} 2100 290 0 0 {name=l38 sig_type=std_logic lab=s8}
+C {lab_pin.sym} 2080 260 0 1 {name=l39 sig_type=std_logic lab=vss}
+T {trim segment, 0.33% of the string} 2060 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 520 0 0 {name=R10 model=res_high_po W=1.41 L=5.4 mult=1}
+C {lab_pin.sym} 0 490 0 0 {name=l40 sig_type=std_logic lab=s10}
+C {lab_pin.sym} 0 550 0 0 {name=l41 sig_type=std_logic lab=s9}
+C {lab_pin.sym} -20 520 0 1 {name=l42 sig_type=std_logic lab=vss}
+T {trim segment, 0.33% of the string} -40 570 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 420 520 0 0 {name=R11 model=res_high_po W=1.41 L=5.4 mult=1}
+C {lab_pin.sym} 420 490 0 0 {name=l43 sig_type=std_logic lab=s11}
+C {lab_pin.sym} 420 550 0 0 {name=l44 sig_type=std_logic lab=s10}
+C {lab_pin.sym} 400 520 0 1 {name=l45 sig_type=std_logic lab=vss}
 T {trim segment, 0.33% of the string} 380 570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 840 520 0 0 {name=R9 model=res_high_po W=1.41 L=5.4 mult=1}
-C {lab_pin.sym} 840 490 0 0 {name=l49 sig_type=std_logic lab=s9}
-C {lab_pin.sym} 840 550 0 0 {name=l50 sig_type=std_logic lab=s8}
-C {lab_pin.sym} 820 520 0 1 {name=l51 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 840 520 0 0 {name=R12 model=res_high_po W=1.41 L=5.4 mult=1}
+C {lab_pin.sym} 840 490 0 0 {name=l46 sig_type=std_logic lab=s12}
+C {lab_pin.sym} 840 550 0 0 {name=l47 sig_type=std_logic lab=s11}
+C {lab_pin.sym} 820 520 0 1 {name=l48 sig_type=std_logic lab=vss}
 T {trim segment, 0.33% of the string} 800 570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1260 520 0 0 {name=R10 model=res_high_po W=1.41 L=5.4 mult=1}
-C {lab_pin.sym} 1260 490 0 0 {name=l52 sig_type=std_logic lab=s10}
-C {lab_pin.sym} 1260 550 0 0 {name=l53 sig_type=std_logic lab=s9}
-C {lab_pin.sym} 1240 520 0 1 {name=l54 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1260 520 0 0 {name=R13 model=res_high_po W=1.41 L=5.4 mult=1}
+C {lab_pin.sym} 1260 490 0 0 {name=l49 sig_type=std_logic lab=s13}
+C {lab_pin.sym} 1260 550 0 0 {name=l50 sig_type=std_logic lab=s12}
+C {lab_pin.sym} 1240 520 0 1 {name=l51 sig_type=std_logic lab=vss}
 T {trim segment, 0.33% of the string} 1220 570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1680 520 0 0 {name=R11 model=res_high_po W=1.41 L=5.4 mult=1}
-C {lab_pin.sym} 1680 490 0 0 {name=l55 sig_type=std_logic lab=s11}
-C {lab_pin.sym} 1680 550 0 0 {name=l56 sig_type=std_logic lab=s10}
-C {lab_pin.sym} 1660 520 0 1 {name=l57 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1680 520 0 0 {name=R14 model=res_high_po W=1.41 L=5.4 mult=1}
+C {lab_pin.sym} 1680 490 0 0 {name=l52 sig_type=std_logic lab=s14}
+C {lab_pin.sym} 1680 550 0 0 {name=l53 sig_type=std_logic lab=s13}
+C {lab_pin.sym} 1660 520 0 1 {name=l54 sig_type=std_logic lab=vss}
 T {trim segment, 0.33% of the string} 1640 570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2100 520 0 0 {name=R12 model=res_high_po W=1.41 L=5.4 mult=1}
-C {lab_pin.sym} 2100 490 0 0 {name=l58 sig_type=std_logic lab=s12}
-C {lab_pin.sym} 2100 550 0 0 {name=l59 sig_type=std_logic lab=s11}
-C {lab_pin.sym} 2080 520 0 1 {name=l60 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2100 520 0 0 {name=R15 model=res_high_po W=1.41 L=5.4 mult=1}
+C {lab_pin.sym} 2100 490 0 0 {name=l55 sig_type=std_logic lab=top}
+C {lab_pin.sym} 2100 550 0 0 {name=l56 sig_type=std_logic lab=s14}
+C {lab_pin.sym} 2080 520 0 1 {name=l57 sig_type=std_logic lab=vss}
 T {trim segment, 0.33% of the string} 2060 570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 780 0 0 {name=R13 model=res_high_po W=1.41 L=5.4 mult=1}
-C {lab_pin.sym} 0 750 0 0 {name=l61 sig_type=std_logic lab=s13}
-C {lab_pin.sym} 0 810 0 0 {name=l62 sig_type=std_logic lab=s12}
-C {lab_pin.sym} -20 780 0 1 {name=l63 sig_type=std_logic lab=vss}
-T {trim segment, 0.33% of the string} -40 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 420 780 0 0 {name=R14 model=res_high_po W=1.41 L=5.4 mult=1}
-C {lab_pin.sym} 420 750 0 0 {name=l64 sig_type=std_logic lab=s14}
-C {lab_pin.sym} 420 810 0 0 {name=l65 sig_type=std_logic lab=s13}
-C {lab_pin.sym} 400 780 0 1 {name=l66 sig_type=std_logic lab=vss}
-T {trim segment, 0.33% of the string} 380 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 840 780 0 0 {name=R15 model=res_high_po W=1.41 L=5.4 mult=1}
-C {lab_pin.sym} 840 750 0 0 {name=l67 sig_type=std_logic lab=top}
-C {lab_pin.sym} 840 810 0 0 {name=l68 sig_type=std_logic lab=s14}
-C {lab_pin.sym} 820 780 0 1 {name=l69 sig_type=std_logic lab=vss}
-T {trim segment, 0.33% of the string} 800 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_05v0_nvt.sym} 1260 780 0 0 {name=M7 model=nfet_05v0_nvt W=96 L=3 nf=8 mult=1 spiceprefix=X}
-C {lab_pin.sym} 1280 750 0 0 {name=l70 sig_type=std_logic lab=g2}
-C {lab_pin.sym} 1240 780 0 1 {name=l71 sig_type=std_logic lab=t3}
-C {lab_pin.sym} 1280 810 0 0 {name=l72 sig_type=std_logic lab=top}
-C {lab_pin.sym} 1280 780 0 0 {name=l73 sig_type=std_logic lab=vss}
-T {on-resistance in proportion to the group keeps the steps equal} 1220 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1680 780 0 0 {name=M8 model=pfet_g5v0d10v5 W=0.42 L=0.5 nf=1 mult=1 spiceprefix=X}
-C {lab_pin.sym} 1700 810 0 0 {name=l74 sig_type=std_logic lab=g2}
-C {lab_pin.sym} 1660 780 0 1 {name=l75 sig_type=std_logic lab=t3b}
-C {lab_pin.sym} 1700 750 0 0 {name=l76 sig_type=std_logic lab=top}
-C {lab_pin.sym} 1700 780 0 0 {name=l77 sig_type=std_logic lab=vdd}
-T {minimum, nearly off at 1.2 V, scaled with the native} 1640 830 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_05v0_nvt.sym} 0 780 0 0 {name=M7 model=nfet_05v0_nvt W=96 L=3 nf=8 mult=1 spiceprefix=X}
+C {lab_pin.sym} 20 750 0 0 {name=l58 sig_type=std_logic lab=g2}
+C {lab_pin.sym} -20 780 0 1 {name=l59 sig_type=std_logic lab=t3}
+C {lab_pin.sym} 20 810 0 0 {name=l60 sig_type=std_logic lab=top}
+C {lab_pin.sym} 20 780 0 0 {name=l61 sig_type=std_logic lab=vss}
+T {on-resistance in proportion to the group keeps the steps equal} -40 830 0 0 0.2 0.2 {}

@@ -11,7 +11,7 @@ C {iopin.sym} 240 -120 0 0 {name=p3 lab=vg}
 C {iopin.sym} 360 -120 0 0 {name=p4 lab=xg}
 C {ipin.sym} 480 -120 0 0 {name=p5 lab=bias_ok}
 C {ipin.sym} 600 -120 0 0 {name=p6 lab=bias_low}
-C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=Rz model=res_high_po W=5.73 L=19.5 mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=Rz model=res_high_po W=5.73 L=29.3 mult=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=xg}
 C {lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=zx}
 C {lab_pin.sym} -20 0 0 1 {name=l3 sig_type=std_logic lab=vss}

@@ -13,27 +13,38 @@ C {iopin.sym} 480 -120 0 0 {name=p5 lab=xd}
 C {iopin.sym} 600 -120 0 0 {name=p6 lab=xg}
 C {iopin.sym} 720 -120 0 0 {name=p7 lab=ibp}
 C {iopin.sym} 840 -120 0 0 {name=p8 lab=ibn}
+C {iopin.sym} 960 -120 0 0 {name=p9 lab=ab}
 C {sky130_fd_pr/nfet_05v0_nvt.sym} 0 0 0 0 {name=Mf model=nfet_05v0_nvt W=200 L=1 nf=20 mult=1 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=xd}
 C {lab_pin.sym} -20 0 0 1 {name=l2 sig_type=std_logic lab=vg}
 C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=out}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vss}
-T {wide for gm near weak inversion, 27 uA} -40 50 0 0 0.2 0.2 {}
+T {wide for gm near weak inversion, 32.5 uA} -40 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 420 0 0 0 {name=Mb model=pfet_g5v0d10v5 W=65 L=2 nf=13 mult=1 spiceprefix=X}
 C {lab_pin.sym} 440 30 0 0 {name=l5 sig_type=std_logic lab=xd}
 C {lab_pin.sym} 400 0 0 1 {name=l6 sig_type=std_logic lab=ibp}
 C {lab_pin.sym} 440 -30 0 0 {name=l7 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 440 0 0 0 {name=l8 sig_type=std_logic lab=vdd}
-T {13/4 of the reference, 32 uA, pulls the shunt node down faster on a load step} 380 50 0 0 0.2 0.2 {}
+T {13/4 of the reference, 32.5 uA, pulls the shunt node down faster on a load step} 380 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 840 0 0 0 {name=Mp model=pfet_g5v0d10v5 W=1000 L=0.5 nf=40 mult=1 spiceprefix=X}
 C {lab_pin.sym} 860 30 0 0 {name=l9 sig_type=std_logic lab=out}
 C {lab_pin.sym} 820 0 0 1 {name=l10 sig_type=std_logic lab=xg}
 C {lab_pin.sym} 860 -30 0 0 {name=l11 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 860 0 0 0 {name=l12 sig_type=std_logic lab=vdd}
 T {8 mm in all, 10.4 mA at ss_cold with 0.23 V left for the follower} 800 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1260 0 0 0 {name=Ms model=nfet_g5v0d10v5 W=18 L=2 nf=9 mult=1 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1260 0 0 0 {name=Ms model=nfet_g5v0d10v5 W=14 L=2 nf=7 mult=1 spiceprefix=X}
 C {lab_pin.sym} 1280 -30 0 0 {name=l13 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1240 0 0 1 {name=l14 sig_type=std_logic lab=ibn}
 C {lab_pin.sym} 1280 30 0 0 {name=l15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1280 0 0 0 {name=l16 sig_type=std_logic lab=vss}
-T {9/2 of the reference, 45 uA} 1220 50 0 0 0.2 0.2 {}
+T {7/2 of the reference, 35 uA} 1220 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1680 0 0 0 {name=Mk model=nfet_g5v0d10v5 W=40 L=0.5 nf=4 mult=1 spiceprefix=X}
+C {lab_pin.sym} 1700 -30 0 0 {name=l17 sig_type=std_logic lab=out}
+C {lab_pin.sym} 1660 0 0 1 {name=l18 sig_type=std_logic lab=ab}
+C {lab_pin.sym} 1700 30 0 0 {name=l19 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1700 0 0 0 {name=l20 sig_type=std_logic lab=vss}
+T {class-AB sink, about 2.5 uA idle, milliamperes with ab 0.5 V up} 1640 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 0 0 0 {name=Cc W=20 L=20 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2100 -30 0 0 {name=l21 sig_type=std_logic lab=xd}
+C {lab_pin.sym} 2100 30 0 0 {name=l22 sig_type=std_logic lab=ab}
+T {0.8 pF, couples the shunt node's rise into ab, ten times the sink's gate} 2060 50 0 0 0.2 0.2 {}

@@ -7,7 +7,7 @@ G {}
 V {}
 S {}
 E {}
-B 4 -40 -60 40 120 {}
+B 4 -40 -60 40 140 {}
 T {@symname} -35 -80 0 0 0.2 0.2 {}
 T {@name} 45 -80 0 0 0.2 0.2 {}
 B 5 -62.5 -42.5 -57.5 -37.5 {name=vdd dir=inout}
@@ -34,3 +34,6 @@ T {ibp} -35 74 0 0 0.15 0.15 {}
 B 5 -62.5 97.5 -57.5 102.5 {name=ibn dir=inout}
 L 4 -60 100 -40 100 {}
 T {ibn} -35 94 0 0 0.15 0.15 {}
+B 5 -62.5 117.5 -57.5 122.5 {name=ab dir=inout}
+L 4 -60 120 -40 120 {}
+T {ab} -35 114 0 0 0.15 0.15 {}
