@@ -54,7 +54,7 @@ check-schematics:
 	@for symbol in build/drawn/*.sym; do cmp -s $$symbol xschem/$$(basename $$symbol) || { echo "xschem/$$(basename $$symbol) differs from its cell file"; exit 1; }; done
 
 # the whole driver at typical, its eight levels
-levels: setup netlists
+levels: setup netlists layout
 	signoff sim signoff/terracerail.toml function --corner tt
 
 # each block's shortest bench at the four crossings, once, outside CI; the

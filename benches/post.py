@@ -14,6 +14,7 @@ CODESTEP_START, CODESTEP_WINDOW = 5 * US, 3 * US
 CODESTEP_CODES = [1, 2, 3, 4, 5, 6, 7, 6, 5, 4, 3, 2, 1, 0]
 STEP_TIME, RELEASE_TIME, RELEASE_END = 10 * US, 30 * US, 50 * US
 BIAS_ARRIVAL, BIAS_END = 40 * US, 80 * US
+FULLSCALE_UP, FULLSCALE_DOWN, FULLSCALE_END = 5 * US, 10 * US, 15 * US
 
 # 10 mA through the 2 ohm wiring, and the step between adjacent codes, each held within 25%
 WIRING_DROP, CODE_STEP, TOLERANCE = 0.020, 0.100, 0.25
@@ -121,6 +122,33 @@ def biasloss(folder):
     show("settle_us", start / US if start is not None else float("nan"))
 
 
+def fullscale(folder, vref):
+    time, (out,) = read_columns(folder / "fullscale.dat", 1)
+    level = mean_between(time, out, FULLSCALE_UP - 0.2 * US, FULLSCALE_UP)
+    for change, end, step in ((FULLSCALE_UP, FULLSCALE_DOWN, 7), (FULLSCALE_DOWN, FULLSCALE_END, -7)):
+        final = mean_between(time, out, end - 0.2 * US, end)
+        check_move(final - level, step * CODE_STEP * vref / 1.2, f"the change at {change / US:g} us")
+        settle = settle_time(time, out, final, 0.005, change, end)
+        show("settle_ns", settle / NS if settle is not None else float("nan"))
+        passed = overshoot(time, out, final, change, end) if step > 0 else undershoot(time, out, final, change, end)
+        show("past_mv", 1e3 * max(passed, 0.0))
+        level = final
+
+
+def powerup(folder, vref, code):
+    time, (out, supply) = read_columns(folder / "powerup.dat", 2)
+    full = mean_between(time, supply, time[-1] - 1 * US, time[-1])
+    ramped = time[supply >= 0.999 * full]
+    if full < 3.0 or not ramped.size:
+        raise MeasureError(f"the supply reaches only {full:.3g} V")
+    final = mean_between(time, out, time[-1] - 1 * US, time[-1])
+    if abs(final - nominal(code, vref)) > 0.020:
+        raise MeasureError(f"the output settles at {final:.4g} V, not at code {code}")
+    show("overshoot_mv", 1e3 * max(float(out.max()) - final, 0.0))
+    settle = settle_time(time, out, final, 0.005, 0.0, time[-1])
+    show("settle_us", max(settle - ramped[0], 0.0) / US if settle is not None else float("nan"))
+
+
 def loop_gain(folder, name, code):
     frequency, (forward, returned) = read_complex(folder / f"{name}_v_{code}", 2)
     other, (current,) = read_complex(folder / f"{name}_i_{code}", 1)
@@ -138,9 +166,21 @@ def loop(folder, name):
         show(f"ugf_code{code}_mhz", crossover / 1e6)
 
 
+def code_of_run():
+    try:
+        code = float(os.environ["SIGNOFF_CODE"])
+    except KeyError:
+        raise SystemExit("Error: SIGNOFF_CODE is not set; the row must give the code") from None
+    except ValueError:
+        raise SystemExit(f"Error: SIGNOFF_CODE is not a number: {os.environ['SIGNOFF_CODE']}") from None
+    if code not in range(8):
+        raise SystemExit(f"Error: SIGNOFF_CODE = {code:g} is not a code")
+    return int(code)
+
+
 def main(argv):
     if len(argv) != 2:
-        raise SystemExit("usage: post.py function|step|codestep|biasloss|loop_outer|loop_inner")
+        raise SystemExit("usage: post.py function|step|codestep|fullscale|powerup|biasloss|loop_outer|loop_inner")
     for name in ("SIGNOFF_DIR", "SIGNOFF_VREF"):
         if not os.environ.get(name):
             raise SystemExit(f"Error: {name} is not set; post.py runs under signoff")
@@ -159,6 +199,10 @@ def main(argv):
             step(folder)
         elif bench == "codestep":
             codestep(folder, vref)
+        elif bench == "fullscale":
+            fullscale(folder, vref)
+        elif bench == "powerup":
+            powerup(folder, vref, code_of_run())
         elif bench == "biasloss":
             biasloss(folder)
         elif bench in ("loop_outer", "loop_inner"):

@@ -23,6 +23,8 @@ SAMPLES = 40
 TRIM_CODE, TRIM_LEVEL = 5, 1.5
 US = 1e-6
 BEFORE, AFTER = 0.5 * US, 2.0 * US
+POWERUP_CODES = (0, 5, 7)
+RAMPS = ("1u", "10u", "100u")
 
 
 class CurveError(ValueError):
@@ -81,6 +83,14 @@ def step_response(path):
     return response
 
 
+def powerup_response(path):
+    """Time in us, the output and the supply in V, over the whole power-up run."""
+    time, (out, supply) = read_columns(path, 2)
+    if supply[0] > 0.1 or supply[-1] < 3.0:
+        raise CurveError(f"{path}: the supply does not ramp up from 0 V")
+    return time / US, out, supply
+
+
 def loop_response(folder, name, code):
     """Frequency, loop gain in dB and its phase in degrees."""
     frequency, gain = loop_gain(Path(folder), name, code)
@@ -115,6 +125,9 @@ def collect(spec):
     data = {"level": {corner: level_errors(spec / "level" / f"{corner}_vref_1.2" / "command.log") for corner in CORNERS}}
     data["step"] = {(corner, code): step_response(spec / "step" / f"{corner}_code_{code}" / "step.dat")
                     for corner in CORNERS for code in ENDS}
+    data["powerup"] = {(corner, code, ramp): powerup_response(spec / "powerup" / f"{corner}_code_{code}_ramp_{ramp}"
+                                                               / "powerup.dat")
+                       for corner in CORNERS for code in POWERUP_CODES for ramp in RAMPS}
     for name in ("loop_outer", "loop_inner"):
         data[name] = {(corner, load, code): loop_response(spec / name / f"{corner}_iload_{load / 1e3:g}", name, code)
                       for corner in CORNERS for load in LOADS_MA for code in ENDS}
@@ -269,6 +282,23 @@ def draw(data, run, out):
     for panel in axes:
         panel.grid(alpha=0.3, axis="y")
     finished.append((figure, "trim.png"))
+
+    # power-up
+    figure, panels = new("Output at power-up, pins following the supply, no load", 1, len(RAMPS), sharey=True)
+    for panel, ramp in zip(panels, RAMPS):
+        for corner in CORNERS:
+            for code, style in zip(POWERUP_CODES, ("-", "--", ":")):
+                time, out, _ = data["powerup"][(corner, code, ramp)]
+                panel.plot(time, out, color=COLOURS[corner], linestyle=style)
+        end = float(ramp[:-1])
+        panel.set_xlim(0, end + 20)
+        panel.set_title(f"supply ramp {end:g} us")
+        panel.set_xlabel("time (us)")
+        panel.grid(alpha=0.3)
+    panels[0].set_ylabel("output (V)")
+    panels[0].legend(handles=corner_key([(style, f"code {code}") for code, style in zip(POWERUP_CODES, ("-", "--", ":"))]),
+                     ncols=2)
+    finished.append((figure, "powerup.png"))
 
     # every figure is built before the first file is written
     out.mkdir(parents=True, exist_ok=True)

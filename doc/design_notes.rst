@@ -261,3 +261,91 @@ arrives, and to 1.11 to 1.16 V at power-up in the ``function`` bench, before
 it settles: the tap, whose source resistance is highest at the bottom of the
 string, is kicked when the amplifier's bias arrives. No limit applies to it;
 it stays under the project's 1.71 V bound.
+
+Class-AB sink and the release
+-----------------------------
+
+Each slice has a sink Mk whose gate ``ab`` is coupled from the shunt node by
+0.8 pF and held at the gate of a diode of the same size, carrying 2.5 uA,
+through about 55 kohm. When the load is released or the code falls, the
+follower's current drops, the shunt node rises, ``ab`` follows it and the
+sinks carry milliamperes; when the follower takes its current back, the
+shunt node falls and turns them off again.
+
+The first build (Rz 1.2 kohm, class-A sink 40 uA a slice) settled the release
+in 65 to 99 ns at tt and ss_cold but still overshot 53 to 55 mV at ff_hot
+(``step``, schematic), and took 402 uA in the output cells at ff_hot and the
+top code. At L=0.5 um the sinks carry 3.7 to 5.4 uA each with 1.0 to 1.7 V
+across them, against their diode's 2.5 uA at 0.55 V, and the sense divider's
+current rises with the code. The class-A sink went to 35 uA a slice, which
+leaves the output cells at 332 to 364 uA on the schematic. Rz went from 1.2
+to 1.8 kohm, which keeps more of the follower's bias on the pass gates at
+the release: 44.1 mV at ff_hot, 32.0 mV at tt, with the shunt loop at 49.2
+degrees at worst. The row is still missed at ff_hot; the three attempts and
+the reason it stops there are in the record of attempts on the release
+overshoot.
+
+Undershoot floor
+----------------
+
+At 10 mA the undershoot at the load node has three parts. 20 mV is the drop
+across the 2 ohm wiring and stays whatever the macro does. The pass gates
+must fall about 0.35 V within the 20 ns edge, which takes the follower
+about 0.35 V / Rz for Rz plus about 10 pF of pass gate times the slew, some
+three to four times its 32.5 uA bias a slice; in weak inversion at 85 C that
+costs about n kT/q ln 4, some 60 mV, of extra gate-source voltage, less what
+the gate-hold capacitor keeps of vg. The shunt loop's bandwidth (its
+crossover near 50 MHz at 10 mA) sets how much of the edge the loop follows
+before the 1 nF takes over. A larger Rz and more follower bias shrink the
+second part, and the shunt loop's margin and the 400 uA budget bound them.
+Three attempts are recorded in the record of attempts on the stretch
+undershoot; the best, 62.1 mV at ff_hot, needed Rz at 2.4 kohm and was not
+kept.
+
+Power-up
+--------
+
+With the bias present the old hold let go as soon as the bias mirrors
+worked, near 1 V of supply. The amplifier could not reach the level, so it
+drove vg to its rail, the output followed the supply at about vdd - 0.9 V,
+and it passed the level with the amplifier still saturated (1.99 V at the
+1.7 V code and tt, 10 us ramp). Four changes were made, in this order:
+
+- A headroom detector holds the driver (shunt node at vdd, vg at vss) until
+  a replica of the amplifier's input stage, on the selected tap, carries its
+  current. In its first form the replica's drain swung with the supply and
+  its gate capacitance coupled the ramp into the tap (17 mV at the tap at
+  code 0). A diode now holds the replica's drain, so the tap moves less than
+  5 mV.
+- The release still overshot, 220 to 280 mV at code 0: the amplifier slewed
+  out of saturation, and the input pair's tail rose about 1.1 V within
+  0.3 us, which kicked the tap (111 kohm of source at code 0) by up to
+  140 mV. A larger soft start on the amplifier's bias (36 pF) only took
+  50 mV of it.
+- A clamp that let vg up behind a 0.25 V/us ramp stopped the rise, but the
+  amplifier kept integrating behind it and the output passed the level by
+  up to 150 mV when the clamp let go, as the replica limit of the windup
+  work had done.
+- The fix is a third input device in the amplifier, in parallel with the
+  one on the tap, whose gate is the ramp. The lower of the two gates takes
+  the tail current, so while the ramp is below the tap the loop stays closed
+  and the level follows 1.5 times the ramp. The tail then rises at the
+  ramp's rate and the tap is barely kicked, and once the ramp passes the tap
+  the third input is off. The ramp is a 10 pF MIM capacitor charged by
+  2.5 uA, emptied while held, and it ends at vdd, far above any tap.
+
+At the 1.7 V code and a 100 us ramp the output still passed its level by
+23 mV, because the replica let go at 2.5 V while the follower and pass device
+needed about 2.9 V. 40 kohm in the replica's tail asks for about 0.4 V more,
+so it lets go when the output can reach the top level. The ``powerup``
+bench then gives at most 7.1 mV over the level at every corner, code and
+ramp on the schematic, and the bias-loss peak at the 1.0 V code fell from
+about 1.2 V to the level itself.
+
+Reference pin with the supply off
+---------------------------------
+
+The PMOS halves of the tree and trim switches joined the reference to vdd
+through their junctions when the supply was off. They are removed, and the
+``unpowered`` bench gives 2.4 to 2.9 uA into the vref pin at 0 V of supply,
+the string's own current.

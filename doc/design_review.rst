@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before any circuit was drawn, and again later from the
 specification and the plan alone. When the output array was split for drawing,
 and the bias-loss and windup cures were planned, the changed plan went to one
-more independent review, which had no part in them (N1 to N4). Each finding
+more independent review, which had no part in them (N1 to N4). The class-AB
+sink, the power-up hold and the reference switches without PMOS halves were
+reviewed the same way before they were designed in (R11 to R14). Each finding
 below names the failing case that was worked through, how serious it is, what
 was changed, and the test or run that now covers it. Figures quoted as results
 come from the runs named in the design notes.
@@ -183,9 +185,93 @@ come from the runs named in the design notes.
        no row applies to that (design notes, bias loss).
      - ``bias_loss_peak`` at codes 0 and 7, every corner and the
        crossings.
+   * - F6
+     - Power-up at code 7, bias present, 10 us ramp: the output follows
+       the supply to 1.99 V at tt while the amplifier is saturated, then
+       dips to 1.60 V; a 100 us ramp still overshoots 92 mV.
+     - high
+     - The hold is kept until a replica of the amplifier's input stage has
+       the headroom for the selected tap, and a soft-start ramp on a third
+       amplifier input then brings the level up from below (R12).
+     - ``powerup_overshoot`` and ``powerup_settle``.
+   * - F7
+     - Code change 7 to 0 at no load: the class-A sinks slew 1 nF at
+       0.36 V/us, vg winds to 0 V, the output undershoots to 0.588 V and
+       settles in 3.8 us.
+     - medium
+     - The class-AB sink slews the output at milliamperes, so the follower
+       is cut off only briefly and vg does not wind up.
+     - ``fullscale_settle`` and ``fullscale_past``, both ways.
+   * - F8
+     - Supply at 0 V, vref 1.2 V behind 1 kohm: the vref pin draws 162 to
+       228 uA into vdd through the PMOS halves of the trim and tree
+       switches.
+     - medium
+     - The PMOS halves are removed; every switched node sits at or below
+       1.22 V, so the native switches pass it alone.
+     - ``unpowered_vref`` at codes 0 and 7.
+   * - F9
+     - Release of the 10 mA load: 45 mV over at tt and 64 mV at ff_hot,
+       0.26 to 0.69 us to settle, with the class-A sinks alone.
+     - medium
+     - The class-AB sink and a larger Rz (R11).
+     - ``release_overshoot`` and ``release_settle``.
+   * - R11
+     - Release at ff_hot, 10 to 0 mA, code 0, with the sink coupled from
+       the shunt node and Rz 1.2 kohm: 55.0 mV over, settled in 395 ns
+       after a 20 us step, 57.4 mV and 435 ns after a 1 us row-reset pulse.
+       The sink is driven by the shunt node's rise, the same slow edge that
+       turns the pass device off.
+     - high
+     - Rz raised to 1.8 kohm, which speeds the pass device's turn-off:
+       44.1 mV and 102 ns at ff_hot on the schematic. The overshoot row is
+       still missed at ff_hot after three attempts (record of attempts on
+       the release overshoot) and stands in the pending list.
+     - ``release_overshoot`` and ``release_settle`` at codes 0 and 7,
+       every corner, extracted array; the function bench prints the
+       overshoot after each 1 us pulse.
+   * - R12
+     - Power-up after the hold lets go: the amplifier is saturated and the
+       tail's rise kicks the tap through the input devices' gate
+       capacitance. Code 0 at ff_hot peaks at 1.26 to 1.44 V, code 7 at tt
+       78 to 84 mV over, on the review's scratch copy.
+     - high
+     - A third amplifier input on a soft-start ramp (0.25 V/us after the
+       hold lets go), so the loop stays closed and the tail rises slowly;
+       the headroom replica's drain held by a diode, so the supply ramp does
+       not reach the tap; 40 kohm in the replica so that it asks for the
+       output's headroom at the top code. Power-up overshoot is then at most
+       7.1 mV on the schematic at every corner, code and ramp.
+     - ``powerup_overshoot`` and ``powerup_settle`` at codes 0, 5 and 7,
+       ramps of 1, 10 and 100 us, every corner.
+   * - R13
+     - The hold has no hysteresis; at tt, code 7, 10 us ramp it toggled
+       within 200 ns of its release on the review's copy.
+     - medium
+     - No hysteresis added. A toggle now empties the soft-start ramp, so
+       the output starts its approach from below again; the power-up rows
+       above hold with it.
+     - ``powerup_overshoot`` at every corner, code and ramp.
+   * - R14
+     - Output-cell current at the top code: the L=0.5 um sinks carry 3.7 to
+       5.4 uA each against their diode's 2.5 uA, and the array took 400 to
+       405 uA at code 7 with 40 uA class-A sinks.
+     - medium
+     - Class-A sink cut to 35 uA a slice; the iq bench prints the output
+       cells' share, at most 364 uA on the schematic.
+     - ``output_cells_current`` at every corner.
 
 What the review checked and found in order: the hold while the bias is
 absent (at most 0.16 V), the quiescent current (560 to 570 uA), and the
 replica threshold (30 mV at ss_cold, 22 mV at ff_hot). What it did not check:
 phase margin with the larger Rz, mismatch, the crossings and the extracted
 array; those come from the runs named above.
+
+The review of the class-AB sink and the power-up hold (R11 to R14) ran 17
+scratch ngspice sessions on schematic copies of the cells as they stood when
+it started, with its own build of the headroom detector from the plan's text.
+It found no fault in the loops' margins with the sink (pm_inner 53.8 degrees
+at tt and 10 mA, pm_outer 71.6 degrees at ff_hot and no load), in the load
+step, in the full-scale code change (967 and 754 ns at ff_hot, 17 mV past the
+level), in a late reference, or in the reference pin with the supply at 0 V
+(about 2.6 uA). It did not run the extracted array or mismatch.

@@ -127,3 +127,24 @@ def test_missing_corner_fails_before_any_figure(tmp_path):
 def test_run_must_be_named(tmp_path):
     with pytest.raises(SystemExit):
         curves.main([str(tmp_path), "--run", " ", "--out", str(tmp_path / "curves")])
+
+
+# power-up
+
+def test_powerup_response_of_known_run():
+    time, out, supply = curves.powerup_response(CASES / "powerup.dat")
+    assert time[np.isclose(time, 10.0)] == pytest.approx([10.0])
+    assert supply[np.isclose(time, 5.0)] == pytest.approx([1.65], abs=1e-6)
+    assert out[np.isclose(time, 9.0)] == pytest.approx([1.7 * (1 - math.exp(-1))], abs=1e-6)
+    assert out[time < 8].max() == 0
+
+
+def test_powerup_without_a_supply_ramp_fails():
+    with pytest.raises(curves.CurveError):
+        curves.powerup_response(CASES / "powerup_no_supply.dat")
+
+
+def test_powerup_garbled_run_fails(tmp_path):
+    (tmp_path / "powerup.dat").write_text("0 0 0 0\n1e-6 0.1 1e-6\n")
+    with pytest.raises(MeasureError):
+        curves.powerup_response(tmp_path / "powerup.dat")

@@ -338,3 +338,138 @@ def test_main_runs_a_bench_and_turns_a_failed_measurement_into_an_error(tmp_path
     assert printed(capsys)["final_error_code0_mv"] == pytest.approx([1e3 * ERRORS[0]], abs=0.01)
     with pytest.raises(SystemExit, match="Error: .*step.dat"):
         post.main(["post.py", "step"])
+
+
+# fullscale: code 0 to 7 at 5 us, back to 0 at 10 us, end at 15 us
+
+def write_fullscale(folder, high=1.7, low=1.0, taus=(200 * NS, 100 * NS), passes=(0.0, 0.0), end=15 * US):
+    """Exponential settling to each level, then a bump of the given height past it 0.5 us after the change."""
+    time = np.arange(0, end + 1 * NS, 2 * NS)
+    out = np.full_like(time, low)
+    for change, stop, start, final, tau, past in ((5 * US, 10 * US, low, high, taus[0], passes[0]),
+                                                  (10 * US, end, high, low, taus[1], passes[1])):
+        after = time >= change
+        window = after & (time < stop) if stop < end else after
+        age = time[window] - change
+        sign = 1.0 if final > start else -1.0
+        out[window] = final + (start - final) * np.exp(-age / tau) + sign * past * np.exp(-((age - 0.5 * US) / (0.1 * US)) ** 2)
+    save(folder / "fullscale.dat", [time, out])
+    return folder
+
+
+@pytest.mark.parametrize("taus", [(200 * NS, 100 * NS), (100 * NS, 200 * NS)])
+def test_fullscale_settling_of_known_waveform(tmp_path, capsys, taus):
+    post.fullscale(write_fullscale(tmp_path, taus=taus), 1.2)
+    found = printed(capsys)
+    # 0.7 V decaying to within 5 mV takes tau ln(140)
+    assert found["settle_ns"] == pytest.approx([1e9 * tau * math.log(140) for tau in taus], rel=0.02)
+    assert found["past_mv"] == pytest.approx([0.0, 0.0], abs=0.01)
+
+
+@pytest.mark.parametrize("passes", [(0.015, 0.004), (0.004, 0.015)])
+def test_fullscale_excursion_past_the_level_in_both_directions(tmp_path, capsys, passes):
+    post.fullscale(write_fullscale(tmp_path, taus=(20 * NS, 20 * NS), passes=passes), 1.2)
+    assert printed(capsys)["past_mv"] == pytest.approx([1e3 * past for past in passes], abs=0.2)
+
+
+@pytest.mark.parametrize("high", [1.0, 1.35, 2.4, 0.3])
+def test_fullscale_change_that_did_not_happen_fails(tmp_path, high):
+    with pytest.raises(MeasureError, match="moved the level"):
+        post.fullscale(write_fullscale(tmp_path, high=high), 1.2)
+
+
+def test_fullscale_judged_against_the_reference(tmp_path, capsys):
+    post.fullscale(write_fullscale(tmp_path, high=1.7 * 2 / 3, low=2 / 3), 0.8)
+    assert len(printed(capsys)["settle_ns"]) == 2
+    with pytest.raises(MeasureError):
+        post.fullscale(write_fullscale(tmp_path, high=1.7 * 2 / 3, low=2 / 3), 1.2)
+
+
+def test_fullscale_missing_short_or_garbled_file_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        post.fullscale(tmp_path, 1.2)
+    write_fullscale(tmp_path, end=8 * US)
+    with pytest.raises(MeasureError):
+        post.fullscale(tmp_path, 1.2)
+    (tmp_path / "fullscale.dat").write_text("0 1.0\n1e-6 1,0\n")
+    with pytest.raises(MeasureError):
+        post.fullscale(tmp_path, 1.2)
+
+
+# powerup: supply ramp from 0 to 3.3 V, output rising to its level after a delay
+
+def write_powerup(folder, level=1.7, ramp=10 * US, delay=8 * US, tau=1 * US, peak=0.0, supply=3.3, end=130 * US):
+    """The output rises after a delay, with a bump of the given height 3 us after it starts."""
+    time = np.arange(0, end + 1 * NS, 10 * NS)
+    vdd = supply * np.clip(time / ramp, 0, 1)
+    age = np.clip(time - delay, 0, None)
+    bump = peak * np.exp(-((age - 3 * US) / (0.2 * US)) ** 2)
+    out = np.where(time < delay, 0.0, level * (1 - np.exp(-age / tau)) + bump)
+    save(folder / "powerup.dat", [time, out, time, vdd])
+    return folder
+
+
+def test_powerup_of_known_waveform(tmp_path, capsys):
+    post.powerup(write_powerup(tmp_path, peak=0.03, tau=0.2 * US), 1.2, 7)
+    found = printed(capsys)
+    assert found["overshoot_mv"] == pytest.approx([30.0], abs=1.0)
+    # the bump leaves the 5 mV band until about 3.27 us after the output starts, 1.27 us after the ramp
+    assert found["settle_us"] == pytest.approx([1.27], abs=0.05)
+
+
+def test_powerup_settling_counts_from_the_end_of_the_ramp(tmp_path, capsys):
+    # 1.7 V decaying to within 5 mV takes tau ln(340) after the delay
+    post.powerup(write_powerup(tmp_path, ramp=5 * US, delay=8 * US, tau=1 * US), 1.2, 7)
+    assert printed(capsys)["settle_us"] == pytest.approx([3 + math.log(340)], rel=0.02)
+    post.powerup(write_powerup(tmp_path, ramp=100 * US, delay=80 * US, tau=1 * US), 1.2, 7)
+    assert printed(capsys)["settle_us"] == pytest.approx([0.0], abs=1e-9)
+
+
+@pytest.mark.parametrize("peaks", [(0.005, 0.025), (0.025, 0.005)])
+def test_powerup_overshoot_follows_its_waveform(tmp_path, capsys, peaks):
+    found = []
+    for peak in peaks:
+        post.powerup(write_powerup(tmp_path, peak=peak, tau=0.2 * US), 1.2, 7)
+        found += printed(capsys)["overshoot_mv"]
+    assert found == pytest.approx([1e3 * peak for peak in peaks], abs=1.0)
+
+
+@pytest.mark.parametrize("level, code", [(1.0, 7), (1.7, 0), (1.5, 6), (0.0, 5)])
+def test_powerup_at_the_wrong_level_fails(tmp_path, level, code):
+    with pytest.raises(MeasureError, match="settles"):
+        post.powerup(write_powerup(tmp_path, level=level), 1.2, code)
+
+
+def test_powerup_without_the_supply_fails(tmp_path):
+    with pytest.raises(MeasureError, match="supply"):
+        post.powerup(write_powerup(tmp_path, supply=1.5), 1.2, 7)
+
+
+def test_powerup_missing_or_garbled_file_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        post.powerup(tmp_path, 1.2, 7)
+    (tmp_path / "powerup.dat").write_text("0 0 0 0\n1e-6 x 1e-6 3.3\n")
+    with pytest.raises(MeasureError):
+        post.powerup(tmp_path, 1.2, 7)
+
+
+@pytest.mark.parametrize("code", [None, "", "seven", "8", "2.5"])
+def test_powerup_needs_the_code_of_its_run(tmp_path, monkeypatch, code):
+    write_powerup(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VREF", "1.2")
+    if code is None:
+        monkeypatch.delenv("SIGNOFF_CODE", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_CODE", code)
+    with pytest.raises(SystemExit, match="SIGNOFF_CODE"):
+        post.main(["post.py", "powerup"])
+
+
+def test_powerup_runs_under_signoff(tmp_path, monkeypatch, capsys):
+    write_powerup(tmp_path, level=1.5)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VREF", "1.2")
+    monkeypatch.setenv("SIGNOFF_CODE", "5.0")
+    post.main(["post.py", "powerup"])
+    assert printed(capsys)["overshoot_mv"] == pytest.approx([0.0], abs=0.01)
