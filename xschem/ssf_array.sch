@@ -45,23 +45,23 @@ C {lab_pin.sym} 1240 0 0 1 {name=l24 sig_type=std_logic lab=ibn}
 C {lab_pin.sym} 1280 30 0 0 {name=l25 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1280 0 0 0 {name=l26 sig_type=std_logic lab=vss}
 T {sink reference, half of 10 uA, the finger of Ms} 1220 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1680 0 0 0 {name=Mkb model=pfet_g5v0d10v5 W=5 L=2 nf=1 mult=1 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1680 0 0 0 {name=Mkb model=pfet_g5v0d10v5 W=60 L=2 nf=12 mult=1 spiceprefix=X}
 C {lab_pin.sym} 1700 30 0 0 {name=l27 sig_type=std_logic lab=kref}
 C {lab_pin.sym} 1660 0 0 1 {name=l28 sig_type=std_logic lab=ibp}
 C {lab_pin.sym} 1700 -30 0 0 {name=l29 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1700 0 0 0 {name=l30 sig_type=std_logic lab=vdd}
-T {one finger of the follower bias, 2.5 uA} 1640 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2100 0 0 0 {name=Mkr model=nfet_g5v0d10v5 W=40 L=0.5 nf=4 mult=1 spiceprefix=X}
+T {twelve fingers of the follower bias, 30 uA} 1640 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2100 0 0 0 {name=Mkr model=nfet_g5v0d10v5 W=40 L=1 nf=4 mult=1 spiceprefix=X}
 C {lab_pin.sym} 2120 -30 0 0 {name=l31 sig_type=std_logic lab=kref}
 C {lab_pin.sym} 2080 0 0 1 {name=l32 sig_type=std_logic lab=kref}
 C {lab_pin.sym} 2120 30 0 0 {name=l33 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2120 0 0 0 {name=l34 sig_type=std_logic lab=vss}
-T {the sink's own device, so each sink idles at 2.5 uA} 2060 50 0 0 0.2 0.2 {}
+T {the sink's own device, so each sink idles at 30 uA} 2060 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 260 0 0 {name=Rk model=res_high_po W=0.35 L=60 mult=1}
 C {lab_pin.sym} 0 230 0 0 {name=l35 sig_type=std_logic lab=ab}
 C {lab_pin.sym} 0 290 0 0 {name=l36 sig_type=std_logic lab=kref}
 C {lab_pin.sym} -20 260 0 1 {name=l37 sig_type=std_logic lab=vss}
-T {about 60 kohm, with 8 x 0.9 pF on ab gives 0.5 us} -40 310 0 0 0.2 0.2 {}
+T {about 55 kohm, with 8 x 1 pF on ab about 0.45 us, so ab is back at its bias well before the next row} -40 310 0 0 0.2 0.2 {}
 C {ssf_slice.sym} 420 260 0 0 {name=X3}
 C {lab_pin.sym} 360 220 0 0 {name=l38 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 360 240 0 0 {name=l39 sig_type=std_logic lab=vss}

@@ -32,19 +32,19 @@ C {lab_pin.sym} 820 0 0 1 {name=l10 sig_type=std_logic lab=xg}
 C {lab_pin.sym} 860 -30 0 0 {name=l11 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 860 0 0 0 {name=l12 sig_type=std_logic lab=vdd}
 T {8 mm in all, 10.4 mA at ss_cold with 0.23 V left for the follower} 800 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1260 0 0 0 {name=Ms model=nfet_g5v0d10v5 W=14 L=2 nf=7 mult=1 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1260 0 0 0 {name=Ms model=nfet_g5v0d10v5 W=2 L=2 nf=1 mult=1 spiceprefix=X}
 C {lab_pin.sym} 1280 -30 0 0 {name=l13 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1240 0 0 1 {name=l14 sig_type=std_logic lab=ibn}
 C {lab_pin.sym} 1280 30 0 0 {name=l15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1280 0 0 0 {name=l16 sig_type=std_logic lab=vss}
-T {7/2 of the reference, 35 uA} 1220 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1680 0 0 0 {name=Mk model=nfet_g5v0d10v5 W=40 L=0.5 nf=4 mult=1 spiceprefix=X}
+T {one finger of the reference, 5 uA, a floor for the sink set by the long mirror alone} 1220 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1680 0 0 0 {name=Mk model=nfet_g5v0d10v5 W=40 L=1 nf=4 mult=1 spiceprefix=X}
 C {lab_pin.sym} 1700 -30 0 0 {name=l17 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1660 0 0 1 {name=l18 sig_type=std_logic lab=ab}
 C {lab_pin.sym} 1700 30 0 0 {name=l19 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1700 0 0 0 {name=l20 sig_type=std_logic lab=vss}
-T {class-AB sink, about 2.5 uA idle, milliamperes with ab 0.5 V up} 1640 50 0 0 0.2 0.2 {}
+T {class-AB sink, 30 uA idle and milliamperes with ab 0.3 V up; L=1 keeps its idle within the budget from 1.0 to 1.7 V across it} 1640 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 0 0 0 {name=Cc W=20 L=20 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2100 -30 0 0 {name=l21 sig_type=std_logic lab=xd}
 C {lab_pin.sym} 2100 30 0 0 {name=l22 sig_type=std_logic lab=ab}
-T {0.8 pF, couples the shunt node's rise into ab, ten times the sink's gate} 2060 50 0 0 0.2 0.2 {}
+T {0.8 pF, about five times the sink's gate, so ab follows the shunt node's rise} 2060 50 0 0 0.2 0.2 {}

@@ -11,9 +11,9 @@ Mbr1 ibp ibp vdd vdd pfet_g5v0d10v5 W=10 L=2 nf=2 mult=1 ; follower bias referen
 Msr1 ibn ibn vss vss nfet_g5v0d10v5 W=2 L=2 nf=1 mult=1 ; sink reference, half of 10 uA, the finger of Ms
 
 * class-AB sink bias, ab held at the diode's gate through a high resistance
-Mkb kref ibp vdd vdd pfet_g5v0d10v5 W=5 L=2 nf=1 mult=1 ; one finger of the follower bias, 2.5 uA
-Mkr kref kref vss vss nfet_g5v0d10v5 W=40 L=0.5 nf=4 mult=1 ; the sink's own device, so each sink idles at 2.5 uA
-Rk ab kref vss res_high_po W=0.35 L=60 mult=1 ; about 60 kohm, with 8 x 0.9 pF on ab gives 0.5 us
+Mkb kref ibp vdd vdd pfet_g5v0d10v5 W=60 L=2 nf=12 mult=1 ; twelve fingers of the follower bias, 30 uA
+Mkr kref kref vss vss nfet_g5v0d10v5 W=40 L=1 nf=4 mult=1 ; the sink's own device, so each sink idles at 30 uA
+Rk ab kref vss res_high_po W=0.35 L=60 mult=1 ; about 55 kohm, with 8 x 1 pF on ab about 0.45 us, so ab is back at its bias well before the next row
 
 * slices 3 to 6
 X3 vdd vss vg out xd xg ibp ibn ab ssf_slice
