@@ -4,15 +4,18 @@ TerraceRail is a programmable pixel-reset rail driver for a CMOS image sensor, a
 
 ```
  vref --[gain_trim]--+-----------+
-                     | string_dac|  tap   +-----------+  vg   +-----------+  out
- code[2:0] -[driver]-+ 18 units  +------->| +         |------>| ssf_array |---+--- pin --2 ohm--+-- load
- trim[3:0] -[driver]-+ 8 taps    |   fb ->| - error   |   |   | 8 slices  |   |                   1 nF
-                     +-----------+        |   amp     |   |   +-----------+   |
-                                          +-----^-----+   |     xd=xg |       |
-                                                |     +---+-----------+--+    |
-            ibias --[bias_mirrors]--------------+-----| ssf_network      |    |
-                     bias_ok, bias_low -------------->| Rz, Cz, Cvg, hold|  [sense_divider] 2/3
-                                                      +------------------+
+                     | string_dac|  tap    +-----------+  vg    +---------------------+  out
+ code[2:0] -[driver]-+ 18 units  +---+---->| +         |------->| ssf_array           |---+--- pin --2 ohm--+-- load
+ trim[3:0] -[driver]-+ 8 taps    |   | fb->| - error   |    |   | 8 slices: follower, |   |                   1 nF
+                     +-----------+   | ss->| + amp     |    |   | pass, class-AB sink |   |
+                                     |     +-----------+    |   +---------------------+   |
+                                     |           ^          |             | xd=xg         |
+                          +----------+--+        |          +-------------+-------+    [sense_divider] 2/3
+                          | power_good  |---ss---+          | ssf_network         |
+                          | headroom,   |---run, hold------>| Rz, Cz, Cvg, holds  |
+                          | soft start  |                   +---------------------+
+                          +-------------+
+            ibias --[bias_mirrors]--> biases of the core, the amplifier and power_good; bias_low
 ```
 
 This release is the whole driver at transistor level with its output array drawn in Magic, its production trim, its level model and its datasheet (`doc/datasheet.rst`). Every row of the specification is met at the three corners, with the output array simulated from its extracted layout (capacitance only) and the other blocks from their schematics with estimated wire loads between blocks. The stretch undershoot of 40 mV is missed.
@@ -26,7 +29,7 @@ This release is the whole driver at transistor level with its output array drawn
 | ibias | input | 10 uA bias current into the pin |
 | code0, code1, code2 | input | level select, code 0 gives 1.0 V and code 7 gives 1.7 V |
 | trim0 .. trim3 | input | gain trim, about 0.33% a code; the nominal level lies midway between trim codes 7 and 8 |
-| out | output | the rail, sensed at this pin |
+| out | output | the rail, sensed at this pin; sources up to 10 mA through the pass devices and sinks through the class-AB sinks, which idle at 30 uA a slice and take milliamperes while the output is above its level |
 
 ## Results
 
