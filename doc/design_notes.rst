@@ -266,24 +266,32 @@ Class-AB sink and the release
 -----------------------------
 
 Each slice has a sink Mk whose gate ``ab`` is coupled from the shunt node by
-0.8 pF and held at the gate of a diode of the same size, carrying 2.5 uA,
-through about 55 kohm. When the load is released or the code falls, the
-follower's current drops, the shunt node rises, ``ab`` follows it and the
-sinks carry milliamperes; when the follower takes its current back, the
-shunt node falls and turns them off again.
+0.8 pF and held at the gate of a reference diode of the same size through
+about 55 kohm. When the load is released or the code falls, the follower's
+current drops, the shunt node rises, ``ab`` follows it and the sinks carry
+milliamperes; when the follower takes its current back, the shunt node falls
+and turns them off again.
 
-The first build (Rz 1.2 kohm, class-A sink 40 uA a slice) settled the release
-in 65 to 99 ns at tt and ss_cold but still overshot 53 to 55 mV at ff_hot
-(``step``, schematic), and took 402 uA in the output cells at ff_hot and the
-top code. At L=0.5 um the sinks carry 3.7 to 5.4 uA each with 1.0 to 1.7 V
-across them, against their diode's 2.5 uA at 0.55 V, and the sense divider's
-current rises with the code. The class-A sink went to 35 uA a slice, which
-leaves the output cells at 332 to 364 uA on the schematic. Rz went from 1.2
-to 1.8 kohm, which keeps more of the follower's bias on the pass gates at
-the release: 44.1 mV at ff_hot, 32.0 mV at tt, with the shunt loop at 49.2
-degrees at worst. The row is still missed at ff_hot; the three attempts and
-the reason it stops there are in the record of attempts on the release
-overshoot.
+The first build gave each Mk 2.5 uA of idle current beside a 40 uA class-A
+sink a slice, with Rz at 1.2 kohm. It settled the release in 65 to 99 ns at
+tt and ss_cold but still overshot 53 to 55 mV at ff_hot (``step``,
+schematic), because by the time ``ab`` had risen the pass device was nearly
+off and its excess charge delivered. It also took 402 uA in the output cells
+at ff_hot and the top code. At L=0.5 um the sinks carry 3.7 to 5.4 uA each
+with 1.0 to 1.7 V across them, against their diode's 2.5 uA at 0.55 V, and
+the sense divider's current rises with the code.
+
+The sinks now carry the DC sink current themselves, 30 uA each at L=1 um,
+where their idle current moves little with the output, and one 5 uA finger
+of class-A sink is left. A larger idle current makes the coupled step worth
+a larger current. Rz went from 1.2 to 1.95 kohm, which keeps more of the
+follower's bias on the pass gates at the release. On the schematic the
+release overshoots 38.8 mV at ff_hot and settles in 47 to 81 ns, the output
+cells take 345 to 372 uA, and the shunt loop keeps 48.6 degrees at ff_hot
+and 10 mA. The idle pass current at the 1.0 V code fell from about 113 to
+about 46 uA. The outer loop's margin at no load rose from 71.6 to 85
+degrees at ff_hot; why was not traced. The attempts are in the record of
+attempts on the release overshoot.
 
 Undershoot floor
 ----------------

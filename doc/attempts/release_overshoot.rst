@@ -3,10 +3,11 @@ Release overshoot at ff_hot
 
 Row: the project's release overshoot, at most 40 mV above the final level
 when the 10 mA load steps back to 0, at the 1.0 V and 1.7 V codes, on the
-``step`` bench. Missed at ff_hot (ss and tt meet it). Each attempt below was
-run with ``signoff sim signoff/terracerail.toml step`` on the schematic with
-estimated wire loads, one change at a time; the figures at the extracted
-array are in the README's results.
+``step`` bench. Missed at ff_hot by the first three attempts, met by the
+fourth. Each attempt below was run with ``signoff sim
+signoff/terracerail.toml step`` on the schematic with estimated wire loads,
+one change at a time; the figures at the extracted array are in the README's
+results.
 
 The starting point is the release with the class-A sinks alone, from the
 sign-off run of the previous release (extracted array):
@@ -71,8 +72,32 @@ met by 0.07 mV on the schematic with 1.4 degrees of the shunt loop's margin
 left, and the extracted array adds capacitance on the shunt node, which
 costs both. Rz was set to 1.8 kohm.
 
-Why it stops here
------------------
+Attempt 4: the sinks carry the DC sink current
+---------------------------------------------
+
+The class-AB sinks take over the class-A sinks' DC current: each Mk idles at
+30 uA from a 30 uA reference, and one 5 uA finger of class-A sink is left.
+With that much idle current the coupled step multiplies a larger current,
+and the sinks take up the pass device's charge while it is still turning off.
+At L=0.5 um the idle current rose with the output by about 0.55 times a
+volt, which put the output cells at 398 to 517 uA over the codes at ff_hot,
+so the sinks went to L=1 um (W=40 um), which holds them at 345 to 372 uA.
+Worst of codes 0 and 7 at ff_hot, on the schematic:
+
+========== ================ ================= ===========================
+Rz          Overshoot        Undershoot        pm_inner at 10 mA, worst
+========== ================ ================= ===========================
+1.8 kohm    40.2 mV          67.6 mV           49.5 deg
+1.95 kohm   38.8 mV          66.9 mV           48.6 deg
+2.1 kohm    37.7 mV          66.3 mV           47.9 deg
+========== ================ ================= ===========================
+
+Rz is 1.95 kohm. At 2.1 kohm the shunt loop kept only 45.3 degrees at the
+ff_high_rc crossing (ff, 3.465 V, 85 C, high resistors), 45.9 degrees at
+1.95 kohm.
+
+What bounds it
+--------------
 
 The overshoot is the charge that the pass device delivers between the load's
 edge and its turn-off. The shunt node must rise about 0.35 V, through about
@@ -81,6 +106,5 @@ More bias current is bounded by the 400 uA output-cell budget, because every
 microampere of follower bias must be sunk at the output too; a smaller pass
 device is bounded by the follower's headroom at ss_cold (0.24 V at 10 mA);
 a larger Rz by the shunt loop's margin. The class-AB sink cannot act before
-the shunt node has risen, since the shunt node is its only signal. A faster
-release needs a pull-up on the shunt node that acts on the output's rise
-itself, which is left for later work.
+the shunt node has risen, since the shunt node is its only signal, so its
+effect grows with its idle current, which the budget bounds too.

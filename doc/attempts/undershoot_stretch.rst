@@ -19,7 +19,10 @@ previous release, extracted array              56.0 mV          45.9 mV         
 Attempt 1 takes the sink's 20 uA of idle current away at the step, which
 helps little. A larger Rz lets the follower's extra current pull the pass
 gates down further within the edge, but at 2.4 kohm the shunt loop keeps
-only 46.4 degrees at ff_hot and 10 mA, so the design keeps 1.8 kohm.
+only 46.4 degrees at ff_hot and 10 mA. The design went on to carry the DC
+sink current in the class-AB sinks (record of attempts on the release
+overshoot), whose larger gates load the shunt node a little more, and
+settled at Rz 1.95 kohm: 66.9 mV at ff_hot on the schematic.
 
 The best figure is 62.1 mV (attempt 3, ff_hot, 1.7 V code), against 40 mV.
 Of the worst case, 20 mV is the drop across the 2 ohm wiring, which no
