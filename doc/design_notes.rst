@@ -227,7 +227,7 @@ first build of that layout LVS found each reference at half its width: the
 kit's generator does not place a second use of an equal cell where one
 already sits, and both halves were generated at the origin before being
 moved. Each device is now generated at its own spot. The array is
-321.3 x 53.3 um.
+353.1 x 65.6 um.
 
 Simulated finger by finger, the extracted array holds 678 transistors in
 place of the schematic's 42, and the sign-off's wall time went from
