@@ -2,11 +2,11 @@
 set mf_w 200;  set mf_l 1;   set mf_nf 20   ;# native follower
 set mb_w 65;   set mb_l 2;   set mb_nf 13   ;# bias source
 set mp_w 1000; set mp_l 0.5; set mp_nf 40   ;# pass device
-set ms_w 14;   set ms_l 2;   set ms_nf 7    ;# class-A sink
-set mk_w 40;   set mk_l 0.5; set mk_nf 4    ;# class-AB sink, and its diode Mkr
+set ms_w 2;    set ms_l 2;   set ms_nf 1    ;# class-A sink
+set mk_w 40;   set mk_l 1;   set mk_nf 4    ;# class-AB sink, and its diode Mkr
 set mbr_w 10;  set mbr_l 2;  set mbr_nf 2   ;# each half of the reference of every Mb (net ibp)
 set msr_w 2;   set msr_l 2;  set msr_nf 1   ;# each half of the reference of every Ms (net ibn)
-set mkb_w 5;   set mkb_l 2;  set mkb_nf 1   ;# sink bias source, one finger of Mb
+set mkb_w 60;  set mkb_l 2;  set mkb_nf 12  ;# sink bias source, twelve fingers of Mb
 set cc_w 20;   set cc_l 20                  ;# coupling capacitor
 set rk_w 0.35; set rk_l 60;  set rk_parts 3 ;# sink bias resistor, in series parts
 set dum_nf 2                                ;# fingers of each dummy, at its row's finger width
@@ -366,9 +366,12 @@ for {set s 1} {$s <= $rk_parts} {incr s} {
 }
 lassign [inst_bbox Mkr] x0 y0 x1 y1
 set mkr_w [expr {$x1 - $x0}]
+lassign [inst_bbox Mkb] x0 y0 x1 y1
+# Mkb sits right-aligned above Mkr; where it is the wider, Mkr moves right by the difference
+set mkr_lead [expr {max(0.0, ($x1 - $x0) - $mkr_w - 0.4)}]
 lassign [inst_bbox Rk1] x0 y0 x1 y1
 set rk_pitch [expr {$x1 - $x0 + $rk_gap}]
-set wc [q [expr {2 * $mid_margin + $mkr_w + 2.0 + $rk_parts * $rk_pitch - $rk_gap}]]
+set wc [q [expr {2 * $mid_margin + $mkr_lead + $mkr_w + 2.0 + $rk_parts * $rk_pitch - $rk_gap}]]
 
 for {set k 1} {$k <= 8} {incr k} {
     set sx($k) [q [expr {($k - 1) * $ws + ($k > 2 ? $wm : 0) + ($k > 4 ? $wc : 0) + ($k > 6 ? $wm : 0)}]]
@@ -432,7 +435,7 @@ foreach c {1 2} {
 
 # the sink bias column
 set info [devinfo Mkr $chan_n $diffc_n $mk_l $mk_nf 0]
-align_row Mkr $info $Mk [expr {$kx0 + $mid_margin}]
+align_row Mkr $info $Mk [expr {$kx0 + $mid_margin + $mkr_lead}]
 set Mkr [devinfo Mkr $chan_n $diffc_n $mk_l $mk_nf 0]
 lassign [dict get $Mkr bb] - - mkr_x1 -
 set x_kref [expr {$mkr_x1 + 1.0}]
