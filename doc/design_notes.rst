@@ -284,14 +284,19 @@ the sense divider's current rises with the code.
 The sinks now carry the DC sink current themselves, 30 uA each at L=1 um,
 where their idle current moves little with the output, and one 5 uA finger
 of class-A sink is left. A larger idle current makes the coupled step worth
-a larger current. Rz went from 1.2 to 1.95 kohm, which keeps more of the
-follower's bias on the pass gates at the release. On the schematic the
-release overshoots 38.8 mV at ff_hot and settles in 47 to 81 ns, the output
-cells take 345 to 372 uA, and the shunt loop keeps 48.6 degrees at ff_hot
-and 10 mA. The idle pass current at the 1.0 V code fell from about 113 to
-about 46 uA. The outer loop's margin at no load rose from 71.6 to 85
-degrees at ff_hot; why was not traced. The attempts are in the record of
-attempts on the release overshoot.
+a larger current. The schematic runs gave 38.8 mV at ff_hot with Rz at
+1.95 kohm, but the extracted array's own wiring on the shunt node, which
+those runs leave out, added about 4 mV to the release and the undershoot
+(43.0 and 70.9 mV). The pass device went from 8 to 6 mm and Rz to
+2.4 kohm: less gate on the shunt node speeds the pass device's turn-off and
+gives back the shunt loop's margin that the larger Rz takes. On the
+extracted array the release then overshoots 37.2 mV at ff_hot, the
+undershoot is 66.3 mV, the shunt loop keeps 48.7 degrees at 10 mA, and the
+output cells take 346 to 372 uA. The follower keeps 0.21 V at ss_cold, the
+1.7 V code and 10 mA. The idle pass current at the 1.0 V code fell from
+about 113 to about 46 uA. The outer loop's margin at no load rose from 69.2
+to 85.7 degrees at ff_hot; why was not traced. The attempts are in the
+record of attempts on the release overshoot.
 
 Undershoot floor
 ----------------
@@ -307,8 +312,8 @@ crossover near 50 MHz at 10 mA) sets how much of the edge the loop follows
 before the 1 nF takes over. A larger Rz and more follower bias shrink the
 second part, and the shunt loop's margin and the 400 uA budget bound them.
 Three attempts are recorded in the record of attempts on the stretch
-undershoot; the best, 62.1 mV at ff_hot, needed Rz at 2.4 kohm and was not
-kept.
+undershoot. The design's 66.3 mV at ff_hot on the extracted array is 2.8 mV
+better than the previous release.
 
 Power-up
 --------

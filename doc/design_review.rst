@@ -214,7 +214,7 @@ come from the runs named in the design notes.
      - Release of the 10 mA load: 45 mV over at tt and 64 mV at ff_hot,
        0.26 to 0.69 us to settle, with the class-A sinks alone.
      - medium
-     - The class-AB sink and a larger Rz (R11).
+     - The class-AB sink, a smaller pass device and a larger Rz (R11).
      - ``release_overshoot`` and ``release_settle``.
    * - R11
      - Release at ff_hot, 10 to 0 mA, code 0, with the sink coupled from
@@ -223,10 +223,11 @@ come from the runs named in the design notes.
        The sink is driven by the shunt node's rise, the same slow edge that
        turns the pass device off.
      - high
-     - Rz raised to 1.8 kohm, which speeds the pass device's turn-off:
-       44.1 mV and 102 ns at ff_hot on the schematic. The overshoot row is
-       still missed at ff_hot after three attempts (record of attempts on
-       the release overshoot) and stands in the pending list.
+     - The sinks carry the DC sink current (30 uA idle each at L=1 um),
+       the pass device went from 8 to 6 mm and Rz to 2.4 kohm, which speed
+       the pass device's turn-off. The fourth attempt meets the row: 37.2 mV
+       at ff_hot on the extracted array (record of attempts on the release
+       overshoot).
      - ``release_overshoot`` and ``release_settle`` at codes 0 and 7,
        every corner, extracted array; the function bench prints the
        overshoot after each 1 us pulse.
@@ -257,8 +258,9 @@ come from the runs named in the design notes.
        5.4 uA each against their diode's 2.5 uA, and the array took 400 to
        405 uA at code 7 with 40 uA class-A sinks.
      - medium
-     - Class-A sink cut to 35 uA a slice; the iq bench prints the output
-       cells' share, at most 364 uA on the schematic.
+     - The DC sink current moved into the class-AB sinks at L=1 um, with
+       5 uA of class-A sink left; the iq bench prints the output cells'
+       share, 346 to 372 uA.
      - ``output_cells_current`` at every corner.
 
 What the review checked and found in order: the hold while the bias is

@@ -1,7 +1,7 @@
 # sizes, W in um over all fingers, L in um
 set mf_w 200;  set mf_l 1;   set mf_nf 20   ;# native follower
 set mb_w 65;   set mb_l 2;   set mb_nf 13   ;# bias source
-set mp_w 1000; set mp_l 0.5; set mp_nf 40   ;# pass device
+set mp_w 750;  set mp_l 0.5; set mp_nf 30   ;# pass device
 set ms_w 2;    set ms_l 2;   set ms_nf 1    ;# class-A sink
 set mk_w 40;   set mk_l 1;   set mk_nf 4    ;# class-AB sink, and its diode Mkr
 set mbr_w 10;  set mbr_l 2;  set mbr_nf 2   ;# each half of the reference of every Mb (net ibp)

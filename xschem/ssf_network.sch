@@ -11,11 +11,11 @@ C {iopin.sym} 240 -120 0 0 {name=p3 lab=vg}
 C {iopin.sym} 360 -120 0 0 {name=p4 lab=xg}
 C {ipin.sym} 480 -120 0 0 {name=p5 lab=bias_ok}
 C {ipin.sym} 600 -120 0 0 {name=p6 lab=bias_low}
-C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=Rz model=res_high_po W=5.73 L=31.8 mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=Rz model=res_high_po W=5.73 L=39.0 mult=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=xg}
 C {lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=zx}
 C {lab_pin.sym} -20 0 0 1 {name=l3 sig_type=std_logic lab=vss}
-T {1.95 kohm, more of the follower's bias moves the pass gates at a step or release; larger eats the shunt loop's margin at 10 mA} -40 50 0 0 0.2 0.2 {}
+T {2.4 kohm, more of the follower's bias moves the pass gates at a step or release; larger eats the shunt loop's margin at 10 mA} -40 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 420 0 0 0 {name=Cz W=30 L=30 MF=110 spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 0 {name=l4 sig_type=std_logic lab=zx}
 C {lab_pin.sym} 420 30 0 0 {name=l5 sig_type=std_logic lab=vdd}

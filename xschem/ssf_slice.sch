@@ -26,12 +26,12 @@ C {lab_pin.sym} 400 0 0 1 {name=l6 sig_type=std_logic lab=ibp}
 C {lab_pin.sym} 440 -30 0 0 {name=l7 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 440 0 0 0 {name=l8 sig_type=std_logic lab=vdd}
 T {13/4 of the reference, 32.5 uA, pulls the shunt node down faster on a load step} 380 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 840 0 0 0 {name=Mp model=pfet_g5v0d10v5 W=1000 L=0.5 nf=40 mult=1 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 840 0 0 0 {name=Mp model=pfet_g5v0d10v5 W=750 L=0.5 nf=30 mult=1 spiceprefix=X}
 C {lab_pin.sym} 860 30 0 0 {name=l9 sig_type=std_logic lab=out}
 C {lab_pin.sym} 820 0 0 1 {name=l10 sig_type=std_logic lab=xg}
 C {lab_pin.sym} 860 -30 0 0 {name=l11 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 860 0 0 0 {name=l12 sig_type=std_logic lab=vdd}
-T {8 mm in all, 10.4 mA at ss_cold with 0.23 V left for the follower} 800 50 0 0 0.2 0.2 {}
+T {6 mm in all, 10.4 mA at ss_cold with 0.21 V left for the follower; less gate on the shunt node speeds its turn-off at a release} 800 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1260 0 0 0 {name=Ms model=nfet_g5v0d10v5 W=2 L=2 nf=1 mult=1 spiceprefix=X}
 C {lab_pin.sym} 1280 -30 0 0 {name=l13 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1240 0 0 1 {name=l14 sig_type=std_logic lab=ibn}

@@ -70,7 +70,7 @@ Rz          tt               ss_cold          ff_hot           pm_inner at 10 mA
 Settling stays between 49 and 102 ns at every corner. At 2.4 kohm the row is
 met by 0.07 mV on the schematic with 1.4 degrees of the shunt loop's margin
 left, and the extracted array adds capacitance on the shunt node, which
-costs both. Rz was set to 1.8 kohm.
+costs both. Rz went to 1.8 kohm for the next attempt.
 
 Attempt 4: the sinks carry the DC sink current
 ---------------------------------------------
@@ -92,9 +92,29 @@ Rz          Overshoot        Undershoot        pm_inner at 10 mA, worst
 2.1 kohm    37.7 mV          66.3 mV           47.9 deg
 ========== ================ ================= ===========================
 
-Rz is 1.95 kohm. At 2.1 kohm the shunt loop kept only 45.3 degrees at the
-ff_high_rc crossing (ff, 3.465 V, 85 C, high resistors), 45.9 degrees at
-1.95 kohm.
+On the extracted array these figures rose by about 4 mV, since the drawn
+array's own wiring on the shunt node is left out of the schematic runs: at
+Rz 1.95 kohm the release overshot 43.0 mV and the undershoot was 70.9 mV at
+ff_hot, both worse than before. Two more changes, run on the extracted
+array at ff_hot, the worst of codes 0 and 7:
+
+================================================= ============= ============== =====================
+Change                                             Overshoot     Undershoot     pm_inner at 10 mA
+================================================= ============= ============== =====================
+Rz 1.95 kohm, pass device 8 mm                     43.0 mV       70.9 mV        47.6 deg
+Rz 2.1 kohm, pass device 7 mm, gate hold 33 pF     40.1 mV       67.1 mV        48.4 deg
+Rz 2.4 kohm, pass device 7 mm, gate hold 22 pF     38.6 mV       67.8 mV        47.2 deg
+Rz 2.4 kohm, pass device 6 mm, gate hold 22 pF     37.2 mV       66.3 mV        48.7 deg
+================================================= ============= ============== =====================
+
+The smaller pass device has less gate on the shunt node, which both speeds
+its turn-off and gives the shunt loop back the margin that the larger Rz
+takes. It leaves the follower 0.21 V at ss_cold, the 1.7 V code and 10 mA,
+and the array still sources 18.9 mA at ss_cold with the shunt node 0.15 V
+above the top level. A larger gate-hold capacitor also helped, but it moved
+the outer crossover at ff_hot and 10 mA down to 1.10 MHz, so it stayed at
+22 pF. The last line is the design, and the row is met at every corner. At
+the ff_high_rc crossing the shunt loop keeps 46.3 degrees.
 
 What bounds it
 --------------

@@ -20,11 +20,12 @@ Attempt 1 takes the sink's 20 uA of idle current away at the step, which
 helps little. A larger Rz lets the follower's extra current pull the pass
 gates down further within the edge, but at 2.4 kohm the shunt loop keeps
 only 46.4 degrees at ff_hot and 10 mA. The design went on to carry the DC
-sink current in the class-AB sinks (record of attempts on the release
-overshoot), whose larger gates load the shunt node a little more, and
-settled at Rz 1.95 kohm: 66.9 mV at ff_hot on the schematic.
+sink current in the class-AB sinks, a 6 mm pass device and Rz at 2.4 kohm
+(record of attempts on the release overshoot): 66.3 mV at ff_hot on the
+extracted array.
 
-The best figure is 62.1 mV (attempt 3, ff_hot, 1.7 V code), against 40 mV.
+The best figure is 62.1 mV (attempt 3, ff_hot, 1.7 V code, schematic),
+against 40 mV.
 Of the worst case, 20 mV is the drop across the 2 ohm wiring, which no
 circuit in the macro can remove. The rest is the follower's extra
 gate-source voltage at 85 C, which grows with the current that must pull

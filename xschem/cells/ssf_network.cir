@@ -3,7 +3,7 @@
 .ipin bias_ok bias_low
 
 * shunt node network
-Rz xg zx vss res_high_po W=5.73 L=31.8 mult=1 ; 1.95 kohm, more of the follower's bias moves the pass gates at a step or release; larger eats the shunt loop's margin at 10 mA
+Rz xg zx vss res_high_po W=5.73 L=39.0 mult=1 ; 2.4 kohm, more of the follower's bias moves the pass gates at a step or release; larger eats the shunt loop's margin at 10 mA
 Cz zx vdd cap_mim_m3_1 W=30 L=30 MF=110 ; 200 pF, its zero with Rz below the no-load shunt crossover; larger slows the step recovery
 
 * follower gate hold
