@@ -52,6 +52,15 @@ def check_move(moved, expected, what):
         raise MeasureError(f"{what} moved the level by {1e3 * moved:+.3g} mV, not {1e3 * expected:+.3g} mV")
 
 
+def check_happened(moved, expected, what):
+    """Raise MeasureError unless the level moved by at least half of what was expected, either way.
+
+    A change that moved the level by the wrong amount did happen; its level is judged as a miss.
+    """
+    if abs(moved) < 0.5 * abs(expected):
+        raise MeasureError(f"{what} moved the level by {1e3 * moved:+.3g} mV, not {1e3 * expected:+.3g} mV")
+
+
 def function(folder, vref):
     time, (out, load) = read_columns(folder / "function.dat", 2)
     held, levels = 0, []
@@ -68,7 +77,7 @@ def function(folder, vref):
         before = value_at(time, out, pulse - 0.1 * US)
         after = value_at(time, out, release + 5 * US)
         if levels:
-            check_move(after - levels[-1], CODE_STEP * vref / 1.2, f"the change to code {code}")
+            check_happened(after - levels[-1], CODE_STEP * vref / 1.2, f"the change to code {code}")
         levels.append(after)
         target = nominal(code, vref)
         show(f"level_code{code}_v", after)

@@ -25,8 +25,18 @@ The reference feeds a res_high_po string of 18 units through the trim
 section. A tree of transmission gates takes the tap of the selected code to the
 amplifier, and a 2/3 divider at the output pin closes the loop, so the level is
 1.5 times the tap. The follower's shunt loop through a PMOS pass device gives a
-few ohms of output impedance up to tens of megahertz, and class-A sinks at the
-output bias it.
+few ohms of output impedance up to tens of megahertz. Class-AB sinks at the
+output bias it at 30 uA a slice. Their gates are coupled from the shunt node,
+so when the load is released or the code falls they pull the output down with
+milliamperes until the follower takes its current back.
+
+At power-up the driver is held, with the pass devices off and the follower
+gates at vss, until the bias current is present and a replica of the
+amplifier's input stage shows that the supply leaves headroom for the
+selected level. A soft-start ramp on a third amplifier input then brings the
+level up from below at about 0.37 V/us, so at any code and supply ramp the
+output passes its level by a few millivolts at most. The same hold acts when
+the bias current is lost.
 
 Pins
 ----
@@ -68,7 +78,8 @@ Pins
    * - out
      - output
      - 1.0 to 1.7 V
-     - the rail, sensed at this pin; sources 0 to 10 mA and sinks only its own bias
+     - the rail, sensed at this pin; sources 0 to 10 mA, and sinks milliamperes
+       for a few hundred nanoseconds while it stands above its level
 
 Operating conditions
 --------------------
@@ -87,7 +98,11 @@ Operating conditions
    * - Bias current
      - 10 uA into ibias, from a source of at least 10 Mohm
    * - Code and trim pins
-     - static at vss or vdd, driven through up to 1 kohm
+     - at vss or vdd, driven through up to 1 kohm; the code may change by any
+       amount at any time
+   * - Supply order
+     - any; the reference and the pins may be up before the supply, and the
+       vref pin then draws only the string's current
    * - Load
      - 1 nF behind 2 ohm of wiring, 0 to 10 mA with edges of 20 ns or slower
 

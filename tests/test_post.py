@@ -203,15 +203,27 @@ def test_function_judges_levels_against_the_reference(tmp_path, capsys):
 
 @pytest.mark.parametrize("change", [
     lambda levels: levels.__setitem__(4, levels[3]),
-    lambda levels: levels.__setitem__(4, levels[3] + 0.05),
-    lambda levels: levels.__setitem__(4, levels[3] + 0.2),
-    lambda levels: levels.__setitem__(slice(3, 5), levels[4:2:-1]),
+    lambda levels: levels.__setitem__(4, levels[3] + 0.04),
+    lambda levels: levels.__setitem__(4, levels[3] - 0.03),
 ])
 def test_function_code_change_that_did_not_happen_fails(tmp_path, change):
     levels = [1.0 + 0.1 * code for code in range(8)]
     change(levels)
-    with pytest.raises(MeasureError, match="code [34]"):
+    with pytest.raises(MeasureError, match="code 4"):
         post.function(write_function(tmp_path, levels=levels), 1.2)
+
+
+@pytest.mark.parametrize("change, held", [
+    (lambda levels: levels.__setitem__(slice(3, 5), levels[4:2:-1]), 6),
+    (lambda levels: levels.__setitem__(4, levels[4] + 0.04), 7),
+    (lambda levels: levels.__setitem__(4, levels[3] - 0.1), 7),
+])
+def test_function_change_to_a_wrong_level_is_a_miss(tmp_path, capsys, change, held):
+    # a tap pair taken in the wrong order moves the level by a step the wrong way, which the count must show
+    levels = [1.0 + 0.1 * code for code in range(8)]
+    change(levels)
+    post.function(write_function(tmp_path, levels=levels), 1.2)
+    assert printed(capsys)["codes_ok"] == [held]
 
 
 @pytest.mark.parametrize("drops", [(0.02,) * 6 + (0.0, 0.02), (0.02, 0.02, 0.04) + (0.02,) * 5, (-0.02,) * 8])

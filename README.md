@@ -86,6 +86,7 @@ The planted faults are patches in `tests/faults` that the sign-off applies to a 
 |---|---|---|
 | `swapped_taps` | taps 12 and 13 taken by the tree in the wrong order | `function_typical` |
 | `shunt_zero` | the shunt node's Rz drawn ten times too long | `pm_inner` |
+| `sink_coupling` | every slice's coupling capacitor taken from out instead of the shunt node in the drawn array | `release_settle` |
 | `swapped_trim_weights` | the gate drives of the trim groups of 4 and 8 swapped, which moves the model's trim gains too | `level_error` |
 | `miswired_slice` | slice 7 placed over the second halves of the mirror references in the drawn array | LVS of `ssf_array` |
 
@@ -95,10 +96,10 @@ On a fresh machine with the PDK under `$PDK_ROOT`, ngspice, xschem, Magic and `s
 
 | Command | What it does |
 |---|---|
-| `make levels` | installs the Python packages, netlists the schematics and runs the whole driver at typical, printing its eight levels |
+| `make levels` | installs the Python packages, netlists the schematics, draws the output array and runs the whole driver at typical with the array extracted, printing its eight levels |
 | `make layout` | draws the output array with `layout/ssf_array.tcl` in Magic, in batch, and writes `build/layout/ssf_array.gds` |
 | `make picture` | renders the array to `doc/ssf_array.png` with KLayout's Python module (`$PYTHON_EXE`) |
-| `make crossings` | runs each block's shortest bench once at the four crossings of `benches/crossings.toml`, outside CI, into `build/crossings.log` |
+| `make crossings` | runs the whole driver's benches once at the four crossings of `benches/crossings.toml`, outside CI, into `build/crossings.log` |
 | `make model-sweep` | runs the level model over every trim code, code, reference and temperature at the three corners, outside CI, into `build/model-sweep.log` and a table of levels in each run's folder |
 | `make trim-drift` | runs the trim bench at tt at -20 and 85 C with the trim taken at 27 C, outside CI, into `build/trim-drift.log` |
 | `make trim-report` | prints the spread before and after trim over the mismatch samples of the last sign-off run |
@@ -113,7 +114,7 @@ On a fresh machine with the PDK under `$PDK_ROOT`, ngspice, xschem, Magic and `s
 |---|---|
 | `xschem/cells` | the leaf cells that `xschem/draw.py` types out, a device a line with the reason for each size |
 | `xschem` | the xschem schematics. The error amplifier, the bias mirrors, the switch driver and the sense divider are wired schematics and are their own source, with the reason for each size beside its device. The others are typed out from their cell files by `xschem/draw.py`, and `make schematics` writes them again |
-| `spice` | the levels above the leaf cells: `terracerail_open.spice` with both loop break points brought out, `terracerail.spice` with the pins only |
+| `spice` | the levels above the leaf cells: `terracerail_open.spice` with both loop break points and the supplies of the output cells and the amplifier brought out, `terracerail.spice` with the pins only |
 | `layout` | the Magic script that draws the output array from the kit's device generators, and the script that renders its picture |
 | `benches` | the ngspice testbenches, the measurement code, the crossings' corners and the sweep's configuration |
 | `trim` | the production trim, which is also the level bench of the sign-off, and its report over the mismatch samples |
