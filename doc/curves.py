@@ -288,8 +288,8 @@ def draw(data, run, out):
     for panel, ramp in zip(panels, RAMPS):
         for corner in CORNERS:
             for code, style in zip(POWERUP_CODES, ("-", "--", ":")):
-                time, out, _ = data["powerup"][(corner, code, ramp)]
-                panel.plot(time, out, color=COLOURS[corner], linestyle=style)
+                time, output, _ = data["powerup"][(corner, code, ramp)]
+                panel.plot(time, output, color=COLOURS[corner], linestyle=style)
         end = float(ramp[:-1])
         panel.set_xlim(0, end + 20)
         panel.set_title(f"supply ramp {end:g} us")

@@ -355,6 +355,17 @@ bench then gives at most 7.1 mV over the level at every corner, code and
 ramp on the schematic, and the bias-loss peak at the 1.0 V code fell from
 about 1.2 V to the level itself.
 
+The first curves of a sign-off run showed the hold chattering on slow
+ramps: at the 1.0 V code and a 100 us ramp it let go and came back three
+times within about 1 us near 1.9 V of supply, and the output jumped to about
+0.6 V and fell back each time. The detector's output moves slowly through the
+logic threshold, and the output's first rise kicks the tap and the replica
+back across it. While running, a second quarter of the replica's current now
+pulls the detector's node down, so the decision snaps, and 20 kohm of the
+replica's resistor is shorted, so the hold comes back only 0.2 V of supply
+below where it let go. ``powerup`` at the three corners and the four
+crossings then shows one release per ramp.
+
 Reference pin with the supply off
 ---------------------------------
 

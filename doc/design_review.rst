@@ -249,9 +249,11 @@ come from the runs named in the design notes.
      - The hold has no hysteresis; at tt, code 7, 10 us ramp it toggled
        within 200 ns of its release on the review's copy.
      - medium
-     - No hysteresis added. A toggle now empties the soft-start ramp, so
-       the output starts its approach from below again; the power-up rows
-       above hold with it.
+     - The detector's node is pulled down harder while running, and 20 kohm
+       of the replica's resistor is shorted, about 0.2 V of supply of
+       hysteresis. The design's own first version chattered too (design
+       notes, power-up); it now lets go once per ramp at every corner and
+       crossing.
      - ``powerup_overshoot`` at every corner, code and ramp.
    * - R14
      - Output-cell current at the top code: the L=0.5 um sinks carry 3.7 to
