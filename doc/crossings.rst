@@ -12,19 +12,22 @@ in ``benches/crossings.toml``:
 - ``ff_high_rc``: ff, 3.465 V, 85 C, high resistors and capacitors.
 
 The benches are function (string, trim, sense divider, switch drivers and
-the whole loop), step (output array and its network), codestep (switch
-drivers and amplifier), loop_outer (amplifier), loop_inner (output array),
-iq and biasloss (bias mirrors and their detector). The level bench with its
+the whole loop), step (output array, its class-AB sinks and its network),
+codestep and fullscale (switch drivers, amplifier and sinks), powerup and
+unpowered (power-good detector, soft start and reference switches),
+loop_outer (amplifier), loop_inner (output array), iq and biasloss (bias
+mirrors and their detector). The level bench with its
 trim search was not run at the crossings: its mismatch runs take most of the
 sign-off's time, and the production trim replaces it.
 
 Results
 -------
 
-From ``make crossings`` on 2026-12-24, run after the last change to the
-circuit and the layout, with the output array simulated from its extracted
-layout (capacitance only) and every other block from its schematic. Each
-cell gives the range over the codes and loads that the row names.
+From ``make crossings`` on 2026-12-25, run after the last change to the
+circuit and the layout (commit a53dbae), with the output array simulated from
+its extracted layout (capacitance only) and every other block from its
+schematic. Each cell gives the range over the codes, loads and ramps that the
+row names.
 
 .. list-table::
    :header-rows: 1
@@ -40,77 +43,103 @@ cell gives the range over the codes and loads that the row names.
      - 8
      - 8
    * - Start-up, us (at most 20)
+     - 10.05
      - 10.09
-     - 10.10
-     - 10.06
+     - 10.05
      - 10.16
    * - Undershoot, mV (at most 80)
-     - 46.2 to 47.3
-     - 68.5 to 69.3
-     - 48.1 to 49.0
-     - 64.4 to 65.2
+     - 43.7 to 44.9
+     - 65.3 to 66.8
+     - 44.8 to 46.2
+     - 62.4 to 63.7
    * - Recovery, ns (at most 500)
-     - 64 to 81
-     - 110 to 123
-     - 69 to 83
-     - 106 to 138
+     - 51 to 52
+     - 88 to 118
+     - 55 to 56
+     - 152 to 200
    * - Code change, ns (at most 1000)
-     - 521 to 594
-     - 454 to 745
-     - 419 to 644
-     - 378 to 760
+     - 528 to 576
+     - 459 to 512
+     - 424 to 469
+     - 707 to 766
    * - Outer-loop margin, deg (at least 45)
-     - 88.4 to 113.4
-     - 68.7 to 99.2
-     - 80.1 to 105.6
-     - 85.9 to 114.3
+     - 100.2 to 113.7
+     - 84.8 to 98.8
+     - 92.3 to 105.8
+     - 100.5 to 114.2
    * - Outer crossover, MHz (1 to 3)
-     - 1.46 to 2.07
-     - 1.15 to 1.43
-     - 1.46 to 1.88
-     - 1.13 to 1.60
+     - 1.45 to 1.90
+     - 1.12 to 1.29
+     - 1.45 to 1.70
+     - 1.09 to 1.54
    * - Shunt-loop margin, deg (at least 45)
-     - 55.1 to 88.3
-     - 53.8 to 87.6
-     - 56.9 to 88.6
-     - 50.0 to 90.1
+     - 52.1 to 114.3
+     - 48.7 to 112.0
+     - 53.3 to 114.9
+     - 46.3 to 112.3
    * - Supply current, uA (at most 1600)
-     - 545 to 559
-     - 552 to 567
-     - 547 to 563
-     - 553 to 566
+     - 526 to 541
+     - 526 to 542
+     - 529 to 545
+     - 529 to 543
+   * - Output cells' supply current, uA (at most 400, project row)
+     - 351 to 369
+     - 350 to 368
+     - 354 to 373
+     - 350 to 366
+   * - Release overshoot, mV (at most 40, project row)
+     - 21.2 to 21.5
+     - 37.5 to 37.7
+     - 22.7 to 22.9
+     - 32.6 to 32.6
+   * - Release settling, ns (at most 300, project row)
+     - 50 to 51
+     - 76 to 76
+     - 54 to 54
+     - 94 to 98
+   * - Code change 0 to 7 and back, ns (at most 1500, project row)
+     - 1020 to 1074
+     - 847 to 935
+     - 824 to 877
+     - 1342 to 1405
+   * - Power-up, mV over the level (at most 20, project row)
+     - 5.6
+     - 6.5
+     - 5.6
+     - 8.8
+   * - Power-up settling after the ramp, us (at most 20, project row)
+     - 4.55
+     - 4.33
+     - 4.00
+     - 5.45
+   * - vref pin current, supply at 0 V, uA (at most 5, project row)
+     - 2.69
+     - 2.94
+     - 3.15
+     - 2.20
    * - Bias-loss peak, V (at most 1.71, project row)
-     - 1.207 to 1.703
-     - 1.220 to 1.702
-     - 1.218 to 1.702
-     - 1.182 to 1.704
+     - 1.002 to 1.703
+     - 1.001 to 1.702
+     - 1.001 to 1.702
+     - 1.002 to 1.704
    * - Bias-loss settling, us (at most 20, project row)
-     - 3.56 to 4.14
-     - 3.10 to 3.71
-     - 3.23 to 3.97
-     - 3.75 to 3.84
-   * - Release overshoot, mV (no row)
-     - 36.1 to 36.2
-     - 63.4 to 63.9
-     - 39.7 to 39.8
-     - 53.2 to 53.6
-   * - Release settling, ns (no row)
-     - 311 to 364
-     - 672 to 681
-     - 431 to 435
-     - 692 to 722
+     - 4.28 to 6.14
+     - 4.22 to 5.90
+     - 3.93 to 5.57
+     - 5.19 to 7.29
 
 Every block works at every crossing, and every row that these benches judge
-is met there. Against the worst of the sign-off corners (the README's
-results), the crossings give 0.2 mV more undershoot, 16 ns more recovery,
-about 25 ns more code change (760 ns at ff_high_rc), 0.5 degrees less
-outer-loop margin and 3.2 degrees less shunt-loop margin (50.0 degrees at ff_high_rc and 10 mA).
-No crossing was added to the sign-off's corners.
+is met there. The thinnest margins are at ff_high_rc: the shunt loop keeps
+46.3 degrees at 10 mA, where Rz's high corner and the fast devices meet, and
+the code change from 7 to 0 takes 1405 ns against 1500 ns. No crossing was
+added to the sign-off's corners. The runs of the previous release are in the
+project's history.
 
 The miss in the first run, and its mend
 ---------------------------------------
 
-The first ``make crossings`` on 2026-12-24, before the soft start below,
+The first ``make crossings`` of the previous release on 2026-12-24, before
+the soft start below,
 missed the project's bias-loss row at ss_low_rc and the 1.7 V code: the
 output rose to 1.718 V, 8 mV over the 1.71 V bound, and settled at 1.702 V.
 Every other row was met at every crossing in that run. When the hold let
@@ -127,5 +156,6 @@ makes the amplifier's currents ramp up over about a microsecond when the
 bias arrives, so the output rises while the amplifier's slew rate is still
 low and meets its level without overshoot. The peak at the 1.7 V code is
 now the settled level at every corner and crossing (1.7037 V at worst, at
-ff_high_rc). At the 1.0 V code the output still rises to 1.18 to 1.22 V
-before it settles, under the row's bound; the design notes record it.
+ff_high_rc). At the 1.0 V code the output rose to 1.18 to 1.22 V before it
+settled until the power-good soft start of this release; it now peaks at
+1.002 V.

@@ -114,12 +114,14 @@ Electrical characteristics
 
 Every figure in this table comes from one run of the whole sign-off,
 ``signoff run signoff/terracerail.toml``, made by ``.ci/run`` on a clean clone
-on 2026-12-25 at commit 00c6186, which took 960 s on 8 cores. The output array (``ssf_array``) is simulated from its layout as
-extracted by Magic with wiring capacitance (*extracted*), every other block from
-its schematic with estimated wire loads between blocks. The typical figure is
-the tt corner. The worst figure is the worst of tt, ss_cold (ss, 3.135 V,
--20 C, high R and C) and ff_hot (ff, 3.465 V, 85 C, low R and C). Mismatch rows
-use 40 fixed-seed samples at tt at each end of the reference spread.
+on 2026-12-25 at commit a53dbae, which took 878 s on 8 cores. The output array
+(``ssf_array``) is simulated from its layout as extracted by Magic with wiring
+capacitance (*extracted*), every other block from its schematic with estimated
+wire loads between blocks. The typical figure is the tt corner. The worst
+figure is the worst of tt, ss_cold (ss, 3.135 V, -20 C, high R and C) and
+ff_hot (ff, 3.465 V, 85 C, low R and C). Mismatch rows use 40 fixed-seed
+samples at tt at each end of the reference spread. Rows marked as project rows
+hold behaviour that the specification does not name, as a user drives the part.
 
 .. list-table::
    :header-rows: 1
@@ -133,26 +135,26 @@ use 40 fixed-seed samples at tt at each end of the reference spread.
    * - Level error after trim
      - every code, 0 and 10 mA, vref 1.182, 1.2 and 1.218 V
      - +-10 mV
-     - 2.84 mV
-     - 2.84 mV (tt, vref 1.2 V, code 7)
+     - 2.83 mV
+     - 2.83 mV (tt, vref 1.2 V, code 7)
      - schematic, extracted array
    * - Level error after trim, mismatch
      - as above, 40 samples at each end of the reference spread
      - +-10 mV
-     - 3.67 mV
-     - 3.67 mV (vref 1.218 V)
+     - 3.05 mV
+     - 3.05 mV (vref 1.218 V)
      - schematic, extracted array
    * - Level before trim at the 1.5 V code, mean and 3 sigma
      - 40 samples, trim code 8
      - none (stretch)
-     - -19.6 +- 8.4 mV at vref 1.182 V, +25.5 +- 8.5 mV at vref 1.218 V
+     - -19.95 +- 7.24 mV at vref 1.182 V, +25.13 +- 7.29 mV at vref 1.218 V
      -
      - schematic, extracted array
    * - Model against transistors on level
-     - every code, trim codes 0, 8 and 15
+     - every code, trim codes 0, 8 and 15, and trim code 8 at 0 and 55 C and at vref 1.182 and 1.218 V
      - 3 mV
-     - 0.31 uV
-     - 0.35 uV (ff_hot)
+     - 5.7 uV
+     - 6.8 uV (ff_hot)
      - model and schematic
    * - Codes held through power-up, code walk and row-reset pulses
      - trim code 8, vref 1.2 V
@@ -161,7 +163,7 @@ use 40 fixed-seed samples at tt at each end of the reference spread.
      - 8
      - schematic, extracted array
    * - Start-up from the supply ramp to within 5 mV
-     -
+     - 10 us ramp
      - 20 us
      - 10.1 us
      - 10.1 us
@@ -169,62 +171,62 @@ use 40 fixed-seed samples at tt at each end of the reference spread.
    * - Undershoot on the 0 to 10 mA step
      - codes 0 and 7
      - 80 mV
-     - 56.0 mV
-     - 69.1 mV (ff_hot, code 0)
+     - 54.4 mV
+     - 66.3 mV (ff_hot, code 0)
      - extracted
    * - Undershoot, stretch
      - codes 0 and 7
      - 40 mV (stretch)
-     - 56.0 mV
-     - 69.1 mV, missed by 29.1 mV
+     - 54.4 mV
+     - 66.3 mV, missed by 26.3 mV
      - extracted
    * - Recovery to within 5 mV of final
      - codes 0 and 7
      - 500 ns
-     - 104 ns
-     - 122 ns (ff_hot, code 0)
+     - 64 ns
+     - 118 ns (ff_hot, code 7)
      - extracted
    * - Adjacent-code change from settled to within 5 mV
      - no load, every change up and down
      - 1000 ns
-     - 643 ns
-     - 735 ns (ff_hot)
+     - 602 ns
+     - 689 ns (ss_cold)
      - schematic, extracted array
    * - Phase margin, outer loop
      - every code, 0 and 10 mA
      - 45 deg min
-     - 83.7 deg
-     - 69.2 deg (ff_hot, no load)
+     - 96.6 deg
+     - 85.7 deg (ff_hot, no load)
      - schematic, extracted array
    * - Crossover, outer loop
      - every code, 0 and 10 mA
      - 1 to 3 MHz
-     - 1.29 to 1.74 MHz
-     - 1.16 to 2.56 MHz
+     - 1.27 to 1.61 MHz
+     - 1.13 to 2.56 MHz
      - schematic, extracted array
    * - Phase margin, shunt loop
      - every code, 0 and 10 mA
      - 45 deg min
-     - 53.2 deg
-     - 53.2 deg (tt, 10 mA)
+     - 49.5 deg
+     - 48.7 deg (ff_hot, 10 mA)
      - schematic, extracted array
    * - Supply rejection at 100 kHz
      - 10 mA, every code
      - 30 dB min
-     - 36.6 dB
+     - 36.7 dB
      - 36.0 dB (ss_cold)
      - schematic, extracted array
    * - Quiescent current
      - no load, worst code, tt only
      - 1.6 mA
-     - 564 uA
+     - 538 uA
      -
      - schematic, extracted array
    * - Output noise, 10 Hz to 1 MHz
      - from .noise, every code
      - 150 uV (stretch)
-     - 79.1 uV
-     - 89.5 uV (ff_hot)
+     - 77.7 uV
+     - 87.4 uV (ff_hot)
      - schematic, extracted array
    * - Output noise, 10 Hz to 1 MHz, model
      - from .noise of the blocks, every code; the model holds its mid-band gain to
@@ -233,6 +235,54 @@ use 40 fixed-seed samples at tt at each end of the reference spread.
      - 86.8 uV
      - 93.9 uV (ff_hot)
      - model
+   * - Release overshoot, 10 mA to 0
+     - codes 0 and 7
+     - 40 mV (project row)
+     - 27.0 mV
+     - 37.2 mV (ff_hot, code 0)
+     - extracted
+   * - Settling after the release to within 5 mV
+     - codes 0 and 7
+     - 300 ns (project row)
+     - 59 ns
+     - 75 ns (ff_hot, code 7)
+     - extracted
+   * - Code change between 0 and 7 to within 5 mV
+     - no load, both ways
+     - 1500 ns (project row)
+     - 1114 ns
+     - 1286 ns (ss_cold)
+     - schematic, extracted array
+   * - Excursion past the new level on that change
+     - no load, both ways
+     - 20 mV (project row)
+     - 0.02 mV
+     - 0.06 mV (ff_hot)
+     - schematic, extracted array
+   * - Output above its level at power-up
+     - codes 0, 5 and 7, supply ramps of 1, 10 and 100 us, pins following the supply
+     - 20 mV (project row)
+     - 7.0 mV
+     - 7.1 mV (ff_hot, code 0, 10 us)
+     - schematic, extracted array
+   * - Settling after the end of the supply ramp to within 5 mV
+     - as above
+     - 20 us (project row)
+     - 4.8 us
+     - 5.2 us (ss_cold, code 7, 1 us)
+     - schematic, extracted array
+   * - Current into vref with the supply at 0 V
+     - vref 1.2 V behind 1 kohm, codes 0 and 7, pins high
+     - 5 uA (project row)
+     - 2.61 uA
+     - 2.94 uA (ff_hot)
+     - schematic, extracted array
+   * - Supply current of the output cells
+     - no load, worst code
+     - 400 uA (project row)
+     - 363 uA
+     - 372 uA (ff_hot)
+     - schematic, extracted array
    * - Output while the bias is absent, arrives and after
      - codes 0 and 7
      - 1.71 V (project row)
@@ -242,8 +292,8 @@ use 40 fixed-seed samples at tt at each end of the reference spread.
    * - Settling after the bias arrives, to within 5 mV
      - codes 0 and 7
      - 20 us (project row)
-     - 3.97 us
-     - 4.25 us (ss_cold, code 0)
+     - 6.5 us
+     - 6.7 us (ss_cold, code 7)
      - schematic, extracted array
 
 Figures with no limit, from the same run:
@@ -255,22 +305,28 @@ Figures with no limit, from the same run:
      - tt
      - ss_cold
      - ff_hot
-   * - Overshoot when the 10 mA load steps back to 0 (extracted)
-     - 45.3 mV
-     - 33.6 mV
-     - 63.6 mV
-   * - Settling to within 5 mV after that release (extracted)
-     - 566 ns
-     - 298 ns
-     - 689 ns
+   * - Release overshoot after each 1 us row-reset pulse, worst code (extracted)
+     - 28.3 mV
+     - 21.0 mV
+     - 38.2 mV
    * - Follower drain-source voltage at 10 mA, 1.7 V code
-     - 0.54 V
-     - 0.24 V
-     - 0.86 V
+     - 0.51 V
+     - 0.21 V
+     - 0.83 V
+   * - Supply current of the amplifier, no load
+     - 129 to 131 uA
+     - 127 to 130 uA
+     - 130 to 132 uA
+   * - Supply current of the string, trim, drivers, bias mirrors and power-good detector
+     - 46 uA
+     - 45 uA
+     - 47 uA
 
-The release is pulled down by the class-A sinks alone, so it overshoots more
-than the step undershoots and settles more slowly. Loads that release faster
-than the next row's reset must allow for it.
+The class-AB sinks pull the output down with milliamperes once it stands above
+its level, so a load release and a downward code change of any size settle
+within the times above. The drawn array sources 18.9 mA at ss_cold with the
+shunt node 0.15 V above the 1.7 V level, against the 10.4 mA that a 10 mA
+load needs.
 
 Production trim
 ---------------
@@ -311,28 +367,29 @@ above, schematic with the extracted array):
      - After trim, worst over every code, 0 and 10 mA
      - Trim codes (code: parts)
    * - 1.182 V
-     - -19.56 +- 8.42 mV
-     - -0.06 +- 4.48 mV
-     - +3.36 mV
-     - 11: 12, 12: 21, 13: 7
+     - -19.95 +- 7.24 mV
+     - -0.06 +- 4.17 mV
+     - +3.04 mV
+     - 11: 7, 12: 28, 13: 5
    * - 1.218 V
-     - +25.51 +- 8.48 mV
-     - -0.01 +- 4.35 mV
-     - +3.67 mV
-     - 2: 11, 3: 21, 4: 8
+     - +25.13 +- 7.29 mV
+     - -0.04 +- 4.14 mV
+     - +3.05 mV
+     - 2: 6, 3: 28, 4: 6
 
 After trim the spread at the 1.5 V code is mostly that of the half-step
-quantisation, uniform over about +-2.5 mV, so its 3 sigma is close to 4.4 mV
-while the parts lie between -2.27 and +2.85 mV there. The mismatch of the trim
+quantisation, uniform over about +-2.5 mV, so its 3 sigma is close to 4.2 mV
+while the parts lie between -2.51 and +2.48 mV there. The mismatch of the trim
 segments moves each part's step a little, which takes the worst part past the
 nominal half step.
 
 A trim at 27 C leaves little drift. On the transistors at tt with the trim from
 27 C, the worst level error over every code at 0 and 10 mA is 2.74 mV at -20 C
-and 3.01 mV at 85 C at vref 1.2 V, against 2.84 mV at 27 C, and within 0.4 mV
-at both ends of the reference spread (``make trim-drift`` of 2026-12-25,
-schematic with the extracted array). The model gives a drift of the 1.5 V level
-of 0.03 to 0.8 mV over -20 to 85 C across all trim codes (Level model, section Sweeps).
+and 3.01 mV at 85 C at vref 1.2 V, against 2.83 mV at 27 C, and within 0.4 mV
+at both ends of the reference spread (``make trim-drift`` of 2026-12-25 at
+commit a53dbae, schematic with the extracted array). The model gives a drift of
+the 1.5 V level of 0.03 to 0.8 mV over -20 to 85 C across all trim codes
+(Level model, section Sweeps).
 
 Curves
 ------
@@ -346,7 +403,18 @@ sign-off run named in its footer.
 
 .. figure:: curves/step.png
 
-   Load node on the 0 to 10 mA step and its release, codes 0 and 7.
+   Load node on the 0 to 10 mA step and its release, codes 0 and 7. The
+   class-AB sinks pull the release back within about 100 ns.
+
+.. figure:: curves/powerup.png
+
+   Output at power-up at codes 0, 5 and 7, supply ramps of 1, 10 and 100 us,
+   with the code and trim pins following the supply. The output rises from
+   below once the supply leaves the amplifier headroom for the selected level.
+   Before that, on slow ramps, it rests at up to about 0.3 V while the driver
+   is held. When the hold lets go the output steps to about 0.55 V, below
+   every level, within half a microsecond, and then follows the soft-start
+   ramp to its level.
 
 .. figure:: curves/loop_outer.png
 
@@ -373,12 +441,14 @@ Layout
 ------
 
 The output array is drawn in Magic by ``layout/ssf_array.tcl`` from the kit's
-device generators: eight slices of follower, pass device, bias source and sink,
-each mirror reference split in halves between slices 2 and 3 and between slices
-6 and 7, and dummies at both ends of every row. It measures 321.3 x 53.3 um
-(0.0171 mm2), passes DRC in Magic and KLayout and LVS, and its extracted
-netlist is what the sign-off simulates. The other blocks are not drawn yet, so
-the macro as a whole has no area yet.
+device generators: eight slices of follower, pass device, bias source, class-A
+sink and class-AB sink with its coupling capacitor, each mirror reference split
+in halves between slices 2 and 3 and between slices 6 and 7, the class-AB
+sinks' reference, bias source and resistor in a column between slices 4 and 5,
+and dummies at both ends of every row. It measures 367.8 x 65.6 um (LVS area
+0.0241 mm2), passes DRC in Magic and KLayout and LVS, and its extracted netlist
+is what the sign-off simulates. The other blocks are not drawn yet, so the
+macro as a whole has no area yet.
 
 .. figure:: ssf_array.png
 

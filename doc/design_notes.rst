@@ -226,8 +226,7 @@ so that both references have their centroid at the array's centre. On the
 first build of that layout LVS found each reference at half its width: the
 kit's generator does not place a second use of an equal cell where one
 already sits, and both halves were generated at the origin before being
-moved. Each device is now generated at its own spot. The array is
-353.1 x 65.6 um.
+moved. Each device is now generated at its own spot.
 
 Simulated finger by finger, the extracted array holds 678 transistors in
 place of the schematic's 42, and the sign-off's wall time went from
@@ -365,6 +364,36 @@ pulls the detector's node down, so the decision snaps, and 20 kohm of the
 replica's resistor is shorted, so the hold comes back only 0.2 V of supply
 below where it let go. ``powerup`` at the three corners and the four
 crossings then shows one release per ramp.
+
+Drawing the class-AB sinks
+--------------------------
+
+Each slice's sink has its own row under the class-A sink, since the class-A
+sink's gate strap runs the length of the array and would cross the new
+fingers. The coupling capacitor sits over the nfet rows, and the sinks'
+reference, bias source and resistor sit in a column between slices 4 and 5.
+The first builds failed in four ways:
+
+- capm.11 and capm.2b_a: the capacitor's bottom plate came within 0.5 um of
+  the vias of xd, out and vss, where 1.2 um is needed; the plate now keeps
+  1.2 um from all other metal3.
+- met2.3b: the vias that take ``ab`` up from the sinks' gate strap came
+  0.255 um from the 4.5 um vss strap, where metal2 wider than 3 um needs
+  0.28 um; the strap now stops 0.3 um short.
+- LVS shorted kref to vss and left the resistor's parts unjoined: the ends
+  of the resistor were measured after the rail straps had been drawn, so the
+  measurement took in the rail metal; they are now measured first.
+- When the sinks' bias source went from one finger to twelve (30 uA), it no
+  longer fitted over the reference diode and overlapped slice 4 (134
+  contact-spacing errors in KLayout, and ibp shorted to vdd); the column now
+  widens by the difference.
+
+The array is 367.8 x 65.6 um. The extracted xd carries 0.31 pF of coupling
+to ``ab`` beside the capacitors themselves, about 5% more Cc; it comes from
+the metal4 of the top plates over the metal3 of the bottom plates, which the
+extraction counts although the capm lies between them. This was read from
+the extracted netlist and not traced further. The shunt node's other wiring
+rose from 0.324 to 0.347 pF.
 
 Reference pin with the supply off
 ---------------------------------

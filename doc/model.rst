@@ -65,18 +65,24 @@ Agreement with the transistors
 The model bench (``model/bench.py``, the bench ``model`` of the driver's
 configuration) builds the model at the corner, runs the whole driver at the
 corner's temperature, and prints ``model.error_mv`` for every code at 0 and
-10 mA with trim code 8, and at no load with trim codes 0 and 15. The
+10 mA with trim code 8, and at no load with trim codes 0 and 15. Under the same
+figure it also compares every code at trim code 8 at 55 C (0 and 10 mA) and
+0 C (no load), between the temperatures the model is fitted at, and at both
+ends of the reference spread (1.182 and 1.218 V) at the corner's
+temperature, where the model is not exact by construction. The
 specification asks for agreement within 3 mV at every code.
 
 The blocks and the whole driver share their netlists, so the model follows the
-transistors to well under a microvolt where both are simulated. The agreement
+transistors to a few microvolts where both are simulated. The agreement
 shows that nothing the equations leave out, such as loading between blocks,
 leakage at the tap or interaction through the bias, moves the level. The temperature
 terms are checked against the whole driver at 0 and 55 C in the sweep below.
 
-In the sign-off run made by ``.ci/run`` on 2026-12-25 at commit 00c6186 the
-worst ``model.error_mv`` is 0.31 uV at tt, 0.32 uV at ss_cold and 0.35 uV at
-ff_hot (model against the schematic with the extracted output array).
+In the sign-off run made by ``.ci/run`` on 2026-12-25 at commit a53dbae the
+worst ``model.error_mv`` is 5.7 uV at tt, 5.1 uV at ss_cold and 6.8 uV at
+ff_hot (model against the schematic with the extracted output array). The
+worst points are at the ends of the reference spread; at the fit
+temperatures and at 0 and 55 C the model agrees to under a microvolt.
 
 .. list-table:: Output noise from 10 Hz to 1 MHz, worst code, same run
    :header-rows: 1
@@ -86,15 +92,15 @@ ff_hot (model against the schematic with the extracted output array).
      - Whole driver, noise bench
    * - tt
      - 86.8 uV
-     - 79.1 uV
+     - 77.7 uV
    * - ss_cold
      - 80.6 uV
-     - 71.0 uV
+     - 70.2 uV
    * - ff_hot
      - 93.9 uV
-     - 89.5 uV
+     - 87.4 uV
 
-The model reads 5 to 14% high, because it holds the mid-band noise gain up to
+The model reads 7 to 15% high, because it holds the mid-band noise gain up to
 1 MHz, where the whole driver's density already falls with the loop gain.
 
 Sweeps

@@ -59,21 +59,37 @@ branch (about the node's rise over Rz). A larger Rz keeps more of it on the
 pass gates. With the class-A sink at 35 uA a slice and Mk idling at
 2.5 uA, at codes 0 and 7:
 
-========== ================ ================ ================ ===========================
-Rz          tt               ss_cold          ff_hot           pm_inner at 10 mA, worst
-========== ================ ================ ================ ===========================
-1.8 kohm    32.0, 30.9 mV    23.1, 22.8 mV    44.1, 43.2 mV    49.2 deg (ff_hot)
-2.1 kohm                                      42.2 mV (code 0) 47.7 deg (ff_hot)
-2.4 kohm    28.6, 27.6 mV    21.3, 21.0 mV    39.9, 38.9 mV    46.4 deg (ff_hot)
-========== ================ ================ ================ ===========================
+.. list-table::
+   :header-rows: 1
+
+   * - Rz
+     - tt
+     - ss_cold
+     - ff_hot
+     - pm_inner at 10 mA, worst
+   * - 1.8 kohm
+     - 32.0, 30.9 mV
+     - 23.1, 22.8 mV
+     - 44.1, 43.2 mV
+     - 49.2 deg (ff_hot)
+   * - 2.1 kohm
+     -
+     -
+     - 42.2 mV (code 0)
+     - 47.7 deg (ff_hot)
+   * - 2.4 kohm
+     - 28.6, 27.6 mV
+     - 21.3, 21.0 mV
+     - 39.9, 38.9 mV
+     - 46.4 deg (ff_hot)
 
 Settling stays between 49 and 102 ns at every corner. At 2.4 kohm the row is
 met by 0.07 mV on the schematic with 1.4 degrees of the shunt loop's margin
 left, and the extracted array adds capacitance on the shunt node, which
 costs both. Rz went to 1.8 kohm for the next attempt.
 
-Attempt 4: the sinks carry the DC sink current
----------------------------------------------
+Attempt 4: the sinks carry the DC current
+-----------------------------------------
 
 The class-AB sinks take over the class-A sinks' DC current: each Mk idles at
 30 uA from a 30 uA reference, and one 5 uA finger of class-A sink is left.

@@ -18,7 +18,7 @@ TerraceRail is a programmable pixel-reset rail driver for a CMOS image sensor, a
             ibias --[bias_mirrors]--> biases of the core, the amplifier and power_good; bias_low
 ```
 
-This release is the whole driver at transistor level with its output array drawn in Magic, its production trim, its level model and its datasheet (`doc/datasheet.rst`). Every row of the specification is met at the three corners, with the output array simulated from its extracted layout (capacitance only) and the other blocks from their schematics with estimated wire loads between blocks. The stretch undershoot of 40 mV is missed.
+This release is the whole driver at transistor level with its output array drawn in Magic, its production trim, its level model and its datasheet (`doc/datasheet.rst`), and it adds what a user driving the part meets beyond the specification: class-AB sinks in the output slices for the load release and large downward code changes, a power-good hold with a soft start that brings the output up from below at any code and supply ramp, and reference switches that do not feed an unpowered supply. Every row of the specification and every project row is met at the three corners, with the output array simulated from its extracted layout (capacitance only) and the other blocks from their schematics with estimated wire loads between blocks. The stretch undershoot of 40 mV is missed.
 
 ## Pins
 
@@ -33,54 +33,67 @@ This release is the whole driver at transistor level with its output array drawn
 
 ## Results
 
-Every figure below comes from one run of the whole sign-off, `signoff run signoff/terracerail.toml`, made by `.ci/run` on a clean clone on 2026-12-25 at commit 00c6186, which took 960 s (16 min) of wall time on 8 cores and ended in SIGNOFF PASS; the drawn array's own row comes from `signoff run signoff/ssf_array.toml` in the same CI run. In it the output array (`ssf_array`) is simulated from its layout as extracted by Magic with wiring capacitance, and every other block from its schematic, with estimated wire loads on the routes between blocks. So every figure in both tables comes from the schematic with the extracted array in place, except the two marked *model*, which come from the level model that the model bench builds from block simulations at each corner. The rows marked *extracted* are the ones that the specification asks on the extracted array. The typical column is the tt corner. The worst column is the worst of tt, ss_cold (ss, 3.135 V, -20 C, high R and C) and ff_hot (ff, 3.465 V, 85 C, low R and C), and the margin is its distance to the limit. Mismatch rows use 40 fixed-seed samples at tt at each end of the reference spread.
+Every figure below comes from one run of the whole sign-off, `signoff run signoff/terracerail.toml`, made by `.ci/run` on a clean clone with an empty HOME on 2026-12-25 at commit a53dbae, which took 878 s (15 min) of sign-off wall time on 8 cores and ended in SIGNOFF PASS; the drawn array's own row comes from `signoff run signoff/ssf_array.toml` in the same CI run. In it the output array (`ssf_array`) is simulated from its layout as extracted by Magic with wiring capacitance, and every other block from its schematic, with estimated wire loads on the routes between blocks. So every figure in the tables comes from the schematic with the extracted array in place, except the two marked *model*, which come from the level model that the model bench builds from block simulations at each corner. The rows marked *extracted* are the ones that the specification asks on the extracted array. The typical column is the tt corner. The worst column is the worst of tt, ss_cold (ss, 3.135 V, -20 C, high R and C) and ff_hot (ff, 3.465 V, 85 C, low R and C), and the margin is its distance to the limit. Mismatch rows use 40 fixed-seed samples at tt at each end of the reference spread.
 
 | Row | Limit | Typical | Worst | Margin | Bench |
 |---|---|---|---|---|---|
-| Level error after trim, every code, 0 and 10 mA, vref 1.182 to 1.218 V | 10 mV | 2.84 mV | 2.84 mV (tt) | 7.16 mV | level |
-| Level error after trim, 40 mismatch samples | 10 mV | 3.67 mV | 3.67 mV | 6.33 mV | level |
-| Level before trim at the 1.5 V code, mean and 3 sigma (stretch) | none | -19.6 +- 8.4 mV at 1.182 V, +25.5 +- 8.5 mV at 1.218 V | | | level |
-| Model against transistors on level, every code (*model* against the schematic) | 3 mV | 0.31 uV | 0.35 uV (ff_hot) | 3.0 mV | model |
+| Level error after trim, every code, 0 and 10 mA, vref 1.182 to 1.218 V | 10 mV | 2.83 mV | 2.83 mV (tt) | 7.17 mV | level |
+| Level error after trim, 40 mismatch samples | 10 mV | 3.05 mV | 3.05 mV | 6.95 mV | level |
+| Level before trim at the 1.5 V code, mean and 3 sigma (stretch) | none | -19.95 +- 7.24 mV at 1.182 V, +25.13 +- 7.29 mV at 1.218 V | | | level |
+| Model against transistors on level, every code, also at 0 and 55 C and at both ends of the reference spread (*model* against the schematic) | 3 mV | 5.7 uV | 6.8 uV (ff_hot) | 2.99 mV | model |
 | Codes held through power-up, code walk and row-reset pulses | 8 | 8 | 8 | 0 | function |
 | Start-up from the supply ramp to within 5 mV | 20 us | 10.1 us | 10.1 us (ff_hot) | 9.9 us | function |
-| Undershoot on the 0 to 10 mA step, *extracted* | 80 mV | 56.0 mV | 69.1 mV (ff_hot, 1.0 V code) | 10.9 mV | step |
-| Undershoot, stretch | 40 mV | 56.0 mV | 69.1 mV | missed by 29.1 mV | step |
-| Recovery to within 5 mV, *extracted* | 500 ns | 104 ns | 122 ns (ff_hot, 1.0 V code) | 378 ns | step |
-| Adjacent-code change, no load, to within 5 mV | 1000 ns | 643 ns | 735 ns (ff_hot) | 265 ns | codestep |
-| Phase margin of the outer loop, 0 and 10 mA, every code | 45 deg | 83.7 deg | 69.2 deg (ff_hot, no load) | 24.2 deg | loop_outer |
-| Crossover of the outer loop | 1 to 3 MHz | 1.29 to 1.74 MHz | 1.16 to 2.56 MHz | 0.16 MHz low, 0.44 MHz high | loop_outer |
-| Phase margin of the shunt loop, 0 and 10 mA, every code | 45 deg | 53.2 deg | 53.2 deg (tt, 10 mA) | 8.2 deg | loop_inner |
-| Supply rejection at 100 kHz, 10 mA | 30 dB | 36.6 dB | 36.0 dB (ss_cold) | 6.0 dB | psrr |
-| Quiescent current, no load, worst code | 1.6 mA | 564 uA | | 1.04 mA | iq |
-| Output noise 10 Hz to 1 MHz from .noise (stretch) | 150 uV | 79.1 uV | 89.5 uV (ff_hot) | 60.5 uV | noise |
+| Undershoot on the 0 to 10 mA step, *extracted* | 80 mV | 54.4 mV | 66.3 mV (ff_hot, 1.0 V code) | 13.7 mV | step |
+| Undershoot, stretch | 40 mV | 54.4 mV | 66.3 mV | missed by 26.3 mV | step |
+| Recovery to within 5 mV, *extracted* | 500 ns | 64 ns | 118 ns (ff_hot, 1.7 V code) | 382 ns | step |
+| Adjacent-code change, no load, to within 5 mV | 1000 ns | 602 ns | 689 ns (ss_cold) | 311 ns | codestep |
+| Phase margin of the outer loop, 0 and 10 mA, every code | 45 deg | 96.6 deg | 85.7 deg (ff_hot, no load) | 40.7 deg | loop_outer |
+| Crossover of the outer loop | 1 to 3 MHz | 1.27 to 1.61 MHz | 1.13 to 2.56 MHz | 0.13 MHz low, 0.44 MHz high | loop_outer |
+| Phase margin of the shunt loop, 0 and 10 mA, every code | 45 deg | 49.5 deg | 48.7 deg (ff_hot, 10 mA) | 3.7 deg | loop_inner |
+| Supply rejection at 100 kHz, 10 mA | 30 dB | 36.7 dB | 36.0 dB (ss_cold) | 6.0 dB | psrr |
+| Quiescent current, no load, worst code | 1.6 mA | 538 uA | | 1.06 mA | iq |
+| Output noise 10 Hz to 1 MHz from .noise (stretch) | 150 uV | 77.7 uV | 87.4 uV (ff_hot) | 62.6 uV | noise |
 | Output noise 10 Hz to 1 MHz, summed from the blocks' .noise (*model*, no row) | none | 86.8 uV | 93.9 uV (ff_hot) | | model |
-| Output while the bias is absent, arrives and after, codes 0 and 7 (project row) | 1.71 V | 1.7028 V | 1.7033 V (ss_cold, 1.7 V code) | 6.7 mV | biasloss |
-| Settling after the bias arrives, to within 5 mV (project row) | 20 us | 3.97 us | 4.25 us (ss_cold, 1.0 V code) | 15.8 us | biasloss |
-| Current the drawn array sources at 1.7 V, shunt node 0.15 V above (array configuration, *extracted*) | 10.4 mA | | 25.3 mA (ss_cold) | 14.9 mA | array_source |
+
+Project rows, each the project's own, at the three corners:
+
+| Row | Limit | Typical | Worst | Margin | Bench |
+|---|---|---|---|---|---|
+| Overshoot when the 10 mA load steps back to 0, codes 0 and 7, *extracted* | 40 mV | 27.0 mV | 37.2 mV (ff_hot, 1.0 V code) | 2.8 mV | step |
+| Settling to within 5 mV after that release, *extracted* | 300 ns | 59 ns | 75 ns (ff_hot, 1.7 V code) | 225 ns | step |
+| Code change between 0 and 7, both ways, no load, to within 5 mV | 1500 ns | 1114 ns | 1286 ns (ss_cold) | 214 ns | fullscale |
+| Excursion past the new level on that change | 20 mV | 0.02 mV | 0.06 mV (ff_hot) | 19.9 mV | fullscale |
+| Output above its level at power-up, codes 0, 5 and 7, ramps of 1, 10 and 100 us | 20 mV | 7.0 mV | 7.1 mV (ff_hot, 1.0 V code, 10 us) | 12.9 mV | powerup |
+| Settling to within 5 mV after the end of that ramp | 20 us | 4.8 us | 5.2 us (ss_cold, 1.7 V code, 1 us) | 14.8 us | powerup |
+| Current into vref with the supply at 0 V, codes 0 and 7 | 5 uA | 2.61 uA | 2.94 uA (ff_hot) | 2.06 uA | unpowered |
+| Supply current of the output cells, no load, worst code | 400 uA | 363 uA | 372 uA (ff_hot) | 28 uA | iq |
+| Output while the bias is absent, arrives and after, codes 0 and 7 | 1.71 V | 1.7028 V | 1.7033 V (ss_cold, 1.7 V code) | 6.7 mV | biasloss |
+| Settling after the bias arrives, to within 5 mV | 20 us | 6.5 us | 6.7 us (ss_cold, 1.7 V code) | 13.3 us | biasloss |
+| Current the drawn array sources at 1.7 V, shunt node 0.15 V above (array configuration, *extracted*) | 10.4 mA | | 18.9 mA (ss_cold) | 8.5 mA | array_source |
 
 Figures with no row, from the same run:
 
 | Figure | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|
-| Overshoot when the 10 mA load steps back to 0 (*extracted*) | 45.3 mV | 33.6 mV | 63.6 mV | step |
-| Settling to within 5 mV after that release (*extracted*) | 566 ns | 298 ns | 689 ns | step |
-| Release overshoot after each 1 us row-reset pulse, worst code | 45.6 mV | 33.9 mV | 64.4 mV | function |
-| Follower drain-source voltage at 10 mA, 1.7 V code | 0.54 V | 0.24 V | 0.86 V | step |
-| Output while the bias is absent | 0.081 V | 0.022 V | 0.165 V | biasloss |
+| Release overshoot after each 1 us row-reset pulse, worst code | 28.3 mV | 21.0 mV | 38.2 mV | function |
+| Follower drain-source voltage at 10 mA, 1.7 V code | 0.51 V | 0.21 V | 0.83 V | step |
+| Output while the bias is absent | 0.075 V | 0.014 V | 0.161 V | biasloss |
+| Supply current of the amplifier, no load | 129 to 131 uA | 127 to 130 uA | 130 to 132 uA | iq |
+| Supply current of the string, trim, switch drivers, bias mirrors and power-good detector | 46 uA | 45 uA | 47 uA | iq |
 
-The release is pulled down by the class-A sinks alone; its cure is the class-AB sinking path of later work. The drawn array is 321.3 x 53.3 um (`doc/ssf_array.png`, made by `make picture`), with each mirror reference split in halves between slices 2 and 3 and between slices 6 and 7. Its own configuration, `signoff run signoff/ssf_array.toml`, passes Magic's and KLayout's DRC with no errors and LVS, and judges the current row above.
+The drawn array is 367.8 x 65.6 um (`doc/ssf_array.png`, made by `make picture`), with each mirror reference split in halves between slices 2 and 3 and between slices 6 and 7, and the class-AB sinks' reference in a column at its centre. Its own configuration, `signoff run signoff/ssf_array.toml`, passes Magic's and KLayout's DRC with no errors and LVS, and judges the current row above.
 
-The crossings (slow and cold, fast and hot at low supply, and the resistors and capacitors against the transistors) were run outside CI by `make crossings`; `doc/crossings.rst` records the runs and their results. The first run missed the project's bias-loss peak at ss_low_rc (ss, 3.135 V, -20 C, low R and C), 1.718 V against 1.71 V; a soft start on the amplifier's bias mended it, and the last run meets every row that its benches judge at every crossing.
+The crossings (slow and cold, fast and hot at low supply, and the resistors and capacitors against the transistors) are run outside CI by `make crossings`; `doc/crossings.rst` records the runs and their results.
 
-The level bench is the production trim (`trim/trim.py`): each part is measured once at the 1.5 V code, trim code 8, 27 C and 3.3 V, its trim code is computed from that figure, and every code is then judged at the corner with it. Over the mismatch samples the level at the 1.5 V code is -19.6 +- 8.4 mV (mean and 3 sigma) before trim at vref 1.182 V and +25.5 +- 8.5 mV at 1.218 V, and within -2.3 to +2.9 mV after it. The datasheet (`doc/datasheet.rst`) gives the procedure, the trim codes, the drift that a trim at 27 C leaves, and the curves. The level model and its sweeps over every trim code and temperature are described in `doc/model.rst`.
+The level bench is the production trim (`trim/trim.py`): each part is measured once at the 1.5 V code, trim code 8, 27 C and 3.3 V, its trim code is computed from that figure, and every code is then judged at the corner with it. Over the mismatch samples the level at the 1.5 V code is -19.95 +- 7.24 mV (mean and 3 sigma) before trim at vref 1.182 V and +25.13 +- 7.29 mV at 1.218 V, and -0.06 +- 4.17 and -0.04 +- 4.14 mV after it; no part's trim code was clamped. The datasheet (`doc/datasheet.rst`) gives the procedure, the trim codes, the drift that a trim at 27 C leaves, and the curves. The level model and its sweeps over every trim code and temperature are described in `doc/model.rst`.
 
-Nothing is pending: `signoff/pending`, which CI prints, is empty. The stretch undershoot of 40 mV is missed by 29.1 mV and gates nothing.
+Nothing is pending: `signoff/pending`, which CI prints, is empty. The stretch undershoot of 40 mV is missed by 26.3 mV and gates nothing; the attempts on it are recorded in `doc/attempts`.
 
 ## Sign-off
 
 The project needs the `signoff` command, which holds every row of the specification to its limit over the corners and mismatch samples and plants the listed faults. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failures that are all on the pending list. `make test` runs the drawn array's configuration, whose last line is SIGNOFF PASS, and then the driver's, whose last line is SIGNOFF PASS with nothing pending. It then prints the spread before and after the production trim over the mismatch samples.
 
-The planted faults are patches in `tests/faults` that the sign-off applies to a copy of the project. Each passed in the CI run named above.
+The planted faults are patches in `tests/faults` that the sign-off applies to a copy of the project. Each was caught in the CI run named above.
 
 | Fault | Slip | Caught by |
 |---|---|---|
@@ -102,7 +115,7 @@ On a fresh machine with the PDK under `$PDK_ROOT`, ngspice, xschem, Magic and `s
 | `make crossings` | runs the whole driver's benches once at the four crossings of `benches/crossings.toml`, outside CI, into `build/crossings.log` |
 | `make model-sweep` | runs the level model over every trim code, code, reference and temperature at the three corners, outside CI, into `build/model-sweep.log` and a table of levels in each run's folder |
 | `make trim-drift` | runs the trim bench at tt at -20 and 85 C with the trim taken at 27 C, outside CI, into `build/trim-drift.log` |
-| `make trim-report` | prints the spread before and after trim over the mismatch samples of the last sign-off run |
+| `make trim-report` | prints the spread before and after trim over the mismatch samples of the last sign-off run, and every part whose computed trim code was clamped at 0 or 15 (the level bench also prints each part's unclamped code as `trim_code_unclamped`) |
 | `make curves RUN="..."` | draws the datasheet's curves into `doc/curves` from the last sign-off run, naming that run in each footer; it installs matplotlib |
 | `make test` | installs the Python packages, checks the typed-out schematics against their cell files, runs the Python tests, draws the array and runs the array's sign-off and the whole sign-off, and prints the pending list and the wall time |
 
