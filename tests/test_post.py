@@ -241,17 +241,6 @@ def test_function_load_before_the_pulse_fails(tmp_path):
         post.function(folder, 1.2)
 
 
-def test_function_missing_short_or_garbled_file_fails(tmp_path):
-    with pytest.raises(MeasureError):
-        post.function(tmp_path, 1.2)
-    write_function(tmp_path, end=100 * US)
-    with pytest.raises(MeasureError):
-        post.function(tmp_path, 1.2)
-    (tmp_path / "function.dat").write_text("0 1.0 0\n1e-6 1.0 1e-6\n")
-    with pytest.raises(MeasureError):
-        post.function(tmp_path, 1.2)
-
-
 # codestep: 0 up to 7 and back to 0, a change every 3 us from 5 us
 
 def write_codestep(folder, levels=None, taus=None, vref=1.2, errors=ERRORS, end=47 * US):
@@ -307,17 +296,6 @@ def test_codestep_change_that_did_not_happen_fails(tmp_path, index, change, name
     folder, _, _ = write_codestep(tmp_path, levels=levels)
     with pytest.raises(MeasureError, match=named):
         post.codestep(folder, 1.2)
-
-
-def test_codestep_missing_short_or_garbled_file_fails(tmp_path):
-    with pytest.raises(MeasureError):
-        post.codestep(tmp_path, 1.2)
-    write_codestep(tmp_path, end=40 * US)
-    with pytest.raises(MeasureError):
-        post.codestep(tmp_path, 1.2)
-    (tmp_path / "codestep.dat").write_text("0 1.0\n1e-6 one\n")
-    with pytest.raises(MeasureError):
-        post.codestep(tmp_path, 1.2)
 
 
 # running under signoff
@@ -397,15 +375,6 @@ def test_fullscale_judged_against_the_reference(tmp_path, capsys):
         post.fullscale(write_fullscale(tmp_path, high=1.7 * 2 / 3, low=2 / 3), 1.2)
 
 
-def test_fullscale_missing_short_or_garbled_file_fails(tmp_path):
-    with pytest.raises(MeasureError):
-        post.fullscale(tmp_path, 1.2)
-    write_fullscale(tmp_path, end=8 * US)
-    with pytest.raises(MeasureError):
-        post.fullscale(tmp_path, 1.2)
-    (tmp_path / "fullscale.dat").write_text("0 1.0\n1e-6 1,0\n")
-    with pytest.raises(MeasureError):
-        post.fullscale(tmp_path, 1.2)
 
 
 # powerup: supply ramp from 0 to 3.3 V, output rising to its level after a delay
@@ -480,8 +449,26 @@ def test_powerup_needs_the_code_of_its_run(tmp_path, monkeypatch, code):
 
 def test_powerup_runs_under_signoff(tmp_path, monkeypatch, capsys):
     write_powerup(tmp_path, level=1.5)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VREF", "1.2")
-    monkeypatch.setenv("SIGNOFF_CODE", "5.0")
+    for name, value in (("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_VREF", "1.2"), ("SIGNOFF_CODE", "5.0")):
+        monkeypatch.setenv(name, value)
     post.main(["post.py", "powerup"])
     assert printed(capsys)["overshoot_mv"] == pytest.approx([0.0], abs=0.01)
+
+
+# every code walk: no file, a run that ends early, a garbled file
+
+@pytest.mark.parametrize("bench, write, end, garbled", [
+    ("function", write_function, 100 * US, "0 1.0 0\n1e-6 1.0 1e-6\n"),
+    ("codestep", write_codestep, 40 * US, "0 1.0\n1e-6 one\n"),
+    ("fullscale", write_fullscale, 8 * US, "0 1.0\n1e-6 1,0\n"),
+])
+def test_code_walk_missing_short_or_garbled_file_fails(tmp_path, bench, write, end, garbled):
+    measure = getattr(post, bench)
+    with pytest.raises(MeasureError):
+        measure(tmp_path, 1.2)
+    write(tmp_path, end=end)
+    with pytest.raises(MeasureError):
+        measure(tmp_path, 1.2)
+    (tmp_path / f"{bench}.dat").write_text(garbled)
+    with pytest.raises(MeasureError):
+        measure(tmp_path, 1.2)

@@ -126,31 +126,30 @@ def test_the_mismatch_runs_must_be_the_two_ends_of_the_spread(tmp_path, present,
         collect(tmp_path, 1)
 
 
+def one_part_each_and(folder, name):
+    """Both reference groups with one part each, and one more folder of the given name."""
+    write_group(folder, "1.182", count=1)
+    write_group(folder, "1.218", count=1)
+    write_part(folder, name, 0.0, 8)
+    return folder
+
+
 @pytest.mark.parametrize("name", ["tt_vref_1.182_sample_x", "tt_vref_1.182_smple_2", "tt_vref_1.182_sample_02",
                                   "tt_vref_1.182_sample_0", "tt-vref-1.182-sample-2", "tt_vref_1.1.82_sample_2",
                                   "tt_vref_1.182_sample_2_old"])
 def test_a_misnamed_sample_folder_fails(tmp_path, name):
-    write_group(tmp_path, "1.182", count=1)
-    write_group(tmp_path, "1.218", count=1)
-    write_part(tmp_path, name, 0.0, 8)
     with pytest.raises(ReportError, match="not named"):
-        collect(tmp_path, 1)
+        collect(one_part_each_and(tmp_path, name), 1)
 
 
 def test_a_folder_with_a_log_but_no_run_name_fails(tmp_path):
-    write_group(tmp_path, "1.182", count=1)
-    write_group(tmp_path, "1.218", count=1)
-    write_part(tmp_path, "copy", 0.0, 8)
     with pytest.raises(ReportError, match="not named"):
-        collect(tmp_path, 1)
+        collect(one_part_each_and(tmp_path, "copy"), 1)
 
 
 def test_a_sample_named_twice_fails(tmp_path):
-    write_group(tmp_path, "1.182", count=1)
-    write_group(tmp_path, "1.218", count=1)
-    write_part(tmp_path, "tt_vref_1.2180_sample_1", 0.0, 8)
     with pytest.raises(ReportError, match="twice"):
-        collect(tmp_path, 1)
+        collect(one_part_each_and(tmp_path, "tt_vref_1.2180_sample_1"), 1)
 
 
 # parts at the end of the trim range
