@@ -360,9 +360,9 @@ times within about 1 us near 1.9 V of supply, and the output jumped to about
 0.6 V and fell back each time. The detector's output moves slowly through the
 logic threshold, and the output's first rise kicks the tap and the replica
 back across it. While running, a second quarter of the replica's current now
-pulls the detector's node down, so the decision snaps, and 20 kohm of the
-replica's resistor is shorted, so the hold comes back only 0.2 V of supply
-below where it let go. ``powerup`` at the three corners and the four
+pulls the detector's node down, so the decision snaps, and a further
+20 kohm in the replica, shorted while running, makes the hold let go 0.2 V
+of supply above where it comes back. ``powerup`` at the three corners and the four
 crossings then shows one release per ramp.
 
 Drawing the class-AB sinks
