@@ -114,8 +114,9 @@ every 5 C from -20 to 85 C to ``sweep.csv`` in each run's folder, and prints the
 production trim of each reference at 27 C with the error that it leaves over the
 temperature range.
 
-The figures below come from ``make model-sweep`` of 2026-12-25, from the model
-built on the schematic netlists with the extracted output array.
+The figures below come from ``make model-sweep`` of 2026-12-25 at commit
+10b0890, from the model built on the schematic netlists with the extracted output
+array.
 
 .. list-table:: Model against the whole driver between the simulated temperatures
    :header-rows: 1
@@ -124,14 +125,14 @@ built on the schematic netlists with the extracted output array.
      - 0 C, worst code
      - 55 C, worst code
    * - tt
-     - 0.17 uV
-     - 0.30 uV
+     - 0.24 uV
+     - 0.27 uV
    * - ss_cold
-     - 0.15 uV
-     - 0.26 uV
+     - 0.21 uV
+     - 0.23 uV
    * - ff_hot
-     - 0.18 uV
-     - 0.45 uV
+     - 0.27 uV
+     - 0.32 uV
 
 .. list-table:: Trim codes from one measurement at 27 C and the worst level error they leave from -20 to 85 C, every code, no load (model)
    :header-rows: 1
@@ -147,10 +148,10 @@ built on the schematic netlists with the extracted output array.
    * - ss_cold
      - 12, +0.64 mV
      - 7, -2.45 mV
-     - 3, +0.81 mV
+     - 3, +0.80 mV
    * - ff_hot
-     - 12, -0.68 mV
-     - 8, +2.20 mV
+     - 12, -0.69 mV
+     - 8, +2.19 mV
      - 3, -1.30 mV
 
 At the 1.5 V code the trim runs from 1.4632 V (code 0) to 1.5386 V (code 15) at
