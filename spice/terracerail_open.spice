@@ -24,7 +24,7 @@ xgood vdd vss tap ibp_core bias_low run hold ramp power_good
 xbias vdd vss ibias ibp_core ibp_amp ibn_core ibn_amp bias_ok bias_low bias_mirrors
 
 * estimated wire loads of the routes between blocks; the output array's own
-* wiring comes from its extracted layout (xd 0.32 pF, xg 0.72 pF), so only the
+* wiring comes from its extracted layout (xd 0.35 pF, xg 0.73 pF), so only the
 * routes from its ports are estimated here
 cwire_tap tap vss 30f
 cwire_fb fb vss 40f
@@ -36,5 +36,9 @@ cwire_xg xg vss 100f
 * out from the array's port to the pin
 cwire_out out vss 300f
 cwire_top top vss 20f
+* power-good detector beside the amplifier: its ramp to the amplifier, its holds to the network
+cwire_ramp ramp vss 30f
+cwire_run run vss 60f
+cwire_hold hold vss 60f
 
 .ends terracerail_open
