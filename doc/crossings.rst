@@ -23,10 +23,12 @@ sign-off's time, and the production trim replaces it.
 Results
 -------
 
-From ``make crossings`` on 2026-12-25, run after the last change to the
-circuit and the layout (commit a53dbae), with the output array simulated from
-its extracted layout (capacitance only) and every other block from its
-schematic. Each cell gives the range over the codes, loads and ramps that the
+From ``make crossings`` on 2026-12-25 at commit a53dbae, with the output
+array simulated from its extracted layout (capacitance only) and every other
+block from its schematic. The only later circuit change, the estimated wire
+loads on the power-good detector's ramp and holds, moved the sign-off's
+figures by at most 0.02 us (bias-loss and power-up settling) and was not run
+at the crossings. Each cell gives the range over the codes, loads and ramps that the
 row names.
 
 .. list-table::
