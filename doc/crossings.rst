@@ -26,9 +26,9 @@ Results
 From ``make crossings`` on 2026-12-25 at commit a53dbae, with the output
 array simulated from its extracted layout (capacitance only) and every other
 block from its schematic. The only later circuit change, the estimated wire
-loads on the power-good detector's ramp and holds, moved the sign-off's
-figures by at most 0.02 us (bias-loss and power-up settling) and was not run
-at the crossings. Each cell gives the range over the codes, loads and ramps that the
+loads on the power-good detector's ramp and holds, moved only the sign-off's
+bias-loss and power-up figures, by at most 0.02 us and 0.01 mV, and was not
+run at the crossings. Each cell gives the range over the codes, loads and ramps that the
 row names.
 
 .. list-table::
