@@ -15,6 +15,7 @@ CODESTEP_CODES = [1, 2, 3, 4, 5, 6, 7, 6, 5, 4, 3, 2, 1, 0]
 STEP_TIME, RELEASE_TIME, RELEASE_END = 10 * US, 30 * US, 50 * US
 BIAS_ARRIVAL, BIAS_END = 40 * US, 80 * US
 FULLSCALE_UP, FULLSCALE_DOWN, FULLSCALE_END = 5 * US, 10 * US, 15 * US
+REFERENCE_ARRIVAL = 30 * US
 
 # 10 mA through the 2 ohm wiring, and the step between adjacent codes, each held within 25%
 WIRING_DROP, CODE_STEP, TOLERANCE = 0.020, 0.100, 0.25
@@ -158,6 +159,20 @@ def powerup(folder, vref, code):
     show("settle_us", max(settle - ramped[0], 0.0) / US if settle is not None else float("nan"))
 
 
+def latevref(folder, vref, code):
+    time, (out, reference) = read_columns(folder / "latevref.dat", 2)
+    if (value_at(time, reference, REFERENCE_ARRIVAL - 1 * US) > 0.01
+            or abs(value_at(time, reference, REFERENCE_ARRIVAL + 2 * US) - vref) > 0.01):
+        raise MeasureError(f"the reference does not arrive at {REFERENCE_ARRIVAL / US:g} us")
+    final = mean_between(time, out, time[-1] - 1 * US, time[-1])
+    if abs(final - nominal(code, vref)) > 0.020:
+        raise MeasureError(f"the output settles at {final:.4g} V, not at code {code}")
+    show("absent_peak_v", float(out[time <= REFERENCE_ARRIVAL].max()))
+    show("overshoot_mv", 1e3 * max(float(out.max()) - final, 0.0))
+    settle = settle_time(time, out, final, 0.005, REFERENCE_ARRIVAL, time[-1])
+    show("settle_us", settle / US if settle is not None else float("nan"))
+
+
 def loop_gain(folder, name, code):
     frequency, (forward, returned) = read_complex(folder / f"{name}_v_{code}", 2)
     other, (current,) = read_complex(folder / f"{name}_i_{code}", 1)
@@ -189,7 +204,7 @@ def code_of_run():
 
 def main(argv):
     if len(argv) != 2:
-        raise SystemExit("usage: post.py function|step|codestep|fullscale|powerup|biasloss|loop_outer|loop_inner")
+        raise SystemExit("usage: post.py function|step|codestep|fullscale|powerup|latevref|biasloss|loop_outer|loop_inner")
     for name in ("SIGNOFF_DIR", "SIGNOFF_VREF"):
         if not os.environ.get(name):
             raise SystemExit(f"Error: {name} is not set; post.py runs under signoff")
@@ -212,6 +227,8 @@ def main(argv):
             fullscale(folder, vref)
         elif bench == "powerup":
             powerup(folder, vref, code_of_run())
+        elif bench == "latevref":
+            latevref(folder, vref, code_of_run())
         elif bench == "biasloss":
             biasloss(folder)
         elif bench in ("loop_outer", "loop_inner"):

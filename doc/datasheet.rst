@@ -102,7 +102,9 @@ Operating conditions
        amount at any time
    * - Supply order
      - any; the reference and the pins may be up before the supply, and the
-       vref pin then draws only the string's current
+       vref pin then draws only the string's current; the reference may also
+       arrive after the supply, and the output then rests at about 0.45 to
+       0.5 V until it does
    * - Load
      - 1 nF behind 2 ohm of wiring, 0 to 10 mA with edges of 20 ns or slower
 

@@ -278,4 +278,6 @@ It found no fault in the loops' margins with the sink (pm_inner 53.8 degrees
 at tt and 10 mA, pm_outer 71.6 degrees at ff_hot and no load), in the load
 step, in the full-scale code change (967 and 754 ns at ff_hot, 17 mV past the
 level), in a late reference, or in the reference pin with the supply at 0 V
-(about 2.6 uA). It did not run the extracted array or mismatch.
+(about 2.6 uA). The late reference is now a bench of its own
+(``latevref``, reference arriving 20 us after the supply is up, codes 0
+and 7) with project rows on its overshoot and settling. It did not run the extracted array or mismatch.

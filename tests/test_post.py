@@ -472,3 +472,49 @@ def test_code_walk_missing_short_or_garbled_file_fails(tmp_path, bench, write, e
     (tmp_path / f"{bench}.dat").write_text(garbled)
     with pytest.raises(MeasureError):
         measure(tmp_path, 1.2)
+
+
+# latevref: the supply is up, the reference arrives at 30 us, the output follows from its floor
+
+def write_latevref(folder, level=1.7, floor=0.48, tau=0.5 * US, peak=0.0, arrival=30 * US, vref=1.2, end=60 * US):
+    time = np.arange(0, end + 1 * NS, 10 * NS)
+    reference = vref * np.clip((time - arrival) / (1 * US), 0, 1)
+    age = np.clip(time - arrival, 0, None)
+    bump = peak * np.exp(-((age - 3 * US) / (0.2 * US)) ** 2)
+    out = np.where(time < arrival, floor, level + (floor - level) * np.exp(-age / tau) + bump)
+    save(folder / "latevref.dat", [time, out, time, reference])
+    return folder
+
+
+def test_latevref_of_known_waveform(tmp_path, capsys):
+    # 1.22 V decaying to within 5 mV takes tau ln(244)
+    post.latevref(write_latevref(tmp_path), 1.2, 7)
+    found = printed(capsys)
+    assert found["absent_peak_v"] == pytest.approx([0.48], abs=1e-6)
+    assert found["settle_us"] == pytest.approx([0.5 * math.log(1.22 / 0.005)], rel=0.02)
+    assert found["overshoot_mv"] == pytest.approx([0.0], abs=1e-6)
+
+
+@pytest.mark.parametrize("peaks", [(0.004, 0.03), (0.03, 0.004)])
+def test_latevref_overshoot_follows_its_waveform(tmp_path, capsys, peaks):
+    found = []
+    for peak in peaks:
+        post.latevref(write_latevref(tmp_path, peak=peak, tau=0.2 * US), 1.2, 7)
+        found += printed(capsys)["overshoot_mv"]
+    assert found == pytest.approx([1e3 * peak for peak in peaks], abs=1.0)
+
+
+@pytest.mark.parametrize("arrival", [10 * US, 50 * US])
+def test_latevref_without_the_reference_on_time_fails(tmp_path, arrival):
+    with pytest.raises(MeasureError, match="reference"):
+        post.latevref(write_latevref(tmp_path, arrival=arrival), 1.2, 7)
+
+
+def test_latevref_at_the_wrong_level_or_garbled_fails(tmp_path):
+    with pytest.raises(MeasureError, match="settles"):
+        post.latevref(write_latevref(tmp_path, level=1.0), 1.2, 7)
+    with pytest.raises(MeasureError):
+        post.latevref(tmp_path / "none", 1.2, 7)
+    (tmp_path / "latevref.dat").write_text("0 0 0 0\n1e-6 x 1e-6 0\n")
+    with pytest.raises(MeasureError):
+        post.latevref(tmp_path, 1.2, 7)
