@@ -28,8 +28,11 @@ array simulated from its extracted layout (capacitance only) and every other
 block from its schematic. The only later circuit change, the estimated wire
 loads on the power-good detector's ramp and holds, moved only the sign-off's
 bias-loss and power-up figures, by at most 0.02 us and 0.01 mV, and was not
-run at the crossings. Each cell gives the range over the codes, loads and ramps that the
-row names.
+run at the crossings. The late-reference bench, added after that run, was run
+once at the four crossings at commit 1c233a5: the output passes its level by
+at most 0.0003 mV and settles 1.55 to 2.38 us after the reference arrives
+(the longest at ff_high_rc), against 20 mV and 20 us. Each cell gives the
+range over the codes, loads and ramps that the row names.
 
 .. list-table::
    :header-rows: 1

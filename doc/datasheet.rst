@@ -116,7 +116,7 @@ Electrical characteristics
 
 Every figure in this table comes from one run of the whole sign-off,
 ``signoff run signoff/terracerail.toml``, made by ``.ci/run`` on a clean clone
-on 2026-12-25 at commit 1bfdf37, which took 705 s on 8 cores. The output array
+on 2026-12-25 at commit 1c233a5, which took 779 s on 8 cores. The output array
 (``ssf_array``) is simulated from its layout as extracted by Magic with wiring
 capacitance (*extracted*), every other block from its schematic with estimated
 wire loads between blocks. The typical figure is the tt corner. The worst
@@ -272,6 +272,18 @@ hold behaviour that the specification does not name, as a user drives the part.
      - 20 us (project row)
      - 4.8 us
      - 5.2 us (ss_cold, code 7, 1 us)
+     - schematic, extracted array
+   * - Output above its level when the reference arrives after the supply
+     - reference arriving 20 us after the supply is up, codes 0 and 7
+     - 20 mV (project row)
+     - 0.000 mV
+     - 0.002 mV (ss_cold, code 0)
+     - schematic, extracted array
+   * - Settling after the reference arrives to within 5 mV
+     - as above
+     - 20 us (project row)
+     - 2.0 us
+     - 2.2 us (ss_cold, code 7)
      - schematic, extracted array
    * - Current into vref with the supply at 0 V
      - vref 1.2 V behind 1 kohm, codes 0 and 7, pins high

@@ -78,7 +78,7 @@ shows that nothing the equations leave out, such as loading between blocks,
 leakage at the tap or interaction through the bias, moves the level. The temperature
 terms are checked against the whole driver at 0 and 55 C in the sweep below.
 
-In the sign-off run made by ``.ci/run`` on 2026-12-25 at commit 1bfdf37 the
+In the sign-off run made by ``.ci/run`` on 2026-12-25 at commit 1c233a5 the
 worst ``model.error_mv`` is 5.7 uV at tt, 5.1 uV at ss_cold and 6.8 uV at
 ff_hot (model against the schematic with the extracted output array). The
 worst points are at the ends of the reference spread; at the fit

@@ -33,7 +33,7 @@ This release is the whole driver at transistor level with its output array drawn
 
 ## Results
 
-Every figure below comes from one run of the whole sign-off, `signoff run signoff/terracerail.toml`, made by `.ci/run` on a clean clone with an empty HOME on 2026-12-25 at commit 1bfdf37, which took 705 s (12 min) of sign-off wall time on 8 cores and ended in SIGNOFF PASS; the drawn array's own row comes from `signoff run signoff/ssf_array.toml` in the same CI run. In it the output array (`ssf_array`) is simulated from its layout as extracted by Magic with wiring capacitance, and every other block from its schematic, with estimated wire loads on the routes between blocks. So every figure in the tables comes from the schematic with the extracted array in place, except the two marked *model*, which come from the level model that the model bench builds from block simulations at each corner. The rows marked *extracted* are the ones that the specification asks on the extracted array. The typical column is the tt corner. The worst column is the worst of tt, ss_cold (ss, 3.135 V, -20 C, high R and C) and ff_hot (ff, 3.465 V, 85 C, low R and C), and the margin is its distance to the limit. Mismatch rows use 40 fixed-seed samples at tt at each end of the reference spread.
+Every figure below comes from one run of the whole sign-off, `signoff run signoff/terracerail.toml`, made by `.ci/run` on a clean clone with an empty HOME on 2026-12-25 at commit 1c233a5, which took 779 s (13 min) of sign-off wall time on 8 cores and ended in SIGNOFF PASS; the drawn array's own row comes from `signoff run signoff/ssf_array.toml` in the same CI run. In it the output array (`ssf_array`) is simulated from its layout as extracted by Magic with wiring capacitance, and every other block from its schematic, with estimated wire loads on the routes between blocks. So every figure in the tables comes from the schematic with the extracted array in place, except the two marked *model*, which come from the level model that the model bench builds from block simulations at each corner. The rows marked *extracted* are the ones that the specification asks on the extracted array. The typical column is the tt corner. The worst column is the worst of tt, ss_cold (ss, 3.135 V, -20 C, high R and C) and ff_hot (ff, 3.465 V, 85 C, low R and C), and the margin is its distance to the limit. Mismatch rows use 40 fixed-seed samples at tt at each end of the reference spread.
 
 | Row | Limit | Typical | Worst | Margin | Bench |
 |---|---|---|---|---|---|
@@ -65,6 +65,8 @@ Project rows, each the project's own, at the three corners:
 | Excursion past the new level on that change | 20 mV | 0.02 mV | 0.06 mV (ff_hot) | 19.9 mV | fullscale |
 | Output above its level at power-up, codes 0, 5 and 7, ramps of 1, 10 and 100 us | 20 mV | 7.0 mV | 7.1 mV (ff_hot, 1.0 V code, 10 us) | 12.9 mV | powerup |
 | Settling to within 5 mV after the end of that ramp | 20 us | 4.8 us | 5.2 us (ss_cold, 1.7 V code, 1 us) | 14.8 us | powerup |
+| Output above its level when the reference arrives 20 us after the supply, codes 0 and 7 | 20 mV | 0.000 mV | 0.002 mV (ss_cold, 1.0 V code) | 20.0 mV | latevref |
+| Settling to within 5 mV after that reference arrives | 20 us | 2.0 us | 2.2 us (ss_cold, 1.7 V code) | 17.8 us | latevref |
 | Current into vref with the supply at 0 V, codes 0 and 7 | 5 uA | 2.61 uA | 2.94 uA (ff_hot) | 2.06 uA | unpowered |
 | Supply current of the output cells, no load, worst code | 400 uA | 363 uA | 372 uA (ff_hot) | 28 uA | iq |
 | Output while the bias is absent, arrives and after, codes 0 and 7 | 1.71 V | 1.7028 V | 1.7033 V (ss_cold, 1.7 V code) | 6.7 mV | biasloss |
@@ -78,6 +80,7 @@ Figures with no row, from the same run:
 | Release overshoot after each 1 us row-reset pulse, worst code | 28.3 mV | 21.0 mV | 38.2 mV | function |
 | Follower drain-source voltage at 10 mA, 1.7 V code | 0.51 V | 0.21 V | 0.83 V | step |
 | Output while the bias is absent | 0.075 V | 0.014 V | 0.161 V | biasloss |
+| Output while the reference is absent, supply up | 0.47 to 0.48 V | 0.44 to 0.46 V | 0.48 to 0.50 V | latevref |
 | Supply current of the amplifier, no load | 129 to 131 uA | 127 to 130 uA | 130 to 132 uA | iq |
 | Supply current of the string, trim, switch drivers, bias mirrors and power-good detector | 46 uA | 45 uA | 47 uA | iq |
 
