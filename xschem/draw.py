@@ -1,9 +1,11 @@
 """Types out an xschem schematic from a cell file of xschem/cells.
 
 A cell file lists ports and kit devices in SPICE order, with the reason for
-each size after a semicolon. Every device pin gets a net label, so the
-schematic netlists exactly as the cell file reads. A line that names another
-cell of the same folder places that cell's symbol, which is typed out too.
+each size after a semicolon. A group label may carry the reason instead, for
+devices that share one, and the schematic shows it once above the first device
+of the group. Every device pin gets a net label, so the schematic netlists
+exactly as the cell file reads. A line that names another cell of the same
+folder places that cell's symbol, which is typed out too.
 """
 
 import re
@@ -23,10 +25,15 @@ COLUMNS, PITCH_X, PITCH_Y = 6, 420, 260
 
 def read_cell(path):
     folder = Path(path).parent
-    ports, devices = [], []
+    ports, devices, groups = [], [], {}
     for number, raw in enumerate(Path(path).read_text().splitlines(), 1):
         line, _, reason = raw.partition(";")
         words = line.split()
+        if words and words[0].startswith("*") and reason.strip():
+            if len(devices) in groups:
+                raise SystemExit(f"{path}:{number}: two group labels with no device between them")
+            groups[len(devices)] = (line.lstrip(" *").strip(), reason.strip(), number)
+            continue
         if not words or words[0].startswith("*"):
             continue
         if words[0] in PORT_SYMBOLS:
@@ -46,11 +53,13 @@ def read_cell(path):
         if len(nets) != len(SYMBOLS[model][1]):
             raise SystemExit(f"{path}:{number}: {model} takes {len(SYMBOLS[model][1])} nets")
         devices.append((words[0], model, nets, values, reason.strip()))
-    return ports, devices
+    if len(devices) in groups:
+        raise SystemExit(f"{path}:{groups[len(devices)][2]}: group label with no device below it")
+    return ports, devices, groups
 
 
 def schematic(path):
-    ports, devices = read_cell(path)
+    ports, devices, groups = read_cell(path)
     out = ["v {xschem version=3.4.5 file_version=1.2}",
            "G {}", "K {}", "V {}", "S {}", "E {}",
            f"T {{typed out by xschem/draw.py from xschem/cells/{Path(path).name}}} 0 -200 0 0 0.3 0.3 {{}}"]
@@ -59,6 +68,9 @@ def schematic(path):
     labels = 0
     for index, (name, model, nets, values, reason) in enumerate(devices):
         x, y = (index % COLUMNS) * PITCH_X, (index // COLUMNS) * PITCH_Y
+        if index in groups:
+            label, reason_of_group, _ = groups[index]
+            out.append(f"T {{{label}\n{reason_of_group}}} {x - 40} {y - 110} 0 0 0.25 0.25 {{}}")
         if model not in SYMBOLS:
             out.append(f"C {{{model}.sym}} {x} {y} 0 0 {{name={name}}}")
             for pin, net in enumerate(nets):

@@ -105,87 +105,75 @@ C {lab_pin.sym} 2100 490 0 0 {name=l52 sig_type=std_logic lab=top}
 C {lab_pin.sym} 2100 550 0 0 {name=l53 sig_type=std_logic lab=n17}
 C {lab_pin.sym} 2080 520 0 1 {name=l54 sig_type=std_logic lab=vss}
 T {fixed part of the top unit, level midway between trims 7 and 8} 2060 570 0 0 0.2 0.2 {}
+T {tree switches
+native alone, every tap at or below 1.22 V; l=4 keeps its .noise channel noise positive} -40 670 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_05v0_nvt.sym} 0 780 0 0 {name=M1 model=nfet_05v0_nvt W=1 L=4 nf=1 mult=1 spiceprefix=X}
 C {lab_pin.sym} 20 750 0 0 {name=l55 sig_type=std_logic lab=pair0}
 C {lab_pin.sym} -20 780 0 1 {name=l56 sig_type=std_logic lab=c0b}
 C {lab_pin.sym} 20 810 0 0 {name=l57 sig_type=std_logic lab=n10}
 C {lab_pin.sym} 20 780 0 0 {name=l58 sig_type=std_logic lab=vss}
-T {native alone, every tap at or below 1.22 V; l=4 keeps its .noise channel noise positive} -40 830 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_05v0_nvt.sym} 420 780 0 0 {name=M3 model=nfet_05v0_nvt W=1 L=4 nf=1 mult=1 spiceprefix=X}
 C {lab_pin.sym} 440 750 0 0 {name=l59 sig_type=std_logic lab=pair0}
 C {lab_pin.sym} 400 780 0 1 {name=l60 sig_type=std_logic lab=c0}
 C {lab_pin.sym} 440 810 0 0 {name=l61 sig_type=std_logic lab=n11}
 C {lab_pin.sym} 440 780 0 0 {name=l62 sig_type=std_logic lab=vss}
-T {native alone, every tap at or below 1.22 V; l=4 keeps its .noise channel noise positive} 380 830 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_05v0_nvt.sym} 840 780 0 0 {name=M5 model=nfet_05v0_nvt W=1 L=4 nf=1 mult=1 spiceprefix=X}
 C {lab_pin.sym} 860 750 0 0 {name=l63 sig_type=std_logic lab=pair1}
 C {lab_pin.sym} 820 780 0 1 {name=l64 sig_type=std_logic lab=c0b}
 C {lab_pin.sym} 860 810 0 0 {name=l65 sig_type=std_logic lab=n12}
 C {lab_pin.sym} 860 780 0 0 {name=l66 sig_type=std_logic lab=vss}
-T {native alone, every tap at or below 1.22 V; l=4 keeps its .noise channel noise positive} 800 830 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_05v0_nvt.sym} 1260 780 0 0 {name=M7 model=nfet_05v0_nvt W=1 L=4 nf=1 mult=1 spiceprefix=X}
 C {lab_pin.sym} 1280 750 0 0 {name=l67 sig_type=std_logic lab=pair1}
 C {lab_pin.sym} 1240 780 0 1 {name=l68 sig_type=std_logic lab=c0}
 C {lab_pin.sym} 1280 810 0 0 {name=l69 sig_type=std_logic lab=n13}
 C {lab_pin.sym} 1280 780 0 0 {name=l70 sig_type=std_logic lab=vss}
-T {native alone, every tap at or below 1.22 V; l=4 keeps its .noise channel noise positive} 1220 830 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_05v0_nvt.sym} 1680 780 0 0 {name=M9 model=nfet_05v0_nvt W=1 L=4 nf=1 mult=1 spiceprefix=X}
 C {lab_pin.sym} 1700 750 0 0 {name=l71 sig_type=std_logic lab=pair2}
 C {lab_pin.sym} 1660 780 0 1 {name=l72 sig_type=std_logic lab=c0b}
 C {lab_pin.sym} 1700 810 0 0 {name=l73 sig_type=std_logic lab=n14}
 C {lab_pin.sym} 1700 780 0 0 {name=l74 sig_type=std_logic lab=vss}
-T {native alone, every tap at or below 1.22 V; l=4 keeps its .noise channel noise positive} 1640 830 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_05v0_nvt.sym} 2100 780 0 0 {name=M11 model=nfet_05v0_nvt W=1 L=4 nf=1 mult=1 spiceprefix=X}
 C {lab_pin.sym} 2120 750 0 0 {name=l75 sig_type=std_logic lab=pair2}
 C {lab_pin.sym} 2080 780 0 1 {name=l76 sig_type=std_logic lab=c0}
 C {lab_pin.sym} 2120 810 0 0 {name=l77 sig_type=std_logic lab=n15}
 C {lab_pin.sym} 2120 780 0 0 {name=l78 sig_type=std_logic lab=vss}
-T {native alone, every tap at or below 1.22 V; l=4 keeps its .noise channel noise positive} 2060 830 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_05v0_nvt.sym} 0 1040 0 0 {name=M13 model=nfet_05v0_nvt W=1 L=4 nf=1 mult=1 spiceprefix=X}
 C {lab_pin.sym} 20 1010 0 0 {name=l79 sig_type=std_logic lab=pair3}
 C {lab_pin.sym} -20 1040 0 1 {name=l80 sig_type=std_logic lab=c0b}
 C {lab_pin.sym} 20 1070 0 0 {name=l81 sig_type=std_logic lab=n16}
 C {lab_pin.sym} 20 1040 0 0 {name=l82 sig_type=std_logic lab=vss}
-T {native alone, every tap at or below 1.22 V; l=4 keeps its .noise channel noise positive} -40 1090 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_05v0_nvt.sym} 420 1040 0 0 {name=M15 model=nfet_05v0_nvt W=1 L=4 nf=1 mult=1 spiceprefix=X}
 C {lab_pin.sym} 440 1010 0 0 {name=l83 sig_type=std_logic lab=pair3}
 C {lab_pin.sym} 400 1040 0 1 {name=l84 sig_type=std_logic lab=c0}
 C {lab_pin.sym} 440 1070 0 0 {name=l85 sig_type=std_logic lab=n17}
 C {lab_pin.sym} 440 1040 0 0 {name=l86 sig_type=std_logic lab=vss}
-T {native alone, every tap at or below 1.22 V; l=4 keeps its .noise channel noise positive} 380 1090 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_05v0_nvt.sym} 840 1040 0 0 {name=M17 model=nfet_05v0_nvt W=1 L=4 nf=1 mult=1 spiceprefix=X}
 C {lab_pin.sym} 860 1010 0 0 {name=l87 sig_type=std_logic lab=half0}
 C {lab_pin.sym} 820 1040 0 1 {name=l88 sig_type=std_logic lab=c1b}
 C {lab_pin.sym} 860 1070 0 0 {name=l89 sig_type=std_logic lab=pair0}
 C {lab_pin.sym} 860 1040 0 0 {name=l90 sig_type=std_logic lab=vss}
-T {native alone, every tap at or below 1.22 V; l=4 keeps its .noise channel noise positive} 800 1090 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_05v0_nvt.sym} 1260 1040 0 0 {name=M19 model=nfet_05v0_nvt W=1 L=4 nf=1 mult=1 spiceprefix=X}
 C {lab_pin.sym} 1280 1010 0 0 {name=l91 sig_type=std_logic lab=half0}
 C {lab_pin.sym} 1240 1040 0 1 {name=l92 sig_type=std_logic lab=c1}
 C {lab_pin.sym} 1280 1070 0 0 {name=l93 sig_type=std_logic lab=pair1}
 C {lab_pin.sym} 1280 1040 0 0 {name=l94 sig_type=std_logic lab=vss}
-T {native alone, every tap at or below 1.22 V; l=4 keeps its .noise channel noise positive} 1220 1090 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_05v0_nvt.sym} 1680 1040 0 0 {name=M21 model=nfet_05v0_nvt W=1 L=4 nf=1 mult=1 spiceprefix=X}
 C {lab_pin.sym} 1700 1010 0 0 {name=l95 sig_type=std_logic lab=half1}
 C {lab_pin.sym} 1660 1040 0 1 {name=l96 sig_type=std_logic lab=c1b}
 C {lab_pin.sym} 1700 1070 0 0 {name=l97 sig_type=std_logic lab=pair2}
 C {lab_pin.sym} 1700 1040 0 0 {name=l98 sig_type=std_logic lab=vss}
-T {native alone, every tap at or below 1.22 V; l=4 keeps its .noise channel noise positive} 1640 1090 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_05v0_nvt.sym} 2100 1040 0 0 {name=M23 model=nfet_05v0_nvt W=1 L=4 nf=1 mult=1 spiceprefix=X}
 C {lab_pin.sym} 2120 1010 0 0 {name=l99 sig_type=std_logic lab=half1}
 C {lab_pin.sym} 2080 1040 0 1 {name=l100 sig_type=std_logic lab=c1}
 C {lab_pin.sym} 2120 1070 0 0 {name=l101 sig_type=std_logic lab=pair3}
 C {lab_pin.sym} 2120 1040 0 0 {name=l102 sig_type=std_logic lab=vss}
-T {native alone, every tap at or below 1.22 V; l=4 keeps its .noise channel noise positive} 2060 1090 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_05v0_nvt.sym} 0 1300 0 0 {name=M25 model=nfet_05v0_nvt W=1 L=4 nf=1 mult=1 spiceprefix=X}
 C {lab_pin.sym} 20 1270 0 0 {name=l103 sig_type=std_logic lab=tap}
 C {lab_pin.sym} -20 1300 0 1 {name=l104 sig_type=std_logic lab=c2b}
 C {lab_pin.sym} 20 1330 0 0 {name=l105 sig_type=std_logic lab=half0}
 C {lab_pin.sym} 20 1300 0 0 {name=l106 sig_type=std_logic lab=vss}
-T {native alone, every tap at or below 1.22 V; l=4 keeps its .noise channel noise positive} -40 1350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_05v0_nvt.sym} 420 1300 0 0 {name=M27 model=nfet_05v0_nvt W=1 L=4 nf=1 mult=1 spiceprefix=X}
 C {lab_pin.sym} 440 1270 0 0 {name=l107 sig_type=std_logic lab=tap}
 C {lab_pin.sym} 400 1300 0 1 {name=l108 sig_type=std_logic lab=c2}
 C {lab_pin.sym} 440 1330 0 0 {name=l109 sig_type=std_logic lab=half1}
 C {lab_pin.sym} 440 1300 0 0 {name=l110 sig_type=std_logic lab=vss}
-T {native alone, every tap at or below 1.22 V; l=4 keeps its .noise channel noise positive} 380 1350 0 0 0.2 0.2 {}

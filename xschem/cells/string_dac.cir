@@ -23,22 +23,20 @@ R16 n16 n15 vss res_high_po W=1.41 L=107 mult=1 ; string unit, 25 kohm
 R17 n17 n16 vss res_high_po W=1.41 L=107 mult=1 ; string unit, 25 kohm
 R18 top n17 vss res_high_po W=1.41 L=52.5 mult=1 ; fixed part of the top unit, level midway between trims 7 and 8
 
-* tree, c0
-M1 pair0 c0b n10 vss nfet_05v0_nvt W=1 L=4 nf=1 mult=1 ; native alone, every tap at or below 1.22 V; l=4 keeps its .noise channel noise positive
-M3 pair0 c0 n11 vss nfet_05v0_nvt W=1 L=4 nf=1 mult=1 ; native alone, every tap at or below 1.22 V; l=4 keeps its .noise channel noise positive
-M5 pair1 c0b n12 vss nfet_05v0_nvt W=1 L=4 nf=1 mult=1 ; native alone, every tap at or below 1.22 V; l=4 keeps its .noise channel noise positive
-M7 pair1 c0 n13 vss nfet_05v0_nvt W=1 L=4 nf=1 mult=1 ; native alone, every tap at or below 1.22 V; l=4 keeps its .noise channel noise positive
-M9 pair2 c0b n14 vss nfet_05v0_nvt W=1 L=4 nf=1 mult=1 ; native alone, every tap at or below 1.22 V; l=4 keeps its .noise channel noise positive
-M11 pair2 c0 n15 vss nfet_05v0_nvt W=1 L=4 nf=1 mult=1 ; native alone, every tap at or below 1.22 V; l=4 keeps its .noise channel noise positive
-M13 pair3 c0b n16 vss nfet_05v0_nvt W=1 L=4 nf=1 mult=1 ; native alone, every tap at or below 1.22 V; l=4 keeps its .noise channel noise positive
-M15 pair3 c0 n17 vss nfet_05v0_nvt W=1 L=4 nf=1 mult=1 ; native alone, every tap at or below 1.22 V; l=4 keeps its .noise channel noise positive
+* tree switches ; native alone, every tap at or below 1.22 V; l=4 keeps its .noise channel noise positive
+M1 pair0 c0b n10 vss nfet_05v0_nvt W=1 L=4 nf=1 mult=1
+M3 pair0 c0 n11 vss nfet_05v0_nvt W=1 L=4 nf=1 mult=1
+M5 pair1 c0b n12 vss nfet_05v0_nvt W=1 L=4 nf=1 mult=1
+M7 pair1 c0 n13 vss nfet_05v0_nvt W=1 L=4 nf=1 mult=1
+M9 pair2 c0b n14 vss nfet_05v0_nvt W=1 L=4 nf=1 mult=1
+M11 pair2 c0 n15 vss nfet_05v0_nvt W=1 L=4 nf=1 mult=1
+M13 pair3 c0b n16 vss nfet_05v0_nvt W=1 L=4 nf=1 mult=1
+M15 pair3 c0 n17 vss nfet_05v0_nvt W=1 L=4 nf=1 mult=1
 
-* tree, c1
-M17 half0 c1b pair0 vss nfet_05v0_nvt W=1 L=4 nf=1 mult=1 ; native alone, every tap at or below 1.22 V; l=4 keeps its .noise channel noise positive
-M19 half0 c1 pair1 vss nfet_05v0_nvt W=1 L=4 nf=1 mult=1 ; native alone, every tap at or below 1.22 V; l=4 keeps its .noise channel noise positive
-M21 half1 c1b pair2 vss nfet_05v0_nvt W=1 L=4 nf=1 mult=1 ; native alone, every tap at or below 1.22 V; l=4 keeps its .noise channel noise positive
-M23 half1 c1 pair3 vss nfet_05v0_nvt W=1 L=4 nf=1 mult=1 ; native alone, every tap at or below 1.22 V; l=4 keeps its .noise channel noise positive
+M17 half0 c1b pair0 vss nfet_05v0_nvt W=1 L=4 nf=1 mult=1
+M19 half0 c1 pair1 vss nfet_05v0_nvt W=1 L=4 nf=1 mult=1
+M21 half1 c1b pair2 vss nfet_05v0_nvt W=1 L=4 nf=1 mult=1
+M23 half1 c1 pair3 vss nfet_05v0_nvt W=1 L=4 nf=1 mult=1
 
-* tree, c2
-M25 tap c2b half0 vss nfet_05v0_nvt W=1 L=4 nf=1 mult=1 ; native alone, every tap at or below 1.22 V; l=4 keeps its .noise channel noise positive
-M27 tap c2 half1 vss nfet_05v0_nvt W=1 L=4 nf=1 mult=1 ; native alone, every tap at or below 1.22 V; l=4 keeps its .noise channel noise positive
+M25 tap c2b half0 vss nfet_05v0_nvt W=1 L=4 nf=1 mult=1
+M27 tap c2 half1 vss nfet_05v0_nvt W=1 L=4 nf=1 mult=1

@@ -128,7 +128,7 @@ On a fresh machine with the PDK under `$PDK_ROOT`, ngspice, xschem, Magic and `s
 
 | Folder | Contents |
 |---|---|
-| `xschem/cells` | the leaf cells that `xschem/draw.py` types out, a device a line with the reason for each size |
+| `xschem/cells` | the leaf cells that `xschem/draw.py` types out, a device a line with the reason for each size, or with the reason once on the label of a group of like devices |
 | `xschem` | the xschem schematics. The error amplifier, the bias mirrors, the switch driver and the sense divider are wired schematics and are their own source, with the reason for each size beside its device. The others are typed out from their cell files by `xschem/draw.py`, and `make schematics` writes them again |
 | `spice` | the levels above the leaf cells: `terracerail_open.spice` with both loop break points and the supplies of the output cells and the amplifier brought out, `terracerail.spice` with the pins only |
 | `layout` | the Magic script that draws the output array from the kit's device generators, and the script that renders its picture |
