@@ -204,7 +204,7 @@ class Bench:
                  "* the amplifier's bias branches end on the rails here",
                  "vamp_p ibp_amp vdd 0", "vamp_n ibn_amp 0 0",
                  "xarray vdd 0 vg out x x ibp_core ibn_core ssf_array",
-                 "xnetwork vdd 0 vg x bias_ok bias_low ssf_network",
+                 "* running, so neither hold is on", "xnetwork vdd 0 vg x vdd 0 ssf_network",
                  "xdivider out fb 0 sense_divider", "vgate vg 0 1.6", "iload out 0 0"]
         control = []
         for temp in temps:
