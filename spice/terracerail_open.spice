@@ -13,7 +13,7 @@ xdrive_t3 vdd vss trim3 t3 t3b switch_driver
 
 * reference path
 xtrim vdd vss vref top t0 t0b t1 t1b t2 t2b t3 t3b gain_trim
-xdac vdd vss top tap c0 c0b c1 c1b c2 c2b string_dac
+xdac vss top tap tap17 c0 c0b c1 c1b c2 c2b string_dac
 
 * loop
 xdivider out fb vss sense_divider

@@ -5,10 +5,10 @@ V {}
 S {}
 E {}
 T {typed out by xschem/draw.py from xschem/cells/string_dac.cir} 0 -200 0 0 0.3 0.3 {}
-C {iopin.sym} 0 -120 0 0 {name=p1 lab=vdd}
-C {iopin.sym} 120 -120 0 0 {name=p2 lab=vss}
-C {ipin.sym} 240 -120 0 0 {name=p3 lab=top}
-C {opin.sym} 360 -120 0 0 {name=p4 lab=tap}
+C {iopin.sym} 0 -120 0 0 {name=p1 lab=vss}
+C {ipin.sym} 120 -120 0 0 {name=p2 lab=top}
+C {opin.sym} 240 -120 0 0 {name=p3 lab=tap}
+C {opin.sym} 360 -120 0 0 {name=p4 lab=tap17}
 C {ipin.sym} 480 -120 0 0 {name=p5 lab=c0}
 C {ipin.sym} 600 -120 0 0 {name=p6 lab=c0b}
 C {ipin.sym} 720 -120 0 0 {name=p7 lab=c1}
@@ -96,13 +96,13 @@ C {lab_pin.sym} 1260 550 0 0 {name=l47 sig_type=std_logic lab=n15}
 C {lab_pin.sym} 1240 520 0 1 {name=l48 sig_type=std_logic lab=vss}
 T {string unit, 25 kohm} 1220 570 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1680 520 0 0 {name=R17 model=res_high_po W=1.41 L=107 mult=1}
-C {lab_pin.sym} 1680 490 0 0 {name=l49 sig_type=std_logic lab=n17}
+C {lab_pin.sym} 1680 490 0 0 {name=l49 sig_type=std_logic lab=tap17}
 C {lab_pin.sym} 1680 550 0 0 {name=l50 sig_type=std_logic lab=n16}
 C {lab_pin.sym} 1660 520 0 1 {name=l51 sig_type=std_logic lab=vss}
 T {string unit, 25 kohm} 1640 570 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2100 520 0 0 {name=R18 model=res_high_po W=1.41 L=52.5 mult=1}
 C {lab_pin.sym} 2100 490 0 0 {name=l52 sig_type=std_logic lab=top}
-C {lab_pin.sym} 2100 550 0 0 {name=l53 sig_type=std_logic lab=n17}
+C {lab_pin.sym} 2100 550 0 0 {name=l53 sig_type=std_logic lab=tap17}
 C {lab_pin.sym} 2080 520 0 1 {name=l54 sig_type=std_logic lab=vss}
 T {fixed part of the top unit, level midway between trims 7 and 8} 2060 570 0 0 0.2 0.2 {}
 T {tree switches
@@ -145,7 +145,7 @@ C {lab_pin.sym} 20 1040 0 0 {name=l82 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_05v0_nvt.sym} 420 1040 0 0 {name=M15 model=nfet_05v0_nvt W=1 L=4 nf=1 mult=1 spiceprefix=X}
 C {lab_pin.sym} 440 1010 0 0 {name=l83 sig_type=std_logic lab=pair3}
 C {lab_pin.sym} 400 1040 0 1 {name=l84 sig_type=std_logic lab=c0}
-C {lab_pin.sym} 440 1070 0 0 {name=l85 sig_type=std_logic lab=n17}
+C {lab_pin.sym} 440 1070 0 0 {name=l85 sig_type=std_logic lab=tap17}
 C {lab_pin.sym} 440 1040 0 0 {name=l86 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_05v0_nvt.sym} 840 1040 0 0 {name=M17 model=nfet_05v0_nvt W=1 L=4 nf=1 mult=1 spiceprefix=X}
 C {lab_pin.sym} 860 1010 0 0 {name=l87 sig_type=std_logic lab=half0}

@@ -1,6 +1,6 @@
-.iopin vdd vss
+.iopin vss
 .ipin top
-.opin tap
+.opin tap tap17
 .ipin c0 c0b c1 c1b c2 c2b
 
 * string
@@ -20,8 +20,8 @@ R13 n13 n12 vss res_high_po W=1.41 L=107 mult=1 ; string unit, 25 kohm
 R14 n14 n13 vss res_high_po W=1.41 L=107 mult=1 ; string unit, 25 kohm
 R15 n15 n14 vss res_high_po W=1.41 L=107 mult=1 ; string unit, 25 kohm
 R16 n16 n15 vss res_high_po W=1.41 L=107 mult=1 ; string unit, 25 kohm
-R17 n17 n16 vss res_high_po W=1.41 L=107 mult=1 ; string unit, 25 kohm
-R18 top n17 vss res_high_po W=1.41 L=52.5 mult=1 ; fixed part of the top unit, level midway between trims 7 and 8
+R17 tap17 n16 vss res_high_po W=1.41 L=107 mult=1 ; string unit, 25 kohm
+R18 top tap17 vss res_high_po W=1.41 L=52.5 mult=1 ; fixed part of the top unit, level midway between trims 7 and 8
 
 * tree switches ; native alone, every tap at or below 1.22 V; l=4 keeps its .noise channel noise positive
 M1 pair0 c0b n10 vss nfet_05v0_nvt W=1 L=4 nf=1 mult=1
@@ -31,7 +31,7 @@ M7 pair1 c0 n13 vss nfet_05v0_nvt W=1 L=4 nf=1 mult=1
 M9 pair2 c0b n14 vss nfet_05v0_nvt W=1 L=4 nf=1 mult=1
 M11 pair2 c0 n15 vss nfet_05v0_nvt W=1 L=4 nf=1 mult=1
 M13 pair3 c0b n16 vss nfet_05v0_nvt W=1 L=4 nf=1 mult=1
-M15 pair3 c0 n17 vss nfet_05v0_nvt W=1 L=4 nf=1 mult=1
+M15 pair3 c0 tap17 vss nfet_05v0_nvt W=1 L=4 nf=1 mult=1
 
 M17 half0 c1b pair0 vss nfet_05v0_nvt W=1 L=4 nf=1 mult=1
 M19 half0 c1 pair1 vss nfet_05v0_nvt W=1 L=4 nf=1 mult=1
