@@ -160,7 +160,7 @@ class Bench:
         """Top of the string and the tap, every code at trim 8 and every trim at code 0."""
         lines = [*self.supply(), f'.include "{ROOT}/benches/pins.inc"', ".param code=0 trim=8",
                  f"vreference vref_source 0 {self.vref:g}", "rreference vref_source vref 1k", *DRIVERS,
-                 "xtrim vdd 0 vref top t0 t0b t1 t1b t2 t2b t3 t3b gain_trim",
+                 "xtrim 0 vref top t0 t1 t2 t3 gain_trim",
                  "xdac 0 top tap tap17 c0 c0b c1 c1b c2 c2b string_dac",
                  "* the amplifier's input and the route to it", "ctap tap 0 30f"]
         control = []
@@ -253,7 +253,7 @@ class Bench:
         sweep = "dec 20 10 1meg"
         lines = [*self.supply(), *self.bias(), f'.include "{ROOT}/benches/pins.inc"', ".param code=0 trim=8",
                  f"vreference vref_source 0 {self.vref:g} ac 1", "rreference vref_source vref 1k", *DRIVERS,
-                 "xtrim vdd 0 vref top t0 t0b t1 t1b t2 t2b t3 t3b gain_trim",
+                 "xtrim 0 vref top t0 t1 t2 t3 gain_trim",
                  "xdac 0 top tap tap17 c0 c0b c1 c1b c2 c2b string_dac", "ctap tap 0 30f",
                  "vout out 0 1.0 ac 1", "xdivider out fb 0 sense_divider", "cfb fb 0 40f",
                  "vcore_p ibp_core vdd 0", "vcore_n ibn_core 0 0",

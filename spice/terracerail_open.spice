@@ -12,7 +12,7 @@ xdrive_t2 vdd vss trim2 t2 t2b switch_driver
 xdrive_t3 vdd vss trim3 t3 t3b switch_driver
 
 * reference path
-xtrim vdd vss vref top t0 t0b t1 t1b t2 t2b t3 t3b gain_trim
+xtrim vss vref top t0 t1 t2 t3 gain_trim
 xdac vss top tap tap17 c0 c0b c1 c1b c2 c2b string_dac
 
 * loop

@@ -5,18 +5,13 @@ V {}
 S {}
 E {}
 T {typed out by xschem/draw.py from xschem/cells/gain_trim.cir} 0 -200 0 0 0.3 0.3 {}
-C {iopin.sym} 0 -120 0 0 {name=p1 lab=vdd}
-C {iopin.sym} 120 -120 0 0 {name=p2 lab=vss}
-C {iopin.sym} 240 -120 0 0 {name=p3 lab=vref}
-C {iopin.sym} 360 -120 0 0 {name=p4 lab=top}
-C {ipin.sym} 480 -120 0 0 {name=p5 lab=t0}
-C {ipin.sym} 600 -120 0 0 {name=p6 lab=t0b}
-C {ipin.sym} 720 -120 0 0 {name=p7 lab=t1}
-C {ipin.sym} 840 -120 0 0 {name=p8 lab=t1b}
-C {ipin.sym} 960 -120 0 0 {name=p9 lab=t2}
-C {ipin.sym} 1080 -120 0 0 {name=p10 lab=t2b}
-C {ipin.sym} 1200 -120 0 0 {name=p11 lab=t3}
-C {ipin.sym} 1320 -120 0 0 {name=p12 lab=t3b}
+C {iopin.sym} 0 -120 0 0 {name=p1 lab=vss}
+C {iopin.sym} 120 -120 0 0 {name=p2 lab=vref}
+C {iopin.sym} 240 -120 0 0 {name=p3 lab=top}
+C {ipin.sym} 360 -120 0 0 {name=p4 lab=t0}
+C {ipin.sym} 480 -120 0 0 {name=p5 lab=t1}
+C {ipin.sym} 600 -120 0 0 {name=p6 lab=t2}
+C {ipin.sym} 720 -120 0 0 {name=p7 lab=t3}
 C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=R1 model=res_high_po W=1.41 L=5.4 mult=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=g0}
 C {lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=vref}

@@ -1,5 +1,5 @@
-.iopin vdd vss vref top
-.ipin t0 t0b t1 t1b t2 t2b t3 t3b
+.iopin vss vref top
+.ipin t0 t1 t2 t3
 
 * group of 1
 R1 g0 vref vss res_high_po W=1.41 L=5.4 mult=1 ; trim segment, 0.33% of the string
