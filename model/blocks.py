@@ -154,7 +154,7 @@ class Bench:
 
     def bias(self):
         return ["ibias 0 ibias 10u", "rbias ibias 0 10meg",
-                "xbias vdd 0 ibias ibp_core ibp_amp ibn_core ibn_amp bias_ok bias_low bias_mirrors"]
+                "xbias vdd 0 ibias ibp_core ibp_amp ibn_core ibn_amp ibp_col ibp_colamp ibn_col ibn_colamp bias_low bias_mirrors"]
 
     def reference(self, temps):
         """Top of the string and the tap, every code at trim 8 and every trim at code 0."""

@@ -21,7 +21,7 @@ xamp vdd_amp vss tap fb vg_amp ibp_amp ibn_amp ramp error_amp
 xarray vdd_cells vss vg_core out xd xg ibp_core ibn_core ssf_array
 xnetwork vdd_cells vss vg_core xg run hold ssf_network
 xgood vdd vss tap ibp_core bias_low run hold ramp power_good
-xbias vdd vss ibias ibp_core ibp_amp ibn_core ibn_amp bias_ok bias_low bias_mirrors
+xbias vdd vss ibias ibp_core ibp_amp ibn_core ibn_amp ibp_col ibp_colamp ibn_col ibn_colamp bias_low bias_mirrors
 
 * estimated wire loads of the routes between blocks; the output array's own
 * wiring comes from its extracted layout (xd 0.35 pF, xg 0.73 pF), so only the

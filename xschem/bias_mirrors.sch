@@ -11,8 +11,11 @@ C {iopin.sym} 610 -140 0 0 {name=p4 lab=ibp_core}
 C {iopin.sym} 950 -140 0 0 {name=p5 lab=ibp_amp}
 C {iopin.sym} 610 -470 0 0 {name=p6 lab=ibn_core}
 C {iopin.sym} 950 -470 0 0 {name=p7 lab=ibn_amp}
-C {opin.sym} 1820 -340 0 0 {name=p8 lab=bias_ok}
-C {opin.sym} 2400 -300 0 0 {name=p9 lab=bias_low}
+C {iopin.sym} 2690 -140 0 0 {name=p8 lab=ibp_col}
+C {iopin.sym} 3030 -140 0 0 {name=p9 lab=ibp_colamp}
+C {iopin.sym} 2690 -470 0 0 {name=p10 lab=ibn_col}
+C {iopin.sym} 3030 -470 0 0 {name=p11 lab=ibn_colamp}
+C {opin.sym} 2400 -300 0 0 {name=p12 lab=bias_low}
 B 4 100 -260 1480 -20 {dash=5 fill=false}
 T {ibias mirror} 115 -250 0 0 0.35 0.35 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 -90 0 0 {name=MN0 model=nfet_g5v0d10v5 W=5 L=4 nf=1 mult=2 spiceprefix=X}
@@ -67,6 +70,27 @@ C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2080 -220 0 0 {name=MN5 model=nfet_g5v0d10v5
 T {inverter, no state} 2205 -240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2140 -380 0 1 {name=l14 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2140 -220 0 1 {name=l15 sig_type=std_logic lab=vss}
+C {lab_wire.sym} 1780 -300 0 0 {name=l16 sig_type=std_logic lab=bias_ok}
+B 4 2500 -620 3300 -20 {dash=5 fill=false}
+T {column rail biases} 2515 -610 0 0 0.35 0.35 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2620 -90 0 0 {name=MN6 model=nfet_g5v0d10v5 W=5 L=4 nf=1 mult=2 spiceprefix=X}
+T {10 uA sink for the column output
+stage's pmos diode} 2745 -110 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2680 -90 0 1 {name=l17 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2960 -90 0 0 {name=MN7 model=nfet_g5v0d10v5 W=5 L=4 nf=1 mult=2 spiceprefix=X}
+T {10 uA sink for the column
+amplifier's pmos diode} 3085 -110 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3020 -90 0 1 {name=l18 sig_type=std_logic lab=vss}
+C {lab_wire.sym} 2770 -190 0 0 {name=l19 sig_type=std_logic lab=ibias}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2620 -520 0 0 {name=MP5 model=pfet_g5v0d10v5 W=10 L=4 nf=1 mult=2 spiceprefix=X}
+T {10 uA source for the column
+output stage's nmos diode} 2745 -540 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2680 -520 0 1 {name=l20 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2960 -520 0 0 {name=MP6 model=pfet_g5v0d10v5 W=10 L=4 nf=1 mult=2 spiceprefix=X}
+T {10 uA source for the column
+amplifier's nmos diode} 3085 -540 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3020 -520 0 1 {name=l21 sig_type=std_logic lab=vdd}
+C {lab_wire.sym} 2770 -420 0 0 {name=l22 sig_type=std_logic lab=pref}
 N 220 -60 220 0 {lab=vss}
 N 180 -90 180 -190 {lab=ibias}
 N 220 -90 260 -90 {lab=vss}
@@ -123,8 +147,6 @@ N 1600 -520 1640 -520 {lab=pref}
 N 1680 -490 1680 -300 {lab=bias_ok}
 N 1680 -300 1680 -120 {lab=bias_ok}
 N 1680 -300 1780 -300 {lab=bias_ok}
-N 1780 -300 1780 -340 {lab=bias_ok}
-N 1780 -340 1820 -340 {lab=bias_ok}
 N 2100 -410 2100 -640 {lab=vdd}
 N 2100 -190 2100 0 {lab=vss}
 N 2100 -380 2140 -380 {lab=vdd}
@@ -146,3 +168,31 @@ N 560 0 900 0 {lab=vss}
 N 900 0 1240 0 {lab=vss}
 N 1240 0 1680 0 {lab=vss}
 N 1680 0 2100 0 {lab=vss}
+N 2100 -640 2640 -640 {lab=vdd}
+N 2640 -640 2980 -640 {lab=vdd}
+N 2100 0 2640 0 {lab=vss}
+N 2640 0 2980 0 {lab=vss}
+N 2640 -60 2640 0 {lab=vss}
+N 2640 -90 2680 -90 {lab=vss}
+N 2600 -90 2600 -190 {lab=ibias}
+N 2640 -120 2640 -140 {lab=ibp_col}
+N 2640 -140 2690 -140 {lab=ibp_col}
+N 2980 -60 2980 0 {lab=vss}
+N 2980 -90 3020 -90 {lab=vss}
+N 2940 -90 2940 -190 {lab=ibias}
+N 2980 -120 2980 -140 {lab=ibp_colamp}
+N 2980 -140 3030 -140 {lab=ibp_colamp}
+N 2600 -190 2770 -190 {lab=ibias}
+N 2770 -190 2940 -190 {lab=ibias}
+N 2640 -550 2640 -640 {lab=vdd}
+N 2640 -520 2680 -520 {lab=vdd}
+N 2600 -520 2600 -420 {lab=pref}
+N 2640 -490 2640 -470 {lab=ibn_col}
+N 2640 -470 2690 -470 {lab=ibn_col}
+N 2980 -550 2980 -640 {lab=vdd}
+N 2980 -520 3020 -520 {lab=vdd}
+N 2940 -520 2940 -420 {lab=pref}
+N 2980 -490 2980 -470 {lab=ibn_colamp}
+N 2980 -470 3030 -470 {lab=ibn_colamp}
+N 2600 -420 2770 -420 {lab=pref}
+N 2770 -420 2940 -420 {lab=pref}
