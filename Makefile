@@ -8,20 +8,29 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 NETLISTS := $(CELLS:%=build/%.spice)
 
+SHELL := /bin/bash
+
+# a tool's output goes to its log, and only a failure prints the log's tail
+define logged
+{ $(1); } > $(2) 2>&1 || { status=$$?; tail -n 40 $(2); echo "failed with status $$status, whole log in $(2)"; exit $$status; }
+endef
+
 .PHONY: all setup netlists layout picture schematics check-schematics levels crossings model-sweep trim-drift trim-report test pytest signoff clean
 
 all: netlists layout
 
 setup:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest
+	@mkdir -p build
+	@echo "installing numpy, scipy and pytest"
+	@$(call logged,$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest,build/pip.log)
 
 netlists: $(NETLISTS)
 
 # xschem exits 1 with no netlist when HOME has no .xschem
 build/%.spice: xschem/%.sch
-	@mkdir -p build $(HOME)/.xschem
-	xschem -n -s -q -x --tcl 'set undo_type memory; append XSCHEM_LIBRARY_PATH :[file normalize xschem]' --rcfile $(XSCHEMRC) -o build -N $*.spice $<
-	@test -s $@
+	@mkdir -p build/xschem $(HOME)/.xschem
+	@echo "netlisting $<"
+	@$(call logged,xschem -n -s -q -x --tcl 'set undo_type memory; append XSCHEM_LIBRARY_PATH :[file normalize xschem]' --rcfile $(XSCHEMRC) -o build -N $*.spice $< && test -s $@,build/xschem/$*.log)
 
 # the drawn output array; Magic reads the script in batch, and stdin is closed so
 # that an error in the script ends Magic instead of leaving it at its prompt
@@ -29,8 +38,9 @@ layout: build/layout/ssf_array.gds
 
 build/layout/ssf_array.gds: layout/ssf_array.tcl
 	@rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ssf_array.tcl < /dev/null
-	@test -s $@
+	@mkdir -p build/layout
+	@echo "drawing the output array in Magic"
+	@$(call logged,magic -dnull -noconsole -rcfile $(MAGICRC) layout/ssf_array.tcl < /dev/null && test -s $@,build/layout/magic.log)
 
 # the committed picture of the array
 picture: build/layout/ssf_array.gds
@@ -40,7 +50,7 @@ picture: build/layout/ssf_array.gds
 .PHONY: curves
 curves: setup
 	@test -n "$(RUN)" || { echo 'name the run: make curves RUN="signoff run of DATE at commit HASH"'; exit 1; }
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	@$(call logged,$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib,build/pip-matplotlib.log)
 	$(PYTHON) doc/curves.py build/signoff/terracerail/spec --run "$(RUN)"
 
 schematics:
@@ -85,13 +95,17 @@ trim-report:
 pytest: netlists
 	$(PYTHON) -m pytest -q tests
 
+# each configuration's report is printed and kept in build/signoff-NAME.log
 signoff: netlists layout
-	@start=$$(date +%s); status=0; \
-	signoff run signoff/ssf_array.toml || status=$$?; \
-	signoff run signoff/terracerail.toml || status=$$?; \
+	@start=$$(date +%s); status=0; set -o pipefail; \
+	for config in ssf_array terracerail; do \
+		signoff run signoff/$$config.toml 2>&1 | tee build/signoff-$$config.log || status=$$?; \
+	done; \
 	echo "production trim over the mismatch samples:"; $(PYTHON) trim/report.py build/signoff/terracerail/spec/level || status=$$?; \
-	echo "signoff wall time: $$(( $$(date +%s) - start )) s"; \
+	seconds=$$(( $$(date +%s) - start )); \
+	for config in ssf_array terracerail; do echo "$$config: $$(tail -n 1 build/signoff-$$config.log)"; done; \
 	echo "open items (signoff/pending):"; cat signoff/pending; \
+	echo "signoff wall time: $$seconds s"; \
 	exit $$status
 
 test: setup check-schematics pytest signoff

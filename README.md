@@ -120,9 +120,9 @@ On a fresh machine with the PDK under `$PDK_ROOT`, ngspice, xschem, Magic and `s
 | `make trim-drift` | runs the trim bench at tt at -20 and 85 C with the trim taken at 27 C, outside CI, into `build/trim-drift.log` |
 | `make trim-report` | prints the spread before and after trim over the mismatch samples of the last sign-off run, and every part whose computed trim code was clamped at 0 or 15 (the level bench also prints each part's unclamped code as `trim_code_unclamped`) |
 | `make curves RUN="..."` | draws the datasheet's curves into `doc/curves` from the last sign-off run, naming that run in each footer; it installs matplotlib |
-| `make test` | installs the Python packages, checks the typed-out schematics against their cell files, runs the Python tests, draws the array and runs the array's sign-off and the whole sign-off, and prints the pending list and the wall time |
+| `make test` | installs the Python packages, checks the typed-out schematics against their cell files, runs the Python tests, draws the array and runs the array's sign-off and the whole sign-off, and ends by printing the verdict of each configuration, the pending list and the wall time |
 
-`.ci/run` installs the system packages it needs and calls `make test`.
+`.ci/run` installs the system packages it needs and calls `make test`. Each tool's output is kept in a log under `build`: xschem's in `build/xschem`, Magic's in `build/layout/magic.log`, pip's in `build/pip.log` and `build/pip-matplotlib.log`, and each sign-off report in `build/signoff-NAME.log`. A failing step prints the last 40 lines of its log and fails make.
 
 ## Layout of the repository
 
