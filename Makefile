@@ -1,4 +1,4 @@
-TYPED_CELLS := ssf_slice ssf_array ssf_network string_dac gain_trim power_good
+TYPED_CELLS := ssf_slice ssf_array ssf_network string_dac gain_trim power_good col_slice col_array col_network col_filter col_divider col_amp
 WIRED_CELLS := error_amp sense_divider bias_mirrors switch_driver
 CELLS := $(TYPED_CELLS) $(WIRED_CELLS)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc

@@ -11,7 +11,7 @@ ibias 0 ibias pwl(0 0 40u 0 42u 10u)
 rbias ibias 0 10meg
 iload load 0 0
 
-xdut vdd 0 vref ibias code0 code1 code2 trim0 trim1 trim2 trim3 out terracerail
+xdut vdd 0 vref ibias code0 code1 code2 trim0 trim1 trim2 trim3 out col terracerail
 
 .control
 save v(out)

@@ -14,7 +14,7 @@ lhold vg_amp vg_hold 1meg
 chold vg_hold 0 1
 vdrive vg_core vg_hold dc 0 ac 1
 
-xdut vdd 0 vref ibias code0 code1 code2 trim0 trim1 trim2 trim3 out vg_amp vg_core x x vdd vdd terracerail_open
+xdut vdd 0 vref ibias code0 code1 code2 trim0 trim1 trim2 trim3 out vg_amp vg_core x x vdd vdd col vgc vgc xc xc vdd vdd terracerail_open
 
 .control
 op

@@ -21,7 +21,7 @@ rtrim2 trim2 0 1k
 rtrim3 trim3_drive trim3 1k
 iload load 0 0
 
-xdut vdd 0 vref ibias code0 code1 code2 trim0 trim1 trim2 trim3 out terracerail
+xdut vdd 0 vref ibias code0 code1 code2 trim0 trim1 trim2 trim3 out col terracerail
 
 .control
 save v(out)

@@ -23,7 +23,7 @@ rtrim3 trim3_drive trim3 1k
 
 iload load 0 pulse(0 10m 31u 20n 20n 1u 12.5u)
 
-xdut vdd 0 vref ibias code0 code1 code2 trim0 trim1 trim2 trim3 out terracerail
+xdut vdd 0 vref ibias code0 code1 code2 trim0 trim1 trim2 trim3 out col terracerail
 
 .control
 save v(out) v(load)

@@ -12,7 +12,7 @@ vcells vdd_cells 0 {vdd}
 vamp vdd_amp 0 {vdd}
 iload load 0 0
 
-xdut vdd 0 vref ibias code0 code1 code2 trim0 trim1 trim2 trim3 out vg vg x x vdd_cells vdd_amp terracerail_open
+xdut vdd 0 vref ibias code0 code1 code2 trim0 trim1 trim2 trim3 out vg vg x x vdd_cells vdd_amp col vgc vgc xc xc vdd_col_cells vdd_col_amp terracerail_open
 
 * a failed operating point would quietly fall back to a transient one, so the current is read from a transient
 .control

@@ -13,7 +13,7 @@ cload load 0 1n
 vsupply vdd 0 pwl(0 0 10u {vdd})
 iload load 0 0
 
-xdut vdd 0 vref ibias code0 code1 code2 trim0 trim1 trim2 trim3 out terracerail
+xdut vdd 0 vref ibias code0 code1 code2 trim0 trim1 trim2 trim3 out col terracerail
 
 .control
 save v(out) v(vref_source)

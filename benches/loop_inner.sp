@@ -15,7 +15,7 @@ iprobe 0 xg dc 0 ac 0
 lhold vg_amp vg_core 1meg
 chold vg_core 0 1
 
-xdut vdd 0 vref ibias code0 code1 code2 trim0 trim1 trim2 trim3 out vg_amp vg_core xd xg vdd vdd terracerail_open
+xdut vdd 0 vref ibias code0 code1 code2 trim0 trim1 trim2 trim3 out vg_amp vg_core xd xg vdd vdd col vgc vgc xc xc vdd vdd terracerail_open
 
 .control
 op

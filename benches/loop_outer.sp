@@ -13,7 +13,7 @@ iload load 0 {iload}
 vprobe vg_core vg_amp dc 0 ac 1
 iprobe 0 vg_core dc 0 ac 0
 
-xdut vdd 0 vref ibias code0 code1 code2 trim0 trim1 trim2 trim3 out vg_amp vg_core x x vdd vdd terracerail_open
+xdut vdd 0 vref ibias code0 code1 code2 trim0 trim1 trim2 trim3 out vg_amp vg_core x x vdd vdd col vgc vgc xc xc vdd vdd terracerail_open
 
 .control
 op

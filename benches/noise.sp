@@ -9,7 +9,7 @@ TerraceRail output noise at the pin, 10 Hz to 1 MHz, every code
 vsupply vdd 0 {vdd}
 iload load 0 0
 
-xdut vdd 0 vref ibias code0 code1 code2 trim0 trim1 trim2 trim3 out terracerail
+xdut vdd 0 vref ibias code0 code1 code2 trim0 trim1 trim2 trim3 out col terracerail
 
 * no KLU here: it breaks .noise
 .control

@@ -9,7 +9,7 @@ TerraceRail supply rejection at 100 kHz, 10 mA load, every code, and its curve a
 vsupply vdd 0 dc {vdd} ac 1
 iload load 0 {iload}
 
-xdut vdd 0 vref ibias code0 code1 code2 trim0 trim1 trim2 trim3 out terracerail
+xdut vdd 0 vref ibias code0 code1 code2 trim0 trim1 trim2 trim3 out col terracerail
 
 .control
 op

@@ -9,7 +9,7 @@ TerraceRail load step: 0 to 10 mA with 20 ns edges at 10 us, released at 30 us
 vsupply vdd 0 {vdd}
 iload load 0 pwl(0 0 10u 0 10.02u 10m 30u 10m 30.02u 0)
 
-xdut vdd 0 vref ibias code0 code1 code2 trim0 trim1 trim2 trim3 out terracerail
+xdut vdd 0 vref ibias code0 code1 code2 trim0 trim1 trim2 trim3 out col terracerail
 
 .control
 save v(out) v(load) v(xdut.x)

@@ -27,7 +27,7 @@ ibias 0 ibias 0
 rbias ibias 0 10meg
 iload load 0 0
 
-xdut vdd 0 vref ibias code0 code1 code2 trim0 trim1 trim2 trim3 out terracerail
+xdut vdd 0 vref ibias code0 code1 code2 trim0 trim1 trim2 trim3 out col terracerail
 
 * a failed operating point would fall back to a transient, so the current is read from one
 .control

@@ -1,6 +1,7 @@
-* TerraceRail with both loop break points and the supplies of the output cells and the amplifier brought out
+* TerraceRail with the loop break points of both rails and the supplies of their output cells and amplifiers brought out
 
 .subckt terracerail_open vdd vss vref ibias code0 code1 code2 trim0 trim1 trim2 trim3 out vg_amp vg_core xd xg vdd_cells vdd_amp
++ col vgc_amp vgc_core xdc xgc vdd_col_cells vdd_col_amp
 
 * pin drivers
 xdrive_c0 vdd vss code0 c0 c0b switch_driver
@@ -20,8 +21,15 @@ xdivider out fb vss sense_divider
 xamp vdd_amp vss tap fb vg_amp ibp_amp ibn_amp ramp error_amp
 xarray vdd_cells vss vg_core out xd xg ibp_core ibn_core ssf_array
 xnetwork vdd_cells vss vg_core xg run hold ssf_network
-xgood vdd vss tap ibp_core bias_low run hold ramp power_good
+xgood vdd vss tap17 ibp_core bias_low run hold ramp power_good
 xbias vdd vss ibias ibp_core ibp_amp ibn_core ibn_amp ibp_col ibp_colamp ibn_col ibn_colamp bias_low bias_mirrors
+
+* column rail, from the string's fixed tap 17
+xcolfilter tap17 refc vss col_filter
+xcoldivider col fbc vss col_divider
+xcolamp vdd_col_amp vss refc fbc vgc_amp ibp_colamp ibn_colamp ramp col_amp
+xcolarray vdd_col_cells vss vgc_core col xdc xgc ibp_col ibn_col col_array
+xcolnetwork vdd_col_cells vss vgc_core xgc run hold col_network
 
 * estimated wire loads of the routes between blocks; the output array's own
 * wiring comes from its extracted layout (xd 0.35 pF, xg 0.73 pF), so only the
@@ -40,5 +48,18 @@ cwire_top top vss 20f
 cwire_ramp ramp vss 30f
 cwire_run run vss 60f
 cwire_hold hold vss 60f
+
+* column rail: tap 17 to the filter beside the string, the filter and divider
+* beside the column amplifier, and the array's routes, about 250 um of metal2 each
+cwire_tap17 tap17 vss 30f
+cwire_refc refc vss 30f
+cwire_fbc fbc vss 40f
+cwire_vgc_amp vgc_amp vss 60f
+cwire_vgc_core vgc_core vss 100f
+cwire_xdc xdc vss 100f
+cwire_xgc xgc vss 200f
+cwire_col col vss 400f
+cwire_ibp_col ibp_col vss 50f
+cwire_ibp_colamp ibp_colamp vss 50f
 
 .ends terracerail_open

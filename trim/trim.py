@@ -110,7 +110,7 @@ def write_deck(folder, header, netlist, name="level"):
         ".param code=5 trim=8",
         "vsupply vdd 0 {vdd}",
         "iload load 0 0",
-        "xdut vdd 0 vref ibias code0 code1 code2 trim0 trim1 trim2 trim3 out terracerail",
+        "xdut vdd 0 vref ibias code0 code1 code2 trim0 trim1 trim2 trim3 out col terracerail",
         ".end", ""]))
     return deck
 
