@@ -402,3 +402,113 @@ The PMOS halves of the tree and trim switches joined the reference to vdd
 through their junctions when the supply was off. They are removed, and the
 ``unpowered`` bench gives 2.4 to 2.9 uA into the vref pin at 0 V of supply,
 the string's own current.
+
+Column rail
+-----------
+
+The column rail is a second super source follower, ``col_array`` (twenty
+``col_slice`` cells, the mirror references, the class-AB sink bias and a
+release pull-up) with its network ``col_network``, closed by ``col_amp``
+through ``col_divider`` (17/27) onto the string's fixed tap 17 behind
+``col_filter``. The figures in this section come from scratch decks of the
+column rail alone, with the cells' netlists, ideal 10 uA bias currents and
+tap 17 from an ideal source behind 22 kohm, unless a bench is named.
+
+Loop-open supply rejection
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Before the slices were sized, a first column stage (20 mm of pass device,
+about 110 uA of follower bias at L=2 um, follower gates held at AC) rejected
+the supply by 46.8 dB at 100 kHz and 20 mA at tt and 39.3 dB at ss_cold, so
+the stage alone meets the 30 dB that the 40 dB row needs with the loop's
+15 to 20 dB. With the final sizes the scratch deck gives 51.6 dB at tt,
+51.2 dB at ff_hot and 40.9 dB at ss_cold. The path that limits it is the
+follower's output conductance. Its drain is the shunt node, which follows
+the supply so that the pass device's gate-source voltage stays put, and at
+ss_cold the follower has only 0.15 V of drain-source voltage, so its gm/gds
+falls from 873 at tt to 109 (40.7 dB), which is the figure. Holding the
+follower bias gate to vdd with 1 uF changed nothing (51.56 dB), and taking
+Cz's bottom plate to vss instead of vdd lost 9.3 dB. The follower is
+therefore drawn at L=2 um, which also keeps the native device's threshold
+shift small. ``col_psrr_open`` prints the stage's figure with the macro in
+place.
+
+The column amplifier
+~~~~~~~~~~~~~~~~~~~~
+
+``col_amp`` is a sibling of ``error_amp`` and not ``error_amp`` itself. With
+``error_amp`` in the column loop the outer loop crossed over at 2.9 MHz with
+no load and kept 18.3 degrees at tt and 7.1 degrees at ff_hot, because the
+2 nF load puts the no-load follower pole near 0.4 MHz. ``col_amp`` keeps the
+input stage, the cascode mirror and the soft-start input, has four times the
+input pair's area (16 devices of 20 by 4 um a side) for the offset that the
+column level inherits no trim for, a 60 uA second stage within the 150 uA
+budget, and a 19 pF Miller capacitor for a crossover near 0.75 MHz. Its
+nulling resistor was first sized at 20 kohm, near 1/gm of the pixel
+amplifier's second stage; against the smaller second stage it put a
+left-half-plane zero near 460 kHz, and the outer loop crossed again at 4 to
+8 MHz with -47 to 38 degrees. At 2.5 kohm the outer loop crosses at 0.72 to
+1.0 MHz with 78 to 93 degrees at 0 and 20 mA at the three corners.
+
+First run on the first slice: the 20 mA release
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first run on the first column stage was the release from 20 mA to 0 at
+ff_hot: 238 mV of overshoot and 2.036 V at the pin with Rz at 1 kohm, Cz at
+100 pF and 106 uA of follower bias, confirming the review's estimate. The
+charge that holds the pass devices on is that of their 13 pF of gate and of
+the Cz branch through Rz, lifted by the follower bias alone. Rz at 3 kohm
+and 155 uA of bias gave 118 mV, and a pull-up on the shunt node coupled from
+the output, idling at 10 uA, took 15 mV more off (130 to 115 mV at ff_hot).
+Wider class-AB sinks did not help, because their gates load ``ab`` and it
+rises with the shunt node, no faster.
+
+Shunt-loop margin at 20 mA
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With Rz at 1 to 3 kohm the shunt loop kept only 7 to 33 degrees at 20 mA.
+At 0.25 S of pass transconductance the loop crosses near 20 MHz, where the
+2 nF load is still capacitive (its 1 ohm zero is at 80 MHz) and Rz, in
+parallel with 13 pF of pass gate, is no longer the shunt node's impedance.
+The margin needs Rz near sqrt(CL / (gmp gmf Cgg)), about 400 ohm, but a
+small Rz lets the Cz branch take most of the pull-up current at a release
+(180 mV at ff_hot with 500 ohm and 100 pF). Two cures were tried and
+dropped: a capacitor from the output to the shunt node (27 to 110 pF) raised
+the 20 mA margin to 77 to 99 degrees, but it added to the charge on the
+shunt node, so the release did not improve, and the outer loop with no load
+fell to -23 to 8 degrees; a second damping branch beside a 3 kohm Rz and
+100 pF gave the same margins at a worse release. The design takes Rz at
+400 ohm with Cz cut to 45 pF, whose zero near 9 MHz is well below the
+20 mA crossover. With no load the shunt loop crosses at 14 to 71 kHz with
+over 100 degrees, so Cz need not sit below it; the outer loop there keeps
+78 to 85 degrees. The follower bias went to 180 uA (9 uA a slice) for the
+release. The scratch deck gives 47 to 49 degrees at 20 mA, 121 to 141 mV of
+release overshoot (1.92 V at the pin at ff_hot) and 5.3 to 7.6 mV on the
+2 mA step.
+
+Design failures met while sizing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- The kit's nfet_05v0_nvt model has no bin above 101 um of total width
+  (``could not find a valid modelname`` for W=200 um, nf=20), so a
+  schematic follower of the pixel slice's width does not simulate; the
+  pixel array runs only from its extraction. Each column slice's follower
+  is 50 um, within the bin.
+- The class-AB sinks at L=0.5 um idled at 17.8 uA each against their
+  diode's 9 uA, because their drain sits 1.1 V above the diode's, and the
+  array drew 511 uA. The column rail's output is fixed, so the offset is a
+  fixed ratio: the diode is fed 5 uA and each sink idles at 9.3 to 13.1 uA
+  over the corners.
+
+The filter loads tap 17
+~~~~~~~~~~~~~~~~~~~~~~~
+
+Tap 17 is also the pixel rail's tap at the 1.7 V code, and ``col_filter``'s
+40 pF charges through the string's upper units after power-up. At ss_cold,
+code 7 and a 1 us supply ramp, the pixel rail's output rose to 1.7105 V
+and then fell by 7 mV over some 30 us as the filter settled, so
+``powerup_settle`` went from 5.2 us to 12.4 us (``powerup``, schematic, with
+the filter; the overshoot row moved from 7.1 to 7.5 mV). The same run with
+the filter's capacitor cut to 1.8 pF settled within 10 us of the start
+(``powerup``'s deck rerun by hand on a copy of its run folder). Both rows
+keep their margin, so the filter stays on tap 17, as the plan has it.

@@ -6,7 +6,8 @@ specification and the plan alone. When the output array was split for drawing,
 and the bias-loss and windup cures were planned, the changed plan went to one
 more independent review, which had no part in them (N1 to N4). The class-AB
 sink, the power-up hold and the reference switches without PMOS halves were
-reviewed the same way before they were designed in (R11 to R14). Each finding
+reviewed the same way before they were designed in (R11 to R14), and so was the
+column rail's plan (S1 to S5). Each finding
 below names the failing case that was worked through, how serious it is, what
 was changed, and the test or run that now covers it. Figures quoted as results
 come from the runs named in the design notes.
@@ -264,6 +265,62 @@ come from the runs named in the design notes.
        5 uA of class-A sink left; the iq bench prints the output cells'
        share, 346 to 372 uA.
      - ``output_cells_current`` at every corner.
+   * - S1
+     - Column rail at 20 mA and 100 kHz. The pixel stage rejects about
+       17 dB with its loop open; the column rail's no-load follower pole
+       near 1 MHz at ff_hot holds its outer crossover under 0.9 MHz, so its
+       loop adds only 15 to 20 dB, and reusing ``error_amp`` fails the
+       no-load margin instead.
+     - high
+     - The column stage's own rejection was run with the loop open before
+       sizing (46.8 dB at tt, 39.3 dB at ss_cold); the follower's output
+       conductance limits it at ss_cold (design notes, column rail). The
+       follower is at L=2 um and ``col_amp`` crosses over near 0.75 MHz.
+     - ``col_psrr`` (40 dB) and its stretch row at 20 mA, ``col_pm_outer``
+       and ``col_pm_inner`` at 0 and 20 mA at every corner;
+       ``col_psrr_open`` prints the stage's figure with the loop open.
+   * - S2
+     - Release from 20 mA to 0 into 2 nF at ff_hot. The pixel rail's
+       release scaled to 25 to 35 pF of pass gate and about 110 uA of
+       follower bias gives 165 to 330 mV, a peak of 1.97 to 2.13 V.
+     - high
+     - The first run on the first column stage was this release: 238 mV,
+       2.036 V at the pin. The design has 180 uA of follower bias, class-AB
+       sinks, a 10 uA pull-up on the shunt node coupled from the output, and
+       a 400 ohm, 45 pF shunt network with less charge to move.
+     - ``col_ceiling_release`` (1.95 V at the pin) at every corner.
+   * - S3
+     - Both ends of the filter's corner. A 0 to 7 code change draws about
+       0.42 pC through tap 17, so a corner above 17.5 kHz fails the 2 mV
+       disturbance row at ff_hot; trim switches that close during power-up
+       move tap 17 by up to 50 mV, so a corner under 11.5 kHz fails the
+       100 us settling with a late reference at ss_cold.
+     - medium
+     - 275 kohm (eleven string units) and 40 pF, 14.5 kHz at nominal
+       passives.
+     - ``col_disturbance`` at every corner, ``col_latevref_settle`` and
+       ``col_powerup_settle`` at every corner.
+   * - S4
+     - Column level over mismatch. The trim cancels the pixel rail's own
+       offset by moving the string, and the column rail inherits that move
+       (about 2.9 mV sigma at 1.8 V) on top of its own amplifier's 2.45 mV
+       with ``error_amp`` and its divider's 0.5 mV: about 14.5 mV at
+       3 sigma with the trim's half step, against 15 mV.
+     - medium
+     - ``col_amp`` has four times the input pair's area, and ``col_divider``
+       is 27 equal units no smaller than a string unit.
+     - ``col_level`` at every corner and reference; the trim bench prints
+       the column level over the 40 mismatch samples at both ends of the
+       reference spread, and the trim report gives both rails' spread before
+       and after trim.
+   * - S5
+     - CI time once the column array is drawn: 1000 to 1300 extracted
+       devices would take today's 779 s of sign-off past 30 minutes.
+     - medium
+     - The column array is a schematic for now (twenty slices of five
+       devices); each new bench's run time is recorded in the design notes.
+       Drawing the column array is later work.
+     - ``.ci/run`` prints the sign-off wall time.
 
 What the review checked and found in order: the hold while the bias is
 absent (at most 0.16 V), the quiescent current (560 to 570 uA), and the

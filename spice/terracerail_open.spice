@@ -29,7 +29,7 @@ xcolfilter tap17 refc vss col_filter
 xcoldivider col fbc vss col_divider
 xcolamp vdd_col_amp vss refc fbc vgc_amp ibp_colamp ibn_colamp ramp col_amp
 xcolarray vdd_col_cells vss vgc_core col xdc xgc ibp_col ibn_col col_array
-xcolnetwork vdd_col_cells vss vgc_core xgc run hold col_network
+xcolnetwork vdd_col_cells vss vgc_core xgc col run hold col_network
 
 * estimated wire loads of the routes between blocks; the output array's own
 * wiring comes from its extracted layout (xd 0.35 pF, xg 0.73 pF), so only the

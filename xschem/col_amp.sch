@@ -94,7 +94,7 @@ C {lab_pin.sym} 420 490 0 0 {name=l51 sig_type=std_logic lab=nz}
 C {lab_pin.sym} 420 550 0 0 {name=l52 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 400 520 0 1 {name=l53 sig_type=std_logic lab=vss}
 T {2.5 kohm nulling resistor, near 1/gm of MN5; larger puts a zero under the crossover} 380 570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 840 520 0 0 {name=C1 W=31 L=31 MF=10 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 840 520 0 0 {name=C1 W=31 L=31 MF=20 spiceprefix=X}
 C {lab_pin.sym} 840 490 0 0 {name=l54 sig_type=std_logic lab=nz}
 C {lab_pin.sym} 840 550 0 0 {name=l55 sig_type=std_logic lab=vg}
-T {19 pF Miller, crossover near 0.6 MHz against the 2 nF follower pole} 800 570 0 0 0.2 0.2 {}
+T {38 pF Miller, crossover near 0.37 MHz, under the follower's no-load pole} 800 570 0 0 0.2 0.2 {}

@@ -115,13 +115,13 @@ C {lab_pin.sym} 2040 300 0 0 {name=l85 sig_type=std_logic lab=xd}
 C {lab_pin.sym} 2040 320 0 0 {name=l86 sig_type=std_logic lab=xg}
 C {lab_pin.sym} 2040 340 0 0 {name=l87 sig_type=std_logic lab=ibp}
 C {lab_pin.sym} 2040 360 0 0 {name=l88 sig_type=std_logic lab=ab}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 520 0 0 {name=Mkb model=pfet_g5v0d10v5 W=9 L=2 nf=1 mult=1 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 520 0 0 {name=Mkb model=pfet_g5v0d10v5 W=15 L=2 nf=3 mult=1 spiceprefix=X}
 C {lab_pin.sym} 20 550 0 0 {name=l89 sig_type=std_logic lab=kref}
 C {lab_pin.sym} -20 520 0 1 {name=l90 sig_type=std_logic lab=ibp}
 C {lab_pin.sym} 20 490 0 0 {name=l91 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 520 0 0 {name=l92 sig_type=std_logic lab=vdd}
-T {4.5 uA; each sink idles near 9 uA, as its drain at the output is 1.1 V above the diode's} -40 570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 420 520 0 0 {name=Mkr model=nfet_g5v0d10v5 W=100 L=0.5 nf=5 mult=1 spiceprefix=X}
+T {7.5 uA; each sink idles near 8.4 uA, so the pass devices idle at 21 to 57 uA} -40 570 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 420 520 0 0 {name=Mkr model=nfet_g5v0d10v5 W=200 L=1 nf=10 mult=1 spiceprefix=X}
 C {lab_pin.sym} 440 490 0 0 {name=l93 sig_type=std_logic lab=kref}
 C {lab_pin.sym} 400 520 0 1 {name=l94 sig_type=std_logic lab=kref}
 C {lab_pin.sym} 440 550 0 0 {name=l95 sig_type=std_logic lab=vss}
@@ -131,7 +131,7 @@ C {sky130_fd_pr/res_high_po.sym} 840 520 0 0 {name=Rk model=res_high_po W=0.35 L
 C {lab_pin.sym} 840 490 0 0 {name=l97 sig_type=std_logic lab=ab}
 C {lab_pin.sym} 840 550 0 0 {name=l98 sig_type=std_logic lab=kref}
 C {lab_pin.sym} 820 520 0 1 {name=l99 sig_type=std_logic lab=vss}
-T {about 55 kohm, with 21 pF on ab about 1.2 us} 800 570 0 0 0.2 0.2 {}
+T {about 55 kohm; with some 50 pF on ab about 2.7 us, long against a release and short against a row} 800 570 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1260 520 0 0 {name=Ms model=nfet_g5v0d10v5 W=2 L=2 nf=1 mult=1 spiceprefix=X}
 C {lab_pin.sym} 1280 490 0 0 {name=l100 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1240 520 0 1 {name=l101 sig_type=std_logic lab=ibn}

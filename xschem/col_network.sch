@@ -9,17 +9,18 @@ C {iopin.sym} 0 -120 0 0 {name=p1 lab=vdd}
 C {iopin.sym} 120 -120 0 0 {name=p2 lab=vss}
 C {iopin.sym} 240 -120 0 0 {name=p3 lab=vg}
 C {iopin.sym} 360 -120 0 0 {name=p4 lab=xg}
-C {ipin.sym} 480 -120 0 0 {name=p5 lab=run}
-C {ipin.sym} 600 -120 0 0 {name=p6 lab=hold}
-C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=Rz model=res_high_po W=5.73 L=48.75 mult=1}
+C {iopin.sym} 480 -120 0 0 {name=p5 lab=out}
+C {ipin.sym} 600 -120 0 0 {name=p6 lab=run}
+C {ipin.sym} 720 -120 0 0 {name=p7 lab=hold}
+C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=Rz model=res_high_po W=5.73 L=6.5 mult=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=xg}
 C {lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=zx}
 C {lab_pin.sym} -20 0 0 1 {name=l3 sig_type=std_logic lab=vss}
-T {3 kohm, more of the bias current lifts the pass gates at a release} -40 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 420 0 0 0 {name=Cz W=30 L=30 MF=55 spiceprefix=X}
+T {400 ohm, keeps the shunt node resistive at the 20 mA crossover near 20 MHz against 13 pF of pass gate; larger leaves the shunt loop under 45 deg at 20 mA} -40 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 420 0 0 0 {name=Cz W=30 L=30 MF=25 spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 0 {name=l4 sig_type=std_logic lab=zx}
-C {lab_pin.sym} 420 30 0 0 {name=l5 sig_type=std_logic lab=vdd}
-T {100 pF, its zero with Rz below the no-load shunt crossover} 380 50 0 0 0.2 0.2 {}
+C {lab_pin.sym} 420 30 0 0 {name=l5 sig_type=std_logic lab=out}
+T {45 pF to the output, not to vdd, so a release lifts the shunt node through it; its zero near 9 MHz} 380 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 840 0 0 0 {name=Cvg W=30 L=30 MF=6 spiceprefix=X}
 C {lab_pin.sym} 840 -30 0 0 {name=l6 sig_type=std_logic lab=vg}
 C {lab_pin.sym} 840 30 0 0 {name=l7 sig_type=std_logic lab=vss}

@@ -23,4 +23,4 @@ MN4 sb da vss vss nfet_g5v0d10v5 W=12 L=4 nf=1 mult=1 ; mirror
 MP4 vg ibp vdd vdd pfet_g5v0d10v5 W=18 L=3 nf=1 mult=6 ; 60 uA load
 MN5 vg n1 vss vss nfet_g5v0d10v5 W=6 L=2 nf=1 mult=6 ; common source
 R1 nz n1 vss res_high_po W=1.41 L=10.75 mult=1 ; 2.5 kohm nulling resistor, near 1/gm of MN5; larger puts a zero under the crossover
-C1 nz vg cap_mim_m3_1 W=31 L=31 MF=10 ; 19 pF Miller, crossover near 0.6 MHz against the 2 nF follower pole
+C1 nz vg cap_mim_m3_1 W=31 L=31 MF=20 ; 38 pF Miller, crossover near 0.37 MHz, under the follower's no-load pole

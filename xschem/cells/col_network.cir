@@ -1,10 +1,10 @@
 .iopin vdd vss
-.iopin vg xg
+.iopin vg xg out
 .ipin run hold
 
 * shunt node network
-Rz xg zx vss res_high_po W=5.73 L=48.75 mult=1 ; 3 kohm, more of the bias current lifts the pass gates at a release
-Cz zx vdd cap_mim_m3_1 W=30 L=30 MF=55 ; 100 pF, its zero with Rz below the no-load shunt crossover
+Rz xg zx vss res_high_po W=5.73 L=6.5 mult=1 ; 400 ohm, keeps the shunt node resistive at the 20 mA crossover near 20 MHz against 13 pF of pass gate; larger leaves the shunt loop under 45 deg at 20 mA
+Cz zx out cap_mim_m3_1 W=30 L=30 MF=25 ; 45 pF to the output, not to vdd, so a release lifts the shunt node through it; its zero near 9 MHz
 
 * follower gate hold
 Cvg vg vss cap_mim_m3_1 W=30 L=30 MF=6 ; 11 pF holds vg through a load step
