@@ -1,8 +1,11 @@
 """Figures of the transient and loop benches, from the files their decks wrote in the run folder."""
 
+import math
 import os
 import sys
 from pathlib import Path
+
+import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from measure import MeasureError, margin, overshoot, read_columns, read_complex, return_ratio, settle_time, undershoot, value_at  # noqa: E402
@@ -202,9 +205,47 @@ def code_of_run():
     return int(code)
 
 
+# column rail: 18 mA steady through 1 ohm of wiring, a 2 mA step at 2 us, released at 8 us
+COL_STEP_TIME, COL_RELEASE_TIME, COL_END = 2 * US, 8 * US, 14 * US
+COL_STEADY_DROP, COL_STEP_DROP, COL_BAND = 0.018, 0.002, 0.001
+
+
+def check_col_drop(drop, expected, what):
+    """Raise MeasureError unless the column wiring drops expected within a quarter of the step's 2 mV."""
+    if abs(drop - expected) > TOLERANCE * COL_STEP_DROP:
+        raise MeasureError(f"the column wiring drops {1e3 * drop:.3g} mV {what}, not {1e3 * expected:g} mV")
+
+
+def col_step(folder):
+    time, (load, pin, drain) = read_columns(folder / "col_step.dat", 3)
+
+    # the step must load the pin and the release unload it
+    check_col_drop(settled(time, pin - load, COL_STEP_TIME), COL_STEADY_DROP, "before the step")
+    check_col_drop(settled(time, pin - load, COL_RELEASE_TIME), COL_STEADY_DROP + COL_STEP_DROP, "before the release")
+    check_col_drop(settled(time, pin - load, COL_END), COL_STEADY_DROP, "after the release")
+
+    # the run starts from the operating point, so the rail must already be still
+    quiet = load[(time >= COL_STEP_TIME - 1 * US) & (time <= COL_STEP_TIME)]
+    if float(np.ptp(quiet)) > 0.5 * COL_BAND:
+        raise MeasureError(f"the column rail moves by {1e3 * float(np.ptp(quiet)):.3g} mV before the step")
+
+    deviations, settles = [], []
+    for name, edge, end in (("step", COL_STEP_TIME, COL_RELEASE_TIME), ("release", COL_RELEASE_TIME, COL_END)):
+        before = mean_between(time, load, edge - 0.1 * US, edge)
+        departure = max(overshoot(time, load, before, edge, end), undershoot(time, load, before, edge, end))
+        settle = settle_time(time, load, settled(time, load, end), COL_BAND, edge, end)
+        deviations.append(1e3 * departure)
+        settles.append(settle / NS if settle is not None else math.nan)
+        show(f"{name}_deviation_mv", deviations[-1])
+        show(f"{name}_settle_ns", settles[-1])
+    show("deviation_mv", max(deviations))
+    show("settle_ns", math.nan if any(map(math.isnan, settles)) else max(settles))
+    show("vds_follower_v", settled(time, drain - pin, COL_RELEASE_TIME))
+
+
 def main(argv):
     if len(argv) != 2:
-        raise SystemExit("usage: post.py function|step|codestep|fullscale|powerup|latevref|biasloss|loop_outer|loop_inner")
+        raise SystemExit("usage: post.py function|step|codestep|fullscale|powerup|latevref|biasloss|loop_outer|loop_inner|col_step")
     for name in ("SIGNOFF_DIR", "SIGNOFF_VREF"):
         if not os.environ.get(name):
             raise SystemExit(f"Error: {name} is not set; post.py runs under signoff")
@@ -233,6 +274,8 @@ def main(argv):
             biasloss(folder)
         elif bench in ("loop_outer", "loop_inner"):
             loop(folder, bench)
+        elif bench == "col_step":
+            col_step(folder)
         else:
             raise SystemExit(f"no bench {bench}")
     except MeasureError as error:

@@ -518,3 +518,93 @@ def test_latevref_at_the_wrong_level_or_garbled_fails(tmp_path):
     (tmp_path / "latevref.dat").write_text("0 0 0 0\n1e-6 x 1e-6 0\n")
     with pytest.raises(MeasureError):
         post.latevref(tmp_path, 1.2, 7)
+
+
+# col_step: 18 mA through 1 ohm, 2 mA more at 2 us, released at 8 us, end at 14 us
+
+def write_col_step(folder, step=-0.006, step_tau=50 * NS, release=0.008, release_tau=100 * NS, drops=(0.018, 0.020, 0.018),
+                   ringing=0.0, drift=0.0, end=14 * US):
+    """The load node leaves its level by step and release one sample after each edge, then decays to the final level.
+
+    The final level is 2 mV lower while the step is applied, as the pin is held and the wiring drops 2 mV more.
+    """
+    time = np.arange(0, end + 1 * NS, 2 * NS)
+    idle, loaded = 1.785, 1.783
+    load = np.full_like(time, idle) + drift * time / (2 * US)
+    # the value at each edge's own time point is the one before it, as in a run
+    during = (time > post.COL_STEP_TIME + 1 * NS) & (time < post.COL_RELEASE_TIME + 1 * NS)
+    age = time[during] - post.COL_STEP_TIME - 2 * NS
+    load[during] = loaded + (idle + step - loaded) * np.exp(-age / step_tau)
+    after = time > post.COL_RELEASE_TIME + 1 * NS
+    age = time[after] - post.COL_RELEASE_TIME - 2 * NS
+    load[after] = idle + (loaded + release - idle) * np.exp(-age / release_tau) + ringing * np.cos(2 * np.pi * 1e6 * age)
+    drop = np.where(time < post.COL_STEP_TIME + 1 * NS, drops[0], np.where(during, drops[1], drops[2]))
+    pin = load + drop
+    drain = pin + np.where(during, 0.45, 0.46)
+    save(folder / "col_step.dat", [time, load, time, pin, time, drain])
+    return folder
+
+
+@pytest.mark.parametrize("first, second", [((0.006, 50), (0.008, 100)), ((0.008, 100), (0.006, 50))])
+def test_col_step_figures_of_known_waveform(tmp_path, capsys, first, second):
+    post.col_step(write_col_step(tmp_path, step=-first[0], step_tau=first[1] * NS, release=second[0], release_tau=second[1] * NS))
+    found = printed(capsys)
+    assert found["step_deviation_mv"] == pytest.approx([1e3 * first[0]], abs=0.01)
+    assert found["release_deviation_mv"] == pytest.approx([1e3 * second[0]], abs=0.01)
+    assert found["deviation_mv"] == pytest.approx([8.0], abs=0.01)
+    # each edge leaves the final level by its departure less the 2 mV that the wiring moves it, one sample late
+    settles = [2 + tau * math.log((departure - 0.002) / 0.001) for departure, tau in (first, second)]
+    assert found["step_settle_ns"] == pytest.approx([settles[0]], abs=1)
+    assert found["release_settle_ns"] == pytest.approx([settles[1]], abs=1)
+    assert found["settle_ns"] == pytest.approx([max(settles)], abs=1)
+    assert found["vds_follower_v"] == pytest.approx([0.45], abs=1e-6)
+
+
+def test_col_step_departure_counts_either_way(tmp_path, capsys):
+    # a rise on the step and a fall on the release, each against the level just before its edge
+    post.col_step(write_col_step(tmp_path, step=0.007, release=-0.004))
+    found = printed(capsys)
+    assert found["step_deviation_mv"] == pytest.approx([7.0], abs=0.01)
+    assert found["release_deviation_mv"] == pytest.approx([4.0], abs=0.01)
+    assert found["deviation_mv"] == pytest.approx([7.0], abs=0.01)
+
+
+def test_col_step_that_never_settles_is_nan(tmp_path, capsys):
+    post.col_step(write_col_step(tmp_path, ringing=0.003))
+    found = printed(capsys)
+    assert math.isnan(found["release_settle_ns"][0]) and math.isnan(found["settle_ns"][0])
+    assert not math.isnan(found["step_settle_ns"][0])
+
+
+@pytest.mark.parametrize("drops", [(0.018, 0.018, 0.018), (0.018, 0.016, 0.018), (0.009, 0.011, 0.009), (0.018, 0.020, 0.020)])
+def test_col_step_that_did_not_load_the_pin_fails(tmp_path, capsys, drops):
+    with pytest.raises(MeasureError, match="column wiring"):
+        post.col_step(write_col_step(tmp_path, drops=drops))
+    assert capsys.readouterr().out == ""
+
+
+def test_col_step_on_a_rail_still_moving_fails(tmp_path):
+    with pytest.raises(MeasureError, match="moves by 1 mV"):
+        post.col_step(write_col_step(tmp_path, drift=0.002))
+
+
+def test_col_step_missing_short_or_garbled_file_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        post.col_step(tmp_path)
+    write_col_step(tmp_path, end=10 * US)
+    with pytest.raises(MeasureError):
+        post.col_step(tmp_path)
+    (tmp_path / "col_step.dat").write_text("0 1.78 0 1.8 0 2.2\n1e-6 1.78 1e-6 x 1e-6 2.2\n")
+    with pytest.raises(MeasureError):
+        post.col_step(tmp_path)
+
+
+@pytest.mark.parametrize("bench, figure, value", [("col_step", "deviation_mv", 8.0)])
+def test_column_benches_run_under_signoff(tmp_path, monkeypatch, capsys, bench, figure, value):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VREF", "1.2")
+    with pytest.raises(SystemExit, match="Error: cannot read"):
+        post.main(["post.py", bench])
+    write_col_step(tmp_path)
+    post.main(["post.py", bench])
+    assert printed(capsys)[figure] == pytest.approx([value], abs=0.3)
