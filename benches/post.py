@@ -243,9 +243,19 @@ def col_step(folder):
     show("vds_follower_v", settled(time, drain - pin, COL_RELEASE_TIME))
 
 
+def col_loop(folder, name):
+    frequency, (forward, returned) = read_complex(folder / f"{name}_v", 2)
+    other, (current,) = read_complex(folder / f"{name}_i", 1)
+    if len(other) != len(frequency) or not np.allclose(other, frequency):
+        raise MeasureError("the two injections were swept over different frequencies")
+    crossover, phase = margin(frequency, return_ratio(forward, returned, -current))
+    show("pm_deg", phase)
+    show("ugf_mhz", crossover / 1e6)
+
+
 def main(argv):
     if len(argv) != 2:
-        raise SystemExit("usage: post.py function|step|codestep|fullscale|powerup|latevref|biasloss|loop_outer|loop_inner|col_step")
+        raise SystemExit("usage: post.py function|step|codestep|fullscale|powerup|latevref|biasloss|loop_outer|loop_inner|col_step|col_loop_outer|col_loop_inner")
     for name in ("SIGNOFF_DIR", "SIGNOFF_VREF"):
         if not os.environ.get(name):
             raise SystemExit(f"Error: {name} is not set; post.py runs under signoff")
@@ -276,6 +286,8 @@ def main(argv):
             loop(folder, bench)
         elif bench == "col_step":
             col_step(folder)
+        elif bench in ("col_loop_outer", "col_loop_inner"):
+            col_loop(folder, bench)
         else:
             raise SystemExit(f"no bench {bench}")
     except MeasureError as error:

@@ -599,12 +599,64 @@ def test_col_step_missing_short_or_garbled_file_fails(tmp_path):
         post.col_step(tmp_path)
 
 
-@pytest.mark.parametrize("bench, figure, value", [("col_step", "deviation_mv", 8.0)])
+# col_loop_outer and col_loop_inner: one break point each, no code
+
+def write_col_loop(folder, name, gain=1000.0, poles=(1e3, 1e6), sign=1.0, shift=1.0):
+    """Both injections into a known loop: a driver of 100 ohm into 10 kohm, so T = gain poles * 10k / 10.1k."""
+    frequency = np.logspace(2, 9, 281)
+    forward_gain = sign * gain / np.prod([1 + 1j * frequency / pole for pole in poles], axis=0)
+    driver, receiver = 100.0, 1e4
+    forward = np.ones_like(frequency, dtype=complex)
+    returned = -(forward_gain + driver / receiver) * forward
+    node = 1.0 / ((forward_gain + 1) / driver + 1 / receiver)
+    current = node * (forward_gain + 1) / driver
+    save(folder / f"{name}_v", [frequency, forward.real, forward.imag, frequency, returned.real, returned.imag])
+    save(folder / f"{name}_i", [shift * frequency, current.real, current.imag])
+    return folder
+
+
+@pytest.mark.parametrize("poles, crossover, phase", [((1e3, 1e6), 0.782, 52.0), ((1e3, 3e6), 0.945, 72.6)])
+def test_col_loop_of_known_loop(tmp_path, capsys, poles, crossover, phase):
+    post.col_loop(write_col_loop(tmp_path, "col_loop_outer", poles=poles), "col_loop_outer")
+    found = printed(capsys)
+    assert found["ugf_mhz"] == pytest.approx([crossover], rel=0.01)
+    assert found["pm_deg"] == pytest.approx([phase], abs=0.3)
+
+
+def test_col_loop_reads_its_own_files(tmp_path, capsys):
+    write_col_loop(tmp_path, "col_loop_outer", poles=(1e3, 3e6))
+    write_col_loop(tmp_path, "col_loop_inner", poles=(1e3, 1e6))
+    post.col_loop(tmp_path, "col_loop_inner")
+    assert printed(capsys)["pm_deg"] == pytest.approx([52.0], abs=0.3)
+
+
+def test_col_loop_with_positive_feedback_fails(tmp_path):
+    with pytest.raises(MeasureError, match="feedback sign"):
+        post.col_loop(write_col_loop(tmp_path, "col_loop_inner", sign=-1.0), "col_loop_inner")
+
+
+def test_col_loop_missing_mismatched_or_garbled_file_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        post.col_loop(tmp_path, "col_loop_outer")
+    write_col_loop(tmp_path, "col_loop_outer", shift=1.01)
+    with pytest.raises(MeasureError, match="different frequencies"):
+        post.col_loop(tmp_path, "col_loop_outer")
+    write_col_loop(tmp_path, "col_loop_outer")
+    (tmp_path / "col_loop_outer_i").write_text("100 1 0\n200 one 0\n")
+    with pytest.raises(MeasureError):
+        post.col_loop(tmp_path, "col_loop_outer")
+
+
+@pytest.mark.parametrize("bench, figure, value", [("col_step", "deviation_mv", 8.0), ("col_loop_outer", "pm_deg", 52.0),
+                                                   ("col_loop_inner", "pm_deg", 52.0)])
 def test_column_benches_run_under_signoff(tmp_path, monkeypatch, capsys, bench, figure, value):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VREF", "1.2")
     with pytest.raises(SystemExit, match="Error: cannot read"):
         post.main(["post.py", bench])
-    write_col_step(tmp_path)
+    if bench == "col_step":
+        write_col_step(tmp_path)
+    else:
+        write_col_loop(tmp_path, bench)
     post.main(["post.py", bench])
     assert printed(capsys)[figure] == pytest.approx([value], abs=0.3)
