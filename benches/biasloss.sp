@@ -14,7 +14,7 @@ iload load 0 0
 xdut vdd 0 vref ibias code0 code1 code2 trim0 trim1 trim2 trim3 out col terracerail
 
 .control
-save v(out)
+save v(out) v(col)
 tran 10n 80u 0 20n
-wrdata biasloss.dat v(out)
+wrdata biasloss.dat v(out) v(col)
 .endc

@@ -146,3 +146,8 @@ def margin(frequency, gain):
     crossover = 10 ** (x0 + share * (x1 - x0))
     angle = phase[index - 1] + share * (phase[index] - phase[index - 1])
     return crossover, 180 + math.degrees(angle)
+
+
+def departure(time, values, before, start, stop):
+    """How far the signal moves from its level before the event, either way, within the window."""
+    return float(np.max(np.abs(_window(time, values, start, stop)[1] - before)))

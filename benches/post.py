@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import MeasureError, margin, overshoot, read_columns, read_complex, return_ratio, settle_time, undershoot, value_at  # noqa: E402
+from measure import MeasureError, departure, margin, overshoot, read_columns, read_complex, return_ratio, settle_time, undershoot, value_at  # noqa: E402
 
 US, NS = 1e-6, 1e-9
 CODE_START, CODE_WINDOW = 25 * US, 12.5 * US
@@ -15,7 +15,7 @@ CODESTEP_CODES = [1, 2, 3, 4, 5, 6, 7, 6, 5, 4, 3, 2, 1, 0]
 STEP_TIME, RELEASE_TIME, RELEASE_END = 10 * US, 30 * US, 50 * US
 BIAS_ARRIVAL, BIAS_END = 40 * US, 80 * US
 FULLSCALE_UP, FULLSCALE_DOWN, FULLSCALE_END = 5 * US, 10 * US, 15 * US
-REFERENCE_ARRIVAL = 30 * US
+REFERENCE_ARRIVAL, REFERENCE_END = 30 * US, 60 * US
 
 # 10 mA through the 2 ohm wiring, and the step between adjacent codes, each held within 25%
 WIRING_DROP, CODE_STEP, TOLERANCE = 0.020, 0.100, 0.25
@@ -124,12 +124,17 @@ def codestep(folder, vref):
 
 
 def biasloss(folder):
-    time, (out,) = read_columns(folder / "biasloss.dat", 1)
+    time, (out, column) = read_columns(folder / "biasloss.dat", 2)
     show("absent_peak_v", float(out[time <= BIAS_ARRIVAL].max()))
     show("peak_v", float(out.max()))
     final = settled(time, out, BIAS_END)
     start = settle_time(time, out, final, 0.005, BIAS_ARRIVAL, BIAS_END)
     show("settle_us", start / US if start is not None else float("nan"))
+
+    # the column rail must have come up once the bias arrived, whatever the reference spread
+    if abs(settled(time, column, BIAS_END) - COLUMN_LEVEL) > 0.05 * COLUMN_LEVEL:
+        raise MeasureError(f"the column rail ends at {settled(time, column, BIAS_END):.4g} V, not near {COLUMN_LEVEL:g} V")
+    show("col_peak_v", float(column.max()))
 
 
 def fullscale(folder, vref):
@@ -160,17 +165,26 @@ def powerup(folder, vref, code):
 
 
 def latevref(folder, vref, code):
-    time, (out, reference) = read_columns(folder / "latevref.dat", 2)
+    time, (out, reference, column, column_load) = read_columns(folder / "latevref.dat", 4)
     if (value_at(time, reference, REFERENCE_ARRIVAL - 1 * US) > 0.01
             or abs(value_at(time, reference, REFERENCE_ARRIVAL + 2 * US) - vref) > 0.01):
         raise MeasureError(f"the reference does not arrive at {REFERENCE_ARRIVAL / US:g} us")
-    final = mean_between(time, out, time[-1] - 1 * US, time[-1])
+
+    # the output is judged up to 60 us, whatever the column rail needs after it. The window ends on the run's own
+    # time point there, which 60 * US misses by a rounding error.
+    end = float(time[abs(time - REFERENCE_END).argmin()])
+    final = settled(time, out, end)
     if abs(final - nominal(code, vref)) > 0.020:
         raise MeasureError(f"the output settles at {final:.4g} V, not at code {code}")
     show("absent_peak_v", float(out[time <= REFERENCE_ARRIVAL].max()))
-    show("overshoot_mv", 1e3 * max(float(out.max()) - final, 0.0))
-    settle = settle_time(time, out, final, 0.005, REFERENCE_ARRIVAL, time[-1])
+    show("overshoot_mv", 1e3 * max(float(out[time <= end].max()) - final, 0.0))
+    settle = settle_time(time, out, final, 0.005, REFERENCE_ARRIVAL, end)
     show("settle_us", settle / US if settle is not None else float("nan"))
+
+    column_final = column_settled(time, column, column_load, REFERENCE_ARRIVAL, COLUMN_IDLE, vref)
+    settle = settle_time(time, column_load, column_final, 0.005, REFERENCE_ARRIVAL, time[-1])
+    show("col_settle_us", settle / US if settle is not None else float("nan"))
+    show("col_peak_v", float(column.max()))
 
 
 def loop_gain(folder, name, code):
@@ -200,6 +214,89 @@ def code_of_run():
     if code not in range(8):
         raise SystemExit(f"Error: SIGNOFF_CODE = {code:g} is not a code")
     return int(code)
+
+
+# column rail, 1.8 V behind 1 ohm to its load node
+
+COLUMN_LEVEL, COLUMN_WIRING, COLUMN_IDLE = 1.8, 1.0, 0.001
+# the column filter settles with about 11 us time constant, so a settling figure needs this much run after its event
+COLUMN_TAIL = 120 * US
+DISTURB_STEP, DISTURB_RELEASE, DISTURB_END = 2 * US, 6 * US, 75 * US
+DISTURB_CODES = ((10 * US, 0), (30 * US, 7), (50 * US, 0))
+COLUMN_RELEASE, COLUMN_RELEASE_END = 5 * US, 25 * US
+SUPPLY_UP, SUPPLY_DOWN, SUPPLY_END = 5 * US, 30 * US, 55 * US
+SUPPLY_LOW, SUPPLY_HIGH = 3.135, 3.465
+
+
+def column_level(vref=1.2):
+    return COLUMN_LEVEL * vref / 1.2
+
+
+def check_column(time, column, column_load, current, end, vref, what):
+    """The column load node's mean over the last 1 us before end, once the pin is at its level and carries the current."""
+    pin = settled(time, column, end)
+    drop = pin - settled(time, column_load, end)
+    expected = COLUMN_WIRING * current
+    if abs(drop - expected) > TOLERANCE * COLUMN_WIRING * max(current, COLUMN_IDLE):
+        raise MeasureError(f"the column wiring drops {1e3 * drop:.3g} mV {what}, not {1e3 * expected:g} mV")
+    if abs(pin - column_level(vref)) > 0.020:
+        raise MeasureError(f"the column rail sits at {pin:.4g} V {what}, not at {column_level(vref):.4g} V")
+    return pin - drop
+
+
+def column_settled(time, column, column_load, event, current, vref):
+    """The column load node's final level, from a run long enough after the event for the filter to have settled."""
+    if time[-1] < event + COLUMN_TAIL - 1e-12:
+        raise MeasureError(f"the run ends {(time[-1] - event) / US:.3g} us after the event, "
+                           f"short of the {COLUMN_TAIL / US:g} us that the column rail needs")
+    return check_column(time, column, column_load, current, time[-1], vref, "at the end")
+
+
+def col_disturb(folder, vref):
+    time, (out, load, column, column_load) = read_columns(folder / "col_disturb.dat", 4)
+
+    # the pixel rail's events must have happened
+    check_drop(settled(time, out - load, DISTURB_STEP), 0.0, "before the step")
+    check_drop(settled(time, out - load, DISTURB_RELEASE), WIRING_DROP, "before the release")
+    previous, level = 7, settled(time, out, DISTURB_CODES[0][0])
+    for (change, code), end in zip(DISTURB_CODES, [*(change for change, _ in DISTURB_CODES[1:]), DISTURB_END]):
+        final = settled(time, out, end)
+        check_move(final - level, (code - previous) * CODE_STEP * vref / 1.2, f"the change from code {previous} to {code}")
+        previous, level = code, final
+
+    before = check_column(time, column, column_load, 0.020, DISTURB_STEP, vref, "before the step")
+    show("peak_mv", 1e3 * departure(time, column_load, before, DISTURB_STEP, time[-1]))
+
+
+def col_powerup(folder, vref):
+    time, (column, column_load, supply) = read_columns(folder / "col_powerup.dat", 3)
+    full = mean_between(time, supply, time[-1] - 1 * US, time[-1])
+    ramped = time[supply >= 0.999 * full]
+    if full < 3.0 or not ramped.size:
+        raise MeasureError(f"the supply reaches only {full:.3g} V")
+    final = column_settled(time, column, column_load, ramped[0], COLUMN_IDLE, vref)
+    show("peak_v", float(column.max()))
+    settle = settle_time(time, column_load, final, 0.005, 0.0, time[-1])
+    show("settle_us", max(settle - ramped[0], 0.0) / US if settle is not None else float("nan"))
+
+
+def col_release(folder, vref):
+    time, (column, column_load) = read_columns(folder / "col_release.dat", 2)
+    check_column(time, column, column_load, 0.020, COLUMN_RELEASE, vref, "before the release")
+    final = check_column(time, column, column_load, 0.0, COLUMN_RELEASE_END, vref, "after the release")
+    show("peak_v", float(column.max()))
+    show("overshoot_mv", 1e3 * overshoot(time, column_load, final, COLUMN_RELEASE, COLUMN_RELEASE_END))
+    settle = settle_time(time, column_load, final, 0.005, COLUMN_RELEASE, COLUMN_RELEASE_END)
+    show("settle_us", settle / US if settle is not None else float("nan"))
+
+
+def col_supply(folder, vref):
+    time, (column, column_load, supply) = read_columns(folder / "col_supply.dat", 3)
+    for end, expected in ((SUPPLY_UP, SUPPLY_LOW), (SUPPLY_DOWN, SUPPLY_HIGH), (SUPPLY_END, SUPPLY_LOW)):
+        if abs(settled(time, supply, end) - expected) > 0.01:
+            raise MeasureError(f"the supply is not at {expected:g} V before {end / US:g} us")
+    check_column(time, column, column_load, COLUMN_IDLE, SUPPLY_UP, vref, "before the step")
+    show("peak_v", float(column.max()))
 
 
 def main(argv):
@@ -233,6 +330,14 @@ def main(argv):
             biasloss(folder)
         elif bench in ("loop_outer", "loop_inner"):
             loop(folder, bench)
+        elif bench == "col_disturb":
+            col_disturb(folder, vref)
+        elif bench == "col_powerup":
+            col_powerup(folder, vref)
+        elif bench == "col_release":
+            col_release(folder, vref)
+        elif bench == "col_supply":
+            col_supply(folder, vref)
         else:
             raise SystemExit(f"no bench {bench}")
     except MeasureError as error:

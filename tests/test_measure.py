@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure import MeasureError, margin, overshoot, read_columns, read_complex, return_ratio, settle_time, undershoot, value_at
+from measure import MeasureError, departure, margin, overshoot, read_columns, read_complex, return_ratio, settle_time, undershoot, value_at
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -149,3 +149,22 @@ def test_garbled_complex_fails(tmp_path, text):
     (tmp_path / "bad.dat").write_text(text)
     with pytest.raises(MeasureError):
         read_complex(tmp_path / "bad.dat", 1)
+
+
+# departure either way
+
+@pytest.mark.parametrize("heights", [(0.03, -0.07), (-0.07, 0.03), (0.07, -0.03), (-0.03, 0.07)])
+def test_departure_takes_the_larger_move_either_way(heights):
+    time = np.linspace(0, 1e-6, 1001)
+    signal = 1.5 + sum(height * np.exp(-((time - centre) / 20e-9) ** 2) for height, centre in zip(heights, (0.4e-6, 0.7e-6)))
+    assert departure(time, signal, 1.5, 0.2e-6, 0.9e-6) == pytest.approx(0.07, rel=1e-3)
+    # measured from the level given, not from the signal's own mean or start
+    assert departure(time, signal, 1.49, 0.2e-6, 0.9e-6) == pytest.approx(0.07 + (0.01 if max(heights) > 0.05 else -0.01), rel=1e-3)
+
+
+def test_departure_sees_only_its_window():
+    time = np.linspace(0, 1e-6, 1001)
+    signal = 1.5 + 0.05 * np.exp(-((time - 0.1e-6) / 20e-9) ** 2) + 0.002 * np.exp(-((time - 0.6e-6) / 20e-9) ** 2)
+    assert departure(time, signal, 1.5, 0.3e-6, 1e-6) == pytest.approx(0.002, rel=1e-3)
+    with pytest.raises(MeasureError):
+        departure(time, signal, 1.5, 0.3e-6, 1.2e-6)

@@ -73,12 +73,14 @@ def test_step_without_its_file_fails(tmp_path):
         post.step(tmp_path)
 
 
-def write_biasloss(folder, absent=0.3, peak=1.8, tau=2 * US):
+def write_biasloss(folder, absent=0.3, peak=1.8, tau=2 * US, column_peak=1.85):
+    """The output and the column pin, each with its own peak: the column's 2 us after the bias arrives."""
     time = np.arange(0, 80 * US + 1 * NS, 10 * NS)
     out = np.where(time < 40 * US, absent * np.minimum(time / (10 * US), 1), 0.0)
     arrived = time >= 40 * US
     out[arrived] = 1.7 + (peak - 1.7) * np.exp(-(time[arrived] - 40 * US) / tau)
-    np.savetxt(folder / "biasloss.dat", np.column_stack([time, out]))
+    column = 1.8 * np.minimum(time / (10 * US), 1) + (column_peak - 1.8) * np.exp(-((time - 42 * US) / (0.5 * US)) ** 2)
+    np.savetxt(folder / "biasloss.dat", np.column_stack([time, out, time, column]))
     return folder
 
 
@@ -101,13 +103,13 @@ def test_windows_may_end_on_the_last_time_point(tmp_path, capsys):
     # a run that ends a rounding error before the stop time
     time = np.concatenate([np.arange(0, 79.99 * US, 10 * NS), [post.BIAS_END - 1e-13]])
     out = np.where(time < 40 * US, 0.1, 1.7 + 0.1 * np.exp(-(time - 40 * US) / (2 * US)))
-    np.savetxt(tmp_path / "biasloss.dat", np.column_stack([time, out]), fmt="%.15e")
+    np.savetxt(tmp_path / "biasloss.dat", np.column_stack([time, out, time, np.full_like(time, 1.8)]), fmt="%.15e")
     post.biasloss(tmp_path)
     assert figures(capsys)["settle_us"] == pytest.approx(2 * math.log(20), abs=0.05)
 
 
 def test_biasloss_garbled_file_fails(tmp_path):
-    (tmp_path / "biasloss.dat").write_text("0 1.0\n1e-6 nan\n")
+    (tmp_path / "biasloss.dat").write_text("0 1.0 0 1.8\n1e-6 nan 1e-6 1.8\n")
     with pytest.raises(MeasureError):
         post.biasloss(tmp_path)
 
@@ -476,13 +478,21 @@ def test_code_walk_missing_short_or_garbled_file_fails(tmp_path, bench, write, e
 
 # latevref: the supply is up, the reference arrives at 30 us, the output follows from its floor
 
-def write_latevref(folder, level=1.7, floor=0.48, tau=0.5 * US, peak=0.0, arrival=30 * US, vref=1.2, end=60 * US):
+def write_latevref(folder, level=1.7, floor=0.48, tau=0.5 * US, peak=0.0, arrival=30 * US, vref=1.2, end=160 * US,
+                   column_level=1.8, column_tau=11 * US, column_peak=0.0, column_drop=0.001, column_ringing=0.0,
+                   late=0.0):
+    """The output and the column rail from their floors after the reference; late moves the output after 60 us."""
     time = np.arange(0, end + 1 * NS, 10 * NS)
     reference = vref * np.clip((time - arrival) / (1 * US), 0, 1)
     age = np.clip(time - arrival, 0, None)
     bump = peak * np.exp(-((age - 3 * US) / (0.2 * US)) ** 2)
     out = np.where(time < arrival, floor, level + (floor - level) * np.exp(-age / tau) + bump)
-    save(folder / "latevref.dat", [time, out, time, reference])
+    out += np.where(time > 61 * US, late, 0.0)
+    column_load = column_level - column_drop
+    column_load = np.where(time < arrival, 0.04, column_load + (0.04 - column_load) * np.exp(-age / column_tau))
+    column_load += column_peak * np.exp(-((age - 80 * US) / (1 * US)) ** 2)
+    column_load += column_ringing * np.cos(2 * np.pi * 1e6 * age)
+    save(folder / "latevref.dat", [time, out, time, reference, time, column_load + column_drop, time, column_load])
     return folder
 
 
@@ -515,6 +525,324 @@ def test_latevref_at_the_wrong_level_or_garbled_fails(tmp_path):
         post.latevref(write_latevref(tmp_path, level=1.0), 1.2, 7)
     with pytest.raises(MeasureError):
         post.latevref(tmp_path / "none", 1.2, 7)
-    (tmp_path / "latevref.dat").write_text("0 0 0 0\n1e-6 x 1e-6 0\n")
+    (tmp_path / "latevref.dat").write_text("0 0 0 0 0 0 0 0\n1e-6 x 1e-6 0 1e-6 0 1e-6 0\n")
     with pytest.raises(MeasureError):
         post.latevref(tmp_path, 1.2, 7)
+
+
+# column rail figures in the pixel rail's benches
+
+def test_biasloss_column_peak_is_the_column_pin(tmp_path, capsys):
+    post.biasloss(write_biasloss(tmp_path, peak=1.76, column_peak=1.91))
+    found = figures(capsys)
+    assert found["col_peak_v"] == pytest.approx(1.91, abs=1e-4)
+    assert found["peak_v"] == pytest.approx(1.76, abs=1e-6)
+
+
+def test_biasloss_without_the_column_fails(tmp_path):
+    time = np.arange(0, 80 * US + 1 * NS, 10 * NS)
+    np.savetxt(tmp_path / "biasloss.dat", np.column_stack([time, np.full_like(time, 1.7)]))
+    with pytest.raises(MeasureError):
+        post.biasloss(tmp_path)
+
+
+@pytest.mark.parametrize("level", [0.0, 1.7, 1.9])
+def test_biasloss_with_the_column_rail_down_or_off_level_fails(tmp_path, level):
+    time = np.arange(0, 80 * US + 1 * NS, 10 * NS)
+    out = np.where(time < 40 * US, 0.1, 1.7 + 0.1 * np.exp(-(time - 40 * US) / (2 * US)))
+    np.savetxt(tmp_path / "biasloss.dat", np.column_stack([time, out, time, np.full_like(time, level)]))
+    with pytest.raises(MeasureError, match="column rail"):
+        post.biasloss(tmp_path)
+
+
+def test_latevref_column_of_known_waveform(tmp_path, capsys):
+    post.latevref(write_latevref(tmp_path), 1.2, 7)
+    found = printed(capsys)
+    # 1.759 V from its floor to within 5 mV takes 11 us ln(351.8)
+    assert found["col_settle_us"] == pytest.approx([11 * math.log(1.759 / 0.005)], rel=0.01)
+    assert found["col_peak_v"] == pytest.approx([1.8], abs=1e-4)
+
+    # a bump of 120 mV 80 us after the reference is the pin's peak, and the load node settles after it; the rise
+    # is still about 1 mV short of the level there, so the bump leaves the band at 6 mV
+    post.latevref(write_latevref(tmp_path, column_peak=0.12), 1.2, 7)
+    found = printed(capsys)
+    assert found["col_peak_v"] == pytest.approx([1.92 - 1.759 * math.exp(-80 / 11)], abs=1e-4)
+    assert found["col_settle_us"] == pytest.approx([80 + math.sqrt(math.log(0.12 / 0.006))], abs=0.01)
+
+
+@pytest.mark.parametrize("taus", [(6 * US, 14 * US), (14 * US, 6 * US)])
+def test_latevref_column_settling_follows_its_waveform(tmp_path, capsys, taus):
+    found = []
+    for tau in taus:
+        post.latevref(write_latevref(tmp_path, column_tau=tau), 1.2, 7)
+        found += printed(capsys)["col_settle_us"]
+    assert found == pytest.approx([tau / US * math.log(1.759 / 0.005) for tau in taus], rel=0.01)
+
+
+def test_latevref_output_figures_end_at_60_us(tmp_path, capsys):
+    post.latevref(write_latevref(tmp_path), 1.2, 7)
+    before = printed(capsys)
+    post.latevref(write_latevref(tmp_path, late=0.05), 1.2, 7)
+    after = printed(capsys)
+    for name in ("absent_peak_v", "overshoot_mv", "settle_us"):
+        assert after[name] == before[name]
+
+
+@pytest.mark.parametrize("change, named", [
+    (dict(end=60 * US), "short of"),
+    (dict(column_drop=0.0), "column wiring"),
+    (dict(column_drop=0.02), "column wiring"),
+    (dict(column_level=1.7), "column rail sits"),
+])
+def test_latevref_column_short_run_unloaded_or_off_level_fails(tmp_path, change, named):
+    with pytest.raises(MeasureError, match=named):
+        post.latevref(write_latevref(tmp_path, **change), 1.2, 7)
+
+
+def test_latevref_column_that_never_settles_is_nan(tmp_path, capsys):
+    post.latevref(write_latevref(tmp_path, column_ringing=0.008), 1.2, 7)
+    assert math.isnan(printed(capsys)["col_settle_us"][0])
+
+
+# col_disturb: pixel step at 2 us, release at 6 us, codes 7 to 0 at 10 us, 0 to 7 at 30 us, 7 to 0 at 50 us
+
+DISTURB_EVENTS = [2 * US, 6 * US, 10 * US, 30 * US, 50 * US]
+
+
+def write_col_disturb(folder, moves=(0.0001, -0.0002, 0.0003, -0.0004, 0.0002), codes=(7, 0, 7, 0), drop=0.02,
+                      column_drop=0.02, column_level=1.8, early=0.0, vref=1.2, end=75 * US):
+    """The column load node moved by a bump of each signed height 0.3 us after each pixel event.
+
+    early puts a bump 1.5 us before the first event, which the figure must not see.
+    """
+    time = np.arange(0, end + 1 * NS, 10 * NS)
+    out = np.full_like(time, post.nominal(codes[0], vref))
+    for (change, _), old, new in zip(post.DISTURB_CODES, codes, codes[1:]):
+        after = time >= change
+        out[after] = post.nominal(new, vref) + (post.nominal(old, vref) - post.nominal(new, vref)) * np.exp(-(time[after] - change) / (200 * NS))
+    load = out - np.where((time > 2.02 * US) & (time < 6 * US), drop, 0.0)
+    column_load = np.full_like(time, column_level * vref / 1.2 - column_drop)
+    for event, move in zip(DISTURB_EVENTS, moves):
+        column_load += move * np.exp(-((time - event - 0.3 * US) / (0.1 * US)) ** 2)
+    column_load += early * np.exp(-((time - 0.5 * US) / (0.1 * US)) ** 2)
+    save(folder / "col_disturb.dat", [time, out, time, load, time, column_load + column_drop, time, column_load])
+    return folder
+
+
+@pytest.mark.parametrize("moves, peak", [
+    ((0.0001, -0.0002, 0.0003, -0.0004, 0.0002), 0.4),
+    ((-0.0004, 0.0003, -0.0002, 0.0001, 0.0002), 0.4),
+    ((0.0001, 0.0002, 0.0003, 0.0002, 0.0015), 1.5),
+    ((0.0015, 0.0002, 0.0003, 0.0002, 0.0001), 1.5),
+    ((0.0, -0.0012, 0.0, 0.0, 0.0), 1.2),
+])
+def test_col_disturb_takes_the_largest_move_either_way(tmp_path, capsys, moves, peak):
+    post.col_disturb(write_col_disturb(tmp_path, moves=moves), 1.2)
+    assert printed(capsys)["peak_mv"] == pytest.approx([peak], abs=0.01)
+
+
+def test_col_disturb_counts_from_the_level_before_the_first_event(tmp_path, capsys):
+    post.col_disturb(write_col_disturb(tmp_path, early=0.003), 1.2)
+    assert printed(capsys)["peak_mv"] == pytest.approx([0.4], abs=0.01)
+
+
+def test_col_disturb_judged_against_the_reference(tmp_path, capsys):
+    post.col_disturb(write_col_disturb(tmp_path, vref=1.218), 1.218)
+    assert printed(capsys)["peak_mv"] == pytest.approx([0.4], abs=0.01)
+    with pytest.raises(MeasureError, match="column rail sits"):
+        post.col_disturb(write_col_disturb(tmp_path, vref=1.218, column_level=1.8 * 1.2 / 1.218), 1.218)
+
+
+@pytest.mark.parametrize("change, named", [
+    (dict(drop=0.0), "before the release"),
+    (dict(drop=0.04), "before the release"),
+    (dict(codes=(7, 7, 7, 0)), "from code 7 to 0"),
+    (dict(codes=(7, 0, 3, 0)), "from code 0 to 7"),
+    (dict(codes=(7, 0, 7, 7)), "from code 7 to 0"),
+    (dict(column_drop=0.001), "column wiring"),
+    (dict(column_level=1.7), "column rail sits"),
+    (dict(end=60 * US), "outside the run"),
+])
+def test_col_disturb_without_its_events_fails(tmp_path, change, named):
+    with pytest.raises(MeasureError, match=named):
+        post.col_disturb(write_col_disturb(tmp_path, **change), 1.2)
+
+
+def test_col_disturb_missing_or_garbled_file_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        post.col_disturb(tmp_path, 1.2)
+    (tmp_path / "col_disturb.dat").write_text("0 1.7 0 1.7 0 1.8 0 1.78\n1e-6 1.7 1e-6 1.7 1e-6 x 1e-6 1.78\n")
+    with pytest.raises(MeasureError):
+        post.col_disturb(tmp_path, 1.2)
+
+
+# col_powerup: supply ramp from 0, the column rising after a delay, the run ending 150 us after the ramp
+
+def write_col_powerup(folder, ramp=10 * US, delay=12 * US, tau=5 * US, bumps=(), level=1.8, drop=0.001, supply=3.3,
+                      tail=150 * US):
+    """The column rising from 0 after a delay, with bumps (time after the delay, height) at both nodes."""
+    time = np.arange(0, ramp + tail + 1 * NS, 20 * NS)
+    vdd = supply * np.clip(time / ramp, 0, 1)
+    age = np.clip(time - delay, 0, None)
+    column_load = np.where(time < delay, 0.0, (level - drop) * (1 - np.exp(-age / tau)))
+    for when, height in bumps:
+        column_load += height * np.exp(-((time - delay - when) / (0.3 * US)) ** 2)
+    save(folder / "col_powerup.dat", [time, column_load + drop, time, column_load, time, vdd])
+    return folder
+
+
+def test_col_powerup_of_known_waveform(tmp_path, capsys):
+    post.col_powerup(write_col_powerup(tmp_path), 1.2)
+    found = printed(capsys)
+    # 1.799 V to within 5 mV takes tau ln(359.8) after the delay, 2 us after the ramp
+    assert found["settle_us"] == pytest.approx([2 + 5 * math.log(1.799 / 0.005)], rel=0.01)
+    assert found["peak_v"] == pytest.approx([1.8], abs=1e-4)
+
+
+@pytest.mark.parametrize("bumps", [((10 * US, 0.04), (60 * US, 0.09)), ((10 * US, 0.09), (60 * US, 0.04))])
+def test_col_powerup_peak_is_the_highest_either_way(tmp_path, capsys, bumps):
+    post.col_powerup(write_col_powerup(tmp_path, tau=1 * US, bumps=bumps), 1.2)
+    found = printed(capsys)
+    assert found["peak_v"] == pytest.approx([1.89], abs=1e-3)
+    # the bump at 60 us holds the load node out of the band until about 60.5 us after the delay
+    assert found["settle_us"] == pytest.approx([2 + 60 + 0.3 * math.sqrt(math.log(bumps[1][1] / 0.005))], abs=0.05)
+
+
+def test_col_powerup_settling_counts_from_the_end_of_the_ramp(tmp_path, capsys):
+    post.col_powerup(write_col_powerup(tmp_path, ramp=100 * US, delay=50 * US, tau=5 * US), 1.2)
+    assert printed(capsys)["settle_us"] == pytest.approx([0.0], abs=1e-9)
+    post.col_powerup(write_col_powerup(tmp_path, ramp=1 * US, delay=3 * US, tau=10 * US), 1.2)
+    assert printed(capsys)["settle_us"] == pytest.approx([2 + 10 * math.log(1.799 / 0.005)], rel=0.01)
+
+
+@pytest.mark.parametrize("change, named", [
+    (dict(supply=1.5), "supply"),
+    (dict(tail=100 * US), "short of"),
+    (dict(ramp=100 * US, tail=110 * US), "short of"),
+    (dict(level=1.7), "column rail sits"),
+    (dict(drop=0.0), "column wiring"),
+    (dict(drop=0.02), "column wiring"),
+])
+def test_col_powerup_without_its_conditions_fails(tmp_path, change, named):
+    with pytest.raises(MeasureError, match=named):
+        post.col_powerup(write_col_powerup(tmp_path, **change), 1.2)
+
+
+def test_col_powerup_missing_or_garbled_file_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        post.col_powerup(tmp_path, 1.2)
+    (tmp_path / "col_powerup.dat").write_text("0 0 0 0 0 0\n1e-6 0 1e-6 0 1e-6 one\n")
+    with pytest.raises(MeasureError):
+        post.col_powerup(tmp_path, 1.2)
+
+
+# col_release: 20 mA to 0 at 5 us, the run ending at 25 us
+
+def write_col_release(folder, overshoot=0.075, tau=100 * NS, spike=0.03, level=1.803, before=0.02, after=0.0,
+                      ringing=0.0, end=25 * US):
+    """The load node rising past its level at the release and decaying; the pin has a spike of its own on top."""
+    time = np.arange(0, end + 1 * NS, 2 * NS)
+    released = time >= post.COLUMN_RELEASE
+    age = time[released] - post.COLUMN_RELEASE
+    column_load = np.full_like(time, level - before)
+    column_load[released] = level - after + overshoot * np.exp(-age / tau) + ringing * np.cos(2 * np.pi * 1e6 * age)
+    column = column_load + np.where(released, after, before)
+    column[released] += spike * np.exp(-((age - 30 * NS) / (10 * NS)) ** 2)
+    save(folder / "col_release.dat", [time, column, time, column_load])
+    return folder
+
+
+def test_col_release_of_known_waveform(tmp_path, capsys):
+    post.col_release(write_col_release(tmp_path), 1.2)
+    found = printed(capsys)
+    assert found["overshoot_mv"] == pytest.approx([75], abs=0.1)
+    # 75 mV decaying to within 5 mV takes tau ln(15)
+    assert found["settle_us"] == pytest.approx([0.1 * math.log(15)], abs=0.005)
+    # the pin's peak holds the spike on top of the load node's decay 30 ns in
+    assert found["peak_v"] == pytest.approx([1.803 + 0.075 * math.exp(-0.3) + 0.03], abs=1e-3)
+
+
+@pytest.mark.parametrize("overshoots", [(0.03, 0.12), (0.12, 0.03)])
+def test_col_release_follows_its_waveform(tmp_path, capsys, overshoots):
+    found = []
+    for overshoot in overshoots:
+        post.col_release(write_col_release(tmp_path, overshoot=overshoot, tau=200 * NS, spike=0.0), 1.2)
+        found.append(printed(capsys))
+    assert [figure["overshoot_mv"][0] for figure in found] == pytest.approx([1e3 * value for value in overshoots], abs=0.1)
+    assert [figure["settle_us"][0] for figure in found] == pytest.approx([0.2 * math.log(value / 0.005) for value in overshoots], abs=0.01)
+    assert [figure["peak_v"][0] for figure in found] == pytest.approx([1.803 + value for value in overshoots], abs=1e-3)
+
+
+def test_col_release_that_never_settles_is_nan(tmp_path, capsys):
+    post.col_release(write_col_release(tmp_path, ringing=0.008), 1.2)
+    assert math.isnan(printed(capsys)["settle_us"][0])
+
+
+@pytest.mark.parametrize("change, named", [
+    (dict(before=0.0), "before the release"),
+    (dict(before=0.02, after=0.02), "after the release"),
+    (dict(level=1.75), "column rail sits"),
+    (dict(end=20 * US), "outside the run"),
+])
+def test_col_release_without_its_release_fails(tmp_path, change, named):
+    with pytest.raises(MeasureError, match=named):
+        post.col_release(write_col_release(tmp_path, **change), 1.2)
+
+
+def test_col_release_missing_or_garbled_file_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        post.col_release(tmp_path, 1.2)
+    (tmp_path / "col_release.dat").write_text("0 1.8 0 1.78\n1e-6 1.8\n")
+    with pytest.raises(MeasureError):
+        post.col_release(tmp_path, 1.2)
+
+
+# col_supply: 3.135 to 3.465 V at 5 us and back at 30 us, each in 1 us, the run ending at 55 us
+
+def write_col_supply(folder, low=3.135, high=3.465, bumps=(0.001, 0.003), level=1.803, drop=0.001, end=55 * US):
+    time = np.arange(0, end + 1 * NS, 10 * NS)
+    supply = low + (high - low) * (np.clip((time - 5 * US) / US, 0, 1) - np.clip((time - 30 * US) / US, 0, 1))
+    column_load = np.full_like(time, level - drop)
+    for start, bump in zip((5 * US, 30 * US), bumps):
+        column_load += bump * np.exp(-((time - start - 1.2 * US) / (0.3 * US)) ** 2)
+    save(folder / "col_supply.dat", [time, column_load + drop, time, column_load, time, supply])
+    return folder
+
+
+@pytest.mark.parametrize("bumps", [(0.001, 0.003), (0.003, 0.001), (-0.004, 0.002)])
+def test_col_supply_peak_is_the_highest_either_way(tmp_path, capsys, bumps):
+    post.col_supply(write_col_supply(tmp_path, bumps=bumps), 1.2)
+    assert printed(capsys)["peak_v"] == pytest.approx([1.803 + max(bumps)], abs=1e-5)
+
+
+@pytest.mark.parametrize("change, named", [
+    (dict(low=3.3, high=3.3), "supply"),
+    (dict(low=3.135, high=3.3), "supply"),
+    (dict(low=3.465, high=3.135), "supply"),
+    (dict(drop=0.0), "column wiring"),
+    (dict(level=1.85), "column rail sits"),
+    (dict(end=40 * US), "outside the run"),
+])
+def test_col_supply_without_its_step_fails(tmp_path, change, named):
+    with pytest.raises(MeasureError, match=named):
+        post.col_supply(write_col_supply(tmp_path, **change), 1.2)
+
+
+def test_col_supply_missing_or_garbled_file_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        post.col_supply(tmp_path, 1.2)
+    (tmp_path / "col_supply.dat").write_text("0 1.8 0 1.8 0 3.135\n1e-6 1.8 1e-6 1.8 1e-6 inf\n")
+    with pytest.raises(MeasureError):
+        post.col_supply(tmp_path, 1.2)
+
+
+@pytest.mark.parametrize("bench, write", [("col_disturb", write_col_disturb), ("col_powerup", write_col_powerup),
+                                          ("col_release", write_col_release), ("col_supply", write_col_supply)])
+def test_column_benches_run_under_signoff(tmp_path, monkeypatch, capsys, bench, write):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VREF", "1.2")
+    with pytest.raises(SystemExit, match=f"Error: .*{bench}.dat"):
+        post.main(["post.py", bench])
+    write(tmp_path)
+    post.main(["post.py", bench])
+    assert all(not math.isnan(value) for values in printed(capsys).values() for value in values)
