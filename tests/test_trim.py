@@ -2,7 +2,8 @@ import pytest
 
 import math
 
-from trim import TRIM_STEP, LevelError, bits, nominal, parse_level, trim_code
+import trim
+from trim import TRIM_STEP, LevelError, bits, nominal, parse_column, parse_level, trim_code
 
 
 def test_parse_level_reads_the_pin():
@@ -97,3 +98,84 @@ def test_a_bench_outside_signoff_stops(monkeypatch):
     monkeypatch.delenv("SIGNOFF_VREF")
     with pytest.raises(SystemExit):
         corner("trim")
+
+
+# column rail
+
+def test_parse_column_reads_the_column_pin():
+    lines = ["ngspice 7 -> print v(col)", "v(col) = 1.802500e+00", "ngspice 8 -> print v(colload)", "v(colload) = 1.782500e+00"]
+    assert parse_column(lines, 0.02) == pytest.approx(1.8025)
+    assert parse_column(["v(colload) = 1.7990", "v(col) = 1.8000"], 0.001) == pytest.approx(1.8)
+
+
+def test_each_parse_keeps_to_its_own_pin():
+    lines = ["v(out) = 1.5", "v(load) = 1.48", "v(col) = 1.8", "v(colload) = 1.799"]
+    assert parse_level(lines, 0.01) == pytest.approx(1.5)
+    assert parse_column(lines, 0.001) == pytest.approx(1.8)
+    with pytest.raises(LevelError):
+        parse_column(["v(out) = 1.8", "v(load) = 1.799"], 0.001)
+
+
+@pytest.mark.parametrize("lines, load", [
+    (["v(col) = 1.8", "v(colload) = 1.8"], 0.02),
+    (["v(col) = 1.8", "v(colload) = 1.799"], 0.02),
+    (["v(col) = 1.8", "v(colload) = 1.78"], 0.001),
+    (["v(col) = 1.8", "v(colload) = 1.82"], 0.02),
+])
+def test_parse_column_catches_a_load_that_was_not_applied(lines, load):
+    with pytest.raises(LevelError, match="not applied"):
+        parse_column(lines, load)
+
+
+@pytest.mark.parametrize("lines", [
+    [],
+    ["v(col) = 1.8"],
+    ["v(col) = 1.8", "v(col) = 1.8", "v(colload) = 1.799"],
+    ["v(col) = x", "v(colload) = 1.799"],
+    ["v(col) = -1.8", "v(colload) = -1.801"],
+    ["Error: no such vector v(colload)"],
+    ["Warning: singular matrix", "v(col) = 1.8", "v(colload) = 1.799"],
+])
+def test_parse_column_refuses_garbled_answers(lines):
+    with pytest.raises(LevelError):
+        parse_column(lines, 0.001)
+
+
+class Die:
+    """A die on target whose column rail sits offset from 1.8 V and moves by slope V/A with its load."""
+
+    def __init__(self, offset, slope):
+        self.offset, self.slope, self.columns = offset, slope, []
+
+    def level(self, code, trim_code, load, temp, vdd):
+        return (1.0 + 0.1 * code) * (1 + TRIM_STEP) ** (trim_code - 8)
+
+    def column(self, code, trim_code, load, temp, vdd):
+        self.columns.append((trim_code, load, temp, vdd))
+        return (1.8 + self.offset + self.slope * load) * (1 + TRIM_STEP) ** (trim_code - 8) * (1 + 0.001 * (temp - 27))
+
+
+def run_figures(die, capsys, vdd=3.465, temp=85.0):
+    trim.run(die, vdd, temp)
+    found = {}
+    for line in capsys.readouterr().out.splitlines():
+        name, _, value = line.partition(" = ")
+        found.setdefault(name, []).append(float(value))
+    return found
+
+
+@pytest.mark.parametrize("offset, slope, worst", [(0.001, -0.25, 4.0), (-0.004, 0.2, 3.8)])
+def test_column_error_is_the_worse_of_its_two_loads(capsys, offset, slope, worst):
+    found = run_figures(Die(offset, slope), capsys, vdd=3.3, temp=27.0)
+    assert found["col_level_1ma_v"] == pytest.approx([1.8 + offset + slope * 0.001])
+    assert found["col_level_20ma_v"] == pytest.approx([1.8 + offset + slope * 0.02])
+    assert found["col_error_mv"] == pytest.approx([worst])
+
+
+def test_column_before_trim_is_read_at_the_test_floor_and_after_at_the_corner(capsys):
+    die = Die(0.002, 0.0)
+    found = run_figures(die, capsys)
+    assert die.columns == [(8, 0.001, 27.0, 3.3), (8, 0.001, 85.0, 3.465), (8, 0.02, 85.0, 3.465)]
+    assert found["col_pretrim_mv"] == pytest.approx([2.0])
+    # 58 C above the test floor moves this die's column by 0.1% a degree
+    assert found["col_error_mv"] == pytest.approx([1e3 * (1.802 * 1.058 - 1.8)])

@@ -8,8 +8,9 @@ from report import ReportError, collect, read_log, report, sample, spread
 CASE = Path(__file__).parent / "cases" / "trim" / "command.log"
 
 
-def write_part(folder, name, pretrim, trim, shift_mv=0.0, code7_mv=0.0, unclamped=None):
-    """A part from the committed case, its levels moved by shift_mv and code 7 by code7_mv more."""
+def write_part(folder, name, pretrim, trim, shift_mv=0.0, code7_mv=0.0, unclamped=None, column=(-24.05, 0.2)):
+    """A part from the committed case, its levels moved by shift_mv and code 7 by code7_mv more, and its column
+    rail's error before trim and at 1 mA after it."""
     lines = []
     for line in CASE.read_text().splitlines():
         name_, value = line.split(" = ")
@@ -21,6 +22,10 @@ def write_part(folder, name, pretrim, trim, shift_mv=0.0, code7_mv=0.0, unclampe
             value = f"{trim}"
         elif name_.startswith("level_code"):
             value = f"{float(value) - 1e-4 + 1e-3 * shift_mv + (1e-3 * code7_mv if 'code7' in name_ else 0):.7f}"
+        elif name_ == "col_pretrim_mv":
+            value = f"{column[0]}"
+        elif name_ == "col_level_1ma_v":
+            value = f"{1.8 + 1e-3 * column[1]:.7f}"
         lines.append(f"{name_} = {value}")
     run = folder / name
     run.mkdir()
@@ -39,6 +44,8 @@ def test_the_case_reads_as_one_part():
     assert part["trim_code"] == 12
     assert part["posttrim_mv"] == pytest.approx(0.1)
     assert part["worst_mv"] == pytest.approx(0.1)
+    assert part["col_pretrim_mv"] == pytest.approx(-24.05)
+    assert part["col_posttrim_mv"] == pytest.approx(0.2)
 
 
 def test_spread_is_mean_and_three_sample_sigma():
@@ -67,6 +74,19 @@ def test_before_and_after_are_not_swapped(tmp_path):
     assert line.startswith("| tt | 1.218 | 2 | +26.00 +- 8.49 | +0.00 +- 4.24 |")
 
 
+def test_the_column_rail_is_reported_beside_the_pixel_rail(tmp_path):
+    for first, second in (((-20.0, 1.0), (-30.0, -3.0)), ((-30.0, -3.0), (-20.0, 1.0))):
+        folder = tmp_path / f"{first[0]}"
+        folder.mkdir()
+        write_part(folder, "tt_vref_1.182_sample_1", -10, 11, column=first)
+        write_part(folder, "tt_vref_1.182_sample_2", -14, 12, column=second)
+        write_group(folder, "1.218")
+        line = [line for line in report(collect(folder, 2)).splitlines() if line.startswith("| tt | 1.182 |")][0]
+        # pixel before and after, its worst, then the column before and after, mean and 3 sigma
+        assert line.startswith("| tt | 1.182 | 2 | -12.00 +- 8.49 | +0.00 +- 0.00 |")
+        assert line.endswith("| -25.00 +- 21.21 | -1.00 +- 8.49 | 11: 1, 12: 1 |")
+
+
 def test_a_missing_sample_fails(tmp_path):
     write_part(tmp_path, "tt_vref_1.182_sample_1", -10, 11)
     write_part(tmp_path, "tt_vref_1.182_sample_3", -10, 11)
@@ -91,6 +111,10 @@ def test_no_runs_fails(tmp_path):
     lambda text: text + "Error: op simulation(s) aborted\n",
     lambda text: text.replace("= 1.6001", "= one"),
     lambda text: "",
+    lambda text: text.replace("col_pretrim_mv = -24.05\n", ""),
+    lambda text: text.replace("col_level_1ma_v = 1.8002\n", ""),
+    lambda text: text + "col_level_1ma_v = 1.8002\n",
+    lambda text: text.replace("col_pretrim_mv = -24.05", "col_pretrim_mv = inf"),
 ])
 def test_a_garbled_log_fails(tmp_path, change):
     path = tmp_path / "command.log"
@@ -203,13 +227,16 @@ def test_a_garbled_unclamped_code_fails(tmp_path, change):
 
 
 class Part:
-    """A die whose level is off by error, stepped by the trim as trim.py assumes."""
+    """A die whose level is off by error, stepped by the trim as trim.py assumes, its column rail with it."""
 
     def __init__(self, error):
         self.error = error
 
     def level(self, code, trim_code, load, temp, vdd):
         return (1.0 + 0.1 * code) * (1 + self.error) * (1 + trim.TRIM_STEP) ** (trim_code - trim.CENTRE)
+
+    def column(self, code, trim_code, load, temp, vdd):
+        return 1.8 * (1 + self.error) * (1 + trim.TRIM_STEP) ** (trim_code - trim.CENTRE)
 
 
 # 5% low needs 15.3 steps up, 4% high 11.7 steps down, 1.2% low 3.6 steps up
@@ -220,3 +247,4 @@ def test_the_trim_bench_prints_the_unclamped_code(tmp_path, capsys, error, code,
     path.write_text(capsys.readouterr().out)
     part = sample(read_log(path), "printed")
     assert (part["trim_code"], part["unclamped"]) == (code, unclamped)
+    assert part["col_pretrim_mv"] == pytest.approx(1.8e3 * error)

@@ -19,6 +19,7 @@ from measure import MeasureError, read_figures  # noqa: E402
 RUN = re.compile(r"^(?P<corner>\w+?)_vref_(?P<vref>\d+(?:\.\d+)?)_sample_(?P<sample>[1-9]\d*)$")
 CORNER_RUN = re.compile(r"^\w+?_vref_\d+(?:\.\d+)?$")
 CODES, LEVEL_CODE, LEVEL = range(8), 5, 1.5
+COLUMN_LEVEL = 1.8
 MISMATCH_CORNER, REFERENCES = "tt", (1.182, 1.218)
 
 
@@ -35,7 +36,8 @@ def read_log(path):
 
 
 def sample(figures, where):
-    """Pre-trim error, trim code, post-trim error at the 1.5 V code and worst post-trim error of one part."""
+    """Pre-trim error, trim code, post-trim error at the 1.5 V code and worst post-trim error of one part, and the
+    column rail's error at 1 mA before and after trim."""
     def one(name):
         if len(figures.get(name, [])) != 1:
             raise ReportError(f"{where}: expected one {name}, found {len(figures.get(name, []))}")
@@ -56,7 +58,8 @@ def sample(figures, where):
         unclamped = int(unclamped)
     return {"pretrim_mv": one("pretrim_mv"), "trim_code": int(code), "unclamped": unclamped,
             "posttrim_mv": 1e3 * (levels[(LEVEL_CODE, 0)] - LEVEL),
-            "worst_mv": max(errors, key=abs)}
+            "worst_mv": max(errors, key=abs),
+            "col_pretrim_mv": one("col_pretrim_mv"), "col_posttrim_mv": 1e3 * (one("col_level_1ma_v") - COLUMN_LEVEL)}
 
 
 def clamped(part):
@@ -105,15 +108,19 @@ def spread(values):
 
 def report(groups):
     lines = ["| corner | vref (V) | samples | before trim, mean +- 3 sigma (mV) | after trim at 1.5 V, mean +- 3 sigma (mV) "
-             "| after trim, worst over codes and loads (mV) | trim codes |",
-             "|---|---|---|---|---|---|---|"]
+             "| after trim, worst over codes and loads (mV) | column before trim, mean +- 3 sigma (mV) "
+             "| column after trim at 1 mA, mean +- 3 sigma (mV) | trim codes |",
+             "|---|---|---|---|---|---|---|---|---|"]
     for (corner, vref), parts in sorted(groups.items()):
         before, after = spread([part["pretrim_mv"] for part in parts]), spread([part["posttrim_mv"] for part in parts])
+        column_before = spread([part["col_pretrim_mv"] for part in parts])
+        column_after = spread([part["col_posttrim_mv"] for part in parts])
         worst = max((part["worst_mv"] for part in parts), key=abs)
         codes = Counter(part["trim_code"] for part in parts)
         histogram = ", ".join(f"{code}: {codes[code]}" for code in sorted(codes))
         lines.append(f"| {corner} | {vref:.3f} | {len(parts)} | {before[0]:+.2f} +- {before[1]:.2f} "
-                     f"| {after[0]:+.2f} +- {after[1]:.2f} | {worst:+.2f} | {histogram} |")
+                     f"| {after[0]:+.2f} +- {after[1]:.2f} | {worst:+.2f} | {column_before[0]:+.2f} +- {column_before[1]:.2f} "
+                     f"| {column_after[0]:+.2f} +- {column_after[1]:.2f} | {histogram} |")
 
     # parts at the end of the trim range
     held = [part for _, parts in sorted(groups.items()) for part in parts if clamped(part)]

@@ -24,8 +24,13 @@ CENTRE = 8
 TRIM_STEP = 0.00335
 
 LOADS = (0.0, 0.01)
-VALUE = re.compile(r"^v\((out|load)\)\s*=\s*(\S+)\s*$")
+VALUE = re.compile(r"^v\((\w+)\)\s*=\s*(\S+)\s*$")
 WIRING = 2.0
+
+# column rail, read at its pin at 1 mA (the fixture's) and 20 mA
+COLUMN_LEVEL = 1.8
+COLUMN_IDLE, COLUMN_LOADS = 0.001, (0.001, 0.02)
+COLUMN_WIRING = 1.0
 
 
 class LevelError(RuntimeError):
@@ -52,28 +57,38 @@ def trim_code(measured, target=TRIM_LEVEL, step=TRIM_STEP, centre=CENTRE):
     return min(15, max(0, unclamped_code(measured, target, step, centre)))
 
 
-def parse_level(lines, load):
-    """The pin voltage that 'print v(out)' gave, checked against the load node, or LevelError."""
+def parse_pin(lines, load, pin, node, wiring):
+    """The pin voltage that 'print v(PIN)' gave, checked against its load node behind the wiring, or LevelError."""
     try:
         check(lines)
     except SimulationError as error:
         raise LevelError(str(error)) from None
     found = {}
     for match in filter(None, map(VALUE.match, lines)):
+        if match[1] not in (pin, node):
+            continue
         if match[1] in found:
             raise LevelError(f"v({match[1]}) was printed twice")
         try:
             found[match[1]] = float(match[2])
         except ValueError:
             raise LevelError(f"v({match[1]}) is not a number: {match[2]}") from None
-    if set(found) != {"out", "load"}:
-        raise LevelError(f"expected v(out) and v(load): {' | '.join(lines)[-300:]}")
-    if not 0 < found["out"] < 5:
-        raise LevelError(f"v(out) = {found['out']} is no level")
-    drop = found["out"] - found["load"]
-    if abs(drop - WIRING * load) > 1e-4:
+    if set(found) != {pin, node}:
+        raise LevelError(f"expected v({pin}) and v({node}): {' | '.join(lines)[-300:]}")
+    if not 0 < found[pin] < 5:
+        raise LevelError(f"v({pin}) = {found[pin]} is no level")
+    drop = found[pin] - found[node]
+    if abs(drop - wiring * load) > 1e-4:
         raise LevelError(f"the wiring drops {1e3 * drop:.3g} mV, so the load of {1e3 * load:g} mA was not applied")
-    return found["out"]
+    return found[pin]
+
+
+def parse_level(lines, load):
+    return parse_pin(lines, load, "out", "load", WIRING)
+
+
+def parse_column(lines, load):
+    return parse_pin(lines, load, "col", "colload", COLUMN_WIRING)
 
 
 class Driver:
@@ -82,8 +97,9 @@ class Driver:
     def __init__(self, simulator):
         self.simulator = simulator
 
-    def set(self, code, trim, load, temp, vdd):
-        commands = [f"option temp={temp:g}", f"alter vsupply dc={vdd:g}", f"alter iload dc={load:g}"]
+    def set(self, code, trim, load, temp, vdd, column=COLUMN_IDLE):
+        commands = [f"option temp={temp:g}", f"alter vsupply dc={vdd:g}", f"alter iload dc={load:g}",
+                    f"alter icolumn dc={column:g}"]
         commands += [f"alter vcode{bit} dc={vdd * level:g}" for bit, level in enumerate(bits(code, 3))]
         commands += [f"alter vtrim{bit} dc={vdd * level:g}" for bit, level in enumerate(bits(trim, 4))]
         for command in commands:
@@ -95,6 +111,10 @@ class Driver:
     def level(self, code, trim, load, temp, vdd):
         self.set(code, trim, load, temp, vdd)
         return parse_level(self.simulator.ask("op\nprint v(out)\nprint v(load)"), load)
+
+    def column(self, code, trim, column, temp, vdd):
+        self.set(code, trim, 0.0, temp, vdd, column)
+        return parse_column(self.simulator.ask("op\nprint v(col)\nprint v(colload)"), column)
 
 
 def write_deck(folder, header, netlist, name="level"):
@@ -127,6 +147,16 @@ def run(driver, vdd, temp):
             level = driver.level(code, trim, load, temp, vdd)
             show(f"level_code{code}_{int(load * 1e3)}ma_v", level)
             show("error_mv", 1e3 * abs(level - nominal(code)))
+
+    # column rail, before trim at the test floor and after it at the corner
+    column = driver.column(TRIM_CODE, CENTRE, COLUMN_IDLE, TRIM_TEMP, TRIM_VDD)
+    show("col_pretrim_mv", 1e3 * (column - COLUMN_LEVEL))
+    errors = []
+    for load in COLUMN_LOADS:
+        column = driver.column(TRIM_CODE, trim, load, temp, vdd)
+        show(f"col_level_{round(load * 1e3)}ma_v", column)
+        errors.append(abs(column - COLUMN_LEVEL))
+    show("col_error_mv", 1e3 * max(errors))
 
     # the die must not change within the run
     again = driver.level(TRIM_CODE, CENTRE, 0.0, TRIM_TEMP, TRIM_VDD)
