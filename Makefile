@@ -72,7 +72,7 @@ levels: setup netlists layout
 CROSSINGS := ss_cold_typ_rc,ff_hot_low_vdd,ss_low_rc,ff_high_rc
 crossings: setup netlists layout
 	@mkdir -p build
-	@status=0; signoff sim benches/crossings.toml function step codestep fullscale powerup latevref unpowered biasloss loop_outer loop_inner iq --corner $(CROSSINGS) --out build/crossings > build/crossings.log 2>&1 || status=$$?; \
+	@status=0; signoff sim benches/crossings.toml function step codestep fullscale powerup latevref unpowered biasloss loop_outer loop_inner iq col_step col_loop_outer col_loop_inner col_release col_powerup col_disturb --corner $(CROSSINGS) --out build/crossings > build/crossings.log 2>&1 || status=$$?; \
 	cat build/crossings.log; exit $$status
 
 # the model's sweeps over every trim code, code and temperature, outside CI;

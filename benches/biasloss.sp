@@ -3,7 +3,7 @@ TerraceRail bias loss: supply up with no bias current, then the 10 uA arrives la
 .include ../spice/terracerail.spice
 .include fixture.inc
 .include pins.inc
-.param vdd=3.3 vref=1.2 code=7 trim=8
+.param vdd=3.3 vref=1.2 code=7 trim=8 icol=0 rcol=1.8k
 
 * supply ramp, bias absent until 40 us, then a 2 us edge
 vsupply vdd 0 pwl(0 0 10u {vdd})

@@ -3,7 +3,7 @@ TerraceRail function: power-up, code walk and row-reset pulses
 .include ../spice/terracerail.spice
 .include fixture.inc
 .include bias.inc
-.param vdd=3.3 vref=1.2
+.param vdd=3.3 vref=1.2 icol=0 rcol=1.8k
 
 * supply ramp, then a code every 12.5 us from 25 us with a 1 us row-reset pulse 6 us into each
 vsupply vdd 0 pwl(0 0 10u {vdd})

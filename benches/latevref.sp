@@ -3,7 +3,7 @@ TerraceRail with the reference late: supply ramp from 0 in 10 us with static cod
 .include ../spice/terracerail.spice
 .include bias.inc
 .include pins.inc
-.param vdd=3.3 vref=1.2 code=7 trim=8 icol=1m
+.param vdd=3.3 vref=1.2 code=7 trim=8
 
 * the fixture's reference, held at 0 V until 30 us
 * its corner at 60 us puts a time point on the end of the output's window, so the output's figures do not move
@@ -15,10 +15,10 @@ cload load 0 1n
 vsupply vdd 0 pwl(0 0 10u {vdd})
 iload load 0 0
 
-* the fixture's column load
+* the fixture's column load, 1 mA at the level, drawn in proportion to the rail as it comes up
 rcolwiring col colload 1
 ccolload colload 0 2n
-icolumn colload 0 {icol}
+rcolumn colload 0 1.8k
 
 xdut vdd 0 vref ibias code0 code1 code2 trim0 trim1 trim2 trim3 out col terracerail
 

@@ -410,9 +410,11 @@ The column rail is a second super source follower, ``col_array`` (twenty
 ``col_slice`` cells, the mirror references, the class-AB sink bias and a
 release pull-up) with its network ``col_network``, closed by ``col_amp``
 through ``col_divider`` (17/27) onto the string's fixed tap 17 behind
-``col_filter``. The figures in this section come from scratch decks of the
-column rail alone, with the cells' netlists, ideal 10 uA bias currents and
-tap 17 from an ideal source behind 22 kohm, unless a bench is named.
+``col_filter``. Unless a bench is named, the figures in this section come
+from scratch decks of the column rail alone, with the cells' netlists, ideal
+10 uA bias currents and tap 17 from an ideal source behind 22 kohm. Figures
+named by a bench come from ``signoff sim`` on the whole macro (schematic,
+with the pixel rail's extracted array).
 
 Loop-open supply rejection
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -421,17 +423,16 @@ Before the slices were sized, a first column stage (20 mm of pass device,
 about 110 uA of follower bias at L=2 um, follower gates held at AC) rejected
 the supply by 46.8 dB at 100 kHz and 20 mA at tt and 39.3 dB at ss_cold, so
 the stage alone meets the 30 dB that the 40 dB row needs with the loop's
-15 to 20 dB. With the final sizes the scratch deck gives 51.6 dB at tt,
-51.2 dB at ff_hot and 40.9 dB at ss_cold. The path that limits it is the
-follower's output conductance. Its drain is the shunt node, which follows
-the supply so that the pass device's gate-source voltage stays put, and at
-ss_cold the follower has only 0.15 V of drain-source voltage, so its gm/gds
-falls from 873 at tt to 109 (40.7 dB), which is the figure. Holding the
-follower bias gate to vdd with 1 uF changed nothing (51.56 dB), and taking
-Cz's bottom plate to vss instead of vdd lost 9.3 dB. The follower is
-therefore drawn at L=2 um, which also keeps the native device's threshold
-shift small. ``col_psrr_open`` prints the stage's figure with the macro in
-place.
+help. The path that limits it is the follower's output conductance. Its
+drain is the shunt node, which follows the supply so that the pass device's
+gate-source voltage stays put, and at ss_cold the follower has only 0.15 V of
+drain-source voltage, so its gm/gds falls from 873 at tt to 109 (40.7 dB),
+which is the figure. Holding the follower bias gate to vdd with 1 uF changed
+nothing (51.56 against 51.56 dB), and moving Cz's bottom plate from vdd to
+vss lost 9.3 dB. The follower is therefore drawn at L=2 um. The final design
+returns Cz to the output instead (see below), which costs about 10 dB of the
+stage's own rejection: ``col_psrr_open`` gives 40.8 dB at tt, and the closed
+rail meets its 40 dB row through the loop.
 
 The column amplifier
 ~~~~~~~~~~~~~~~~~~~~
@@ -440,51 +441,129 @@ The column amplifier
 ``error_amp`` in the column loop the outer loop crossed over at 2.9 MHz with
 no load and kept 18.3 degrees at tt and 7.1 degrees at ff_hot, because the
 2 nF load puts the no-load follower pole near 0.4 MHz. ``col_amp`` keeps the
-input stage, the cascode mirror and the soft-start input, has four times the
-input pair's area (16 devices of 20 by 4 um a side) for the offset that the
-column level inherits no trim for, a 60 uA second stage within the 150 uA
-budget, and a 19 pF Miller capacitor for a crossover near 0.75 MHz. Its
-nulling resistor was first sized at 20 kohm, near 1/gm of the pixel
-amplifier's second stage; against the smaller second stage it put a
-left-half-plane zero near 460 kHz, and the outer loop crossed again at 4 to
-8 MHz with -47 to 38 degrees. At 2.5 kohm the outer loop crosses at 0.72 to
-1.0 MHz with 78 to 93 degrees at 0 and 20 mA at the three corners.
+input stage, the cascode mirror and the soft-start input. It has a 60 uA
+second stage within the 150 uA budget and a 38 pF Miller capacitor, for a
+crossover near 0.37 MHz, under the no-load follower pole at every corner.
+Its input pair is twice the pixel amplifier's area and its mirror four times,
+for the offset that the column level carries with no trim of its own.
+
+Three sizes were changed on the way:
+
+- The nulling resistor was first 20 kohm, near 1/gm of the pixel
+  amplifier's second stage. Against the smaller second stage it put a
+  left-half-plane zero near 460 kHz, and the outer loop crossed again at 4
+  to 8 MHz with -47 to 38 degrees. It is 2.5 kohm.
+- A 19 pF Miller capacitor (0.75 MHz) met the outer margin only while the
+  pass devices idled at 60 uA or more. The outer loop with no load leans on
+  the shunt loop's help with the follower pole, which fades with the idle
+  pass current; at 43 uA it kept 6.6 degrees at tt. At 0.37 MHz it keeps 84
+  to 95 degrees at idle currents of 21 to 57 uA, and the supply rejection
+  still has about 10 dB of margin.
+- The plan's input pair of four times the pixel amplifier's area (16 devices
+  of 20 by 4 um a side) coupled the tail's start-up rise, some 2 V, into the
+  filtered reference through about 4 pF of gate. When the bias arrived late
+  (``biasloss``, code 7, tt) the column reference jumped 85 mV, the column
+  rail rose to 1.926 V, and the kick drained back through the filter into
+  tap 17, which is the pixel rail's tap at code 7: the pixel rail's peak
+  became 1.7120 V against its 1.71 V row. Tying the pair's well to vdd
+  removed the kick (1.7040 V) but coupled the supply into the first stage's
+  drains through their junctions, and the column rail's rejection fell from
+  53.7 to 33.3 dB. The pair is now twice the pixel amplifier's area with its
+  well at its source, which halves the kick (1.7072 V, column rail
+  1.862 V), and the mirror is four times the area at the same W/L, since it
+  carries much of the offset. An 8-sample run of the trim bench at tt
+  (``level``, 1.200 V) gave a column level of 1.7954 to 1.8063 V after trim,
+  about 3.6 mV sigma with what it inherits from the pixel rail's trim; the
+  sign-off's 40-sample runs give the figure of record.
+
+The filter
+~~~~~~~~~~
+
+``col_filter`` is eleven string units (275 kohm) and 40 pF, a corner near
+14.5 kHz at nominal passives. With all 40 pF to vss, the filter drew its
+45 pC of charge from tap 17 whenever the reference came up, some 4 uA
+against the string's 2.8 uA. When the reference arrived 20 us after the
+supply (``latevref``, code 7) the pixel rail's output was still 11 mV low
+40 us later and ``latevref_settle`` read 25 us against its 20 us row, and at
+power-up (``powerup``, ss_cold, code 7, 1 us ramp) the pixel rail's settling
+went from 5.2 to 12.4 us. Now 38 pF of the 40 pF go to the reference pin and
+2.1 pF to vss, the split in which tap 17 divides the pin at trim code 8
+(0.948). A reference step then moves the filtered node with the tap, and
+only the difference that the trim code and the source make, a few percent,
+flows through the string. ``latevref`` at tt and code 7 settles in 2.1 us
+again, and the column rail in 17.5 us after the reference arrives (71 us
+before). The reference pin's noise reaches the filtered node through the
+same split, but the reference source is quiet against the string: the
+column rail's noise stayed at 37 uV.
 
 First run on the first slice: the 20 mA release
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The first run on the first column stage was the release from 20 mA to 0 at
 ff_hot: 238 mV of overshoot and 2.036 V at the pin with Rz at 1 kohm, Cz at
-100 pF and 106 uA of follower bias, confirming the review's estimate. The
-charge that holds the pass devices on is that of their 13 pF of gate and of
-the Cz branch through Rz, lifted by the follower bias alone. Rz at 3 kohm
-and 155 uA of bias gave 118 mV, and a pull-up on the shunt node coupled from
-the output, idling at 10 uA, took 15 mV more off (130 to 115 mV at ff_hot).
-Wider class-AB sinks did not help, because their gates load ``ab`` and it
-rises with the shunt node, no faster.
+100 pF from the shunt node to vdd and 106 uA of follower bias, confirming
+the review's estimate. The charge that holds the pass devices on is that of
+their 13 pF of gate and of the Cz branch through Rz, lifted by the follower
+bias alone. Rz at 3 kohm and 155 uA of bias gave 118 mV, and a pull-up on the
+shunt node coupled from the output, idling at 10 uA, took 15 mV more off (130
+to 115 mV at ff_hot). Wider class-AB sinks did not help, because their gates
+load ``ab`` and it rises with the shunt node, no faster.
 
-Shunt-loop margin at 20 mA
-~~~~~~~~~~~~~~~~~~~~~~~~~~
+Shunt-loop margin at 20 mA and the network to the output
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 With Rz at 1 to 3 kohm the shunt loop kept only 7 to 33 degrees at 20 mA.
 At 0.25 S of pass transconductance the loop crosses near 20 MHz, where the
 2 nF load is still capacitive (its 1 ohm zero is at 80 MHz) and Rz, in
 parallel with 13 pF of pass gate, is no longer the shunt node's impedance.
-The margin needs Rz near sqrt(CL / (gmp gmf Cgg)), about 400 ohm, but a
-small Rz lets the Cz branch take most of the pull-up current at a release
-(180 mV at ff_hot with 500 ohm and 100 pF). Two cures were tried and
-dropped: a capacitor from the output to the shunt node (27 to 110 pF) raised
-the 20 mA margin to 77 to 99 degrees, but it added to the charge on the
-shunt node, so the release did not improve, and the outer loop with no load
-fell to -23 to 8 degrees; a second damping branch beside a 3 kohm Rz and
-100 pF gave the same margins at a worse release. The design takes Rz at
-400 ohm with Cz cut to 45 pF, whose zero near 9 MHz is well below the
-20 mA crossover. With no load the shunt loop crosses at 14 to 71 kHz with
-over 100 degrees, so Cz need not sit below it; the outer loop there keeps
-78 to 85 degrees. The follower bias went to 180 uA (9 uA a slice) for the
-release. The scratch deck gives 47 to 49 degrees at 20 mA, 121 to 141 mV of
-release overshoot (1.92 V at the pin at ff_hot) and 5.3 to 7.6 mV on the
-2 mA step.
+The margin needs Rz near sqrt(CL / (gmp gmf Cgg)), about 400 ohm, but with
+Cz to vdd a small Rz lets the Cz branch take most of the pull-up current at a
+release (180 mV at ff_hot with 500 ohm and 100 pF). Two cures were tried and
+dropped. A capacitor from the output to the shunt node (27 to 110 pF), kept
+beside Cz to vdd, raised the 20 mA margin to 77 to 99 degrees, but it added
+to the charge on the shunt node, so the release did not improve, and the
+outer loop with no load fell to -23 to 8 degrees. A second damping branch
+beside a 3 kohm Rz gave the same margins at a worse release.
+
+The design takes Rz at 400 ohm and Cz at 45 pF, and returns Cz to the output
+instead of vdd. At 20 MHz the output is as quiet as vdd, so the shunt loop
+sees the same network, but at a release the output's rise now lifts the
+shunt node through Cz instead of Cz holding it back. On the scratch deck the
+release went from 148 to 105 mV at tt and from 172 to 120 mV at ff_hot, the
+20 mA margin from 43 to 45 degrees to 63 to 74 degrees, and the 2 mA step from 7.4 to
+6.2 mV; the stage's loop-open rejection fell from about 50 to 41 dB. With no
+load the shunt loop crosses at 8 to 26 kHz with over 100 degrees, so Cz need
+not sit below it.
+
+Power-up and holds
+~~~~~~~~~~~~~~~~~~
+
+The column rail shares the pixel rail's holds. ``col_network`` holds the
+column pass gates at vdd and the column follower gates at vss while ``run``
+is low, and the column amplifier's soft-start input takes the same ramp as
+the pixel amplifier's. The power-good detector's replica now watches tap 17
+instead of the selected tap. Tap 17 is the pixel rail's tap at code 7, at or
+above every other code's, and the column amplifier's reference, so one
+decision waits for the headroom of both rails, and the pixel rail at a low
+code is released at the supply at which code 7 would be. The column rail
+needs about 0.1 V more than the pixel rail's top code; when it is released a
+little short of it on a slow ramp, its amplifier follows the supply up from
+below and crosses the level with its output already off the rail
+(``col_powerup``).
+
+Current budget
+~~~~~~~~~~~~~~
+
+The output cells' current is the follower bias and pull-up (170 uA), the idle
+pass current and the references (about 20 uA). The idle pass current is the
+class-AB sinks' idle less the follower's current, so a small change in the
+sinks' idle moves it a lot. At L=0.5 um the sinks idled 1.78 to 2.49 times
+their diode's current over the corners, because their drain sits 1.1 V
+above the diode's, and with 9 uA of follower bias a slice the cells drew
+about 247 uA at tt and 307 uA at ff_hot. A level shifter that held the diode's
+drain near the output's level left most of the spread, so it was dropped.
+At L=1 um the sinks idle 1.10 to 1.30 times their diode's current, and with
+8 uA of follower bias a slice ``iq`` gives 210 uA at tt.
 
 Design failures met while sizing
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -494,21 +573,18 @@ Design failures met while sizing
   schematic follower of the pixel slice's width does not simulate; the
   pixel array runs only from its extraction. Each column slice's follower
   is 50 um, within the bin.
-- The class-AB sinks at L=0.5 um idled at 17.8 uA each against their
-  diode's 9 uA, because their drain sits 1.1 V above the diode's, and the
-  array drew 511 uA. The column rail's output is fixed, so the offset is a
-  fixed ratio: the diode is fed 5 uA and each sink idles at 9.3 to 13.1 uA
-  over the corners.
+- The column filter and the column amplifier's input pair each disturbed
+  the pixel rail through tap 17 (the two entries above).
 
-The filter loads tap 17
-~~~~~~~~~~~~~~~~~~~~~~~
+Bench times
+~~~~~~~~~~~
 
-Tap 17 is also the pixel rail's tap at the 1.7 V code, and ``col_filter``'s
-40 pF charges through the string's upper units after power-up. At ss_cold,
-code 7 and a 1 us supply ramp, the pixel rail's output rose to 1.7105 V
-and then fell by 7 mV over some 30 us as the filter settled, so
-``powerup_settle`` went from 5.2 us to 12.4 us (``powerup``, schematic, with
-the filter; the overshoot row moved from 7.1 to 7.5 mV). The same run with
-the filter's capacitor cut to 1.8 pF settled within 10 us of the start
-(``powerup``'s deck rerun by hand on a copy of its run folder). Both rows
-keep their margin, so the filter stays on tap 17, as the plan has it.
+CPU time of one run at tt, on the schematic with the pixel rail's extracted
+array, as measured by ``signoff sim``: ``col_step`` 45 to 50 s,
+``col_loop_outer`` and ``col_loop_inner`` 27 to 29 s for their two loads,
+``col_psrr`` 16 s, ``col_psrr_open`` 18 s, ``col_noise`` 25 s,
+``col_disturb`` 54 s, ``col_release`` 29 s, ``col_supply`` 34 s,
+``col_powerup`` 33 to 40 s a ramp. ``latevref`` went from about 25 to 55 s a
+code, because its record now runs 140 us past the reference, and ``level``
+takes about 47 s a run. Every bench of the pixel rail also simulates the
+column rail now.

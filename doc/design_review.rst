@@ -285,9 +285,10 @@ come from the runs named in the design notes.
        follower bias gives 165 to 330 mV, a peak of 1.97 to 2.13 V.
      - high
      - The first run on the first column stage was this release: 238 mV,
-       2.036 V at the pin. The design has 180 uA of follower bias, class-AB
+       2.036 V at the pin. The design has 160 uA of follower bias, class-AB
        sinks, a 10 uA pull-up on the shunt node coupled from the output, and
-       a 400 ohm, 45 pF shunt network with less charge to move.
+       a 400 ohm, 45 pF shunt network returned to the output, so that the
+       output's rise lifts the shunt node at a release.
      - ``col_ceiling_release`` (1.95 V at the pin) at every corner.
    * - S3
      - Both ends of the filter's corner. A 0 to 7 code change draws about
@@ -297,7 +298,9 @@ come from the runs named in the design notes.
        100 us settling with a late reference at ss_cold.
      - medium
      - 275 kohm (eleven string units) and 40 pF, 14.5 kHz at nominal
-       passives.
+       passives. 38 pF of it go to the reference pin, so that a late
+       reference charges the filter through the pin, not through the string
+       (design notes, the filter).
      - ``col_disturbance`` at every corner, ``col_latevref_settle`` and
        ``col_powerup_settle`` at every corner.
    * - S4
@@ -307,8 +310,11 @@ come from the runs named in the design notes.
        with ``error_amp`` and its divider's 0.5 mV: about 14.5 mV at
        3 sigma with the trim's half step, against 15 mV.
      - medium
-     - ``col_amp`` has four times the input pair's area, and ``col_divider``
-       is 27 equal units no smaller than a string unit.
+     - ``col_amp`` has twice the input pair's area and four times the
+       mirror's, and ``col_divider`` is 27 equal units no smaller than a
+       string unit. The plan's four times the pair's area kicked the
+       filtered reference at start-up and lifted the pixel rail past its
+       bias-loss row through tap 17 (design notes, the column amplifier).
      - ``col_level`` at every corner and reference; the trim bench prints
        the column level over the 40 mismatch samples at both ends of the
        reference spread, and the trim report gives both rails' spread before

@@ -25,7 +25,7 @@ xgood vdd vss tap17 ibp_core bias_low run hold ramp power_good
 xbias vdd vss ibias ibp_core ibp_amp ibn_core ibn_amp ibp_col ibp_colamp ibn_col ibn_colamp bias_low bias_mirrors
 
 * column rail, from the string's fixed tap 17
-xcolfilter tap17 refc vss col_filter
+xcolfilter tap17 refc vref vss col_filter
 xcoldivider col fbc vss col_divider
 xcolamp vdd_col_amp vss refc fbc vgc_amp ibp_colamp ibn_colamp ramp col_amp
 xcolarray vdd_col_cells vss vgc_core col xdc xgc ibp_col ibn_col col_array

@@ -35,19 +35,19 @@ C {lab_pin.sym} 1240 0 0 1 {name=l12 sig_type=std_logic lab=ibp}
 C {lab_pin.sym} 1280 -30 0 0 {name=l13 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1280 0 0 0 {name=l14 sig_type=std_logic lab=vdd}
 T {20 uA tail} 1220 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1680 0 0 0 {name=MP2 model=pfet_g5v0d10v5 W=20 L=4 nf=1 mult=16 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1680 0 0 0 {name=MP2 model=pfet_g5v0d10v5 W=20 L=4 nf=1 mult=8 spiceprefix=X}
 C {lab_pin.sym} 1700 30 0 0 {name=l15 sig_type=std_logic lab=da}
 C {lab_pin.sym} 1660 0 0 1 {name=l16 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 1700 -30 0 0 {name=l17 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1700 0 0 0 {name=l18 sig_type=std_logic lab=tail}
-T {four times the pixel amplifier's pair, for the offset that the column level inherits no trim for} 1640 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2100 0 0 0 {name=MP3 model=pfet_g5v0d10v5 W=20 L=4 nf=1 mult=16 spiceprefix=X}
+T {twice the pixel amplifier's pair, for the offset that the column level inherits no trim for} 1640 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2100 0 0 0 {name=MP3 model=pfet_g5v0d10v5 W=20 L=4 nf=1 mult=8 spiceprefix=X}
 C {lab_pin.sym} 2120 30 0 0 {name=l19 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 2080 0 0 1 {name=l20 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 2120 -30 0 0 {name=l21 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 2120 0 0 0 {name=l22 sig_type=std_logic lab=tail}
 T {matched to MP2} 2060 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 260 0 0 {name=MP5 model=pfet_g5v0d10v5 W=20 L=4 nf=1 mult=4 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 260 0 0 {name=MP5 model=pfet_g5v0d10v5 W=20 L=4 nf=1 mult=2 spiceprefix=X}
 C {lab_pin.sym} 20 290 0 0 {name=l23 sig_type=std_logic lab=n1}
 C {lab_pin.sym} -20 260 0 1 {name=l24 sig_type=std_logic lab=ss}
 C {lab_pin.sym} 20 230 0 0 {name=l25 sig_type=std_logic lab=tail}
@@ -65,13 +65,13 @@ C {lab_pin.sym} 820 260 0 1 {name=l32 sig_type=std_logic lab=ibn}
 C {lab_pin.sym} 860 290 0 0 {name=l33 sig_type=std_logic lab=sb}
 C {lab_pin.sym} 860 260 0 0 {name=l34 sig_type=std_logic lab=vss}
 T {cascode} 800 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1260 260 0 0 {name=MN3 model=nfet_g5v0d10v5 W=12 L=4 nf=1 mult=1 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1260 260 0 0 {name=MN3 model=nfet_g5v0d10v5 W=24 L=8 nf=1 mult=1 spiceprefix=X}
 C {lab_pin.sym} 1280 230 0 0 {name=l35 sig_type=std_logic lab=sa}
 C {lab_pin.sym} 1240 260 0 1 {name=l36 sig_type=std_logic lab=da}
 C {lab_pin.sym} 1280 290 0 0 {name=l37 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1280 260 0 0 {name=l38 sig_type=std_logic lab=vss}
-T {mirror, long for its offset} 1220 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1680 260 0 0 {name=MN4 model=nfet_g5v0d10v5 W=12 L=4 nf=1 mult=1 spiceprefix=X}
+T {mirror, four times the pixel amplifier's area at the same W/L, for its share of the offset} 1220 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1680 260 0 0 {name=MN4 model=nfet_g5v0d10v5 W=24 L=8 nf=1 mult=1 spiceprefix=X}
 C {lab_pin.sym} 1700 230 0 0 {name=l39 sig_type=std_logic lab=sb}
 C {lab_pin.sym} 1660 260 0 1 {name=l40 sig_type=std_logic lab=da}
 C {lab_pin.sym} 1700 290 0 0 {name=l41 sig_type=std_logic lab=vss}

@@ -11,13 +11,13 @@ MN0 ibn ibn vss vss nfet_g5v0d10v5 W=1.2 L=4 nf=1 mult=1 ; cascode bias diode, l
 
 * input stage
 MP1 tail ibp vdd vdd pfet_g5v0d10v5 W=18 L=3 nf=1 mult=2 ; 20 uA tail
-MP2 da inn tail tail pfet_g5v0d10v5 W=20 L=4 nf=1 mult=16 ; four times the pixel amplifier's pair, for the offset that the column level inherits no trim for
-MP3 n1 inp tail tail pfet_g5v0d10v5 W=20 L=4 nf=1 mult=16 ; matched to MP2
-MP5 n1 ss tail tail pfet_g5v0d10v5 W=20 L=4 nf=1 mult=4 ; soft-start input, takes the tail while the ramp is below the reference
+MP2 da inn tail tail pfet_g5v0d10v5 W=20 L=4 nf=1 mult=8 ; twice the pixel amplifier's pair, for the offset that the column level inherits no trim for
+MP3 n1 inp tail tail pfet_g5v0d10v5 W=20 L=4 nf=1 mult=8 ; matched to MP2
+MP5 n1 ss tail tail pfet_g5v0d10v5 W=20 L=4 nf=1 mult=2 ; soft-start input, takes the tail while the ramp is below the reference
 MN1 da ibn sa vss nfet_g5v0d10v5 W=4 L=1 nf=1 mult=1 ; cascode
 MN2 n1 ibn sb vss nfet_g5v0d10v5 W=4 L=1 nf=1 mult=1 ; cascode
-MN3 sa da vss vss nfet_g5v0d10v5 W=12 L=4 nf=1 mult=1 ; mirror, long for its offset
-MN4 sb da vss vss nfet_g5v0d10v5 W=12 L=4 nf=1 mult=1 ; mirror
+MN3 sa da vss vss nfet_g5v0d10v5 W=24 L=8 nf=1 mult=1 ; mirror, four times the pixel amplifier's area at the same W/L, for its share of the offset
+MN4 sb da vss vss nfet_g5v0d10v5 W=24 L=8 nf=1 mult=1 ; mirror
 
 * second stage and compensation
 MP4 vg ibp vdd vdd pfet_g5v0d10v5 W=18 L=3 nf=1 mult=6 ; 60 uA load

@@ -1,6 +1,6 @@
 # TerraceRail
 
-TerraceRail is a programmable pixel-reset rail driver for a CMOS image sensor, a hard macro on SKY130 built from g5v0d10v5 devices and the native nfet_05v0_nvt. It holds one of eight levels from 1.0 to 1.7 V in 100 mV steps and recovers from 10 mA row-reset steps into 1 nF behind 2 ohms. It runs from 3.135 to 3.465 V over -20 to 85 C. The output stage is a super source follower split into eight slices, and a two-stage error amplifier senses at the output pin. A 4-bit gain trim on the reference string takes out the reference spread and the macro's own gain error.
+TerraceRail is a programmable pixel-reset rail driver for a CMOS image sensor, a hard macro on SKY130 built from g5v0d10v5 devices and the native nfet_05v0_nvt. It holds one of eight levels from 1.0 to 1.7 V in 100 mV steps and recovers from 10 mA row-reset steps into 1 nF behind 2 ohms. It runs from 3.135 to 3.465 V over -20 to 85 C. The output stage is a super source follower split into eight slices, and a two-stage error amplifier senses at the output pin. A 4-bit gain trim on the reference string takes out the reference spread and the macro's own gain error. A second rail, `col`, holds a fixed 1.8 V for the sensor's column amplifiers from the same reference, trim and bias: a quiet super source follower of twenty slices for 1 to 20 mA, with its own amplifier, closed on the string's fixed tap 17 through a low-pass filter.
 
 ```
  vref --[gain_trim]--+-----------+
@@ -15,7 +15,14 @@ TerraceRail is a programmable pixel-reset rail driver for a CMOS image sensor, a
                           | headroom,   |---run, hold------>| Rz, Cz, Cvg, holds  |
                           | soft start  |                   +---------------------+
                           +-------------+
-            ibias --[bias_mirrors]--> biases of the core, the amplifier and power_good; bias_low
+            ibias --[bias_mirrors]--> biases of both rails and power_good; bias_low
+
+ string tap 17 --[col_filter]-- refc -->+-----------+  vgc  +---------------------+  col
+   (fixed, trimmed)  275 kohm, 40 pF     | col_amp   |------>| col_array           |---+--- pin --1 ohm--+-- load
+                                  fbc -->| -         |       | 20 slices: follower,|   |                   2 nF, 1 to 20 mA
+                                  ss  -->| +         |       | pass, class-AB sink |   |
+                                         +-----------+       +---------------------+   |
+                                  run, hold --> col_network: Rz, Cz to col, Cvg, holds [col_divider] 17/27
 ```
 
 This release is the whole driver at transistor level with its output array drawn in Magic, its production trim, its level model and its datasheet (`doc/datasheet.rst`), and it adds what a user driving the part meets beyond the specification: class-AB sinks in the output slices for the load release and large downward code changes, a power-good hold with a soft start that brings the output up from below at any code and supply ramp, and reference switches that do not feed an unpowered supply. Every row of the specification and every project row is met at the three corners, with the output array simulated from its extracted layout (capacitance only) and the other blocks from their schematics with estimated wire loads between blocks. The stretch undershoot of 40 mV is missed.
@@ -30,6 +37,7 @@ This release is the whole driver at transistor level with its output array drawn
 | code0, code1, code2 | input | level select, code 0 gives 1.0 V and code 7 gives 1.7 V |
 | trim0 .. trim3 | input | gain trim, about 0.33% a code; the nominal level lies midway between trim codes 7 and 8 |
 | out | output | the rail, sensed at this pin; sources up to 10 mA through the pass devices and sinks through the class-AB sinks, which idle at 30 uA a slice and take milliamperes while the output is above its level |
+| col | output | the column amplifiers' 1.8 V rail, sensed at this pin; 1 to 20 mA steady, steps of 2 mA, 2 nF behind 1 ohm of wiring; it is never meant to rise above 1.95 V |
 
 ## Results
 
