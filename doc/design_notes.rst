@@ -470,7 +470,7 @@ Three sizes were changed on the way:
   drains through their junctions, and the column rail's rejection fell from
   53.7 to 33.3 dB. The pair is now twice the pixel amplifier's area with its
   well at its source, which halves the kick (1.7072 V, column rail
-  1.862 V), and the mirror is four times the area at the same W/L, since it
+  1.862 V; 1.7054 V with the filter below), and the mirror is four times the area at the same W/L, since it
   carries much of the offset. An 8-sample run of the trim bench at tt
   (``level``, 1.200 V) gave a column level of 1.7954 to 1.8063 V after trim,
   about 3.6 mV sigma with what it inherits from the pixel rail's trim; the
@@ -479,8 +479,8 @@ Three sizes were changed on the way:
 The filter
 ~~~~~~~~~~
 
-``col_filter`` is eleven string units (275 kohm) and 40 pF, a corner near
-14.5 kHz at nominal passives. With all 40 pF to vss, the filter drew its
+``col_filter`` was first eleven string units (275 kohm) and 40 pF, a corner
+near 14.5 kHz at nominal passives, as the plan has it. With all 40 pF to vss, the filter drew its
 45 pC of charge from tap 17 whenever the reference came up, some 4 uA
 against the string's 2.8 uA. When the reference arrived 20 us after the
 supply (``latevref``, code 7) the pixel rail's output was still 11 mV low
@@ -495,6 +495,18 @@ again, and the column rail in 17.5 us after the reference arrives (71 us
 before). The reference pin's noise reaches the filtered node through the
 same split, but the reference source is quiet against the string: the
 column rail's noise stayed at 37 uV.
+
+The filter's resistance was then doubled to 22 units (550 kohm, a corner
+near 7 kHz). The charge that the column amplifier's tail couples into the
+filtered node at start-up drains into tap 17 at a rate set by the filter's
+time constant, so the pixel rail's peak when the bias arrives late fell from
+1.7072 to 1.7054 V at tt and to 1.7057 V at ss_cold (``biasloss``, code 7).
+The plan's lower bound on the corner, 11.5 kHz, came from the column rail's
+settling after a late reference, which now no longer runs through the
+filter's resistance: ``latevref`` gives 6.5 us at ss_cold. Settling after
+power-up does, through the trim switches' step at tap 17, and takes 66 us at
+ss_cold against 100 us (``col_powerup``, 1 us ramp). The kT/C noise is set by
+the 40 pF and did not change (``col_noise``, 35.5 uV at tt).
 
 First run on the first slice: the 20 mA release
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -545,11 +557,12 @@ the pixel amplifier's. The power-good detector's replica now watches tap 17
 instead of the selected tap. Tap 17 is the pixel rail's tap at code 7, at or
 above every other code's, and the column amplifier's reference, so one
 decision waits for the headroom of both rails, and the pixel rail at a low
-code is released at the supply at which code 7 would be. The column rail
-needs about 0.1 V more than the pixel rail's top code; when it is released a
-little short of it on a slow ramp, its amplifier follows the supply up from
-below and crosses the level with its output already off the rail
-(``col_powerup``).
+code is released at the supply at which code 7 would be. On a 100 us
+supply ramp at tt the detector lets go near 2.6 V, and the column rail,
+loaded with 1 mA at its level, reaches 1.818 V some 7 us later, when the
+supply is at 2.8 V. It then stands up to about 20 mV high and settles with
+the filter (``col_powerup``, peak 1.826 to 1.845 V over the three ramps at
+tt, settled within 57 us of the ramp's end).
 
 Current budget
 ~~~~~~~~~~~~~~

@@ -297,10 +297,12 @@ come from the runs named in the design notes.
        move tap 17 by up to 50 mV, so a corner under 11.5 kHz fails the
        100 us settling with a late reference at ss_cold.
      - medium
-     - 275 kohm (eleven string units) and 40 pF, 14.5 kHz at nominal
-       passives. 38 pF of it go to the reference pin, so that a late
-       reference charges the filter through the pin, not through the string
-       (design notes, the filter).
+     - 40 pF, 38 pF of it to the reference pin, so that a late reference
+       charges the filter through the pin and not through the string; the
+       late reference then no longer sets a lower bound on the corner, and
+       the resistance is 550 kohm (22 string units), 7.2 kHz at nominal
+       passives, so that what the column amplifier couples in at start-up
+       drains slowly into tap 17 (design notes, the filter).
      - ``col_disturbance`` at every corner, ``col_latevref_settle`` and
        ``col_powerup_settle`` at every corner.
    * - S4

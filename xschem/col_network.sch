@@ -16,7 +16,7 @@ C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=Rz model=res_high_po W=5.73 L=6.5
 C {lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=xg}
 C {lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=zx}
 C {lab_pin.sym} -20 0 0 1 {name=l3 sig_type=std_logic lab=vss}
-T {400 ohm, keeps the shunt node resistive at the 20 mA crossover near 20 MHz against 13 pF of pass gate; larger leaves the shunt loop under 45 deg at 20 mA} -40 50 0 0 0.2 0.2 {}
+T {400 ohm, so the shunt node stays resistive at the 20 mA crossover near 20 MHz against 13 pF of pass gate} -40 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 420 0 0 0 {name=Cz W=30 L=30 MF=25 spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 0 {name=l4 sig_type=std_logic lab=zx}
 C {lab_pin.sym} 420 30 0 0 {name=l5 sig_type=std_logic lab=out}

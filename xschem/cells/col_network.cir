@@ -3,7 +3,7 @@
 .ipin run hold
 
 * shunt node network
-Rz xg zx vss res_high_po W=5.73 L=6.5 mult=1 ; 400 ohm, keeps the shunt node resistive at the 20 mA crossover near 20 MHz against 13 pF of pass gate; larger leaves the shunt loop under 45 deg at 20 mA
+Rz xg zx vss res_high_po W=5.73 L=6.5 mult=1 ; 400 ohm, so the shunt node stays resistive at the 20 mA crossover near 20 MHz against 13 pF of pass gate
 Cz zx out cap_mim_m3_1 W=30 L=30 MF=25 ; 45 pF to the output, not to vdd, so a release lifts the shunt node through it; its zero near 9 MHz
 
 * follower gate hold

@@ -18,7 +18,7 @@ TerraceRail is a programmable pixel-reset rail driver for a CMOS image sensor, a
             ibias --[bias_mirrors]--> biases of both rails and power_good; bias_low
 
  string tap 17 --[col_filter]-- refc -->+-----------+  vgc  +---------------------+  col
-   (fixed, trimmed)  275 kohm, 40 pF     | col_amp   |------>| col_array           |---+--- pin --1 ohm--+-- load
+   (fixed, trimmed)  550 kohm, 40 pF     | col_amp   |------>| col_array           |---+--- pin --1 ohm--+-- load
                                   fbc -->| -         |       | 20 slices: follower,|   |                   2 nF, 1 to 20 mA
                                   ss  -->| +         |       | pass, class-AB sink |   |
                                          +-----------+       +---------------------+   |
@@ -26,6 +26,8 @@ TerraceRail is a programmable pixel-reset rail driver for a CMOS image sensor, a
 ```
 
 This release is the whole driver at transistor level with its output array drawn in Magic, its production trim, its level model and its datasheet (`doc/datasheet.rst`), and it adds what a user driving the part meets beyond the specification: class-AB sinks in the output slices for the load release and large downward code changes, a power-good hold with a soft start that brings the output up from below at any code and supply ramp, and reference switches that do not feed an unpowered supply. Every row of the specification and every project row is met at the three corners, with the output array simulated from its extracted layout (capacitance only) and the other blocks from their schematics with estimated wire loads between blocks. The stretch undershoot of 40 mV is missed.
+
+The macro also holds the column amplifiers' rail at transistor level: `col_filter`, `col_divider`, `col_amp`, `col_array` of twenty `col_slice` cells and `col_network`, all simulated from their schematics. It shares the pixel rail's reference, production trim, bias, power-good hold and soft start, and every column row is a project row at the three corners. Its level over the mismatch samples is printed by the trim report but is not yet a row, and the column rail has no level model, planted fault, drawn layout or datasheet section yet; those are the next work.
 
 ## Pins
 
