@@ -8,7 +8,9 @@ nfet_05v0_nvt. A 3-bit code selects one of eight levels from 1.0 to 1.7 V in
 the macro's own gain error. The output is a super source follower split into
 eight slices, held by a two-stage error amplifier that senses at the output
 pin. It recovers from 10 mA row-reset steps into 1 nF behind 2 ohms within a
-few hundred nanoseconds. The macro holds no logic, and every pin is static.
+few hundred nanoseconds. A second output, ``col``, holds a fixed 1.8 V rail for
+the sensor's column amplifiers from the same reference, trim and bias. The macro
+holds no logic, and every pin is static.
 
 .. code-block:: text
 
@@ -17,6 +19,7 @@ few hundred nanoseconds. The macro holds no logic, and every pin is static.
          vss ----|                             |
         vref ----|                             |
        ibias ----|         terracerail         |---- out
+                 |                             |---- col
   code0..2  -/3--|                             |
   trim0..3  -/4--|                             |
                  +-----------------------------+
@@ -30,13 +33,22 @@ output bias it at 30 uA a slice. Their gates are coupled from the shunt node,
 so when the load is released or the code falls they pull the output down with
 milliamperes until the follower takes its current back.
 
+The column rail takes the string's fixed tap 17, 17/18 of the trimmed
+reference, through a 550 kohm, 40 pF low-pass filter whose capacitor is split
+between the reference pin and vss, and holds 27/17 of it at its pin, 1.800 V,
+with an amplifier of its own and a super source follower of twenty slices for
+1 to 20 mA. The production trim of the pixel-reset rail therefore sets the
+column rail too. Its class-AB sinks and a pull-up on its shunt node, coupled
+from the output, keep a release of 20 mA under 1.95 V.
+
 At power-up the driver is held, with the pass devices off and the follower
 gates at vss, until the bias current is present and a replica of the
 amplifier's input stage shows that the supply leaves headroom for the
-selected level. A soft-start ramp on a third amplifier input then brings the
-level up from below at about 0.37 V/us, so at any code and supply ramp the
-output passes its level by a few millivolts at most. The same hold acts when
-the bias current is lost.
+level at tap 17, which is the top code's and the column rail's. A soft-start
+ramp on a third input of both amplifiers then brings both rails up from below,
+the pixel rail at about 0.37 V/us, so at any code and supply ramp the output
+passes its level by a few millivolts at most. The same hold acts on both rails
+when the bias current is lost.
 
 Pins
 ----
@@ -80,6 +92,11 @@ Pins
      - 1.0 to 1.7 V
      - the rail, sensed at this pin; sources 0 to 10 mA, and sinks milliamperes
        for a few hundred nanoseconds while it stands above its level
+   * - col
+     - output
+     - 1.800 V
+     - the column amplifiers' rail, sensed at this pin; sources 1 to 20 mA, steps
+       of 2 mA, into 2 nF behind 1 ohm of wiring
 
 Operating conditions
 --------------------
@@ -107,6 +124,9 @@ Operating conditions
        0.5 V until it does
    * - Load
      - 1 nF behind 2 ohm of wiring, 0 to 10 mA with edges of 20 ns or slower
+   * - Column load
+     - 2 nF behind 1 ohm of wiring, 1 to 20 mA steady with steps of 2 mA and
+       edges of 20 ns or slower
 
 The step figures below are taken at the load node, behind the 2 ohm wiring, and
 against the level before the step. The level is taken at the pin.
@@ -116,7 +136,7 @@ Electrical characteristics
 
 Every figure in this table comes from one run of the whole sign-off,
 ``signoff run signoff/terracerail.toml``, made by ``.ci/run`` on a clean clone
-on 2026-12-25 at commit 1c233a5, which took 779 s on 8 cores. The output array
+on 2026-12-25 at commit RUNCOMMIT, which took RUNSECONDS s on 8 cores. The output array
 (``ssf_array``) is simulated from its layout as extracted by Magic with wiring
 capacitance (*extracted*), every other block from its schematic with estimated
 wire loads between blocks. The typical figure is the tt corner. The worst
@@ -167,44 +187,44 @@ hold behaviour that the specification does not name, as a user drives the part.
    * - Start-up from the supply ramp to within 5 mV
      - 10 us ramp
      - 20 us
-     - 10.1 us
-     - 10.1 us
+     - 11.2 us
+     - 12.3 us (ss_cold)
      - schematic, extracted array
    * - Undershoot on the 0 to 10 mA step
      - codes 0 and 7
      - 80 mV
-     - 54.4 mV
-     - 66.3 mV (ff_hot, code 0)
+     - 54.6 mV
+     - 66.6 mV (ff_hot, code 0)
      - extracted
    * - Undershoot, stretch
      - codes 0 and 7
      - 40 mV (stretch)
-     - 54.4 mV
-     - 66.3 mV, missed by 26.3 mV
+     - 54.6 mV
+     - 66.6 mV, missed by 26.6 mV
      - extracted
    * - Recovery to within 5 mV of final
      - codes 0 and 7
      - 500 ns
-     - 64 ns
-     - 118 ns (ff_hot, code 7)
+     - 92 ns
+     - 123 ns (ff_hot, code 0)
      - extracted
    * - Adjacent-code change from settled to within 5 mV
      - no load, every change up and down
      - 1000 ns
      - 602 ns
-     - 689 ns (ss_cold)
+     - 688 ns (ss_cold)
      - schematic, extracted array
    * - Phase margin, outer loop
      - every code, 0 and 10 mA
      - 45 deg min
-     - 96.6 deg
-     - 85.7 deg (ff_hot, no load)
+     - 95.8 deg
+     - 84.2 deg (ff_hot, no load)
      - schematic, extracted array
    * - Crossover, outer loop
      - every code, 0 and 10 mA
      - 1 to 3 MHz
-     - 1.27 to 1.61 MHz
-     - 1.13 to 2.56 MHz
+     - 1.28 to 1.59 MHz
+     - 1.16 to 2.57 MHz
      - schematic, extracted array
    * - Phase margin, shunt loop
      - every code, 0 and 10 mA
@@ -215,20 +235,20 @@ hold behaviour that the specification does not name, as a user drives the part.
    * - Supply rejection at 100 kHz
      - 10 mA, every code
      - 30 dB min
-     - 36.7 dB
-     - 36.0 dB (ss_cold)
+     - 37.0 dB
+     - 36.2 dB (ss_cold)
      - schematic, extracted array
    * - Quiescent current
-     - no load, worst code, tt only
+     - both rails, no load, worst code, tt only
      - 1.6 mA
-     - 538 uA
+     - 857 uA
      -
      - schematic, extracted array
    * - Output noise, 10 Hz to 1 MHz
      - from .noise, every code
      - 150 uV (stretch)
-     - 77.7 uV
-     - 87.4 uV (ff_hot)
+     - 77.4 uV
+     - 86.9 uV (ff_hot)
      - schematic, extracted array
    * - Output noise, 10 Hz to 1 MHz, model
      - from .noise of the blocks, every code; the model holds its mid-band gain to
@@ -240,50 +260,50 @@ hold behaviour that the specification does not name, as a user drives the part.
    * - Release overshoot, 10 mA to 0
      - codes 0 and 7
      - 40 mV (project row)
-     - 27.0 mV
-     - 37.2 mV (ff_hot, code 0)
+     - 27.1 mV
+     - 37.6 mV (ff_hot, code 0)
      - extracted
    * - Settling after the release to within 5 mV
      - codes 0 and 7
      - 300 ns (project row)
-     - 59 ns
-     - 75 ns (ff_hot, code 7)
+     - 62 ns
+     - 83 ns (ff_hot, code 0)
      - extracted
    * - Code change between 0 and 7 to within 5 mV
      - no load, both ways
      - 1500 ns (project row)
-     - 1114 ns
-     - 1286 ns (ss_cold)
+     - 1115 ns
+     - 1287 ns (ss_cold)
      - schematic, extracted array
    * - Excursion past the new level on that change
      - no load, both ways
      - 20 mV (project row)
      - 0.02 mV
-     - 0.06 mV (ff_hot)
+     - 0.07 mV (ff_hot)
      - schematic, extracted array
    * - Output above its level at power-up
      - codes 0, 5 and 7, supply ramps of 1, 10 and 100 us, pins following the supply
      - 20 mV (project row)
-     - 7.0 mV
-     - 7.1 mV (ff_hot, code 0, 10 us)
+     - 1.5 mV
+     - 3.4 mV (ff_hot, code 0, 10 us)
      - schematic, extracted array
    * - Settling after the end of the supply ramp to within 5 mV
      - as above
      - 20 us (project row)
-     - 4.8 us
-     - 5.2 us (ss_cold, code 7, 1 us)
+     - 4.7 us
+     - 5.0 us (ss_cold, code 7, 1 us)
      - schematic, extracted array
    * - Output above its level when the reference arrives after the supply
      - reference arriving 20 us after the supply is up, codes 0 and 7
      - 20 mV (project row)
-     - 0.000 mV
-     - 0.002 mV (ss_cold, code 0)
+     - 0.04 mV
+     - 0.11 mV (ss_cold, code 7)
      - schematic, extracted array
    * - Settling after the reference arrives to within 5 mV
      - as above
      - 20 us (project row)
      - 2.0 us
-     - 2.2 us (ss_cold, code 7)
+     - 2.3 us (ss_cold, code 7)
      - schematic, extracted array
    * - Current into vref with the supply at 0 V
      - vref 1.2 V behind 1 kohm, codes 0 and 7, pins high
@@ -300,14 +320,14 @@ hold behaviour that the specification does not name, as a user drives the part.
    * - Output while the bias is absent, arrives and after
      - codes 0 and 7
      - 1.71 V (project row)
-     - 1.7028 V
-     - 1.7033 V (ss_cold, code 7)
+     - 1.7054 V
+     - 1.7057 V (ss_cold, code 7)
      - schematic, extracted array
    * - Settling after the bias arrives, to within 5 mV
      - codes 0 and 7
      - 20 us (project row)
-     - 6.5 us
-     - 6.7 us (ss_cold, code 7)
+     - 6.4 us
+     - 6.6 us (ss_cold, code 7)
      - schematic, extracted array
 
 Figures with no limit, from the same run:
@@ -320,9 +340,9 @@ Figures with no limit, from the same run:
      - ss_cold
      - ff_hot
    * - Release overshoot after each 1 us row-reset pulse, worst code (extracted)
-     - 28.3 mV
-     - 21.0 mV
-     - 38.2 mV
+     - 28.5 mV
+     - 21.3 mV
+     - 38.4 mV
    * - Follower drain-source voltage at 10 mA, 1.7 V code
      - 0.51 V
      - 0.21 V
@@ -332,15 +352,119 @@ Figures with no limit, from the same run:
      - 127 to 130 uA
      - 130 to 132 uA
    * - Supply current of the string, trim, drivers, bias mirrors and power-good detector
-     - 46 uA
-     - 45 uA
-     - 47 uA
+     - 66 uA
+     - 64 uA
+     - 67 uA
 
 The class-AB sinks pull the output down with milliamperes once it stands above
 its level, so a load release and a downward code change of any size settle
 within the times above. The drawn array sources 18.9 mA at ss_cold with the
 shunt node 0.15 V above the 1.7 V level, against the 10.4 mA that a 10 mA
 load needs.
+
+Column rail
+~~~~~~~~~~~
+
+Every row of the column rail is the project's own, held at the three corners
+in the same run, with every block of the column rail simulated from its
+schematic. Figures are at the load node behind the 1 ohm wiring unless the
+pin is named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Conditions
+     - Limit
+     - Typical
+     - Worst
+   * - Level at the pin after the pixel rail's production trim
+     - 1 and 20 mA, vref 1.182, 1.2 and 1.218 V
+     - 1.800 V +-15 mV
+     - 2.99 mV
+     - 2.99 mV (tt, vref 1.2 V)
+   * - Departure on a 2 mA step
+     - 18 to 20 mA and back, 20 ns edges, load node
+     - 10 mV (stretch 5 mV)
+     - 6.28 mV
+     - 7.18 mV (ff_hot)
+   * - Settling to within 1 mV after that step
+     - as above
+     - 1000 ns
+     - 49 ns
+     - 56 ns (ff_hot)
+   * - Phase margin, outer loop
+     - 0 and 20 mA
+     - 45 deg min
+     - 90.6 deg
+     - 85.7 deg (ff_hot, no load)
+   * - Phase margin, shunt loop
+     - 0 and 20 mA
+     - 45 deg min
+     - 70.1 deg
+     - 64.3 deg (ss_cold, 20 mA)
+   * - Supply rejection at 100 kHz
+     - 20 mA, load node
+     - 40 dB min (stretch 50 dB)
+     - 49.1 dB
+     - 45.5 dB (ss_cold)
+   * - Noise, 10 Hz to 1 MHz
+     - 20 mA, load node, from .noise
+     - 50 uV (stretch 30 uV)
+     - 35.5 uV
+     - 41.1 uV (ff_hot)
+   * - Disturbance from the pixel rail
+     - 20 mA; the pixel rail's 10 mA step, its release, and a 0 to 7 code change and back
+     - 2 mV (stretch 0.5 mV)
+     - 0.31 mV
+     - 0.35 mV (ff_hot)
+   * - Pin at power-up
+     - supply ramps of 1, 10 and 100 us, 1 mA at the level
+     - 1.95 V
+     - 1.845 V
+     - 1.846 V (ff_hot, 1 us)
+   * - Settling after the end of the supply ramp to within 5 mV
+     - as above
+     - 100 us
+     - 56.5 us
+     - 66.4 us (ss_cold, 1 us)
+   * - Pin on a release
+     - 20 mA to 0, 20 ns edge
+     - 1.95 V
+     - 1.891 V
+     - 1.907 V (ff_hot)
+   * - Pin through a supply step
+     - 3.135 to 3.465 V in 1 us and back, 1 mA
+     - 1.95 V
+     - 1.808 V
+     - 1.808 V (ff_hot)
+   * - Pin while the bias is absent, arrives and after
+     - pixel codes 0 and 7
+     - 1.95 V
+     - 1.873 V
+     - 1.874 V (ff_hot)
+   * - Pin when the reference arrives after the supply
+     - 20 us after the supply is up
+     - 1.95 V
+     - 1.803 V
+     - 1.806 V (ss_cold)
+   * - Settling after the reference arrives to within 5 mV
+     - as above
+     - 100 us
+     - 6.0 us
+     - 6.5 us (ss_cold)
+   * - Supply current of the column output cells
+     - col_array and col_network, no load
+     - 250 uA
+     - 210 uA
+     - 217 uA (ff_hot)
+
+The column amplifier draws 88 to 90 uA with no load. Over the 40 mismatch
+samples at each end of the reference spread the column level lies within
++0.05 +- 10.59 mV (mean and 3 sigma) of 1.800 V after trim at vref 1.182 V and
++0.08 +- 9.99 mV at 1.218 V, against -23.80 +- 3.80 and +30.27 +- 3.81 mV
+before it. The spread after trim is mostly the pixel rail's own offset, which
+the trim cancels by moving the string that the column rail shares.
 
 Production trim
 ---------------

@@ -43,7 +43,7 @@ The macro also holds the column amplifiers' rail at transistor level: `col_filte
 
 ## Results
 
-Every figure below comes from one run of the whole sign-off, `signoff run signoff/terracerail.toml`, made by `.ci/run` on a clean clone with an empty HOME on 2026-12-25 at commit 1c233a5, which took 779 s (13 min) of sign-off wall time on 8 cores and ended in SIGNOFF PASS; the drawn array's own row comes from `signoff run signoff/ssf_array.toml` in the same CI run. In it the output array (`ssf_array`) is simulated from its layout as extracted by Magic with wiring capacitance, and every other block from its schematic, with estimated wire loads on the routes between blocks. So every figure in the tables comes from the schematic with the extracted array in place, except the two marked *model*, which come from the level model that the model bench builds from block simulations at each corner. The rows marked *extracted* are the ones that the specification asks on the extracted array. The typical column is the tt corner. The worst column is the worst of tt, ss_cold (ss, 3.135 V, -20 C, high R and C) and ff_hot (ff, 3.465 V, 85 C, low R and C), and the margin is its distance to the limit. Mismatch rows use 40 fixed-seed samples at tt at each end of the reference spread.
+Every figure below comes from one run of the whole sign-off, `signoff run signoff/terracerail.toml`, made by `.ci/run` on a clean clone with an empty HOME on 2026-12-25 at commit RUNCOMMIT, which took RUNSECONDS s (RUNMINUTES min) of sign-off wall time on 8 cores and ended in SIGNOFF PASS; the drawn array's own row comes from `signoff run signoff/ssf_array.toml` in the same CI run. In it the output array of the pixel rail (`ssf_array`) is simulated from its layout as extracted by Magic with wiring capacitance, and every other block, the column rail's among them, from its schematic, with estimated wire loads on the routes between blocks. So every figure in the tables comes from the schematic with the extracted array in place, except the two marked *model*, which come from the level model that the model bench builds from block simulations at each corner. The rows marked *extracted* are the ones that the specification asks on the extracted array. The typical column is the tt corner. The worst column is the worst of tt, ss_cold (ss, 3.135 V, -20 C, high R and C) and ff_hot (ff, 3.465 V, 85 C, low R and C), and the margin is its distance to the limit. Mismatch rows use 40 fixed-seed samples at tt at each end of the reference spread.
 
 | Row | Limit | Typical | Worst | Margin | Bench |
 |---|---|---|---|---|---|
@@ -52,55 +52,83 @@ Every figure below comes from one run of the whole sign-off, `signoff run signof
 | Level before trim at the 1.5 V code, mean and 3 sigma (stretch) | none | -19.95 +- 7.24 mV at 1.182 V, +25.13 +- 7.29 mV at 1.218 V | | | level |
 | Model against transistors on level, every code, also at 0 and 55 C and at both ends of the reference spread (*model* against the schematic) | 3 mV | 5.7 uV | 6.8 uV (ff_hot) | 2.99 mV | model |
 | Codes held through power-up, code walk and row-reset pulses | 8 | 8 | 8 | 0 | function |
-| Start-up from the supply ramp to within 5 mV | 20 us | 10.1 us | 10.1 us (ff_hot) | 9.9 us | function |
-| Undershoot on the 0 to 10 mA step, *extracted* | 80 mV | 54.4 mV | 66.3 mV (ff_hot, 1.0 V code) | 13.7 mV | step |
-| Undershoot, stretch | 40 mV | 54.4 mV | 66.3 mV | missed by 26.3 mV | step |
-| Recovery to within 5 mV, *extracted* | 500 ns | 64 ns | 118 ns (ff_hot, 1.7 V code) | 382 ns | step |
-| Adjacent-code change, no load, to within 5 mV | 1000 ns | 602 ns | 689 ns (ss_cold) | 311 ns | codestep |
-| Phase margin of the outer loop, 0 and 10 mA, every code | 45 deg | 96.6 deg | 85.7 deg (ff_hot, no load) | 40.7 deg | loop_outer |
-| Crossover of the outer loop | 1 to 3 MHz | 1.27 to 1.61 MHz | 1.13 to 2.56 MHz | 0.13 MHz low, 0.44 MHz high | loop_outer |
+| Start-up from the supply ramp to within 5 mV | 20 us | 11.2 us | 12.3 us (ss_cold) | 7.7 us | function |
+| Undershoot on the 0 to 10 mA step, *extracted* | 80 mV | 54.6 mV | 66.6 mV (ff_hot, 1.0 V code) | 13.4 mV | step |
+| Undershoot, stretch | 40 mV | 54.6 mV | 66.6 mV | missed by 26.6 mV | step |
+| Recovery to within 5 mV, *extracted* | 500 ns | 92 ns | 123 ns (ff_hot, 1.0 V code) | 377 ns | step |
+| Adjacent-code change, no load, to within 5 mV | 1000 ns | 602 ns | 688 ns (ss_cold) | 312 ns | codestep |
+| Phase margin of the outer loop, 0 and 10 mA, every code | 45 deg | 95.8 deg | 84.2 deg (ff_hot, no load) | 39.2 deg | loop_outer |
+| Crossover of the outer loop | 1 to 3 MHz | 1.28 to 1.59 MHz | 1.16 to 2.57 MHz | 0.16 MHz low, 0.43 MHz high | loop_outer |
 | Phase margin of the shunt loop, 0 and 10 mA, every code | 45 deg | 49.5 deg | 48.7 deg (ff_hot, 10 mA) | 3.7 deg | loop_inner |
-| Supply rejection at 100 kHz, 10 mA | 30 dB | 36.7 dB | 36.0 dB (ss_cold) | 6.0 dB | psrr |
-| Quiescent current, no load, worst code | 1.6 mA | 538 uA | | 1.06 mA | iq |
-| Output noise 10 Hz to 1 MHz from .noise (stretch) | 150 uV | 77.7 uV | 87.4 uV (ff_hot) | 62.6 uV | noise |
+| Supply rejection at 100 kHz, 10 mA | 30 dB | 37.0 dB | 36.2 dB (ss_cold) | 6.2 dB | psrr |
+| Quiescent current of the macro with both rails, no load, worst code | 1.6 mA | 857 uA | | 0.74 mA | iq |
+| Output noise 10 Hz to 1 MHz from .noise (stretch) | 150 uV | 77.4 uV | 86.9 uV (ff_hot) | 63.1 uV | noise |
 | Output noise 10 Hz to 1 MHz, summed from the blocks' .noise (*model*, no row) | none | 86.8 uV | 93.9 uV (ff_hot) | | model |
 
-Project rows, each the project's own, at the three corners:
+Project rows of the pixel rail, each the project's own, at the three corners:
 
 | Row | Limit | Typical | Worst | Margin | Bench |
 |---|---|---|---|---|---|
-| Overshoot when the 10 mA load steps back to 0, codes 0 and 7, *extracted* | 40 mV | 27.0 mV | 37.2 mV (ff_hot, 1.0 V code) | 2.8 mV | step |
-| Settling to within 5 mV after that release, *extracted* | 300 ns | 59 ns | 75 ns (ff_hot, 1.7 V code) | 225 ns | step |
-| Code change between 0 and 7, both ways, no load, to within 5 mV | 1500 ns | 1114 ns | 1286 ns (ss_cold) | 214 ns | fullscale |
-| Excursion past the new level on that change | 20 mV | 0.02 mV | 0.06 mV (ff_hot) | 19.9 mV | fullscale |
-| Output above its level at power-up, codes 0, 5 and 7, ramps of 1, 10 and 100 us | 20 mV | 7.0 mV | 7.1 mV (ff_hot, 1.0 V code, 10 us) | 12.9 mV | powerup |
-| Settling to within 5 mV after the end of that ramp | 20 us | 4.8 us | 5.2 us (ss_cold, 1.7 V code, 1 us) | 14.8 us | powerup |
-| Output above its level when the reference arrives 20 us after the supply, codes 0 and 7 | 20 mV | 0.000 mV | 0.002 mV (ss_cold, 1.0 V code) | 20.0 mV | latevref |
-| Settling to within 5 mV after that reference arrives | 20 us | 2.0 us | 2.2 us (ss_cold, 1.7 V code) | 17.8 us | latevref |
+| Overshoot when the 10 mA load steps back to 0, codes 0 and 7, *extracted* | 40 mV | 27.1 mV | 37.6 mV (ff_hot, 1.0 V code) | 2.4 mV | step |
+| Settling to within 5 mV after that release, *extracted* | 300 ns | 62 ns | 83 ns (ff_hot, 1.0 V code) | 217 ns | step |
+| Code change between 0 and 7, both ways, no load, to within 5 mV | 1500 ns | 1115 ns | 1287 ns (ss_cold) | 213 ns | fullscale |
+| Excursion past the new level on that change | 20 mV | 0.02 mV | 0.07 mV (ff_hot) | 19.9 mV | fullscale |
+| Output above its level at power-up, codes 0, 5 and 7, ramps of 1, 10 and 100 us | 20 mV | 1.5 mV | 3.4 mV (ff_hot, 1.0 V code, 10 us) | 16.6 mV | powerup |
+| Settling to within 5 mV after the end of that ramp | 20 us | 4.7 us | 5.0 us (ss_cold, 1.7 V code, 1 us) | 15.0 us | powerup |
+| Output above its level when the reference arrives 20 us after the supply, codes 0 and 7 | 20 mV | 0.04 mV | 0.11 mV (ss_cold, 1.7 V code) | 19.9 mV | latevref |
+| Settling to within 5 mV after that reference arrives | 20 us | 2.0 us | 2.3 us (ss_cold, 1.7 V code) | 17.7 us | latevref |
 | Current into vref with the supply at 0 V, codes 0 and 7 | 5 uA | 2.61 uA | 2.94 uA (ff_hot) | 2.06 uA | unpowered |
 | Supply current of the output cells, no load, worst code | 400 uA | 363 uA | 372 uA (ff_hot) | 28 uA | iq |
-| Output while the bias is absent, arrives and after, codes 0 and 7 | 1.71 V | 1.7028 V | 1.7033 V (ss_cold, 1.7 V code) | 6.7 mV | biasloss |
-| Settling after the bias arrives, to within 5 mV | 20 us | 6.5 us | 6.7 us (ss_cold, 1.7 V code) | 13.3 us | biasloss |
+| Output while the bias is absent, arrives and after, codes 0 and 7 | 1.71 V | 1.7054 V | 1.7057 V (ss_cold, 1.7 V code) | 4.3 mV | biasloss |
+| Settling after the bias arrives, to within 5 mV | 20 us | 6.4 us | 6.6 us (ss_cold, 1.7 V code) | 13.4 us | biasloss |
 | Current the drawn array sources at 1.7 V, shunt node 0.15 V above (array configuration, *extracted*) | 10.4 mA | | 18.9 mA (ss_cold) | 8.5 mA | array_source |
+
+Rows of the column rail, each the project's own, at the three corners, at the load node unless the pin is named:
+
+| Row | Limit | Typical | Worst | Margin | Bench |
+|---|---|---|---|---|---|
+| Level at the pin at 1 and 20 mA after the pixel rail's production trim, vref 1.182 to 1.218 V | 15 mV | 2.99 mV | 2.99 mV (tt, 1.2 V) | 12.0 mV | level |
+| Departure on the 18 to 20 mA step and back, 20 ns edges | 10 mV | 6.28 mV | 7.18 mV (ff_hot) | 2.82 mV | col_step |
+| Departure on that step, stretch | 5 mV | 6.28 mV | 7.18 mV | missed by 2.18 mV | col_step |
+| Settling to within 1 mV after that step | 1000 ns | 49 ns | 56 ns (ff_hot) | 944 ns | col_step |
+| Phase margin of the outer loop, 0 and 20 mA | 45 deg | 90.6 deg | 85.7 deg (ff_hot, no load) | 40.7 deg | col_loop_outer |
+| Phase margin of the shunt loop, 0 and 20 mA | 45 deg | 70.1 deg | 64.3 deg (ss_cold, 20 mA) | 19.3 deg | col_loop_inner |
+| Supply rejection at 100 kHz, 20 mA | 40 dB | 49.1 dB | 45.5 dB (ss_cold) | 5.5 dB | col_psrr |
+| Supply rejection, stretch | 50 dB | 49.1 dB | 45.5 dB | missed by 4.5 dB | col_psrr |
+| Noise 10 Hz to 1 MHz from .noise, 20 mA | 50 uV | 35.5 uV | 41.1 uV (ff_hot) | 8.9 uV | col_noise |
+| Noise, stretch | 30 uV | 35.5 uV | 41.1 uV | missed by 11.1 uV | col_noise |
+| Disturbance at 20 mA while the pixel rail takes its step, its release and a 0 to 7 code change and back | 2 mV | 0.31 mV | 0.35 mV (ff_hot) | 1.65 mV | col_disturb |
+| Disturbance, stretch | 0.5 mV | 0.31 mV | 0.35 mV | 0.15 mV | col_disturb |
+| Pin at power-up, ramps of 1, 10 and 100 us | 1.95 V | 1.845 V | 1.846 V (ff_hot, 1 us) | 104 mV | col_powerup |
+| Settling to within 5 mV after the end of that ramp | 100 us | 56.5 us | 66.4 us (ss_cold, 1 us) | 33.6 us | col_powerup |
+| Pin on the release of 20 mA to 0 | 1.95 V | 1.891 V | 1.907 V (ff_hot) | 43 mV | col_release |
+| Pin through a supply step from 3.135 to 3.465 V and back in 1 us | 1.95 V | 1.808 V | 1.808 V (ff_hot) | 142 mV | col_supply |
+| Pin while the bias is absent, arrives and after, codes 0 and 7 | 1.95 V | 1.873 V | 1.874 V (ff_hot) | 76 mV | biasloss |
+| Pin when the reference arrives 20 us after the supply, codes 0 and 7 | 1.95 V | 1.803 V | 1.806 V (ss_cold) | 144 mV | latevref |
+| Settling to within 5 mV after that reference arrives | 100 us | 6.0 us | 6.5 us (ss_cold, 1.0 V code) | 93.5 us | latevref |
+| Supply current of the column output cells (col_array and col_network), no load | 250 uA | 210 uA | 217 uA (ff_hot) | 33 uA | iq |
 
 Figures with no row, from the same run:
 
 | Figure | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|
-| Release overshoot after each 1 us row-reset pulse, worst code | 28.3 mV | 21.0 mV | 38.2 mV | function |
+| Release overshoot after each 1 us row-reset pulse, worst code | 28.5 mV | 21.3 mV | 38.4 mV | function |
 | Follower drain-source voltage at 10 mA, 1.7 V code | 0.51 V | 0.21 V | 0.83 V | step |
 | Output while the bias is absent | 0.075 V | 0.014 V | 0.161 V | biasloss |
-| Output while the reference is absent, supply up | 0.47 to 0.48 V | 0.44 to 0.46 V | 0.48 to 0.50 V | latevref |
+| Output while the reference is absent, supply up | 0.47 to 0.48 V | 0.44 to 0.46 V | 0.49 to 0.50 V | latevref |
 | Supply current of the amplifier, no load | 129 to 131 uA | 127 to 130 uA | 130 to 132 uA | iq |
-| Supply current of the string, trim, switch drivers, bias mirrors and power-good detector | 46 uA | 45 uA | 47 uA | iq |
+| Supply current of the string, trim, switch drivers, bias mirrors and power-good detector | 66 uA | 64 uA | 67 uA | iq |
+| Column rail: overshoot at the load node on the release of 20 mA, and its settling to 5 mV | 87.7 mV, 0.40 us | 74.0 mV, 0.20 us | 104.2 mV, 0.52 us | col_release |
+| Column rail: follower drain-source voltage at 20 mA | 0.45 V | 0.15 V | 0.77 V | col_step |
+| Column rail: supply current of the column amplifier, no load | 88.8 uA | 87.8 uA | 89.8 uA | iq |
 
 The drawn array is 367.8 x 65.6 um (`doc/ssf_array.png`, made by `make picture`), with each mirror reference split in halves between slices 2 and 3 and between slices 6 and 7, and the class-AB sinks' reference in a column at its centre. Its own configuration, `signoff run signoff/ssf_array.toml`, passes Magic's and KLayout's DRC with no errors and LVS, and judges the current row above.
 
-The crossings (slow and cold, fast and hot at low supply, and the resistors and capacitors against the transistors) are run outside CI by `make crossings`; `doc/crossings.rst` records the runs and their results.
+The crossings (slow and cold, fast and hot at low supply, and the resistors and capacitors against the transistors) are run outside CI by `make crossings`; `doc/crossings.rst` records the runs and their results, which are of the pixel rail before the column rail was added.
 
-The level bench is the production trim (`trim/trim.py`): each part is measured once at the 1.5 V code, trim code 8, 27 C and 3.3 V, its trim code is computed from that figure, and every code is then judged at the corner with it. Over the mismatch samples the level at the 1.5 V code is -19.95 +- 7.24 mV (mean and 3 sigma) before trim at vref 1.182 V and +25.13 +- 7.29 mV at 1.218 V, and -0.06 +- 4.17 and -0.04 +- 4.14 mV after it; no part's trim code was clamped. The datasheet (`doc/datasheet.rst`) gives the procedure, the trim codes, the drift that a trim at 27 C leaves, and the curves. The level model and its sweeps over every trim code and temperature are described in `doc/model.rst`.
+The level bench is the production trim (`trim/trim.py`): each part is measured once at the 1.5 V code, trim code 8, 27 C and 3.3 V, its trim code is computed from that figure, and every code is then judged at the corner with it. The column rail is then read at its pin with 1 and 20 mA of load; it is not trimmed on its own. Over the mismatch samples the level at the 1.5 V code is -19.95 +- 7.24 mV (mean and 3 sigma) before trim at vref 1.182 V and +25.13 +- 7.29 mV at 1.218 V, and -0.06 +- 4.17 and -0.04 +- 4.14 mV after it; no part's trim code was clamped. The column rail's level is -23.80 +- 3.80 mV and +30.27 +- 3.81 mV from 1.800 V before trim, and +0.05 +- 10.59 and +0.08 +- 9.99 mV after it: the trim that cancels the pixel rail's own offset moves the string, and the column rail carries that move. This figure is printed by `make trim-report` and is not yet a row. The datasheet (`doc/datasheet.rst`) gives the procedure, the trim codes, the drift that a trim at 27 C leaves, and the curves. The level model and its sweeps over every trim code and temperature are described in `doc/model.rst`; the model covers the pixel rail only.
 
-Nothing is pending: `signoff/pending`, which CI prints, is empty. The stretch undershoot of 40 mV is missed by 26.3 mV and gates nothing; the attempts on it are recorded in `doc/attempts`.
+Nothing is pending: `signoff/pending`, which CI prints, is empty, as every row of both rails is met at the three corners. The stretch rows missed are the pixel rail's undershoot of 40 mV (by 26.6 mV; the attempts on it are recorded in `doc/attempts`) and the column rail's step of 5 mV, supply rejection of 50 dB and noise of 30 uV; they gate nothing.
 
 ## Sign-off
 
