@@ -144,11 +144,16 @@ def test_parse_column_refuses_garbled_answers(lines):
 class Die:
     """A die on target whose column rail sits offset from 1.8 V and moves by slope V/A with its load."""
 
-    def __init__(self, offset, slope):
-        self.offset, self.slope, self.columns = offset, slope, []
+    def __init__(self, offset, slope, idle=lambda code: 40e-6):
+        self.offset, self.slope, self.columns, self.idle, self.code = offset, slope, [], idle, None
 
     def level(self, code, trim_code, load, temp, vdd):
+        self.code = code
         return (1.0 + 0.1 * code) * (1 + TRIM_STEP) ** (trim_code - 8)
+
+    def pass_current(self, rail):
+        # the column rail's pass devices carry 1 uA more for each mA of its load
+        return self.idle(self.code) if rail == "out" else 20e-6 + 1e-3 * self.columns[-1][1]
 
     def column(self, code, trim_code, load, temp, vdd):
         self.columns.append((trim_code, load, temp, vdd))
@@ -175,7 +180,74 @@ def test_column_error_is_the_worse_of_its_two_loads(capsys, offset, slope, worst
 def test_column_before_trim_is_read_at_the_test_floor_and_after_at_the_corner(capsys):
     die = Die(0.002, 0.0)
     found = run_figures(die, capsys)
-    assert die.columns == [(8, 0.001, 27.0, 3.3), (8, 0.001, 85.0, 3.465), (8, 0.02, 85.0, 3.465)]
+    assert die.columns == [(8, 0.001, 27.0, 3.3), (8, 0.001, 85.0, 3.465), (8, 0.02, 85.0, 3.465), (8, 0.0, 85.0, 3.465)]
     assert found["col_pretrim_mv"] == pytest.approx([2.0])
     # 58 C above the test floor moves this die's column by 0.1% a degree
     assert found["col_error_mv"] == pytest.approx([1e3 * (1.802 * 1.058 - 1.8)])
+
+
+@pytest.mark.parametrize("idle, least", [(lambda code: 30e-6 + 5e-6 * code, 30.0), (lambda code: 65e-6 - 5e-6 * code, 30.0),
+                                         (lambda code: 40e-6 + 4e-6 * abs(code - 3), 40.0)])
+def test_pixel_idle_pass_current_is_the_least_over_the_codes(capsys, idle, least):
+    found = run_figures(Die(0.0, 0.0, idle), capsys)
+    assert found["pass_idle_ua"] == pytest.approx([least])
+
+
+def test_column_idle_pass_current_is_read_at_no_load(capsys):
+    found = run_figures(Die(0.0, 0.0), capsys)
+    assert found["col_pass_idle_ua"] == pytest.approx([20.0])
+
+
+class Session:
+    """An ngspice session that answers each print of a pass current from a table."""
+
+    def __init__(self, currents):
+        self.currents, self.asked = currents, []
+
+    def ask(self, command):
+        self.asked.append(command)
+        lines = []
+        for line in command.splitlines():
+            name = line.removeprefix("print ")
+            lines += [f"ngspice 7 -> {line}", f"{name} = {self.currents[name]}"] if name in self.currents else []
+        return lines
+
+
+def test_driver_sums_the_pass_currents_of_the_rail_asked():
+    names = {"out": ["@m.a.x0.m[id]", "@m.a.x1.m[id]"], "col": ["@m.b.x1.m[id]"]}
+    session = Session({"@m.a.x0.m[id]": "2.5e-07", "@m.a.x1.m[id]": "1.25e-07", "@m.b.x1.m[id]": "3e-06"})
+    driver = trim.Driver(session, names)
+    assert driver.pass_current("out") == pytest.approx(3.75e-7)
+    assert driver.pass_current("col") == pytest.approx(3e-6)
+
+
+def test_driver_without_the_rails_pass_devices_fails():
+    with pytest.raises(LevelError):
+        trim.Driver(Session({}), {"out": ["@m.a.x0.m[id]"]}).pass_current("col")
+    with pytest.raises(LevelError):
+        trim.Driver(Session({}), {"out": ["@m.a.x0.m[id]"]}).pass_current("out")
+
+
+def test_find_passes_reads_both_arrays(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("""* two arrays
+.subckt ssf_array vdd vss vg out xd xg ibp ibn
+X0 vdd xg out vdd sky130_fd_pr__pfet_g5v0d10v5 w=25 l=0.5
+X1 out xg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=25 l=0.5
+.ends
+.subckt col_slice vdd vg out xg
+XMp out xg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1000 L=0.5
+.ends col_slice
+.subckt col_array vdd vss vg out xd xg ibp ibn
+X1 vdd vg out xg col_slice
+.ends
+""")
+    assert trim.find_passes(netlist) == {
+        "out": ["@m.xdut.xopen.xarray.x0.msky130_fd_pr__pfet_g5v0d10v5[id]",
+                "@m.xdut.xopen.xarray.x1.msky130_fd_pr__pfet_g5v0d10v5[id]"],
+        "col": ["@m.xdut.xopen.xcolarray.x1.xmp.msky130_fd_pr__pfet_g5v0d10v5[id]"]}
+
+
+def test_find_passes_of_a_missing_netlist_fails(tmp_path):
+    with pytest.raises(LevelError):
+        trim.find_passes(tmp_path / "none.spice")

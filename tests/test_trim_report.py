@@ -3,14 +3,15 @@ from pathlib import Path
 import pytest
 
 import trim
-from report import ReportError, collect, read_log, report, sample, spread
+from report import ReportError, collect, corners, idle_report, read_log, report, sample, spread
 
 CASE = Path(__file__).parent / "cases" / "trim" / "command.log"
 
 
-def write_part(folder, name, pretrim, trim, shift_mv=0.0, code7_mv=0.0, unclamped=None, column=(-24.05, 0.2)):
-    """A part from the committed case, its levels moved by shift_mv and code 7 by code7_mv more, and its column
-    rail's error before trim and at 1 mA after it."""
+def write_part(folder, name, pretrim, trim, shift_mv=0.0, code7_mv=0.0, unclamped=None, column=(-24.05, 0.2),
+               idle=(46.2, 27.5)):
+    """A part from the committed case, its levels moved by shift_mv and code 7 by code7_mv more, its column
+    rail's error before trim and at 1 mA after it, and the idle pass currents of both rails."""
     lines = []
     for line in CASE.read_text().splitlines():
         name_, value = line.split(" = ")
@@ -26,6 +27,10 @@ def write_part(folder, name, pretrim, trim, shift_mv=0.0, code7_mv=0.0, unclampe
             value = f"{column[0]}"
         elif name_ == "col_level_1ma_v":
             value = f"{1.8 + 1e-3 * column[1]:.7f}"
+        elif name_ == "pass_idle_ua":
+            value = f"{idle[0]}"
+        elif name_ == "col_pass_idle_ua":
+            value = f"{idle[1]}"
         lines.append(f"{name_} = {value}")
     run = folder / name
     run.mkdir()
@@ -46,6 +51,7 @@ def test_the_case_reads_as_one_part():
     assert part["worst_mv"] == pytest.approx(0.1)
     assert part["col_pretrim_mv"] == pytest.approx(-24.05)
     assert part["col_posttrim_mv"] == pytest.approx(0.2)
+    assert (part["pass_idle_ua"], part["col_pass_idle_ua"]) == pytest.approx((46.2, 27.5))
 
 
 def test_spread_is_mean_and_three_sample_sigma():
@@ -115,6 +121,12 @@ def test_no_runs_fails(tmp_path):
     lambda text: text.replace("col_level_1ma_v = 1.8002\n", ""),
     lambda text: text + "col_level_1ma_v = 1.8002\n",
     lambda text: text.replace("col_pretrim_mv = -24.05", "col_pretrim_mv = inf"),
+    lambda text: text.replace("pass_idle_ua = 46.2\n", ""),
+    lambda text: text.replace("col_pass_idle_ua = 27.5\n", ""),
+    lambda text: text + "pass_idle_ua = 46.2\n",
+    lambda text: text.replace("col_pass_idle_ua = 27.5", "col_pass_idle_ua = 0"),
+    lambda text: text.replace("pass_idle_ua = 46.2", "pass_idle_ua = -3.1"),
+    lambda text: text.replace("col_pass_idle_ua = 27.5", "col_pass_idle_ua = many"),
 ])
 def test_a_garbled_log_fails(tmp_path, change):
     path = tmp_path / "command.log"
@@ -238,6 +250,9 @@ class Part:
     def column(self, code, trim_code, load, temp, vdd):
         return 1.8 * (1 + self.error) * (1 + trim.TRIM_STEP) ** (trim_code - trim.CENTRE)
 
+    def pass_current(self, rail):
+        return 46e-6 if rail == "out" else 27e-6
+
 
 # 5% low needs 15.3 steps up, 4% high 11.7 steps down, 1.2% low 3.6 steps up
 @pytest.mark.parametrize("error, code, unclamped", [(-0.05, 15, 23), (0.04, 0, -4), (-0.012, 12, 12)])
@@ -248,3 +263,43 @@ def test_the_trim_bench_prints_the_unclamped_code(tmp_path, capsys, error, code,
     part = sample(read_log(path), "printed")
     assert (part["trim_code"], part["unclamped"]) == (code, unclamped)
     assert part["col_pretrim_mv"] == pytest.approx(1.8e3 * error)
+
+
+# idle pass current
+
+def write_corner(folder, name, idle):
+    write_part(folder, name, 0.0, 8, idle=idle)
+
+
+def test_idle_pass_current_is_reported_at_each_corner_and_over_the_samples(tmp_path):
+    for first, second in (((50.0, 30.0), (40.0, 20.0)), ((40.0, 20.0), (50.0, 30.0))):
+        folder = tmp_path / f"{first[0]}"
+        folder.mkdir()
+        write_part(folder, "tt_vref_1.182_sample_1", -10, 11, idle=first)
+        write_part(folder, "tt_vref_1.182_sample_2", -14, 12, idle=second)
+        write_group(folder, "1.218")
+        write_corner(folder, "tt_vref_1.2", (46.0, 27.0))
+        write_corner(folder, "ff_hot_vref_1.2", (31.0, 12.5))
+        table = idle_report(collect(folder, 2), corners(folder)).splitlines()
+        # pixel rail before column rail, at each corner
+        assert "| ff_hot | 1.200 | 31.0 | 12.5 |" in table and "| tt | 1.200 | 46.0 | 27.0 |" in table
+        # mean and 3 sigma, then the least, of each rail in either order of the samples
+        assert "| tt | 1.182 | 2 | 45.0 +- 21.2 | 40.0 | 25.0 +- 21.2 | 20.0 |" in table
+        assert "| tt | 1.218 | 2 | 46.2 +- 0.0 | 46.2 | 27.5 +- 0.0 | 27.5 |" in table
+
+
+def test_idle_report_without_corner_runs_fails(tmp_path):
+    write_group(tmp_path, "1.182")
+    write_group(tmp_path, "1.218")
+    with pytest.raises(ReportError):
+        corners(tmp_path)
+    with pytest.raises(ReportError):
+        corners(tmp_path / "absent")
+
+
+def test_a_corner_run_without_its_idle_current_fails(tmp_path):
+    write_corner(tmp_path, "tt_vref_1.2", (46.0, 27.0))
+    log = tmp_path / "tt_vref_1.2" / "command.log"
+    log.write_text(log.read_text().replace("col_pass_idle_ua = 27.0\n", ""))
+    with pytest.raises(ReportError):
+        corners(tmp_path)

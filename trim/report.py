@@ -1,4 +1,5 @@
-"""Spread before and after the production trim over the mismatch samples of a sign-off run.
+"""Spread before and after the production trim over the mismatch samples of a sign-off run, and the idle pass
+current of both rails at each corner and over the samples.
 
 usage: python3 trim/report.py FOLDER [--samples N]
 
@@ -17,10 +18,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 from measure import MeasureError, read_figures  # noqa: E402
 
 RUN = re.compile(r"^(?P<corner>\w+?)_vref_(?P<vref>\d+(?:\.\d+)?)_sample_(?P<sample>[1-9]\d*)$")
-CORNER_RUN = re.compile(r"^\w+?_vref_\d+(?:\.\d+)?$")
+CORNER_RUN = re.compile(r"^(?P<corner>\w+?)_vref_(?P<vref>\d+(?:\.\d+)?)$")
 CODES, LEVEL_CODE, LEVEL = range(8), 5, 1.5
 COLUMN_LEVEL = 1.8
 MISMATCH_CORNER, REFERENCES = "tt", (1.182, 1.218)
+IDLE = ("pass_idle_ua", "col_pass_idle_ua")
 
 
 class ReportError(RuntimeError):
@@ -59,7 +61,21 @@ def sample(figures, where):
     return {"pretrim_mv": one("pretrim_mv"), "trim_code": int(code), "unclamped": unclamped,
             "posttrim_mv": 1e3 * (levels[(LEVEL_CODE, 0)] - LEVEL),
             "worst_mv": max(errors, key=abs),
-            "col_pretrim_mv": one("col_pretrim_mv"), "col_posttrim_mv": 1e3 * (one("col_level_1ma_v") - COLUMN_LEVEL)}
+            "col_pretrim_mv": one("col_pretrim_mv"), "col_posttrim_mv": 1e3 * (one("col_level_1ma_v") - COLUMN_LEVEL),
+            **idle(figures, where)}
+
+
+def idle(figures, where):
+    """The idle pass current of both rails at no load, in microamperes."""
+    found = {}
+    for name in IDLE:
+        values = figures.get(name, [])
+        if len(values) != 1:
+            raise ReportError(f"{where}: expected one {name}, found {len(values)}")
+        if not values[0] > 0:
+            raise ReportError(f"{where}: {name} = {values[0]:g} is no idle current")
+        found[name] = values[0]
+    return found
 
 
 def clamped(part):
@@ -95,6 +111,36 @@ def collect(folder, count):
         if sorted(parts) != list(range(1, count + 1)):
             raise ReportError(f"{corner} at vref {vref}: samples {sorted(parts)} are not 1 to {count}")
     return {key: [parts[number] for number in sorted(parts)] for key, parts in groups.items()}
+
+
+def corners(folder):
+    """The idle pass currents of the corner runs beside the samples, by (corner, vref)."""
+    found = {}
+    for run in sorted(Path(folder).iterdir()) if Path(folder).is_dir() else []:
+        match = CORNER_RUN.match(run.name)
+        if run.is_dir() and match:
+            found[(match["corner"], float(match["vref"]))] = idle(read_log(run / "command.log"), run.name)
+    if not found:
+        raise ReportError(f"{folder}: no corner runs of the trim bench")
+    return found
+
+
+def idle_report(groups, corner_runs):
+    """Tables of the idle pass current at each corner and over the mismatch samples."""
+    lines = ["Idle pass current at no load, the pixel rail's the least over its eight codes (uA):", "",
+             "| corner | vref (V) | pixel rail | column rail |", "|---|---|---|---|"]
+    for (corner, vref), found in sorted(corner_runs.items()):
+        lines.append(f"| {corner} | {vref:.3f} | {found['pass_idle_ua']:.1f} | {found['col_pass_idle_ua']:.1f} |")
+    lines += ["", "| corner | vref (V) | samples | pixel rail, mean +- 3 sigma | pixel rail, least "
+              "| column rail, mean +- 3 sigma | column rail, least |", "|---|---|---|---|---|---|---|"]
+    for (corner, vref), parts in sorted(groups.items()):
+        cells = []
+        for name in IDLE:
+            values = [part[name] for part in parts]
+            mean, band = spread(values)
+            cells += [f"{mean:.1f} +- {band:.1f}", f"{min(values):.1f}"]
+        lines.append(f"| {corner} | {vref:.3f} | {len(parts)} | " + " | ".join(cells) + " |")
+    return "\n".join(lines)
 
 
 def spread(values):
@@ -142,7 +188,10 @@ def main(argv):
     parser.add_argument("--samples", type=int, default=40)
     arguments = parser.parse_args(argv)
     try:
-        print(report(collect(arguments.folder, arguments.samples)))
+        groups = collect(arguments.folder, arguments.samples)
+        print(report(groups))
+        print()
+        print(idle_report(groups, corners(arguments.folder)))
     except ReportError as error:
         raise SystemExit(f"Error: {error}")
 

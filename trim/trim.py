@@ -12,6 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
+from passdevices import NetlistError, pass_devices, total_current, vectors  # noqa: E402
 from session import SimulationError, Simulator, check, corner, show  # noqa: E402
 
 # test-floor conditions
@@ -31,6 +32,9 @@ WIRING = 2.0
 COLUMN_LEVEL = 1.8
 COLUMN_IDLE, COLUMN_LOADS = 0.001, (0.001, 0.02)
 COLUMN_WIRING = 1.0
+
+# each rail's output array below the bench's instance of the driver
+ARRAYS = {"out": ("ssf_array", "xdut.xopen.xarray"), "col": ("col_array", "xdut.xopen.xcolarray")}
 
 
 class LevelError(RuntimeError):
@@ -94,8 +98,9 @@ def parse_column(lines, load):
 class Driver:
     """The whole driver in a running ngspice session, set by alter and read by op."""
 
-    def __init__(self, simulator):
+    def __init__(self, simulator, passes=None):
         self.simulator = simulator
+        self.passes = passes or {}
 
     def set(self, code, trim, load, temp, vdd, column=COLUMN_IDLE):
         commands = [f"option temp={temp:g}", f"alter vsupply dc={vdd:g}", f"alter iload dc={load:g}",
@@ -115,6 +120,25 @@ class Driver:
     def column(self, code, trim, column, temp, vdd):
         self.set(code, trim, 0.0, temp, vdd, column)
         return parse_column(self.simulator.ask("op\nprint v(col)\nprint v(colload)"), column)
+
+    def pass_current(self, rail):
+        """The summed current of the rail's pass devices at the last operating point, in amperes."""
+        if rail not in self.passes:
+            raise LevelError(f"the pass devices of rail {rail} were not found in the netlist")
+        names = self.passes[rail]
+        try:
+            return total_current(check(self.simulator.ask("\n".join(f"print {name}" for name in names))), names)
+        except (NetlistError, SimulationError) as error:
+            raise LevelError(str(error)) from None
+
+
+def find_passes(netlist):
+    """The pass-current vectors of both rails, by rail, from the netlist of the blocks."""
+    try:
+        text = Path(netlist).read_text()
+        return {rail: vectors(pass_devices(text, cell), prefix) for rail, (cell, prefix) in ARRAYS.items()}
+    except (OSError, NetlistError) as error:
+        raise LevelError(f"{netlist}: {error}") from None
 
 
 def write_deck(folder, header, netlist, name="level"):
@@ -142,11 +166,16 @@ def run(driver, vdd, temp):
     trim = trim_code(measured)
     show("trim_code", trim)
 
+    idle = []
     for code in range(8):
         for load in LOADS:
             level = driver.level(code, trim, load, temp, vdd)
             show(f"level_code{code}_{int(load * 1e3)}ma_v", level)
             show("error_mv", 1e3 * abs(level - nominal(code)))
+            if load == 0:
+                idle.append(driver.pass_current("out"))
+    # the shunt loop opens if the pass devices' current at no load reaches zero; it is least at one end of the codes
+    show("pass_idle_ua", 1e6 * min(idle))
 
     # column rail, before trim at the test floor and after it at the corner
     column = driver.column(TRIM_CODE, CENTRE, COLUMN_IDLE, TRIM_TEMP, TRIM_VDD)
@@ -157,6 +186,8 @@ def run(driver, vdd, temp):
         show(f"col_level_{round(load * 1e3)}ma_v", column)
         errors.append(abs(column - COLUMN_LEVEL))
     show("col_error_mv", 1e3 * max(errors))
+    driver.column(TRIM_CODE, trim, 0.0, temp, vdd)
+    show("col_pass_idle_ua", 1e6 * driver.pass_current("col"))
 
     # the die must not change within the run
     again = driver.level(TRIM_CODE, CENTRE, 0.0, TRIM_TEMP, TRIM_VDD)
@@ -169,7 +200,7 @@ def main():
     here = corner("trim")
     simulator = Simulator(write_deck(here.folder, here.header, here.netlist), here.folder / "ngspice.log")
     try:
-        run(Driver(simulator), here.vdd, here.temp)
+        run(Driver(simulator, find_passes(here.netlist)), here.vdd, here.temp)
     except (LevelError, SimulationError) as error:
         raise SystemExit(f"Error: {error}")
     finally:
