@@ -599,5 +599,61 @@ array, as measured by ``signoff sim``: ``col_step`` 45 to 50 s,
 ``col_disturb`` 54 s, ``col_release`` 29 s, ``col_supply`` 34 s,
 ``col_powerup`` 33 to 40 s a ramp. ``latevref`` went from about 25 to 55 s a
 code, because its record now runs 140 us past the reference, and ``level``
-takes about 47 s a run. Every bench of the pixel rail also simulates the
+takes about 47 s a run (36 to 61 s, median 47 s, from the file times of its
+89 runs in the CI run at commit c52440f, eight runs at once, with the reads
+of the idle pass current below). Every bench of the pixel rail also simulates the
 column rail now.
+
+Idle pass current of both rails
+-------------------------------
+
+In a super source follower the shunt loop runs through the pass device: the
+follower's drain, the shunt node, drives the pass device's gate, and the pass
+device's transconductance closes the loop at the output. With no load the
+pass device carries only what the class-AB sinks and the divider take beyond
+the follower's own current, so its idle current is a small difference of two
+larger ones. If it reached zero the pass device would be off, its
+transconductance gone, and the shunt loop open: the output would then rest on
+the follower alone, the sinks would pull it down, and the first load step
+would find the pass device to be turned on from cut-off. The outer loops lean
+on the shunt loop too (the column amplifier's entry in "Column rail" above).
+
+The trim bench reads it (``benches/passdevices.py`` finds every
+pfet_g5v0d10v5 whose gate is on the shunt node and whose channel runs from
+vdd to the rail, and ``trim/trim.py`` sums their drain currents at each
+operating point). For the pixel rail it is the least over the eight codes at
+no load after trim, and for the column rail it is read with 0 A on ``col``
+after the same trim. The figures are from the CI run of ``signoff run
+signoff/terracerail.toml`` at commit c52440f on 2026-12-25, printed by
+``trim/report.py``. The pixel rail's figure is the sum over the eight
+slices of the extracted array, and the column rail's the sum over the
+twenty slices of its schematic.
+
+At each corner, no mismatch, in uA, at vref 1.182, 1.2 and 1.218 V:
+
+========  ====================  ====================
+corner    pixel rail            column rail
+========  ====================  ====================
+tt        52.1 / 52.2 / 52.1    35.0 / 35.0 / 34.9
+ss_cold   56.9 / 56.8 / 56.9    39.5 / 39.4 / 39.4
+ff_hot    59.9 / 60.0 / 59.9    40.0 / 40.1 / 40.0
+========  ====================  ====================
+
+Over the 40 mismatch samples at tt, mean and 3 sigma, and the least sample,
+in uA:
+
+========== ================ ============= ================ =============
+vref (V)   pixel rail       pixel, least  column rail      column, least
+========== ================ ============= ================ =============
+1.182      51.2 +- 15.1     38.7          34.0 +- 11.2     23.8
+1.218      51.2 +- 15.2     38.7          34.0 +- 11.2     23.7
+========== ================ ============= ================ =============
+
+Neither rail comes near zero: the pixel rail's mean less 3 sigma is 36 uA
+(4.5 uA a slice) and the column rail's 23 uA (1.1 uA a slice). The
+corners move it by at most 8 uA on the pixel rail and 5 uA on the column
+rail, less than 3 sigma of mismatch at tt; which devices of the slice set
+the mismatch spread was not traced. The column amplifier's loop kept 84 to 95 degrees at idle currents of 21 to
+57 uA in the scratch decks of "Column rail"; the column loops are not yet run
+over the mismatch samples, so that margin at the least sample (23.7 uA) is
+inferred from those decks and not simulated.

@@ -43,7 +43,7 @@ The macro also holds the column amplifiers' rail at transistor level: `col_filte
 
 ## Results
 
-Every figure below comes from one run of the whole sign-off, `signoff run signoff/terracerail.toml`, made by `.ci/run` on a clean clone with an empty HOME on 2026-12-25 at commit RUNCOMMIT, which took RUNSECONDS s (RUNMINUTES min) of sign-off wall time on 8 cores and ended in SIGNOFF PASS; the drawn array's own row comes from `signoff run signoff/ssf_array.toml` in the same CI run. In it the output array of the pixel rail (`ssf_array`) is simulated from its layout as extracted by Magic with wiring capacitance, and every other block, the column rail's among them, from its schematic, with estimated wire loads on the routes between blocks. So every figure in the tables comes from the schematic with the extracted array in place, except the two marked *model*, which come from the level model that the model bench builds from block simulations at each corner. The rows marked *extracted* are the ones that the specification asks on the extracted array. The typical column is the tt corner. The worst column is the worst of tt, ss_cold (ss, 3.135 V, -20 C, high R and C) and ff_hot (ff, 3.465 V, 85 C, low R and C), and the margin is its distance to the limit. Mismatch rows use 40 fixed-seed samples at tt at each end of the reference spread.
+Every figure below comes from one run of the whole sign-off, `signoff run signoff/terracerail.toml`, made by `.ci/run` on a clean clone with an empty HOME on 2026-12-25 at commit c52440f, which took 1342 s (22 min) of sign-off wall time on 8 cores and ended in SIGNOFF PASS; the drawn array's own row comes from `signoff run signoff/ssf_array.toml` in the same CI run. In it the output array of the pixel rail (`ssf_array`) is simulated from its layout as extracted by Magic with wiring capacitance, and every other block, the column rail's among them, from its schematic, with estimated wire loads on the routes between blocks. So every figure in the tables comes from the schematic with the extracted array in place, except the two marked *model*, which come from the level model that the model bench builds from block simulations at each corner. The rows marked *extracted* are the ones that the specification asks on the extracted array. The typical column is the tt corner. The worst column is the worst of tt, ss_cold (ss, 3.135 V, -20 C, high R and C) and ff_hot (ff, 3.465 V, 85 C, low R and C), and the margin is its distance to the limit. Mismatch rows use 40 fixed-seed samples at tt at each end of the reference spread.
 
 | Row | Limit | Typical | Worst | Margin | Bench |
 |---|---|---|---|---|---|
@@ -121,6 +121,8 @@ Figures with no row, from the same run:
 | Column rail: overshoot at the load node on the release of 20 mA, and its settling to 5 mV | 87.7 mV, 0.40 us | 74.0 mV, 0.20 us | 104.2 mV, 0.52 us | col_release |
 | Column rail: follower drain-source voltage at 20 mA | 0.45 V | 0.15 V | 0.77 V | col_step |
 | Column rail: supply current of the column amplifier, no load | 88.8 uA | 87.8 uA | 89.8 uA | iq |
+| Idle pass current at no load after trim, pixel rail, least over the codes, vref 1.182 to 1.218 V (over the 40 mismatch samples at tt: 51.2 +- 15.1 uA at vref 1.182 V and +- 15.2 uA at 1.218 V, least 38.7 uA) | 52.1 to 52.2 uA | 56.8 to 56.9 uA | 59.9 to 60.0 uA | level |
+| Idle pass current at no load after trim, column rail, vref 1.182 to 1.218 V (over the 40 mismatch samples at tt: 34.0 +- 11.2 uA at both ends, least 23.7 uA) | 34.9 to 35.0 uA | 39.4 to 39.5 uA | 40.0 to 40.1 uA | level |
 
 The drawn array is 367.8 x 65.6 um (`doc/ssf_array.png`, made by `make picture`), with each mirror reference split in halves between slices 2 and 3 and between slices 6 and 7, and the class-AB sinks' reference in a column at its centre. Its own configuration, `signoff run signoff/ssf_array.toml`, passes Magic's and KLayout's DRC with no errors and LVS, and judges the current row above.
 
@@ -132,7 +134,7 @@ Nothing is pending: `signoff/pending`, which CI prints, is empty, as every row o
 
 ## Sign-off
 
-The project needs the `signoff` command, which holds every row of the specification to its limit over the corners and mismatch samples and plants the listed faults. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failures that are all on the pending list. `make test` runs the drawn array's configuration, whose last line is SIGNOFF PASS, and then the driver's, whose last line is SIGNOFF PASS with nothing pending. It then prints the spread before and after the production trim over the mismatch samples.
+The project needs the `signoff` command, which holds every row of the specification to its limit over the corners and mismatch samples and plants the listed faults. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failures that are all on the pending list. `make test` runs the drawn array's configuration, whose last line is SIGNOFF PASS, and then the driver's, whose last line is SIGNOFF PASS with nothing pending. It then prints the spread before and after the production trim over the mismatch samples, and the idle pass current of both rails at each corner and over the samples.
 
 The planted faults are patches in `tests/faults` that the sign-off applies to a copy of the project. Each was caught in the CI run named above.
 
@@ -156,7 +158,7 @@ On a fresh machine with the PDK under `$PDK_ROOT`, ngspice, xschem, Magic and `s
 | `make crossings` | runs the whole driver's benches once at the four crossings of `benches/crossings.toml`, outside CI, into `build/crossings.log` |
 | `make model-sweep` | runs the level model over every trim code, code, reference and temperature at the three corners, outside CI, into `build/model-sweep.log` and a table of levels in each run's folder |
 | `make trim-drift` | runs the trim bench at tt at -20 and 85 C with the trim taken at 27 C, outside CI, into `build/trim-drift.log` |
-| `make trim-report` | prints the spread before and after trim over the mismatch samples of the last sign-off run, and every part whose computed trim code was clamped at 0 or 15 (the level bench also prints each part's unclamped code as `trim_code_unclamped`) |
+| `make trim-report` | prints the spread before and after trim over the mismatch samples of the last sign-off run, every part whose computed trim code was clamped at 0 or 15, and the idle pass current of both rails at no load at each corner and over the samples (the level bench also prints each part's unclamped code as `trim_code_unclamped`) |
 | `make curves RUN="..."` | draws the datasheet's curves into `doc/curves` from the last sign-off run, naming that run in each footer; it installs matplotlib |
 | `make test` | installs the Python packages, checks the typed-out schematics against their cell files, runs the Python tests, draws the array and runs the array's sign-off and the whole sign-off, and ends by printing the verdict of each configuration, the pending list and the wall time |
 
