@@ -1,8 +1,9 @@
-TerraceRail column rail at power-up: supply ramp from 0, code and trim pins following the supply, bias and reference present, column load drawing 1 mA at the level
+TerraceRail column rail at power-up: supply ramp from 0, code and trim pins following the supply, bias and reference present, column load rcol drawing 1 or 20 mA at the level
 
 .include ../spice/terracerail.spice
 .include fixture.inc
 .include bias.inc
+* the column amplifiers draw from the rail in proportion to it: 1.8 kohm is 1 mA at the level and 90 ohm 20 mA
 .param vdd=3.3 vref=1.2 code=7 trim=8 ramp=10u icol=0 rcol=1.8k
 .param code_bit0={code-2*floor(code/2)} code_bit1={floor(code/2)-2*floor(code/4)} code_bit2={floor(code/4)}
 .param trim_bit0={trim-2*floor(trim/2)} trim_bit1={floor(trim/2)-2*floor(trim/4)}

@@ -317,13 +317,14 @@ def col_disturb(folder, vref):
     show("peak_mv", 1e3 * departure(time, column_load, before, DISTURB_STEP, time[-1]))
 
 
-def col_powerup(folder, vref):
+def col_powerup(folder, vref, current=COLUMN_IDLE):
+    """Peak and settling of a power-up whose column load draws current at the level."""
     time, (column, column_load, supply) = read_columns(folder / "col_powerup.dat", 3)
     full = mean_between(time, supply, time[-1] - 1 * US, time[-1])
     ramped = time[supply >= 0.999 * full]
     if full < 3.0 or not ramped.size:
         raise MeasureError(f"the supply reaches only {full:.3g} V")
-    final = column_settled(time, column, column_load, ramped[0], COLUMN_IDLE, vref)
+    final = column_settled(time, column, column_load, ramped[0], current, vref)
     show("peak_v", float(column.max()))
     settle = settle_time(time, column_load, final, 0.005, 0.0, time[-1])
     show("settle_us", max(settle - ramped[0], 0.0) / US if settle is not None else float("nan"))
@@ -346,6 +347,21 @@ def col_supply(folder, vref):
             raise MeasureError(f"the supply is not at {expected:g} V before {end / US:g} us")
     check_column(time, column, column_load, COLUMN_IDLE, SUPPLY_UP, vref, "before the step")
     show("peak_v", float(column.max()))
+
+
+def column_load_of_run(vref):
+    """The current that the power-up bench's column load resistance (SIGNOFF_RCOL) draws at the level."""
+    try:
+        resistance = float(os.environ["SIGNOFF_RCOL"])
+    except KeyError:
+        raise SystemExit("Error: SIGNOFF_RCOL is not set; the row must give the column load") from None
+    except ValueError:
+        raise SystemExit(f"Error: SIGNOFF_RCOL is not a number: {os.environ['SIGNOFF_RCOL']}") from None
+    current = column_level(vref) / (resistance + COLUMN_WIRING) if resistance > 0 else math.inf
+    # the column amplifiers draw 1 to 20 mA steady
+    if not 0.9e-3 <= current <= 21e-3:
+        raise SystemExit(f"Error: SIGNOFF_RCOL = {resistance:g} ohm is no column load of 1 to 20 mA")
+    return current
 
 
 def main(argv):
@@ -386,7 +402,7 @@ def main(argv):
         elif bench == "col_disturb":
             col_disturb(folder, vref)
         elif bench == "col_powerup":
-            col_powerup(folder, vref)
+            col_powerup(folder, vref, column_load_of_run(vref))
         elif bench == "col_release":
             col_release(folder, vref)
         elif bench == "col_supply":

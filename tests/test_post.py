@@ -659,7 +659,7 @@ def test_col_loop_missing_mismatched_or_garbled_file_fails(tmp_path):
 
 @pytest.mark.parametrize("bench, figure, value", [("col_step", "deviation_mv", 8.0), ("col_loop_outer", "pm_deg", 52.0),
                                                    ("col_loop_inner", "pm_deg", 52.0)])
-def test_column_benches_run_under_signoff(tmp_path, monkeypatch, capsys, bench, figure, value):
+def test_column_step_and_loop_benches_run_under_signoff(tmp_path, monkeypatch, capsys, bench, figure, value):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VREF", "1.2")
     with pytest.raises(SystemExit, match="Error: cannot read"):
@@ -876,6 +876,41 @@ def test_col_powerup_missing_or_garbled_file_fails(tmp_path):
         post.col_powerup(tmp_path, 1.2)
 
 
+def test_col_powerup_at_20_ma_of_known_waveform(tmp_path, capsys):
+    # 90 ohm behind the 1 ohm wiring at 1.8 V: 19.78 mA, so the wiring drops 19.78 mV
+    current = 1.8 / 91
+    post.col_powerup(write_col_powerup(tmp_path, drop=current), 1.2, current)
+    found = printed(capsys)
+    assert found["settle_us"] == pytest.approx([2 + 5 * math.log((1.8 - current) / 0.005)], rel=0.01)
+    assert found["peak_v"] == pytest.approx([1.8], abs=1e-4)
+
+
+@pytest.mark.parametrize("drop, current", [(0.001, 1.8 / 91), (1.8 / 91, 0.001)])
+def test_col_powerup_with_the_other_load_fails(tmp_path, drop, current):
+    with pytest.raises(MeasureError, match="column wiring"):
+        post.col_powerup(write_col_powerup(tmp_path, drop=drop), 1.2, current)
+
+
+@pytest.mark.parametrize("resistance, current", [("1800", 1.8 / 1801), ("90.0", 1.8 / 91), ("1.8e3", 1.8 / 1801)])
+def test_column_load_of_run_reads_the_resistance(monkeypatch, resistance, current):
+    monkeypatch.setenv("SIGNOFF_RCOL", resistance)
+    assert post.column_load_of_run(1.2) == pytest.approx(current, rel=1e-6)
+    # the level follows the reference, and the current with it
+    assert post.column_load_of_run(1.218) == pytest.approx(current * 1.218 / 1.2, rel=1e-6)
+
+
+@pytest.mark.parametrize("resistance, named", [(None, "not set"), ("1.8k", "not a number"), ("ninety", "not a number"),
+                                               ("1e12", "no column load"), ("40", "no column load"),
+                                               ("0", "no column load"), ("-90", "no column load")])
+def test_column_load_of_run_missing_garbled_or_out_of_range_fails(monkeypatch, resistance, named):
+    if resistance is None:
+        monkeypatch.delenv("SIGNOFF_RCOL", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_RCOL", resistance)
+    with pytest.raises(SystemExit, match=named):
+        post.column_load_of_run(1.2)
+
+
 # col_release: 20 mA to 0 at 5 us, the run ending at 25 us
 
 def write_col_release(folder, overshoot=0.075, tau=100 * NS, spike=0.03, level=1.803, before=0.02, after=0.0,
@@ -978,9 +1013,10 @@ def test_col_supply_missing_or_garbled_file_fails(tmp_path):
 
 @pytest.mark.parametrize("bench, write", [("col_disturb", write_col_disturb), ("col_powerup", write_col_powerup),
                                           ("col_release", write_col_release), ("col_supply", write_col_supply)])
-def test_column_benches_run_under_signoff(tmp_path, monkeypatch, capsys, bench, write):
+def test_column_transient_benches_run_under_signoff(tmp_path, monkeypatch, capsys, bench, write):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VREF", "1.2")
+    monkeypatch.setenv("SIGNOFF_RCOL", "1800")
     with pytest.raises(SystemExit, match=f"Error: .*{bench}.dat"):
         post.main(["post.py", bench])
     write(tmp_path)

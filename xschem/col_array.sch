@@ -120,7 +120,7 @@ C {lab_pin.sym} 20 550 0 0 {name=l89 sig_type=std_logic lab=kref}
 C {lab_pin.sym} -20 520 0 1 {name=l90 sig_type=std_logic lab=ibp}
 C {lab_pin.sym} 20 490 0 0 {name=l91 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 520 0 0 {name=l92 sig_type=std_logic lab=vdd}
-T {7.5 uA; each sink idles near 8.4 uA, so the pass devices idle at 21 to 57 uA} -40 570 0 0 0.2 0.2 {}
+T {7.5 uA; each sink idles near 8.4 uA, so the twenty pass devices idle at 35 to 40 uA in all over the corners} -40 570 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 420 520 0 0 {name=Mkr model=nfet_g5v0d10v5 W=200 L=1 nf=10 mult=1 spiceprefix=X}
 C {lab_pin.sym} 440 490 0 0 {name=l93 sig_type=std_logic lab=kref}
 C {lab_pin.sym} 400 520 0 1 {name=l94 sig_type=std_logic lab=kref}

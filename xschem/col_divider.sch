@@ -120,4 +120,4 @@ C {lab_pin.sym} 820 1040 0 1 {name=l81 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 1040 0 0 {name=Cff W=31 L=31 MF=3 spiceprefix=X}
 C {lab_pin.sym} 1260 1010 0 0 {name=l82 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1260 1070 0 0 {name=l83 sig_type=std_logic lab=fb}
-T {5.8 pF against the input pair's 4 pF, keeps the divider's pole out of the loop} 1220 1090 0 0 0.2 0.2 {}
+T {5.8 pF, more than the 3.4 pF (1.7 times the input pair's 2 pF of gate) that would cancel the divider's pole, so fb follows the pin at high frequency} 1220 1090 0 0 0.2 0.2 {}

@@ -21,7 +21,7 @@ X9 vdd vss vg out xd xg ibp ab col_slice
 X10 vdd vss vg out xd xg ibp ab col_slice
 
 * class-AB sink bias, ab held at the diode's gate through a high resistance
-Mkb kref ibp vdd vdd pfet_g5v0d10v5 W=15 L=2 nf=3 mult=1 ; 7.5 uA; each sink idles near 8.4 uA, so the pass devices idle at 21 to 57 uA
+Mkb kref ibp vdd vdd pfet_g5v0d10v5 W=15 L=2 nf=3 mult=1 ; 7.5 uA; each sink idles near 8.4 uA, so the twenty pass devices idle at 35 to 40 uA in all over the corners
 Mkr kref kref vss vss nfet_g5v0d10v5 W=200 L=1 nf=10 mult=1 ; the sink's own device
 Rk ab kref vss res_high_po W=0.35 L=60 mult=1 ; about 55 kohm; with some 50 pF on ab about 2.7 us, long against a release and short against a row
 Ms out ibn vss vss nfet_g5v0d10v5 W=2 L=2 nf=1 mult=1 ; class-A floor of 5 uA, one finger of the reference

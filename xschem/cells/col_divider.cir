@@ -32,4 +32,4 @@ R26 d15 d16 vss res_high_po W=3.8 L=42.5 mult=1
 R27 d16 vss vss res_high_po W=3.8 L=42.5 mult=1
 
 * feed-forward across the upper arm
-Cff out fb cap_mim_m3_1 W=31 L=31 MF=3 ; 5.8 pF against the input pair's 4 pF, keeps the divider's pole out of the loop
+Cff out fb cap_mim_m3_1 W=31 L=31 MF=3 ; 5.8 pF, more than the 3.4 pF (1.7 times the input pair's 2 pF of gate) that would cancel the divider's pole, so fb follows the pin at high frequency

@@ -130,11 +130,11 @@ The crossings (slow and cold, fast and hot at low supply, and the resistors and 
 
 The level bench is the production trim (`trim/trim.py`): each part is measured once at the 1.5 V code, trim code 8, 27 C and 3.3 V, its trim code is computed from that figure, and every code is then judged at the corner with it. The column rail is then read at its pin with 1 and 20 mA of load; it is not trimmed on its own. Over the mismatch samples the level at the 1.5 V code is -19.95 +- 7.24 mV (mean and 3 sigma) before trim at vref 1.182 V and +25.13 +- 7.29 mV at 1.218 V, and -0.06 +- 4.17 and -0.04 +- 4.14 mV after it; no part's trim code was clamped. The column rail's level is -23.80 +- 3.80 mV and +30.27 +- 3.81 mV from 1.800 V before trim, and +0.05 +- 10.59 and +0.08 +- 9.99 mV after it: the trim that cancels the pixel rail's own offset moves the string, and the column rail carries that move. This figure is printed by `make trim-report` and is not yet a row. The datasheet (`doc/datasheet.rst`) gives the procedure, the trim codes, the drift that a trim at 27 C leaves, and the curves. The level model and its sweeps over every trim code and temperature are described in `doc/model.rst`; the model covers the pixel rail only.
 
-Nothing is pending: `signoff/pending`, which CI prints, is empty, as every row of both rails is met at the three corners. The stretch rows missed are the pixel rail's undershoot of 40 mV (by 26.6 mV; the attempts on it are recorded in `doc/attempts`) and the column rail's step of 5 mV, supply rejection of 50 dB and noise of 30 uV; they gate nothing.
+No row is pending: every row of both rails is met at the three corners. `signoff/pending`, which CI prints, lists the parts of the column rail not built yet, under which no check fails: its level over the mismatch samples as a row, its level model, a planted fault aimed at its rows, its crossings and its drawn array. The stretch rows missed are the pixel rail's undershoot of 40 mV (by 26.6 mV; the attempts on it are recorded in `doc/attempts`) and the column rail's step of 5 mV, supply rejection of 50 dB and noise of 30 uV; they gate nothing.
 
 ## Sign-off
 
-The project needs the `signoff` command, which holds every row of the specification to its limit over the corners and mismatch samples and plants the listed faults. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failures that are all on the pending list. `make test` runs the drawn array's configuration, whose last line is SIGNOFF PASS, and then the driver's, whose last line is SIGNOFF PASS with nothing pending. It then prints the spread before and after the production trim over the mismatch samples, and the idle pass current of both rails at each corner and over the samples.
+The project needs the `signoff` command, which holds every row of the specification to its limit over the corners and mismatch samples and plants the listed faults. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failures that are all on the pending list. `make test` runs the drawn array's configuration, whose last line is SIGNOFF PASS, and then the driver's, whose last line is SIGNOFF PASS with no failed check pending. It then prints the spread before and after the production trim over the mismatch samples, and the idle pass current of both rails at each corner and over the samples.
 
 The planted faults are patches in `tests/faults` that the sign-off applies to a copy of the project. Each was caught in the CI run named above.
 
@@ -170,7 +170,7 @@ On a fresh machine with the PDK under `$PDK_ROOT`, ngspice, xschem, Magic and `s
 |---|---|
 | `xschem/cells` | the leaf cells that `xschem/draw.py` types out, a device a line with the reason for each size, or with the reason once on the label of a group of like devices |
 | `xschem` | the xschem schematics. The error amplifier, the bias mirrors, the switch driver and the sense divider are wired schematics and are their own source, with the reason for each size beside its device. The others are typed out from their cell files by `xschem/draw.py`, and `make schematics` writes them again |
-| `spice` | the levels above the leaf cells: `terracerail_open.spice` with both loop break points and the supplies of the output cells and the amplifier brought out, `terracerail.spice` with the pins only |
+| `spice` | the levels above the leaf cells: `terracerail_open.spice` with the loop break points of both rails and the supplies of their output cells and amplifiers brought out, `terracerail.spice` with the pins only |
 | `layout` | the Magic script that draws the output array from the kit's device generators, and the script that renders its picture |
 | `benches` | the ngspice testbenches, the measurement code, the crossings' corners and the sweep's configuration |
 | `trim` | the production trim, which is also the level bench of the sign-off, and its report over the mismatch samples |
