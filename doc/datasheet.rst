@@ -136,7 +136,7 @@ Electrical characteristics
 
 Every figure in this table comes from one run of the whole sign-off,
 ``signoff run signoff/terracerail.toml``, made by ``.ci/run`` on a clean clone
-on 2026-12-25 at commit c52440f, which took 1342 s on 8 cores. The output array
+on 2026-12-25 at commit 792cb55, which took 1312 s on 8 cores. The output array
 (``ssf_array``) is simulated from its layout as extracted by Magic with wiring
 capacitance (*extracted*), every other block from its schematic with estimated
 wire loads between blocks. The typical figure is the tt corner. The worst
@@ -285,7 +285,7 @@ hold behaviour that the specification does not name, as a user drives the part.
      - codes 0, 5 and 7, supply ramps of 1, 10 and 100 us, pins following the supply
      - 20 mV (project row)
      - 1.5 mV
-     - 3.4 mV (ff_hot, code 0, 10 us)
+     - 3.3 mV (ff_hot, code 0, 10 us)
      - schematic, extracted array
    * - Settling after the end of the supply ramp to within 5 mV
      - as above
@@ -321,7 +321,7 @@ hold behaviour that the specification does not name, as a user drives the part.
      - codes 0 and 7
      - 1.71 V (project row)
      - 1.7054 V
-     - 1.7057 V (ss_cold, code 7)
+     - 1.7058 V (ss_cold, code 7)
      - schematic, extracted array
    * - Settling after the bias arrives, to within 5 mV
      - codes 0 and 7
@@ -411,38 +411,38 @@ pin is named.
    * - Noise, 10 Hz to 1 MHz
      - 20 mA, load node, from .noise
      - 50 uV (stretch 30 uV)
-     - 35.5 uV
-     - 41.1 uV (ff_hot)
+     - 35.6 uV
+     - 41.0 uV (ff_hot)
    * - Disturbance from the pixel rail
      - 20 mA; the pixel rail's 10 mA step, its release, and a 0 to 7 code change and back
      - 2 mV (stretch 0.5 mV)
      - 0.31 mV
      - 0.35 mV (ff_hot)
    * - Pin at power-up
-     - supply ramps of 1, 10 and 100 us, 1 mA at the level
+     - supply ramps of 1, 10 and 100 us, 1 and 20 mA at the level
      - 1.95 V
-     - 1.845 V
-     - 1.846 V (ff_hot, 1 us)
+     - 1.896 V
+     - 1.918 V (ff_hot, 100 us, 20 mA)
    * - Settling after the end of the supply ramp to within 5 mV
      - as above
      - 100 us
-     - 56.5 us
-     - 66.4 us (ss_cold, 1 us)
+     - 56.6 us
+     - 66.5 us (ss_cold, 1 us, 1 mA)
    * - Pin on a release
      - 20 mA to 0, 20 ns edge
      - 1.95 V
      - 1.891 V
-     - 1.907 V (ff_hot)
+     - 1.906 V (ff_hot)
    * - Pin through a supply step
      - 3.135 to 3.465 V in 1 us and back, 1 mA
      - 1.95 V
      - 1.808 V
-     - 1.808 V (ff_hot)
+     - 1.808 V (tt)
    * - Pin while the bias is absent, arrives and after
      - pixel codes 0 and 7
      - 1.95 V
-     - 1.873 V
-     - 1.874 V (ff_hot)
+     - 1.872 V
+     - 1.873 V (ff_hot)
    * - Pin when the reference arrives after the supply
      - 20 us after the supply is up
      - 1.95 V
@@ -460,9 +460,9 @@ pin is named.
      - 217 uA (ff_hot)
 
 The column amplifier draws 88 to 90 uA with no load. Over the 40 mismatch
-samples at each end of the reference spread the column level lies within
-+0.05 +- 10.59 mV (mean and 3 sigma) of 1.800 V after trim at vref 1.182 V and
-+0.08 +- 9.99 mV at 1.218 V, against -23.80 +- 3.80 and +30.27 +- 3.81 mV
+samples at each end of the reference spread the column level after trim at
+1 mA is +0.05 +- 10.58 mV (mean and 3 sigma) from 1.800 V at vref 1.182 V and
++0.08 +- 9.98 mV at 1.218 V, against -23.80 +- 3.80 and +30.27 +- 3.81 mV
 before it. The spread after trim is mostly the pixel rail's own offset, which
 the trim cancels by moving the string that the column rail shares.
 

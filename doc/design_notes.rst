@@ -506,7 +506,7 @@ settling after a late reference, which now no longer runs through the
 filter's resistance: ``latevref`` gives 6.5 us at ss_cold. Settling after
 power-up does, through the trim switches' step at tap 17, and takes 66 us at
 ss_cold against 100 us (``col_powerup``, 1 us ramp). The kT/C noise is set by
-the 40 pF and did not change (``col_noise``, 35.5 uV at tt).
+the 40 pF and did not change (``col_noise``, 35.6 uV at tt).
 
 First run on the first slice: the 20 mA release
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -564,6 +564,24 @@ supply is at 2.8 V. It then stands up to about 20 mV high and settles with
 the filter (``col_powerup``, peak 1.826 to 1.845 V over the three ramps at
 tt, settled within 57 us of the ramp's end).
 
+The detector's decision does not depend on the load, but the headroom that
+the pass devices need does. With 20 mA of column load the rail reaches its
+level only at 2.71 V of supply at ff_hot, 0.3 V after the detector lets go,
+and until then it is in dropout and follows the supply. The first sign-off
+run with 20 mA on the power-up bench (commit 4219d67) gave 1.9539 V at
+ff_hot on the 100 us ramp, over the 1.95 V row. The cause was windup: in
+dropout the amplifier drove the follower gates to 0.95 V above the rail and
+its first stage's output n1 from 0.98 to 0.51 V, which turned its second
+stage off, and it took about 4 us to come back once the rail passed its
+level, while the supply lifted the rail 130 mV more. A clamp from the
+amplifier's supply into n1, gated by the cascode bias, now holds n1 within
+about 0.25 V of its working level, and the peak is 1.918 V there in the
+sign-off run at commit 792cb55. Clamping the follower gates to the output or
+to the shunt node helped less and cost idle pass current or 1.6 dB of supply
+rejection; the record of attempts on the column rail at power-up under
+20 mA gives the runs. The bench now loads the rail with 1 and 20 mA at its
+level at each ramp.
+
 Current budget
 ~~~~~~~~~~~~~~
 
@@ -588,6 +606,9 @@ Design failures met while sizing
   is 50 um, within the bin.
 - The column filter and the column amplifier's input pair each disturbed
   the pixel rail through tap 17 (the two entries above).
+- A slow supply ramp under 20 mA left the column rail in dropout after the
+  detector let go, and the amplifier wound up and overshot 1.95 V at ff_hot
+  (the entry on power-up above).
 
 Bench times
 ~~~~~~~~~~~
@@ -597,7 +618,8 @@ array, as measured by ``signoff sim``: ``col_step`` 45 to 50 s,
 ``col_loop_outer`` and ``col_loop_inner`` 27 to 29 s for their two loads,
 ``col_psrr`` 16 s, ``col_psrr_open`` 18 s, ``col_noise`` 25 s,
 ``col_disturb`` 54 s, ``col_release`` 29 s, ``col_supply`` 34 s,
-``col_powerup`` 33 to 40 s a ramp. ``latevref`` went from about 25 to 55 s a
+``col_powerup`` 33 to 40 s a ramp and load (six runs a corner since it
+takes 1 and 20 mA). ``latevref`` went from about 25 to 55 s a
 code, because its record now runs 140 us past the reference, and ``level``
 takes about 47 s a run (36 to 61 s, median 47 s, from the file times of its
 89 runs in the CI run at commit c52440f, eight runs at once, with the reads
@@ -624,7 +646,7 @@ vdd to the rail, and ``trim/trim.py`` sums their drain currents at each
 operating point). For the pixel rail it is the least over the eight codes at
 no load after trim, and for the column rail it is read with 0 A on ``col``
 after the same trim. The figures are from the CI run of ``signoff run
-signoff/terracerail.toml`` at commit c52440f on 2026-12-25, printed by
+signoff/terracerail.toml`` at commit 792cb55 on 2026-12-25, printed by
 ``trim/report.py``. The pixel rail's figure is the sum over the eight
 slices of the extracted array, and the column rail's the sum over the
 twenty slices of its schematic.
@@ -645,15 +667,15 @@ in uA:
 ========== ================ ============= ================ =============
 vref (V)   pixel rail       pixel, least  column rail      column, least
 ========== ================ ============= ================ =============
-1.182      51.2 +- 15.1     38.7          34.0 +- 11.2     23.8
-1.218      51.2 +- 15.2     38.7          34.0 +- 11.2     23.7
+1.182      51.2 +- 15.1     38.7          33.9 +- 13.2     25.3
+1.218      51.2 +- 15.2     38.7          33.9 +- 13.2     25.3
 ========== ================ ============= ================ =============
 
 Neither rail comes near zero: the pixel rail's mean less 3 sigma is 36 uA
-(4.5 uA a slice) and the column rail's 23 uA (1.1 uA a slice). The
+(4.5 uA a slice) and the column rail's 21 uA (1.0 uA a slice). The
 corners move it by at most 8 uA on the pixel rail and 5 uA on the column
 rail, less than 3 sigma of mismatch at tt; which devices of the slice set
 the mismatch spread was not traced. The column amplifier's loop kept 84 to 95 degrees at idle currents of 21 to
 57 uA in the scratch decks of "Column rail"; the column loops are not yet run
-over the mismatch samples, so that margin at the least sample (23.7 uA) is
+over the mismatch samples, so that margin at the least sample (25.3 uA) is
 inferred from those decks and not simulated.

@@ -64,4 +64,7 @@ place: the column outer loop kept 85.66 degrees at ff_hot, the column
 supply rejection 45.50 dB at ss_cold, the column noise 41.05 uV at ff_hot,
 the column step 7.18 mV at ff_hot, the release peak 1.906 V at ff_hot, the
 pixel rail's bias-loss peak 1.70575 V at ss_cold, and the column amplifier
-draws 89.9 uA at ff_hot, as before.
+draws 89.9 uA at ff_hot, as before. The sign-off run of ``.ci/run`` at
+commit 792cb55 on 2026-12-25 then met every row at every corner, this one
+with 1.9177 V at ff_hot (100 us, 20 mA), 1.8957 V at tt and 1.8434 V at
+ss_cold.

@@ -43,7 +43,7 @@ The macro also holds the column amplifiers' rail at transistor level: `col_filte
 
 ## Results
 
-Every figure below comes from one run of the whole sign-off, `signoff run signoff/terracerail.toml`, made by `.ci/run` on a clean clone with an empty HOME on 2026-12-25 at commit c52440f, which took 1342 s (22 min) of sign-off wall time on 8 cores and ended in SIGNOFF PASS; the drawn array's own row comes from `signoff run signoff/ssf_array.toml` in the same CI run. In it the output array of the pixel rail (`ssf_array`) is simulated from its layout as extracted by Magic with wiring capacitance, and every other block, the column rail's among them, from its schematic, with estimated wire loads on the routes between blocks. So every figure in the tables comes from the schematic with the extracted array in place, except the two marked *model*, which come from the level model that the model bench builds from block simulations at each corner. The rows marked *extracted* are the ones that the specification asks on the extracted array. The typical column is the tt corner. The worst column is the worst of tt, ss_cold (ss, 3.135 V, -20 C, high R and C) and ff_hot (ff, 3.465 V, 85 C, low R and C), and the margin is its distance to the limit. Mismatch rows use 40 fixed-seed samples at tt at each end of the reference spread.
+Every figure below comes from one run of the whole sign-off, `signoff run signoff/terracerail.toml`, made by `.ci/run` on a clean clone with an empty HOME on 2026-12-25 at commit 792cb55, which took 1312 s (22 min) of sign-off wall time on 8 cores and ended in SIGNOFF PASS; the drawn array's own row comes from `signoff run signoff/ssf_array.toml` in the same CI run. In it the output array of the pixel rail (`ssf_array`) is simulated from its layout as extracted by Magic with wiring capacitance, and every other block, the column rail's among them, from its schematic, with estimated wire loads on the routes between blocks. So every figure in the tables comes from the schematic with the extracted array in place, except the two marked *model*, which come from the level model that the model bench builds from block simulations at each corner. The rows marked *extracted* are the ones that the specification asks on the extracted array. The typical column is the tt corner. The worst column is the worst of tt, ss_cold (ss, 3.135 V, -20 C, high R and C) and ff_hot (ff, 3.465 V, 85 C, low R and C), and the margin is its distance to the limit. Mismatch rows use 40 fixed-seed samples at tt at each end of the reference spread.
 
 | Row | Limit | Typical | Worst | Margin | Bench |
 |---|---|---|---|---|---|
@@ -73,13 +73,13 @@ Project rows of the pixel rail, each the project's own, at the three corners:
 | Settling to within 5 mV after that release, *extracted* | 300 ns | 62 ns | 83 ns (ff_hot, 1.0 V code) | 217 ns | step |
 | Code change between 0 and 7, both ways, no load, to within 5 mV | 1500 ns | 1115 ns | 1287 ns (ss_cold) | 213 ns | fullscale |
 | Excursion past the new level on that change | 20 mV | 0.02 mV | 0.07 mV (ff_hot) | 19.9 mV | fullscale |
-| Output above its level at power-up, codes 0, 5 and 7, ramps of 1, 10 and 100 us | 20 mV | 1.5 mV | 3.4 mV (ff_hot, 1.0 V code, 10 us) | 16.6 mV | powerup |
+| Output above its level at power-up, codes 0, 5 and 7, ramps of 1, 10 and 100 us | 20 mV | 1.5 mV | 3.3 mV (ff_hot, 1.0 V code, 10 us) | 16.7 mV | powerup |
 | Settling to within 5 mV after the end of that ramp | 20 us | 4.7 us | 5.0 us (ss_cold, 1.7 V code, 1 us) | 15.0 us | powerup |
 | Output above its level when the reference arrives 20 us after the supply, codes 0 and 7 | 20 mV | 0.04 mV | 0.11 mV (ss_cold, 1.7 V code) | 19.9 mV | latevref |
 | Settling to within 5 mV after that reference arrives | 20 us | 2.0 us | 2.3 us (ss_cold, 1.7 V code) | 17.7 us | latevref |
 | Current into vref with the supply at 0 V, codes 0 and 7 | 5 uA | 2.61 uA | 2.94 uA (ff_hot) | 2.06 uA | unpowered |
 | Supply current of the output cells, no load, worst code | 400 uA | 363 uA | 372 uA (ff_hot) | 28 uA | iq |
-| Output while the bias is absent, arrives and after, codes 0 and 7 | 1.71 V | 1.7054 V | 1.7057 V (ss_cold, 1.7 V code) | 4.3 mV | biasloss |
+| Output while the bias is absent, arrives and after, codes 0 and 7 | 1.71 V | 1.7054 V | 1.7058 V (ss_cold, 1.7 V code) | 4.2 mV | biasloss |
 | Settling after the bias arrives, to within 5 mV | 20 us | 6.4 us | 6.6 us (ss_cold, 1.7 V code) | 13.4 us | biasloss |
 | Current the drawn array sources at 1.7 V, shunt node 0.15 V above (array configuration, *extracted*) | 10.4 mA | | 18.9 mA (ss_cold) | 8.5 mA | array_source |
 
@@ -95,15 +95,15 @@ Rows of the column rail, each the project's own, at the three corners, at the lo
 | Phase margin of the shunt loop, 0 and 20 mA | 45 deg | 70.1 deg | 64.3 deg (ss_cold, 20 mA) | 19.3 deg | col_loop_inner |
 | Supply rejection at 100 kHz, 20 mA | 40 dB | 49.1 dB | 45.5 dB (ss_cold) | 5.5 dB | col_psrr |
 | Supply rejection, stretch | 50 dB | 49.1 dB | 45.5 dB | missed by 4.5 dB | col_psrr |
-| Noise 10 Hz to 1 MHz from .noise, 20 mA | 50 uV | 35.5 uV | 41.1 uV (ff_hot) | 8.9 uV | col_noise |
-| Noise, stretch | 30 uV | 35.5 uV | 41.1 uV | missed by 11.1 uV | col_noise |
+| Noise 10 Hz to 1 MHz from .noise, 20 mA | 50 uV | 35.6 uV | 41.0 uV (ff_hot) | 9.0 uV | col_noise |
+| Noise, stretch | 30 uV | 35.6 uV | 41.0 uV | missed by 11.0 uV | col_noise |
 | Disturbance at 20 mA while the pixel rail takes its step, its release and a 0 to 7 code change and back | 2 mV | 0.31 mV | 0.35 mV (ff_hot) | 1.65 mV | col_disturb |
 | Disturbance, stretch | 0.5 mV | 0.31 mV | 0.35 mV | 0.15 mV | col_disturb |
-| Pin at power-up, ramps of 1, 10 and 100 us | 1.95 V | 1.845 V | 1.846 V (ff_hot, 1 us) | 104 mV | col_powerup |
-| Settling to within 5 mV after the end of that ramp | 100 us | 56.5 us | 66.4 us (ss_cold, 1 us) | 33.6 us | col_powerup |
-| Pin on the release of 20 mA to 0 | 1.95 V | 1.891 V | 1.907 V (ff_hot) | 43 mV | col_release |
-| Pin through a supply step from 3.135 to 3.465 V and back in 1 us | 1.95 V | 1.808 V | 1.808 V (ff_hot) | 142 mV | col_supply |
-| Pin while the bias is absent, arrives and after, codes 0 and 7 | 1.95 V | 1.873 V | 1.874 V (ff_hot) | 76 mV | biasloss |
+| Pin at power-up, ramps of 1, 10 and 100 us, 1 and 20 mA of column load at the level | 1.95 V | 1.896 V | 1.918 V (ff_hot, 100 us, 20 mA) | 32 mV | col_powerup |
+| Settling to within 5 mV after the end of that ramp | 100 us | 56.6 us | 66.5 us (ss_cold, 1 us, 1 mA) | 33.5 us | col_powerup |
+| Pin on the release of 20 mA to 0 | 1.95 V | 1.891 V | 1.906 V (ff_hot) | 44 mV | col_release |
+| Pin through a supply step from 3.135 to 3.465 V and back in 1 us | 1.95 V | 1.808 V | 1.808 V (tt) | 142 mV | col_supply |
+| Pin while the bias is absent, arrives and after, codes 0 and 7 | 1.95 V | 1.872 V | 1.873 V (ff_hot) | 77 mV | biasloss |
 | Pin when the reference arrives 20 us after the supply, codes 0 and 7 | 1.95 V | 1.803 V | 1.806 V (ss_cold) | 144 mV | latevref |
 | Settling to within 5 mV after that reference arrives | 100 us | 6.0 us | 6.5 us (ss_cold, 1.0 V code) | 93.5 us | latevref |
 | Supply current of the column output cells (col_array and col_network), no load | 250 uA | 210 uA | 217 uA (ff_hot) | 33 uA | iq |
@@ -118,17 +118,17 @@ Figures with no row, from the same run:
 | Output while the reference is absent, supply up | 0.47 to 0.48 V | 0.44 to 0.46 V | 0.49 to 0.50 V | latevref |
 | Supply current of the amplifier, no load | 129 to 131 uA | 127 to 130 uA | 130 to 132 uA | iq |
 | Supply current of the string, trim, switch drivers, bias mirrors and power-good detector | 66 uA | 64 uA | 67 uA | iq |
-| Column rail: overshoot at the load node on the release of 20 mA, and its settling to 5 mV | 87.7 mV, 0.40 us | 74.0 mV, 0.20 us | 104.2 mV, 0.52 us | col_release |
+| Column rail: overshoot at the load node on the release of 20 mA, and its settling to 5 mV | 87.7 mV, 0.40 us | 74.0 mV, 0.20 us | 104.2 mV, 0.53 us | col_release |
 | Column rail: follower drain-source voltage at 20 mA | 0.45 V | 0.15 V | 0.77 V | col_step |
-| Column rail: supply current of the column amplifier, no load | 88.8 uA | 87.8 uA | 89.8 uA | iq |
+| Column rail: supply current of the column amplifier, no load | 88.8 uA | 87.8 uA | 89.9 uA | iq |
 | Idle pass current at no load after trim, pixel rail, least over the codes, vref 1.182 to 1.218 V (over the 40 mismatch samples at tt: 51.2 +- 15.1 uA at vref 1.182 V and +- 15.2 uA at 1.218 V, least 38.7 uA) | 52.1 to 52.2 uA | 56.8 to 56.9 uA | 59.9 to 60.0 uA | level |
-| Idle pass current at no load after trim, column rail, vref 1.182 to 1.218 V (over the 40 mismatch samples at tt: 34.0 +- 11.2 uA at both ends, least 23.7 uA) | 34.9 to 35.0 uA | 39.4 to 39.5 uA | 40.0 to 40.1 uA | level |
+| Idle pass current at no load after trim, column rail, vref 1.182 to 1.218 V (over the 40 mismatch samples at tt: 33.9 +- 13.2 uA at both ends, least 25.3 uA) | 34.9 to 35.0 uA | 39.4 to 39.5 uA | 40.0 to 40.1 uA | level |
 
 The drawn array is 367.8 x 65.6 um (`doc/ssf_array.png`, made by `make picture`), with each mirror reference split in halves between slices 2 and 3 and between slices 6 and 7, and the class-AB sinks' reference in a column at its centre. Its own configuration, `signoff run signoff/ssf_array.toml`, passes Magic's and KLayout's DRC with no errors and LVS, and judges the current row above.
 
 The crossings (slow and cold, fast and hot at low supply, and the resistors and capacitors against the transistors) are run outside CI by `make crossings`; `doc/crossings.rst` records the runs and their results, which are of the pixel rail before the column rail was added.
 
-The level bench is the production trim (`trim/trim.py`): each part is measured once at the 1.5 V code, trim code 8, 27 C and 3.3 V, its trim code is computed from that figure, and every code is then judged at the corner with it. The column rail is then read at its pin with 1 and 20 mA of load; it is not trimmed on its own. Over the mismatch samples the level at the 1.5 V code is -19.95 +- 7.24 mV (mean and 3 sigma) before trim at vref 1.182 V and +25.13 +- 7.29 mV at 1.218 V, and -0.06 +- 4.17 and -0.04 +- 4.14 mV after it; no part's trim code was clamped. The column rail's level is -23.80 +- 3.80 mV and +30.27 +- 3.81 mV from 1.800 V before trim, and +0.05 +- 10.59 and +0.08 +- 9.99 mV after it: the trim that cancels the pixel rail's own offset moves the string, and the column rail carries that move. This figure is printed by `make trim-report` and is not yet a row. The datasheet (`doc/datasheet.rst`) gives the procedure, the trim codes, the drift that a trim at 27 C leaves, and the curves. The level model and its sweeps over every trim code and temperature are described in `doc/model.rst`; the model covers the pixel rail only.
+The level bench is the production trim (`trim/trim.py`): each part is measured once at the 1.5 V code, trim code 8, 27 C and 3.3 V, its trim code is computed from that figure, and every code is then judged at the corner with it. The column rail is then read at its pin with 1 and 20 mA of load; it is not trimmed on its own. Over the mismatch samples the level at the 1.5 V code is -19.95 +- 7.24 mV (mean and 3 sigma) before trim at vref 1.182 V and +25.13 +- 7.29 mV at 1.218 V, and -0.06 +- 4.17 and -0.04 +- 4.14 mV after it; no part's trim code was clamped. The column rail's level is -23.80 +- 3.80 mV and +30.27 +- 3.81 mV from 1.800 V before trim, and +0.05 +- 10.58 and +0.08 +- 9.98 mV after it: the trim that cancels the pixel rail's own offset moves the string, and the column rail carries that move. This figure is printed by `make trim-report` and is not yet a row. The datasheet (`doc/datasheet.rst`) gives the procedure, the trim codes, the drift that a trim at 27 C leaves, and the curves. The level model and its sweeps over every trim code and temperature are described in `doc/model.rst`; the model covers the pixel rail only.
 
 No row is pending: every row of both rails is met at the three corners. `signoff/pending`, which CI prints, lists the parts of the column rail not built yet, under which no check fails: its level over the mismatch samples as a row, its level model, a planted fault aimed at its rows, its crossings and its drawn array. The stretch rows missed are the pixel rail's undershoot of 40 mV (by 26.6 mV; the attempts on it are recorded in `doc/attempts`) and the column rail's step of 5 mV, supply rejection of 50 dB and noise of 30 uV; they gate nothing.
 
