@@ -67,12 +67,14 @@ check-schematics:
 levels: setup netlists layout
 	signoff sim signoff/terracerail.toml function --corner tt
 
-# each block's shortest bench at the four crossings, once, outside CI; the
-# results are recorded in doc/crossings.rst
-CROSSINGS := ss_cold_typ_rc,ff_hot_low_vdd,ss_low_rc,ff_high_rc
+# each block's shortest bench and the trim search at the four crossings, once,
+# outside CI; the results are recorded in doc/crossings.rst. The level bench's
+# mismatch samples are left out, because at four corners they would be 320 trim
+# searches of about 40 s each.
+CROSSINGS := ss_cold_typ_rc,ff_hot_low_vdd,ss_low_rc,ff_high_rc,ss_low_rc_high_vdd
 crossings: setup netlists layout
 	@mkdir -p build
-	@status=0; signoff sim benches/crossings.toml function step codestep fullscale powerup latevref unpowered biasloss loop_outer loop_inner iq col_step col_loop_outer col_loop_inner col_release col_powerup col_disturb --corner $(CROSSINGS) --out build/crossings > build/crossings.log 2>&1 || status=$$?; \
+	@status=0; signoff sim benches/crossings.toml function step codestep fullscale powerup latevref unpowered biasloss loop_outer loop_inner iq level col_step col_loop_outer col_loop_inner col_release col_powerup col_disturb col_supply --corner $(CROSSINGS) --samples 0 --out build/crossings > build/crossings.log 2>&1 || status=$$?; \
 	cat build/crossings.log; exit $$status
 
 # the model's sweeps over every trim code, code and temperature, outside CI;

@@ -1,27 +1,39 @@
 Crossings
 =========
 
-The shortest bench of each block was run once, outside CI, at four
-crossings of process, supply, temperature and passives that the sign-off's
-three corners do not hold. ``make crossings`` makes the run; the corners are
-in ``benches/crossings.toml``:
+The shortest bench of each block of both rails, and the level bench with
+its trim search, were run once, outside CI, at crossings of process,
+supply, temperature and passives that the sign-off's three corners do not
+hold. ``make crossings`` makes the run; the corners are in
+``benches/crossings.toml``:
 
 - ``ss_cold_typ_rc``: ss, 3.135 V, -20 C, typical resistors and capacitors;
 - ``ff_hot_low_vdd``: ff, 3.135 V, 85 C, low resistors and capacitors;
 - ``ss_low_rc``: ss, 3.135 V, -20 C, low resistors and capacitors;
-- ``ff_high_rc``: ff, 3.465 V, 85 C, high resistors and capacitors.
+- ``ff_high_rc``: ff, 3.465 V, 85 C, high resistors and capacitors;
+- ``ss_low_rc_high_vdd``: ss, 3.465 V, -20 C, low resistors and capacitors.
 
-The benches are function (string, trim, sense divider, switch drivers and
-the whole loop), step (output array, its class-AB sinks and its network),
-codestep and fullscale (switch drivers, amplifier and sinks), powerup and
-unpowered (power-good detector, soft start and reference switches),
-loop_outer (amplifier), loop_inner (output array), iq and biasloss (bias
-mirrors and their detector). The level bench with its
-trim search was not run at the crossings: its mismatch runs take most of the
-sign-off's time, and the production trim replaces it.
+The pixel rail's benches are function (string, trim, sense divider, switch
+drivers and the whole loop), step (output array, its class-AB sinks and its
+network), codestep and fullscale (switch drivers, amplifier and sinks),
+powerup and unpowered (power-good detector, soft start and reference
+switches), loop_outer (amplifier), loop_inner (output array), iq and
+biasloss (bias mirrors and their detector). The column rail's are col_step
+and col_release (column array and its network), col_loop_outer (column
+amplifier), col_loop_inner (column array), col_powerup (column amplifier and
+its clamp behind the power-good detector and soft start), col_disturb (the
+column rail beside the pixel rail) and col_supply (column array and
+amplifier on a supply step). The level bench runs the production trim search
+at vref 1.182, 1.2 and 1.218 V and prints the level of both rails after
+trim. Its mismatch samples are left out (``--samples 0``), because they take
+most of the sign-off's time and the production trim replaces them. Neither
+rail's supply rejection or noise bench is in the run. The pixel rail's
+results below are from the first four crossings before the column rail was
+added, and were not run again, so its level after trim, from the column
+rail's run, is its only figure at the crossings from the present circuit.
 
-Results
--------
+Pixel rail
+----------
 
 From ``make crossings`` on 2026-12-25 at commit a53dbae, with the output
 array simulated from its extracted layout (capacitance only) and every other
@@ -139,6 +151,136 @@ is met there. The thinnest margins are at ff_high_rc: the shunt loop keeps
 the code change from 7 to 0 takes 1405 ns against 1500 ns. No crossing was
 added to the sign-off's corners. The runs of the previous release are in the
 project's history.
+
+Column rail and level
+---------------------
+
+From one run of ``signoff sim`` on 2026-12-25 on a copy of commit 82c611c
+with the follower gate clamp added to ``col_network``, the circuit of this
+release:
+
+.. code-block:: text
+
+   signoff sim benches/crossings.toml col_step col_loop_outer col_loop_inner col_release col_powerup col_disturb col_supply level --corner ss_cold_typ_rc,ff_hot_low_vdd,ss_low_rc,ff_high_rc,ss_low_rc_high_vdd --samples 0 -j 3
+
+The figures come from the schematics, with the pixel rail's output array
+simulated from its extracted layout (capacitance only). Every column row is
+a project row, and figures are at the column load node behind its 1 ohm of
+wiring unless the pin is named. Each cell gives the range over the loads,
+ramps and reference values that the row names. The fifth crossing,
+``ss_low_rc_high_vdd`` (ss, 3.465 V, -20 C, low resistors and capacitors), is
+where the column rail's power-up peaked highest before the clamp (below).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (limit)
+     - ss_cold_typ_rc
+     - ff_hot_low_vdd
+     - ss_low_rc
+     - ff_high_rc
+     - ss_low_rc_high_vdd
+   * - Departure on the 18 to 20 mA step and back, mV (at most 10, stretch 5)
+     - 5.60
+     - 7.27
+     - 5.65
+     - 7.10
+     - 5.57
+   * - Settling to within 1 mV after that step, ns (at most 1000)
+     - 44
+     - 57
+     - 45
+     - 56
+     - 44
+   * - Column amplifier's loop margin, deg (at least 45)
+     - 92.6 to 93.1
+     - 85.6 to 87.1
+     - 89.4 to 90.2
+     - 91.4 to 92.1
+     - 89.5 to 90.3
+   * - Column shunt-loop margin, deg (at least 45)
+     - 68.0 to 109.7
+     - 74.6 to 109.9
+     - 71.5 to 111.5
+     - 68.8 to 107.4
+     - 71.1 to 113.3
+   * - Disturbance from the pixel rail, mV (at most 2, stretch 0.5)
+     - 0.34
+     - 0.34
+     - 0.39
+     - 0.24
+     - 0.40
+   * - Pin at power-up, V (at most 1.95)
+     - 1.827 to 1.909
+     - 1.834 to 1.868
+     - 1.845 to 1.904
+     - 1.821 to 1.842
+     - 1.838 to 1.909
+   * - Power-up settling after the ramp, us (at most 100)
+     - 29.9 to 57.8
+     - 12.0 to 46.0
+     - 20.3 to 47.4
+     - 20.3 to 61.1
+     - 12.6 to 47.4
+   * - Pin when the 20 mA load steps back to 0, V (at most 1.95)
+     - 1.878
+     - 1.907
+     - 1.878
+     - 1.905
+     - 1.877
+   * - Pin through the supply step, V (at most 1.95)
+     - 1.807
+     - 1.808
+     - 1.806
+     - 1.810
+     - 1.806
+   * - Column level after trim at the pin, mV from 1.800 V (at most 15)
+     - 0.04 to 2.82
+     - 1.16 to 1.73
+     - 0.91 to 1.84
+     - 0.40 to 2.57
+     - 0.77 to 1.93
+   * - Pixel level error after trim, mV (at most 10)
+     - 0.03 to 2.66
+     - 0.38 to 2.07
+     - 0.49 to 1.74
+     - 0.49 to 1.99
+     - 0.42 to 1.83
+
+Every block of the column rail works at every crossing, and every column row
+that these benches judge is met there, as is the pixel rail's level row. Of
+the stretch rows, the 5 mV step is missed at every crossing, as it is at the
+sign-off's corners, and the 0.5 mV disturbance is met. The highest power-up
+peaks, 1.909 V, are on the 100 us ramp with 20 mA of column load.
+
+The column rows on the pin while the bias is absent (biasloss), on the late
+reference (latevref) and on the column output cells' supply current (iq),
+and the supply rejection and noise of both rails, have no figures at the
+crossings. The first three benches are in ``make crossings``, but were last
+run there before the column rail existed.
+
+The column rail's power-up before the clamp
+-------------------------------------------
+
+The first run of the column rail at the four crossings, on commit 82c611c
+itself, met every row. Its thinnest margin was the pin at power-up at
+ss_low_rc on the 100 us ramp with 20 mA, 1.9399 V. Reruns of that deck with
+the column amplifier's nodes saved showed why. With low resistors the
+power-good detector lets go at 2.69 V of supply, against 2.74 V at
+ss_cold_typ_rc and 2.80 V at ss_cold, so the rail comes up about 4 us earlier
+and sits in dropout, 1.19 V under the supply, from 90 us. In dropout the
+column amplifier drives the follower gates to the supply, and its
+first-stage clamp holds n1 at 0.58 V, 0.5 V under its working level, which
+leaves the second stage off. Once the rail passes its level the amplifier
+needs about 4 us to recover, and the rail follows the supply until the ramp
+ends. The same deck at 3.465 V, where the ramp climbs faster, gave 1.9572 V,
+over the 1.95 V bound.
+
+A nfet_05v0_nvt diode from the follower gates to the shunt node now holds
+the gates near the rail in dropout, and the peak at that point is 1.909 V in
+the run above. The design notes (Column rail, Power-up and holds) and the
+record of attempts on the column rail at power-up under 20 mA give the runs.
+The point is kept in ``benches/crossings.toml`` as the fifth crossing.
 
 The miss in the first run, and its mend
 ---------------------------------------

@@ -4,6 +4,7 @@ import argparse
 import math
 import sys
 import textwrap
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -12,7 +13,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import measure  # noqa: E402
 from measure import MeasureError, read_columns, value_at  # noqa: E402
-from post import RELEASE_TIME, STEP_TIME, loop_gain  # noqa: E402
+from post import (COL_RELEASE_TIME, COL_STEADY_DROP, COL_STEP_DROP, COL_STEP_TIME, COLUMN_WIRING, RELEASE_TIME,  # noqa: E402
+                  STEP_TIME, check_column, column_level, loop_gain)
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 CODES = range(8)
@@ -25,6 +27,9 @@ US = 1e-6
 BEFORE, AFTER = 0.5 * US, 2.0 * US
 POWERUP_CODES = (0, 5, 7)
 RAMPS = ("1u", "10u", "100u")
+VREF = 1.2
+COLUMN_RESISTANCES = (1800, 90)
+CONFIG = ROOT / "signoff" / "terracerail.toml"
 
 
 class CurveError(ValueError):
@@ -69,12 +74,16 @@ def trim_sample(path):
     return before, after, int(trim)
 
 
-def step_response(path):
-    """The load node about the step and the release, in mV from its level before the step."""
-    time, (_, load, _) = read_columns(path, 3)
-    before = value_at(time, load, STEP_TIME - 0.1 * US)
+def step_response(path, step=STEP_TIME, release=RELEASE_TIME, node=1):
+    """The load node about the step and the release, in mV from its level before the step.
+
+    node counts the load node among the file's three vectors from 0 (1 on the pixel rail's bench, 0 on the column's).
+    """
+    time, vectors = read_columns(path, 3)
+    load = vectors[node]
+    before = value_at(time, load, step - 0.1 * US)
     response = {}
-    for event, start in (("step", STEP_TIME), ("release", RELEASE_TIME)):
+    for event, start in (("step", step), ("release", release)):
         # both edges of the window must lie inside the run
         value_at(time, load, start - BEFORE)
         value_at(time, load, start + AFTER)
@@ -86,9 +95,45 @@ def step_response(path):
 def powerup_response(path):
     """Time in us, the output and the supply in V, over the whole power-up run."""
     time, (out, supply) = read_columns(path, 2)
+    check_ramp(path, supply)
+    return time / US, out, supply
+
+
+def check_ramp(path, supply):
     if supply[0] > 0.1 or supply[-1] < 3.0:
         raise CurveError(f"{path}: the supply does not ramp up from 0 V")
-    return time / US, out, supply
+
+
+def column_current(resistance):
+    """The current that a column load of resistance draws at the level."""
+    return column_level(VREF) / (resistance + COLUMN_WIRING)
+
+
+def col_powerup_response(path, resistance):
+    """Time in us, the column pin and the supply in V, over the whole power-up run with a column load of resistance."""
+    time, (column, column_load, supply) = read_columns(path, 3)
+    check_ramp(path, supply)
+    # the wiring drop at the end tells a 1 mA run from a 20 mA one
+    check_column(time, column, column_load, column_current(resistance), time[-1], VREF, f"at the end of {path}")
+    return time / US, column, supply
+
+
+def spec_limit(path, name, bound):
+    """The min or max of the named row of a sign-off configuration."""
+    try:
+        rows = tomllib.loads(Path(path).read_text()).get("spec", [])
+    except OSError as error:
+        raise CurveError(f"cannot read {path}: {error.strerror}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise CurveError(f"{path}: {error}") from None
+    if not isinstance(rows, list) or not all(isinstance(row, dict) for row in rows):
+        raise CurveError(f"{path}: spec is not a list of rows")
+    limits = [row.get(bound) for row in rows if row.get("name") == name]
+    if len(limits) != 1:
+        raise CurveError(f"{path}: expected the row {name} once, found it {len(limits)} times")
+    if isinstance(limits[0], bool) or not isinstance(limits[0], (int, float)):
+        raise CurveError(f"{path}: the row {name} has no {bound}")
+    return float(limits[0])
 
 
 def loop_response(folder, name, code):
@@ -114,7 +159,8 @@ def same_sweep(curves, what):
     first = next(iter(curves.values()))[0]
     for key, curve in curves.items():
         if len(curve[0]) != len(first) or not np.allclose(curve[0], first, rtol=1e-6, atol=0):
-            raise CurveError(f"{what}: the sweep at {' '.join(map(str, key))} differs from the others")
+            where = key if isinstance(key, str) else " ".join(map(str, key))
+            raise CurveError(f"{what}: the sweep at {where} differs from the others")
 
 
 def collect(spec):
@@ -139,6 +185,21 @@ def collect(spec):
         same_sweep(data[name], name)
     data["trim"] = {vref: [trim_sample(spec / "level" / f"tt_vref_{vref}_sample_{sample}" / "command.log")
                            for sample in range(1, SAMPLES + 1)] for vref in SPREAD}
+    data.update(collect_column(spec))
+    return data
+
+
+def collect_column(spec):
+    spec = Path(spec)
+    data = {"col_step": {corner: step_response(spec / "col_step" / corner / "col_step.dat", COL_STEP_TIME,
+                                               COL_RELEASE_TIME, node=0) for corner in CORNERS}}
+    data["col_powerup"] = {(corner, resistance, ramp): col_powerup_response(
+                               spec / "col_powerup" / f"{corner}_ramp_{ramp}_rcol_{resistance}" / "col_powerup.dat",
+                               resistance)
+                           for corner in CORNERS for resistance in COLUMN_RESISTANCES for ramp in RAMPS}
+    data["col_noise"] = {corner: noise_density(spec / "col_noise" / corner / "col_noise") for corner in CORNERS}
+    same_sweep(data["col_noise"], "col_noise")
+    data["col_ceiling"] = spec_limit(CONFIG, "col_ceiling_powerup", "max")
     return data
 
 
@@ -164,7 +225,7 @@ def draw(data, run, out):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     from matplotlib.lines import Line2D
-    from matplotlib.ticker import ScalarFormatter
+    from matplotlib.ticker import LogLocator, NullFormatter, ScalarFormatter
 
     plt.rcParams.update({"font.size": 8, "axes.titlesize": 9, "legend.fontsize": 7, "lines.linewidth": 1.0})
 
@@ -299,6 +360,57 @@ def draw(data, run, out):
     panels[0].legend(handles=corner_key([(style, f"code {code}") for code, style in zip(POWERUP_CODES, ("-", "--", ":"))]),
                      ncols=2)
     finished.append((figure, "powerup.png"))
+
+    # column step
+    steady = 1e3 * COL_STEADY_DROP / COLUMN_WIRING
+    stepped = steady + 1e3 * COL_STEP_DROP / COLUMN_WIRING
+    figure, (step, release) = new(f"Column load node on an {steady:g} to {stepped:g} mA step and its release "
+                                  "(2 nF behind 1 ohm)", 1, 2, sharey=True)
+    for corner, response in data["col_step"].items():
+        for panel, event in ((step, "step"), (release, "release")):
+            panel.plot(*response[event], color=COLOURS[corner])
+    step.set_title(f"step to {stepped:g} mA at {COL_STEP_TIME / US:g} us")
+    release.set_title(f"release to {steady:g} mA at {COL_RELEASE_TIME / US:g} us")
+    for panel in (step, release):
+        panel.set_xlabel("time from the edge (us)")
+        panel.axhline(0, color="gray", linewidth=0.5)
+        panel.grid(alpha=0.3)
+    step.set_ylabel("load node less its level before the step (mV)")
+    step.legend(handles=corner_key([]), loc="lower right")
+    finished.append((figure, "col_step.png"))
+
+    # column power-up
+    ceiling = data["col_ceiling"]
+    load_styles = dict(zip(COLUMN_RESISTANCES, ("-", "--")))
+    figure, panels = new("Column pin at power-up, pins following the supply", 1, len(RAMPS), sharey=True)
+    for panel, ramp in zip(panels, RAMPS):
+        for corner in CORNERS:
+            for resistance in COLUMN_RESISTANCES:
+                time, column, _ = data["col_powerup"][corner, resistance, ramp]
+                panel.plot(time, column, color=COLOURS[corner], linestyle=load_styles[resistance])
+        panel.axhline(ceiling, color="gray", linestyle=":", linewidth=1.2)
+        panel.set_xlim(0, time[-1])
+        panel.set_title(f"supply ramp {float(ramp[:-1]):g} us")
+        panel.set_xlabel("time (us)")
+        panel.grid(alpha=0.3)
+    panels[0].set_ylabel("column pin (V)")
+    extra = [(load_styles[resistance], f"{1e3 * column_current(resistance):.0f} mA") for resistance in COLUMN_RESISTANCES]
+    panels[0].legend(handles=corner_key(extra + [(":", f"ceiling {ceiling:g} V")]), loc="center right")
+    finished.append((figure, "col_powerup.png"))
+
+    # column noise
+    figure, axes = new("Column noise density at the load node, 20 mA load")
+    for corner, (frequency, density) in data["col_noise"].items():
+        axes.loglog(frequency, density, color=COLOURS[corner])
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("noise density (nV/rtHz)")
+    # the curves span less than two decades, so ticks at 1, 2 and 5 of each decade replace the minor labels
+    axes.yaxis.set_major_locator(LogLocator(subs=(1, 2, 5)))
+    axes.yaxis.set_major_formatter(ScalarFormatter())
+    axes.yaxis.set_minor_formatter(NullFormatter())
+    axes.grid(alpha=0.3, which="both")
+    axes.legend(handles=corner_key([]))
+    finished.append((figure, "col_noise.png"))
 
     # every figure is built before the first file is written
     out.mkdir(parents=True, exist_ok=True)

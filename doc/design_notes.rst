@@ -582,6 +582,63 @@ rejection; the record of attempts on the column rail at power-up under
 20 mA gives the runs. The bench now loads the rail with 1 and 20 mA at its
 level at each ramp.
 
+That clamp does not track the second stage over process and temperature. At
+ss and -20 C it holds n1 at 0.58 V, about 0.5 V under its working level, and
+the second stage is off again. Low resistors make the detector let go at
+2.69 V of supply in place of 2.80 V, so the rail at 20 mA spends longer in
+dropout, and at 3.465 V the 100 us ramp climbs 35 mV/us. At ss, 3.465 V,
+-20 C with low resistors and capacitors the power-up bench gave 1.9572 V,
+over the 1.95 V bound, a point outside the sign-off's corners that the
+first run of the column rail at the crossings led to. A nfet_05v0_nvt diode
+from the follower gates to the shunt node (W=50 L=2 in ``col_network``) now
+holds the gates a native gate-source voltage above the shunt node once it
+falls to the output in dropout, and is off in operation, where the shunt
+node stands above the gates. The peak there is 1.9088 V, and the point is
+kept as the crossing ``ss_low_rc_high_vdd`` in ``benches/crossings.toml``.
+The diode's leakage from the shunt node, which follows the supply, into the
+gates costs 0.9 dB of the column supply rejection at ss_cold (44.60 against
+45.50 dB in a scratch run), and nothing measurable at tt or ff_hot.
+
+Level over mismatch
+~~~~~~~~~~~~~~~~~~~
+
+The column rail has no trim of its own. The production trim sets the string
+so that the pixel rail's 1.5 V code is on target, and the column rail takes
+tap 17 of that string. Its level over mismatch is therefore the sum of what
+the trimmed string hands it and what its own amplifier and divider add. The
+trim bench prints both parts for every part at 1 mA: tap 17 behind the
+filter times the divider's nominal 27/17, less 1.800 V, and the rest of the
+pin's error.
+
+.. list-table:: Column level after trim at 1 mA over 40 mismatch samples at tt, mean and 3 sigma (trim bench, ``signoff sim signoff/terracerail.toml level --corner tt --samples 40`` on 2026-12-25 at commit 82c611c with the split added to the bench, schematic with the extracted pixel array)
+   :header-rows: 1
+
+   * - vref
+     - Pin
+     - From the trimmed string
+     - Own amplifier and divider
+   * - 1.182 V
+     - +0.05 +- 10.58 mV
+     - -0.19 +- 10.20 mV
+     - +0.25 +- 3.82 mV
+   * - 1.218 V
+     - +0.08 +- 9.98 mV
+     - -0.17 +- 9.78 mV
+     - +0.25 +- 3.82 mV
+
+The part from the string is what the design review of the second rail
+(finding S4) expected. It holds the trim's half step, uniform and about
+5.2 mV at 3 sigma at 1.8 V, and the pixel rail's own offset, which the trim
+cancels by moving the string (7.24 mV at 3 sigma at 1.5 V before trim, so
+about 8.7 mV at 1.8 V). Together these give 10.1 mV against the 10.2 mV
+found. The column rail's own part is 1.27 mV sigma, a little above the
+1 mV that the review set for the larger input pair and the common-centroid
+divider, and it adds little in quadrature. The worst part lies 8.92 mV from
+1.800 V (sample 38 at vref 1.182 V), against the 15 mV of the column level
+row over the mismatch samples. A column trim of its own would take out the
+string's share, but it needs a second measurement on the test floor and
+four more pins, and the row is met without it.
+
 Current budget
 ~~~~~~~~~~~~~~
 
@@ -609,6 +666,9 @@ Design failures met while sizing
 - A slow supply ramp under 20 mA left the column rail in dropout after the
   detector let go, and the amplifier wound up and overshot 1.95 V at ff_hot
   (the entry on power-up above).
+- The first-stage clamp that mended it left the amplifier wound up at ss and
+  -20 C, and the rail overshot 1.95 V at 3.465 V with low resistors and
+  capacitors, a crossing outside the sign-off's corners (the same entry).
 
 Bench times
 ~~~~~~~~~~~

@@ -3,8 +3,9 @@ Level model
 
 The level model in ``model/level.py`` gives TerraceRail's output level against the
 level code, the trim code, the reference and the temperature, and the output noise
-from 10 Hz to 1 MHz. It is built from simulations of the blocks alone at the
-corner's process and supply, never from a run of the whole driver.
+from 10 Hz to 1 MHz. It gives the column rail's level (pin ``col``) and noise in the
+same way. It is built from simulations of the blocks alone at the corner's process
+and supply, never from a run of the whole driver.
 
 Equations
 ---------
@@ -163,3 +164,156 @@ below the half step of about 2.5 mV that the trim itself leaves, so one
 measurement at 27 C serves the whole temperature range. At ss_cold and ff_hot
 the model's trim measurement is taken at the corner's supply, since the model
 has no supply term; on the test floor it is taken at 3.3 V.
+
+Column rail
+-----------
+
+The column level is set by the string's fixed tap 17, so it follows the trim code
+and the reference but no level code. At trim code *t*, reference *vref* and column
+load current *i* the level *col* solves
+
+.. code-block:: text
+
+   tap17 = vref * gain[t] * ratio17
+   refc  = tap17 * filter
+   vgc   = col + vgs_col(col, i)
+   beta_c(col) * col = refc + offset_c - (vgc - vgc0) / a_c
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Meaning
+     - Block simulation
+   * - gain[t]
+     - top of the string over vref, the pixel rail's own term
+     - the reference deck of the pixel rail
+   * - ratio17
+     - tap 17 over the top of the string
+     - the same deck, which also reads tap 17, at trim code 8 and level code 5
+   * - filter
+     - refc over tap 17 at DC, one but for leakage
+     - col_filter with tap 17 held at its level and the reference pin at vref
+   * - beta_c(col)
+     - column divider ratio, a line through its ratio at 1.7, 1.8 and 1.9 V
+     - col_divider with its input held at each level
+   * - vgs_col(col, i)
+     - column follower gate less col with the shunt loop closed, at 1 and 20 mA,
+       tabulated from 1.65 to 1.90 V
+     - col_array, col_network, bias_mirrors and col_divider as the load, the
+       follower gate swept from 1.8 to 2.9 V in 20 mV steps
+   * - offset_c, a_c
+     - the column amplifier's input offset with its output at vgc0, and its gain
+       there
+     - col_amp and bias_mirrors, the inverting input swept 1 mV either side of
+       refc in 8 uV steps and then in 0.05 uV steps about the balance
+   * - vgc0
+     - the column follower gate at 1.800 V and the idle 1 mA
+     - from vgs_col
+
+The blocks are simulated at -20, 27 and 85 C and taken between them as
+quadratics in temperature, as on the pixel rail. The bias branches that a
+column deck does not use end on their rails. The pixel rail sits at level code 5
+while the column level is read, in the reference deck and in the whole driver.
+A filter ratio more than 0.1% from one is refused as a broken deck.
+
+The column amplifier's gain is 98.6 to 101.6 dB from -20 to 27 C at every corner, so
+the gate's 0.6 to 1.1 mV step from 1 to 20 mA moves the level by nanovolts.
+At 85 C its offset moves to -192 uV (tt), -118 uV (ss_cold) and -294 uV (ff_hot)
+and its gain falls to 88 to 89 dB, because the first stage's clamp (Mq in
+col_amp) then conducts. These figures come from the block sweeps of the runs
+below. A scratch copy of the tt run's coarse amplifier deck with Mq's drain tied
+to its source gave +6 uV at 85 C.
+
+The column noise density is the root sum of squares of tap 17's noise at refc
+(the string, the trim section, the reference's 1 kohm and col_filter), col_amp's
+input-referred noise with its output at the gate for 20 mA, and col_divider's
+noise at fbc, divided by beta_c. The string and trim switches are driven from
+ideal sources in this deck, because the switch drivers' fully-on
+nfet_g5v0d10v5 devices get negative thermal noise from the PDK, and bias_low is
+held for the same reason in bias_mirrors. Every noise source's integral is printed,
+and the bench fails if negative noise takes more than 0.1% off a block's noise
+power. The divider's density at 10 Hz must lie within 2% of the thermal noise of
+its resistance, which shows that the poly resistors make noise.
+
+Agreement and noise
+~~~~~~~~~~~~~~~~~~~
+
+The model bench prints ``model.col_error_mv`` for every point below, at 1 and
+20 mA of column load each, and writes the levels of both to ``column.csv`` in
+the run's folder. The points are trim codes 0, 8 and 15 at the corner's
+temperature, trim code 8 at 55 and 0 C, and trim code 8 at both ends of the
+reference spread (1.182 and 1.218 V) at the corner's temperature. The
+specification asks for agreement within 3 mV.
+
+The figures below come from ``signoff sim signoff/terracerail.toml model
+--corner tt,ss_cold,ff_hot --out build/model-col -j 2`` of 2026-12-25 at commit
+82c611c, with the column model in the working tree, on the schematic with the
+extracted pixel array.
+
+.. list-table:: Column level, model against the whole driver, worst of 1 and 20 mA
+   :header-rows: 1
+
+   * - Corner
+     - Trim 0, 8, 15
+     - 55 C
+     - 0 C
+     - vref 1.182 and 1.218 V
+   * - tt
+     - 0.54 uV
+     - 75.0 uV
+     - 26.3 uV
+     - 6.0 uV
+   * - ss_cold
+     - 0.46 uV
+     - 55.4 uV
+     - 19.1 uV
+     - 5.4 uV
+   * - ff_hot
+     - 0.52 uV
+     - 104.0 uV
+     - 36.9 uV
+     - 7.1 uV
+
+At the fit temperatures the model follows the transistors to under a microvolt.
+Between them it reads low at 55 C and high at 0 C, because the quadratic through
+-20, 27 and 85 C does not follow the amplifier's offset as it bends near 85 C.
+At the ends of the reference spread the amplifier's offset, taken at the
+nominal reference, differs by a few microvolts.
+
+.. list-table:: Column noise from 10 Hz to 1 MHz at 20 mA
+   :header-rows: 1
+
+   * - Corner
+     - Model, ``model.col_vn_uvrms``
+     - Model up to 355 kHz
+     - Whole driver, ``col_noise.vn_uvrms``
+   * - tt
+     - 62.7 uV
+     - 33.1 uV
+     - 35.6 uV
+   * - ss_cold
+     - 56.0 uV
+     - 30.3 uV
+     - 31.0 uV
+   * - ff_hot
+     - 70.5 uV
+     - 36.6 uV
+     - 41.0 uV
+
+The whole driver's figures come from the sign-off run of 2026-12-25 at commit
+792cb55 (schematic with the extracted pixel array), whose netlists are those of
+82c611c. The model's figures up to 355 kHz were integrated from the same run's
+block densities and are not printed by the bench. The model reads 72 to 81%
+high over the full band. It holds the noise gain of 1/beta_c (1.59) up to
+1 MHz, while the column loop crosses over near 0.37 MHz, and col_amp's
+input-referred density rises above 100 kHz (20 to 46 nV/rtHz from 100 kHz to
+1 MHz at tt) as its first stage's gain falls. The whole driver's density falls
+beyond the crossover instead. Of the model's noise at tt, col_amp gives 33.5 uV
+at its input, the divider 17.9 uV and tap 17 through the filter 10.8 uV.
+
+The column part adds about 25 s of block decks and 14 operating points of the
+whole driver to each corner. Run alone at tt (``--corner tt --out
+build/model-col-check -j 1``, same date and commit), the bench took 333 s
+against 276 s before the column part was added, and printed the same column
+figures as above and the same pixel figures as before.

@@ -1,5 +1,6 @@
-"""Level model against the whole driver at one corner, and the model's output noise."""
+"""Level model of both rails against the whole driver at one corner, and the model's output noise."""
 
+import csv
 import math
 import re
 import sys
@@ -9,7 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT / "model"), str(ROOT / "trim"), str(ROOT / "benches")]
 
 from blocks import Bench  # noqa: E402
-from level import CODES, Model, ModelError, output_noise  # noqa: E402
+from level import CODES, COLUMN_CODE, COLUMN_LOADS, ColumnModel, Model, ModelError, output_noise  # noqa: E402
 from session import SimulationError, Simulator, check, corner, show  # noqa: E402
 from trim import Driver, LevelError, write_deck  # noqa: E402
 
@@ -44,12 +45,20 @@ def compare(driver, model, code, trim, vref, temp, load, vdd, name):
     show("error_mv", 1e3 * abs(predicted - transistors))
 
 
+def compare_column(driver, model, trim, vref, temp, load, vdd, record):
+    transistors = driver.column(COLUMN_CODE, trim, load, temp, vdd)
+    predicted = model.level(trim, vref, temp, load)
+    record.writerow([trim, f"{vref:g}", f"{temp:g}", f"{load:g}", f"{predicted:.9f}", f"{transistors:.9f}"])
+    show("col_error_mv", 1e3 * abs(predicted - transistors))
+
+
 def main():
     folder, header, netlist, vdd, temp, vref = corner("model")
     temps = sorted({*TEMPS, temp})
     try:
         bench = Bench(folder, header, netlist, vdd, vref)
         model = Model(bench.blocks(temps))
+        column = ColumnModel(bench.column_blocks(temps, bench.references))
         blocks = model.blocks(temp)
         show("trim_step_pct", 100 * ((blocks.gain[15] / blocks.gain[0]) ** (1 / 15) - 1))
         show("beta_code0", blocks.beta[0])
@@ -78,6 +87,22 @@ def main():
                     compare(driver, model, code, 8, end, temp, 0.0, vdd,
                             f"level_code{code}_trim8_0ma_vref{1e3 * end:.0f}mv_v")
             set_reference(simulator, vref)
+
+            # column rail, every point at both column loads; the points go to column.csv unprinted
+            with open(folder / "column.csv", "w", newline="") as handle:
+                record = csv.writer(handle)
+                record.writerow(["trim", "vref_v", "temp_c", "load_a", "model_v", "transistors_v"])
+                for trim in TRIMS:
+                    for load in COLUMN_LOADS:
+                        compare_column(driver, column, trim, vref, temp, load, vdd, record)
+                for between in BETWEEN:
+                    for load in COLUMN_LOADS:
+                        compare_column(driver, column, 8, vref, between, load, vdd, record)
+                for end in SPREAD:
+                    set_reference(simulator, end)
+                    for load in COLUMN_LOADS:
+                        compare_column(driver, column, 8, end, temp, load, vdd, record)
+                set_reference(simulator, vref)
         finally:
             simulator.close()
 
@@ -86,6 +111,13 @@ def main():
             frequency, tap, amplifier, divider = noise[code]
             _, total = output_noise(frequency, tap, amplifier, divider, blocks.beta[code])
             show("vn_uvrms", 1e6 * total)
+
+        # column noise at 20 mA, the amplifier balanced at that load's gate
+        level = column.level(8, vref, temp, COLUMN_LOADS[-1])
+        gate = column.gate(level, temp, COLUMN_LOADS[-1])
+        noise = bench.column_noise(temp, bench.column_refc[temp], bench.column_balance(temp, gate), gate)
+        _, total = output_noise(*noise, column.beta(column.blocks(temp), level))
+        show("col_vn_uvrms", 1e6 * total)
     except (ModelError, LevelError, SimulationError) as error:
         raise SystemExit(f"Error: {error}")
 

@@ -1,5 +1,6 @@
 """Block simulations that feed the level model, each an ngspice deck run in batch."""
 
+import math
 import re
 import subprocess
 import warnings
@@ -7,7 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
-from level import CODES, TRIMS, Blocks, ModelError, nominal
+from level import (CODES, COLUMN_CODE, COLUMN_IDLE, COLUMN_LEVEL, COLUMN_LEVELS, COLUMN_LOADS, TRIMS, Blocks,
+                   ColumnBlocks, ModelError, nominal)
 
 ROOT = Path(__file__).resolve().parent.parent
 FAILURE = re.compile(r"(?i)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|iteration limit|singular matrix"
@@ -18,6 +20,8 @@ PLOT = re.compile(r"^@plot (\S+) (\S+) (\S+) (.+)$")
 SPECTRUM, INTEGRATED = "Noise Spectral Density Curves", "Integrated Noise"
 OUT_GRID = np.round(np.arange(0.85, 1.8501, 0.005), 6)
 LOADS = (0.0, 0.01)
+COL_GRID = np.round(np.arange(1.65, 1.9001, 0.005), 6)
+BOLTZMANN = 1.380649e-23
 
 DRIVERS = [f"xdrive_{pin} vdd 0 {pin.replace('c', 'code').replace('t', 'trim')} {pin} {pin}b switch_driver"
            for pin in ("c0", "c1", "c2", "t0", "t1", "t2", "t3")]
@@ -76,14 +80,18 @@ def points(lines):
     return found
 
 
-def noise_commands(analysis, label, output, source, sweep, vector, table):
+def noise_commands(analysis, label, output, source, sweep, vector, table, contributions=False):
     """Control lines for the deck's noise analysis number analysis, writing its vector to table.
 
     ngspice numbers the plots itself, noise(2n-1) for the nth spectrum and noise(2n) for
     its integral, so the lines echo both plots' names for check_noise_plots to hold.
+    With contributions, the integral of every noise source is printed under '@ contributions
+    LABEL' for check_contributions; the sweep must then end in a summary count.
     """
+    listing = [f"echo @ contributions {label}", "print all"] if contributions else []
     return [f"noise {output} {source} {sweep}",
             f"echo @plot {label} integrated $curplot $curplotname",
+            *listing,
             f"setplot noise{2 * analysis - 1}",
             f"echo @plot {label} spectrum $curplot $curplotname",
             f"wrdata {table} {vector}"]
@@ -106,6 +114,46 @@ def check_noise_plots(lines, labels):
             if reported != plot:
                 named = "not reported" if reported is None else "{} ({})".format(*reported)
                 raise ModelError(f"noise analysis {label}: its {kind} plot is {named}, expected {plot[0]} ({plot[1]})")
+
+
+def check_contributions(found, label, family="onoise_total", share=1e-3):
+    """Raise ModelError if negative noise, as the kit gives a fully-on switch, lowers an integral.
+
+    found holds the integrals that ngspice printed for the analysis: the total (family), each
+    device's total (family.DEVICE or family_r.DEVICE) and its parts (DEVICE.PART or DEVICE_PART).
+    A part with negative power prints as nan. Each device's negative power is what its parts
+    lack against its total, and all of it together must stay within share of the total's power.
+    """
+    values = found.get(("contributions", label))
+    if not values or family not in values:
+        raise ModelError(f"noise analysis {label}: no {family} among the printed contributions")
+    total = values[family]
+    if not math.isfinite(total) or total <= 0:
+        raise ModelError(f"noise analysis {label}: {family} is {total}")
+    names = sorted(name for name in values if name.startswith(family) and name != family)
+    devices = [name for name in names
+               if not any(name != other and name.startswith(other) and name[len(other)] in "._" for other in names)]
+    negative = 0.0
+    for device in devices:
+        parts = [values[name] for name in names
+                 if name != device and name.startswith(device) and name[len(device)] in "._"]
+        if not math.isfinite(values[device]) or values[device] < 0:
+            raise ModelError(f"noise analysis {label}: {device} gives negative noise power")
+        if all(math.isfinite(part) and part >= 0 for part in parts):
+            continue
+        present = sum(part ** 2 for part in parts if math.isfinite(part) and part >= 0)
+        negative += max(0.0, present - values[device] ** 2)
+    if negative > share * total ** 2:
+        raise ModelError(f"noise analysis {label}: negative noise power lowers {family} by "
+                         f"{100 * negative / total ** 2:.3g}% of its power")
+    return negative / total ** 2
+
+
+def thermal_density(resistance, temp):
+    """Thermal noise density of a resistance at temp (C), V/rtHz."""
+    if not resistance > 0 or not math.isfinite(resistance):
+        raise ModelError(f"{resistance} ohm is no resistance")
+    return math.sqrt(4 * BOLTZMANN * (temp + 273.15) * resistance)
 
 
 def read_table(path, columns=2):
@@ -157,7 +205,7 @@ class Bench:
                 "xbias vdd 0 ibias ibp_core ibp_amp ibn_core ibn_amp ibp_col ibp_colamp ibn_col ibn_colamp bias_low bias_mirrors"]
 
     def reference(self, temps):
-        """Top of the string and the tap, every code at trim 8 and every trim at code 0."""
+        """Top of the string, the tap and tap 17, every code at trim 8 and every trim at code 0."""
         lines = [*self.supply(), f'.include "{ROOT}/benches/pins.inc"', ".param code=0 trim=8",
                  f"vreference vref_source 0 {self.vref:g}", "rreference vref_source vref 1k", *DRIVERS,
                  "xtrim 0 vref top t0 t1 t2 t3 gain_trim",
@@ -169,7 +217,7 @@ class Bench:
             control.append(f"option temp={temp:g}")
             for code, trim in settings:
                 control += [*pins(code, trim, self.vdd), "op", f"echo @ ref {temp:g} {code} {trim}",
-                            "print v(tap)", "print v(top)"]
+                            "print v(tap)", "print v(top)", "print v(tap17)"]
         found = points(run(deck(self.folder, "reference", self.header, self.netlist, lines, control)))
         result = {}
         for temp in temps:
@@ -181,7 +229,8 @@ class Bench:
             ratio = np.array([value(code, 8, "tap") / value(code, 8, "top") for code in range(CODES)])
             gain = np.array([value(0, trim, "top") / self.vref for trim in range(TRIMS)])
             taps = {code: value(code, 8, "tap") for code in range(CODES)}
-            result[temp] = ratio, gain, taps
+            ratio17 = value(COLUMN_CODE, 8, "tap17") / value(COLUMN_CODE, 8, "top")
+            result[temp] = ratio, gain, taps, ratio17
         return result
 
     def divider(self, temps):
@@ -279,7 +328,7 @@ class Bench:
         return result
 
     def blocks(self, temps):
-        reference = self.reference(temps)
+        reference = self.references = self.reference(temps)
         beta = self.divider(temps)
         follower = self.follower(temps)
         taps = {temp: reference[temp][2] for temp in temps}
@@ -303,11 +352,176 @@ class Bench:
                 offset.append(value - taps[temp][code])
                 gain.append(-1.0 / slope)
             self.balance[temp] = [taps[temp][code] + offset[code] for code in range(CODES)]
-            ratio, trim_gain, _ = reference[temp]
+            ratio, trim_gain, _, _ = reference[temp]
             result.append(Blocks(temp=temp, gain=trim_gain, ratio=ratio, beta=beta[temp], offset=np.array(offset),
                                  a=np.array(gain), vg0=vg0[temp], out_grid=OUT_GRID,
                                  vgs=follower[temp][0]).check())
         return result
+
+    # column rail
+
+    def column_bias(self, used):
+        """The bias with every branch but those used ended on its rail."""
+        ends = {"ibp_core": "vdd", "ibn_core": "0", "ibp_amp": "vdd", "ibn_amp": "0",
+                "ibp_col": "vdd", "ibn_col": "0", "ibp_colamp": "vdd", "ibn_colamp": "0"}
+        return [*self.bias(), *(f"vend_{node} {node} {rail} 0" for node, rail in ends.items() if node not in used)]
+
+    def column_filter(self, temps, tap17):
+        """refc over tap 17 at DC, with tap 17 and the reference pin held."""
+        lines = [f"vtap17 tap17 0 {tap17[temps[0]]:.9f}", f"vreference vref 0 {self.vref:g}",
+                 "xfilter tap17 refc vref 0 col_filter", "crefc refc 0 30f"]
+        control = []
+        for temp in temps:
+            control += [f"option temp={temp:g}", f"alter vtap17 dc={tap17[temp]:.9f}", "op",
+                        f"echo @ filter {temp:g}", "print v(refc)", "print v(tap17)"]
+        found = points(run(deck(self.folder, "column_filter", self.header, self.netlist, lines, control)))
+        try:
+            return {temp: found[("filter", f"{temp:g}")]["v(refc)"] / found[("filter", f"{temp:g}")]["v(tap17)"]
+                    for temp in temps}
+        except KeyError as error:
+            raise ModelError(f"column filter: a point is missing, {error}") from None
+
+    def column_divider(self, temps):
+        lines = [f"vcol col 0 {COLUMN_LEVEL:g}", "xdivider col fbc 0 col_divider"]
+        control = []
+        for temp in temps:
+            control.append(f"option temp={temp:g}")
+            for index, level in enumerate(COLUMN_LEVELS):
+                control += [f"alter vcol dc={level:g}", "op", f"echo @ column_divider {temp:g} {index}", "print v(fbc)"]
+        found = points(run(deck(self.folder, "column_divider", self.header, self.netlist, lines, control)))
+        try:
+            return {temp: np.array([found[("column_divider", f"{temp:g}", str(index))]["v(fbc)"] / level
+                                    for index, level in enumerate(COLUMN_LEVELS)]) for temp in temps}
+        except KeyError as error:
+            raise ModelError(f"column divider: a point is missing, {error}") from None
+
+    def column_follower(self, temps):
+        """The column follower gate against col with the shunt loop closed, at each column load."""
+        lines = [*self.supply(), *self.column_bias({"ibp_col", "ibn_col"}),
+                 "xarray vdd 0 vgc col xc xc ibp_col ibn_col col_array",
+                 "* running, so neither hold is on", "xnetwork vdd 0 vgc xc col vdd 0 col_network",
+                 "xdivider col fbc 0 col_divider", "vgate vgc 0 2.2", "icolumn col 0 0"]
+        control = []
+        for temp in temps:
+            control.append(f"option temp={temp:g}")
+            for index, load in enumerate(COLUMN_LOADS):
+                control += [f"alter icolumn dc={load:g}", "dc vgate 1.8 2.9 0.02",
+                            f"wrdata column_follower_{temp:g}_{index} v(col)"]
+        run(deck(self.folder, "column_follower", self.header, self.netlist, lines, control))
+        result = {}
+        for temp in temps:
+            tables = {}
+            for index, load in enumerate(COLUMN_LOADS):
+                data = read_table(self.folder / f"column_follower_{temp:g}_{index}")
+                vgc, col = data[:, 0], data[:, 1]
+                used = (col > COL_GRID[0] - 0.02) & (col < COL_GRID[-1] + 0.02)
+                try:
+                    tables[load] = np.array([crossing(vgc[used], col[used], level) for level in COL_GRID]) - COL_GRID
+                except ModelError as error:
+                    raise ModelError(f"column follower at {temp:g} C and {load:g} A: {error}") from None
+            vg0 = COLUMN_LEVEL + np.interp(COLUMN_LEVEL, COL_GRID, tables[COLUMN_IDLE])
+            result[temp] = tables, vg0
+        return result
+
+
+    def column_amplifier(self, temps, refc, centres=None, window=1e-3, step=8e-6, name="column_amplifier"):
+        """The inverting input against vgc, swept about refc, or finely about centres."""
+        control = []
+        for temp in temps:
+            centre = refc[temp] if centres is None else centres[temp]
+            span = window if centres is None else 120 * step
+            control += [f"option temp={temp:g}", f"alter vinp dc={refc[temp]:.9f}",
+                        f"dc vinn {centre - span:.9f} {centre + span:.9f} {step:.4g}",
+                        f"wrdata {name}_{temp:g} v(vgc)"]
+        lines = [*self.supply(), *self.column_bias({"ibp_colamp", "ibn_colamp"}),
+                 "xamp vdd 0 inp inn vgc ibp_colamp ibn_colamp vdd col_amp",
+                 "* the follower gates and the gate-hold capacitor", "cvgc vgc 0 11p",
+                 "vinp inp 0 1.1", "vinn inn 0 1.1"]
+        run(deck(self.folder, name, self.header, self.netlist, lines, control))
+        return {temp: read_table(self.folder / f"{name}_{temp:g}") for temp in temps}
+
+    def column_blocks(self, temps, reference=None):
+        reference = reference or self.reference(temps)
+        tap17 = {temp: self.vref * reference[temp][1][8] * reference[temp][3] for temp in temps}
+        filter_ratio = self.column_filter(temps, tap17)
+        beta = self.column_divider(temps)
+        follower = self.column_follower(temps)
+        refc = {temp: tap17[temp] * filter_ratio[temp] for temp in temps}
+        vg0 = {temp: follower[temp][1] for temp in temps}
+
+        # coarse sweep to find the balance, then a fine one around it
+        coarse = self.column_amplifier(temps, refc)
+        centres = {temp: crossing(*balanced(coarse[temp]), vg0[temp]) for temp in temps}
+        fine = self.column_amplifier(temps, refc, centres, step=0.05e-6, name="column_amplifier_fine")
+
+        result, self.column_refc, self.column_sweeps = [], refc, fine
+        for temp in temps:
+            inn, vgc = balanced(fine[temp])
+            value, slope = linear_at(vgc, inn, vg0[temp], 0.1)
+            if slope >= 0:
+                raise ModelError(f"column amplifier at {temp} C: vgc does not fall as inn rises")
+            _, trim_gain, _, ratio17 = reference[temp]
+            result.append(ColumnBlocks(temp=temp, gain=trim_gain, ratio=ratio17, filter=filter_ratio[temp],
+                                       beta=beta[temp], offset=value - refc[temp], a=-1.0 / slope, vg0=vg0[temp],
+                                       col_grid=COL_GRID, vgs=follower[temp][0]).check())
+        return result
+
+    def column_balance(self, temp, vgc):
+        """The inverting input at which the fine sweep's vgc passes vgc."""
+        return crossing(*balanced(self.column_sweeps[temp]), vgc)
+
+    def column_noise(self, temp, refc, balance, target, trim=8):
+        """Column noise densities at the corner: tap 17 through the filter, col_amp at its input, col_divider at fbc.
+
+        The string's switches are driven from ideal sources, as the switch drivers' fully-on
+        devices give negative noise, and bias_low is held for its fully-on pull-down. The
+        divider's density is held to the thermal noise of its resistance, so the poly
+        resistors are known to make noise.
+        """
+        sweep = "dec 20 10 1meg 1"
+        code = list(zip(("c0", "c1", "c2"), bits(COLUMN_CODE, 3)))
+        gates = [f"vgate_{name} {name} 0 {self.vdd * level:g}"
+                 for name, level in [*code, *zip(("t0", "t1", "t2", "t3"), bits(trim, 4))]]
+        gates += [f"vgate_{name}b {name}b 0 {self.vdd * (1 - level):g}" for name, level in code]
+        lines = [*self.supply(), *self.column_bias({"ibp_colamp", "ibn_colamp"}), "vbias_low bias_low 0 0",
+                 f"vreference vref_source 0 {self.vref:g} ac 1", "rreference vref_source vref 1k", *gates,
+                 "xtrim 0 vref top t0 t1 t2 t3 gain_trim",
+                 "xdac 0 top tap tap17 c0 c0b c1 c1b c2 c2b string_dac", "ctap tap 0 30f", "ctap17 tap17 0 30f",
+                 "xfilter tap17 refc vref 0 col_filter", "crefc refc 0 30f",
+                 f"vcol col 0 {COLUMN_LEVEL:g} ac 1", "xdivider col fbc 0 col_divider", "cfbc fbc 0 40f",
+                 "xamp vdd 0 inp inn vgc ibp_colamp ibn_colamp vdd col_amp", "cvgc vgc 0 11p",
+                 f"vinp inp 0 {refc:.9f} ac 1", f"vinn inn 0 {balance:.9f}"]
+        control = [f"option temp={temp:g}", "op", "echo @ column_noise op", "print v(refc)", "print v(vgc)",
+                   "print v(fbc)", "print i(vcol)"]
+        analyses = (("column_tap", "v(refc)", "vreference", "onoise_spectrum", "onoise_total"),
+                    ("column_amplifier", "v(vgc)", "vinp", "inoise_spectrum", "inoise_total"),
+                    ("column_divider", "v(fbc)", "vcol", "onoise_spectrum", "onoise_total"))
+        for number, (label, output, source, vector, _) in enumerate(analyses, 1):
+            control += noise_commands(number, label, output, source, sweep, vector, f"noise_{label}",
+                                      contributions=True)
+        printed = run(deck(self.folder, "column_noise", self.header, self.netlist, lines, control))
+        check_noise_plots(printed, [analysis[0] for analysis in analyses])
+        found = points(printed)
+        for label, _, _, _, family in analyses:
+            check_contributions(found, label, family)
+        try:
+            op = found[("column_noise", "op")]
+            vgc, fbc, current = op["v(vgc)"], op["v(fbc)"], op["i(vcol)"]
+        except KeyError as error:
+            raise ModelError(f"column noise: the operating point lacks {error}") from None
+        if abs(vgc - target) > 0.05:
+            raise ModelError(f"column noise: vgc sits at {vgc:.4f} V, not at {target:.4f} V")
+
+        tables = [read_table(self.folder / f"noise_{label}") for label, *_ in analyses]
+        frequency = tables[0][:, 0]
+        if any(not np.allclose(table[:, 0], frequency) for table in tables):
+            raise ModelError("column noise: the three sweeps have different frequencies")
+        beta = fbc / COLUMN_LEVEL
+        expected = thermal_density(beta * (1 - beta) * COLUMN_LEVEL / abs(current), temp)
+        if abs(tables[2][0, 1] / expected - 1) > 0.02:
+            raise ModelError(f"column divider noise at {frequency[0]:g} Hz is {tables[2][0, 1]:.4g} V/rtHz, "
+                             f"its resistance's thermal noise {expected:.4g} V/rtHz")
+        return frequency, *(table[:, 1] for table in tables)
 
 
 def balanced(data):

@@ -14,12 +14,27 @@ follower gate at the nominal level and no load, and a[c] its gain there; beta is
 the sense divider's ratio. Each figure is simulated at a few temperatures and
 taken between them as a polynomial in temperature.
 
+The column level at trim code t and column load current i solves the same
+balance about the string's fixed tap 17,
+
+    tap17 = vref * gain[t] * ratio17
+    refc  = tap17 * filter
+    vgc   = col + vgs_col(col, i)
+    beta_c(col) * col = refc + offset_c - (vgc - vgc0) / a_c
+
+ratio17 is tap 17 over the top of the string; filter is the column filter's DC
+ratio, one but for leakage; vgs_col is the column follower's gate over its
+output with the shunt loop closed, at 1 and 20 mA; offset_c and a_c are the
+column amplifier's offset and gain with its output at vgc0, the column follower
+gate at 1.800 V and the idle 1 mA; beta_c is the column divider's ratio.
+
 The output noise density is the sum of the tap's, the amplifier's input-referred
-and the divider's noise, over beta. The follower's own noise is left out: the
-outer loop divides it by its gain, above 60 dB up to 100 kHz.
+and the divider's noise, over beta, on either rail. The follower's own noise is
+left out: the outer loop divides it by its gain, above 60 dB up to 100 kHz.
 """
 
 from dataclasses import dataclass, field, fields
+from typing import ClassVar
 
 import numpy as np
 from scipy.integrate import trapezoid
@@ -27,6 +42,12 @@ from scipy.optimize import brentq
 
 CODES, TRIMS = 8, 16
 BETA_CENTRE = 1.35
+
+COLUMN_LEVEL = 1.8
+COLUMN_IDLE, COLUMN_LOADS = 0.001, (0.001, 0.02)
+COLUMN_LEVELS = (1.7, 1.8, 1.9)
+# the column level has no code; the pixel rail sits at the trim measurement's code meanwhile
+COLUMN_CODE = 5
 
 
 class ModelError(RuntimeError):
@@ -40,6 +61,7 @@ def nominal(code):
 @dataclass
 class Blocks:
     """Block figures at one temperature."""
+    GRID: ClassVar[str] = "out_grid"
     temp: float
     gain: np.ndarray                 # top of string / vref, by trim code
     ratio: np.ndarray                # tap / top of string, by code
@@ -67,6 +89,9 @@ class Blocks:
 def fit_in_temperature(points, temp):
     """Each figure of the blocks taken at temp, from a polynomial through the simulated temperatures."""
     points = sorted(points, key=lambda blocks: blocks.temp)
+    kind = type(points[0])
+    if any(type(blocks) is not kind for blocks in points):
+        raise ModelError("the block figures mix the pixel and the column rail")
     temps = np.array([blocks.temp for blocks in points])
     if len(set(temps)) != len(temps):
         raise ModelError(f"a temperature was simulated twice: {temps}")
@@ -81,16 +106,17 @@ def fit_in_temperature(points, temp):
         coefficients = np.polyfit(temps - 27.0, stack.reshape(len(temps), -1), degree)
         return np.polyval(coefficients, temp - 27.0).reshape(stack.shape[1:])
 
+    grid = getattr(points[0], kind.GRID)
     loads = set(points[0].vgs)
-    if any(set(blocks.vgs) != loads or not np.array_equal(blocks.out_grid, points[0].out_grid) for blocks in points):
+    if any(set(blocks.vgs) != loads or not np.array_equal(getattr(blocks, kind.GRID), grid) for blocks in points):
         raise ModelError("the follower tables differ in loads or grid between temperatures")
     values = {item.name: at([getattr(blocks, item.name) for blocks in points])
-              for item in fields(Blocks) if item.name not in ("temp", "out_grid", "vgs")}
+              for item in fields(kind) if item.name not in ("temp", kind.GRID, "vgs")}
     vgs = {load: at([blocks.vgs[load] for blocks in points]) for load in loads}
-    return Blocks(temp=temp, out_grid=points[0].out_grid, vgs=vgs, **values).check()
+    return kind(temp=temp, vgs=vgs, **{kind.GRID: grid}, **values).check()
 
 
-class Model:
+class Fitted:
     def __init__(self, points):
         self.points = [blocks.check() for blocks in points]
         if not self.points:
@@ -102,6 +128,8 @@ class Model:
             self.fitted[temp] = fit_in_temperature(self.points, temp)
         return self.fitted[temp]
 
+
+class Model(Fitted):
     @staticmethod
     def beta(blocks, out):
         """Divider ratio, linear in the output level between the simulated levels."""
@@ -135,6 +163,88 @@ class Model:
         low, high = blocks.out_grid[0], blocks.out_grid[-1]
         if balance(low) * balance(high) > 0:
             raise ModelError(f"no level within {low} to {high} V at code {code}, trim {trim}, {temp} C")
+        return brentq(balance, low, high, xtol=1e-9)
+
+
+@dataclass
+class ColumnBlocks:
+    """Column rail block figures at one temperature."""
+    GRID: ClassVar[str] = "col_grid"
+    temp: float
+    gain: np.ndarray                 # top of string / vref, by trim code
+    ratio: float                     # tap17 / top of string
+    filter: float                    # refc / tap17 at DC
+    beta: np.ndarray                 # fbc / col at COLUMN_LEVELS
+    offset: float                    # column amplifier input offset (inn - inp) at vgc0, V
+    a: float                         # column amplifier gain at vgc0
+    vg0: float                       # column follower gate at COLUMN_LEVEL and COLUMN_IDLE
+    col_grid: np.ndarray = field(repr=False)    # column levels of the follower table
+    vgs: dict = field(repr=False)    # column load current -> follower vgc - col on col_grid
+
+    def check(self):
+        sizes = {"gain": (TRIMS,), "beta": (len(COLUMN_LEVELS),), "ratio": (), "filter": (), "offset": (), "a": (),
+                 "vg0": ()}
+        for name, size in sizes.items():
+            value = np.asarray(getattr(self, name), dtype=float)
+            if value.shape != size or not np.all(np.isfinite(value)):
+                raise ModelError(f"column {name} at {self.temp} C: expected {size or 'one'} finite figures, "
+                                 f"got {value}")
+        if not 0 < self.ratio < 1:
+            raise ModelError(f"tap 17 at {self.temp} C is {self.ratio} of the string's top")
+        # the filter has no DC path but leakage, so a drop beyond 0.1% means a broken deck
+        if abs(self.filter - 1) > 1e-3:
+            raise ModelError(f"the column filter passes {self.filter} of tap 17 at DC, {self.temp} C")
+        if not np.all((np.asarray(self.beta) > 0) & (np.asarray(self.beta) < 1)):
+            raise ModelError(f"column divider ratio at {self.temp} C is no ratio: {self.beta}")
+        if self.a <= 0:
+            raise ModelError(f"column amplifier gain at {self.temp} C is not positive: {self.a}")
+        if set(self.vgs) != set(COLUMN_LOADS):
+            raise ModelError(f"column follower tables at {self.temp} C are at {sorted(self.vgs)} A, "
+                             f"expected {list(COLUMN_LOADS)}")
+        for load, table in self.vgs.items():
+            if np.shape(table) != np.shape(self.col_grid) or not np.all(np.isfinite(table)):
+                raise ModelError(f"column follower table at {self.temp} C and {load} A is incomplete")
+        return self
+
+
+class ColumnModel(Fitted):
+    @staticmethod
+    def beta(blocks, col):
+        """Column divider ratio, linear in the level between the simulated levels."""
+        levels = np.array(COLUMN_LEVELS)
+        slope, centre = np.polyfit(levels - COLUMN_LEVEL, blocks.beta, 1)
+        return centre + slope * (col - COLUMN_LEVEL)
+
+    @staticmethod
+    def vgs(blocks, col, load):
+        if load not in blocks.vgs:
+            raise ModelError(f"no column follower table at {load} A; tables at {sorted(blocks.vgs)}")
+        grid = blocks.col_grid
+        if not grid[0] <= col <= grid[-1]:
+            raise ModelError(f"column level {col:.4f} V lies outside the follower table, {grid[0]} to {grid[-1]} V")
+        return np.interp(col, grid, blocks.vgs[load])
+
+    def reference(self, trim, vref, temp):
+        """The filtered tap 17, refc."""
+        if trim not in range(TRIMS):
+            raise ModelError(f"trim {trim} out of range")
+        blocks = self.blocks(temp)
+        return vref * blocks.gain[trim] * blocks.ratio * blocks.filter
+
+    def gate(self, col, temp, load):
+        return col + self.vgs(self.blocks(temp), col, load)
+
+    def level(self, trim, vref, temp, load=COLUMN_IDLE):
+        refc = self.reference(trim, vref, temp)
+        blocks = self.blocks(temp)
+
+        def balance(col):
+            vgc = col + self.vgs(blocks, col, load)
+            return self.beta(blocks, col) * col - (refc + blocks.offset - (vgc - blocks.vg0) / blocks.a)
+
+        low, high = blocks.col_grid[0], blocks.col_grid[-1]
+        if balance(low) * balance(high) > 0:
+            raise ModelError(f"no column level within {low} to {high} V at trim {trim}, {vref} V, {temp} C")
         return brentq(balance, low, high, xtol=1e-9)
 
 

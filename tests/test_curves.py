@@ -148,3 +148,125 @@ def test_powerup_garbled_run_fails(tmp_path):
     (tmp_path / "powerup.dat").write_text("0 0 0 0\n1e-6 0.1 1e-6\n")
     with pytest.raises(MeasureError):
         curves.powerup_response(tmp_path / "powerup.dat")
+
+
+# column rail
+
+def test_col_step_response_reads_the_load_node_at_the_column_times():
+    response = curves.step_response(CASES / "col_step.dat", curves.COL_STEP_TIME, curves.COL_RELEASE_TIME, node=0)
+    time, deviation = response["step"]
+    assert deviation[np.isclose(time, 0.1)] == pytest.approx([-6.0], abs=1e-6)
+    assert deviation[np.isclose(time, 1.5)] == pytest.approx([-2.0], abs=1e-6)
+    time, deviation = response["release"]
+    assert deviation[np.isclose(time, -0.5)] == pytest.approx([-2.0], abs=1e-6)
+    assert deviation[np.isclose(time, 0.1)] == pytest.approx([4.0], abs=1e-6)
+    assert time[0] >= -0.5 and time[-1] <= 2.0
+
+
+def test_col_step_at_the_pixel_times_fails():
+    with pytest.raises(MeasureError):
+        curves.step_response(CASES / "col_step.dat", node=0)
+
+
+@pytest.mark.parametrize("case", ["col_step_short.dat", "no_such.dat"])
+def test_col_step_short_or_missing_fails(case):
+    with pytest.raises(MeasureError):
+        curves.step_response(CASES / case, curves.COL_STEP_TIME, curves.COL_RELEASE_TIME, node=0)
+
+
+def test_column_current_of_the_bench_loads():
+    assert 1e3 * curves.column_current(1800) == pytest.approx(1.0, abs=0.01)
+    assert 1e3 * curves.column_current(90) == pytest.approx(19.78, abs=0.01)
+
+
+def test_col_powerup_response_of_known_runs():
+    time, column, supply = curves.col_powerup_response(CASES / "col_powerup_20ma.dat", 90)
+    assert time[10] == pytest.approx(10.0)
+    assert supply[np.isclose(time, 5.0)] == pytest.approx([1.65], abs=1e-6)
+    assert column.max() == pytest.approx(1.90, abs=1e-6)
+    assert time[column.argmax()] == pytest.approx(12.0)
+    time, column, _ = curves.col_powerup_response(CASES / "col_powerup_1ma.dat", 1800)
+    assert column.max() == pytest.approx(1.85, abs=1e-6)
+    assert column[-1] == pytest.approx(1.803, abs=1e-6)
+
+
+@pytest.mark.parametrize("case, resistance", [("col_powerup_20ma.dat", 1800), ("col_powerup_1ma.dat", 90)])
+def test_col_powerup_with_the_other_load_fails(case, resistance):
+    with pytest.raises(MeasureError):
+        curves.col_powerup_response(CASES / case, resistance)
+
+
+def test_col_powerup_without_a_supply_ramp_fails():
+    with pytest.raises(curves.CurveError):
+        curves.col_powerup_response(CASES / "col_powerup_no_supply.dat", 1800)
+
+
+def test_col_powerup_garbled_or_missing_run_fails(tmp_path):
+    (tmp_path / "col_powerup.dat").write_text("0 0 0 0 0 0\n1e-6 0.1 1e-6 0.1 1e-6\n")
+    for path in (tmp_path / "col_powerup.dat", tmp_path / "no_such.dat"):
+        with pytest.raises(MeasureError):
+            curves.col_powerup_response(path, 1800)
+
+
+def test_col_noise_density_of_known_file():
+    frequency, density = curves.noise_density(CASES / "col_noise")
+    assert density[frequency == 1e3] == pytest.approx([100.0])
+    assert density[frequency == 1e6] == pytest.approx([10.0])
+
+
+def test_spec_limit_of_known_configuration():
+    assert curves.spec_limit(CASES / "limits.toml", "col_ceiling_powerup", "max") == pytest.approx(1.95)
+    assert curves.spec_limit(CASES / "limits.toml", "col_psrr", "min") == pytest.approx(40)
+
+
+@pytest.mark.parametrize("name, bound", [("col_psrr", "max"), ("col_noise", "max"), ("col_release", "max")])
+def test_spec_limit_absent_or_twice_fails(name, bound):
+    with pytest.raises(curves.CurveError):
+        curves.spec_limit(CASES / "limits.toml", name, bound)
+
+
+def test_spec_limit_of_garbled_or_missing_configuration_fails(tmp_path):
+    (tmp_path / "garbled.toml").write_text('[[spec]]\nname = "col_ceiling_powerup"\nmax = \n')
+    (tmp_path / "word.toml").write_text('[[spec]]\nname = "col_ceiling_powerup"\nmax = "high"\n')
+    for path in (tmp_path / "garbled.toml", tmp_path / "word.toml", tmp_path / "no_such.toml"):
+        with pytest.raises(curves.CurveError):
+            curves.spec_limit(path, "col_ceiling_powerup", "max")
+
+
+def test_ceiling_of_the_configuration_lies_above_the_level():
+    assert curves.spec_limit(curves.CONFIG, "col_ceiling_powerup", "max") > curves.column_level(curves.VREF)
+
+
+def column_run(spec, corners=curves.CORNERS):
+    for corner in corners:
+        for folder, case, name in [(f"col_step/{corner}", "col_step.dat", "col_step.dat"),
+                                   (f"col_noise/{corner}", "col_noise", "col_noise"),
+                                   *((f"col_powerup/{corner}_ramp_{ramp}_rcol_{resistance}", case, "col_powerup.dat")
+                                     for ramp in curves.RAMPS
+                                     for resistance, case in ((1800, "col_powerup_1ma.dat"), (90, "col_powerup_20ma.dat")))]:
+            (spec / folder).mkdir(parents=True, exist_ok=True)
+            shutil.copy(CASES / case, spec / folder / name)
+    return spec
+
+
+def test_column_run_is_read_by_corner_load_and_ramp(tmp_path):
+    data = curves.collect_column(column_run(tmp_path / "spec"))
+    assert sorted(data["col_step"]) == sorted(curves.CORNERS)
+    time, deviation = data["col_step"]["ff_hot"]["step"]
+    assert deviation[np.isclose(time, 0.1)] == pytest.approx([-6.0], abs=1e-6)
+    assert data["col_powerup"]["ff_hot", 90, "100u"][1].max() == pytest.approx(1.90, abs=1e-6)
+    assert data["col_powerup"]["ss_cold", 1800, "1u"][1].max() == pytest.approx(1.85, abs=1e-6)
+    assert data["col_ceiling"] > curves.column_level(curves.VREF)
+
+
+def test_column_run_without_a_corner_fails(tmp_path):
+    with pytest.raises(MeasureError, match="ff_hot"):
+        curves.collect_column(column_run(tmp_path / "spec", ("tt", "ss_cold")))
+
+
+def test_column_noise_on_different_sweeps_fails(tmp_path):
+    spec = column_run(tmp_path / "spec")
+    lines = (CASES / "col_noise").read_text().splitlines()
+    (spec / "col_noise" / "ss_cold" / "col_noise").write_text("\n".join(lines[:-1]) + "\n")
+    with pytest.raises(curves.CurveError, match="ss_cold"):
+        curves.collect_column(spec)

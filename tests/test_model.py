@@ -3,8 +3,10 @@ import math
 import numpy as np
 import pytest
 
-from blocks import OUT_GRID, check_noise_plots, crossing, deck, linear_at, noise_commands, points, read_table, run
-from level import Blocks, Model, ModelError, fit_in_temperature, nominal, output_noise
+from blocks import (COL_GRID, OUT_GRID, check_contributions, check_noise_plots, crossing, deck, linear_at,
+                    noise_commands, points, read_table, run, thermal_density)
+from level import (COLUMN_LEVELS, Blocks, ColumnBlocks, ColumnModel, Model, ModelError, fit_in_temperature, nominal,
+                   output_noise)
 
 STEP = 0.00335
 
@@ -80,6 +82,90 @@ def test_output_noise_sums_the_blocks_in_power_over_beta():
         output_noise(frequency[::-1], [3e-9, 3e-9], [0, 0], [0, 0], 0.5)
 
 
+# column rail
+
+def column(temp, offset=0.0, gain=1e4, vgs=0.49, regulation=0.05, beta=(17 / 27,) * 3, filter_ratio=1.0):
+    # refc of 1.8 * 17/27 V at trim 8 from a 1.2 V reference, so 1.8 V on col
+    trim_gain = 0.95 * (1 + STEP) ** (np.arange(16) - 8)
+    return ColumnBlocks(temp=temp, gain=trim_gain, ratio=1.8 * 17 / 27 / 1.2 / 0.95, filter=filter_ratio,
+                        beta=np.array(beta), offset=offset, a=gain, vg0=1.8 + vgs, col_grid=COL_GRID,
+                        vgs={0.001: np.full_like(COL_GRID, vgs), 0.02: np.full_like(COL_GRID, vgs + regulation)})
+
+
+def balanced_column(refc, beta=17 / 27, gain=1e4, offset=0.0):
+    # beta * col = refc + offset - (col - 1.8) / gain, with vgs flat in col
+    return (refc + offset + 1.8 / gain) / (beta + 1 / gain)
+
+
+def test_column_level_is_tap17_through_the_filter_over_beta():
+    model = ColumnModel([column(27.0)])
+    refc = 1.8 * 17 / 27
+    assert model.reference(8, 1.2, 27.0) == pytest.approx(refc, abs=1e-9)
+    assert model.level(8, 1.2, 27.0) == pytest.approx(1.8, abs=1e-9)
+    assert model.level(9, 1.2, 27.0) == pytest.approx(balanced_column(refc * (1 + STEP)), abs=1e-9)
+    assert model.level(8, 1.218, 27.0) == pytest.approx(balanced_column(refc * 1.218 / 1.2), abs=1e-9)
+    assert model.level(8, 1.218, 27.0) == pytest.approx(1.8 * 1.218 / 1.2, abs=1e-5)
+    assert ColumnModel([column(27.0, filter_ratio=0.9995)]).level(8, 1.2, 27.0) == pytest.approx(
+        balanced_column(refc * 0.9995), abs=1e-9)
+
+
+def test_column_offset_divider_and_load_move_the_level_the_right_way():
+    # 1 mV of offset at the inverting input lifts col by 27/17 mV
+    assert ColumnModel([column(27.0, offset=1e-3)]).level(8, 1.2, 27.0) == pytest.approx(1.8 + 27e-3 / 17, abs=1e-6)
+    assert ColumnModel([column(27.0, offset=-1e-3)]).level(8, 1.2, 27.0) == pytest.approx(1.8 - 27e-3 / 17, abs=1e-6)
+    assert ColumnModel([column(27.0, beta=(0.6,) * 3)]).level(8, 1.2, 27.0) == pytest.approx(
+        balanced_column(1.8 * 17 / 27, beta=0.6), abs=1e-9)
+    model = ColumnModel([column(27.0, gain=1e3, regulation=0.05)])
+    drop = model.level(8, 1.2, 27.0, 0.001) - model.level(8, 1.2, 27.0, 0.02)
+    assert drop == pytest.approx(0.05 / 1e3 * 27 / 17, rel=2e-3)
+    assert model.gate(1.8, 27.0, 0.02) == pytest.approx(1.8 + 0.54)
+
+
+def test_column_beta_is_a_line_through_its_levels():
+    blocks = column(27.0, beta=(0.62, 0.63, 0.64))
+    assert ColumnModel.beta(blocks, 1.75) == pytest.approx(0.625)
+    assert ColumnModel.beta(blocks, COLUMN_LEVELS[-1]) == pytest.approx(0.64)
+
+
+def test_column_temperature_terms_are_exact_at_the_simulated_points():
+    model = ColumnModel([column(85.0, offset=1e-3), column(-20.0, offset=1e-3), column(27.0)])
+    lifted = 1.8 + 27e-3 / 17
+    assert model.level(8, 1.2, -20.0) == pytest.approx(lifted, abs=1e-6)
+    assert model.level(8, 1.2, 27.0) == pytest.approx(1.8, abs=1e-6)
+    assert model.level(8, 1.2, 85.0) == pytest.approx(lifted, abs=1e-6)
+    assert 1.8 < model.level(8, 1.2, 55.0) < lifted
+    with pytest.raises(ModelError):
+        model.level(8, 1.2, -40.0)
+    with pytest.raises(ModelError, match="mix"):
+        fit_in_temperature([column(27.0), blocks(85.0)], 27.0)
+
+
+@pytest.mark.parametrize("change", [{"filter_ratio": 0.99}, {"gain": -1e4}, {"beta": (0.63, 0.63)},
+                                    {"beta": (0.63, 1.2, 0.63)}, {"offset": math.nan}])
+def test_broken_column_blocks_are_refused(change):
+    with pytest.raises(ModelError):
+        ColumnModel([column(27.0, **change)])
+
+
+def test_column_tables_and_ranges_are_held():
+    broken = column(27.0)
+    del broken.vgs[0.02]
+    with pytest.raises(ModelError):
+        ColumnModel([broken])
+    broken = column(27.0)
+    broken.vgs[0.001] = broken.vgs[0.001][:-1]
+    with pytest.raises(ModelError):
+        ColumnModel([broken])
+    model = ColumnModel([column(27.0)])
+    with pytest.raises(ModelError):
+        model.level(16, 1.2, 27.0)
+    with pytest.raises(ModelError):
+        model.level(8, 1.2, 27.0, 0.005)
+    # a reference far off leaves no level within the follower table
+    with pytest.raises(ModelError):
+        model.level(8, 1.4, 27.0)
+
+
 def test_crossing_in_both_directions():
     x = np.array([0.0, 1.0, 2.0])
     assert crossing(x, [1.0, 2.0, 4.0], 3.0) == pytest.approx(1.5)
@@ -146,6 +232,48 @@ def test_noise_plots_are_held_to_their_numbers():
         check_noise_plots([], ["tap_0"])
 
 
+# noise contributions
+
+def test_contributions_pass_when_no_part_is_negative():
+    found = {("contributions", "tap"): {"onoise_total": 1e-5, "onoise_total_r.xr1.rbody": 6e-6,
+                                        "onoise_total_r.xr1.rbody_thermal": 6e-6, "onoise_total_r.xr1.rbody_1overf": 0.0,
+                                        "onoise_total.m.xm1.msky130_fd_pr__nfet_g5v0d10v5": 8e-6,
+                                        "onoise_total.m.xm1.msky130_fd_pr__nfet_g5v0d10v5.id": 8e-6}}
+    assert check_contributions(found, "tap") == 0.0
+
+
+def fully_on(total, device=3e-9, drain=5e-9):
+    # the channel's part prints nan, so it takes 16e-18 V^2 off the drain resistance's 25e-18
+    return {("contributions", "amplifier"): {"inoise_total": total, "inoise_total.m.xs.msw": device,
+                                              "inoise_total.m.xs.msw.rd": drain, "inoise_total.m.xs.msw.id": math.nan,
+                                              "inoise_total.m.xs.msw1": 1e-9, "inoise_total.m.xs.msw1.id": 1e-9}}
+
+
+def test_negative_noise_of_a_fully_on_switch_is_measured():
+    assert check_contributions(fully_on(1e-6), "amplifier", "inoise_total") == pytest.approx(16e-18 / 1e-12)
+    with pytest.raises(ModelError, match="lowers"):
+        check_contributions(fully_on(1e-7), "amplifier", "inoise_total")
+    with pytest.raises(ModelError, match="negative"):
+        check_contributions(fully_on(1e-6, device=math.nan), "amplifier", "inoise_total")
+
+
+def test_contributions_that_were_not_printed_fail():
+    with pytest.raises(ModelError):
+        check_contributions({}, "tap")
+    with pytest.raises(ModelError):
+        check_contributions({("contributions", "tap"): {"onoise_total_r.xr1.rbody": 1e-6}}, "tap")
+    with pytest.raises(ModelError):
+        check_contributions({("contributions", "tap"): {"onoise_total": math.nan}}, "tap")
+
+
+def test_thermal_density_of_a_resistance():
+    assert thermal_density(1e3, 27.0) == pytest.approx(4.0709e-9, rel=1e-4)
+    assert thermal_density(4e3, -20.0) == pytest.approx(2 * 4.0709e-9 * math.sqrt(253.15 / 300.15), rel=1e-4)
+    for resistance in (0.0, -1e3, math.nan):
+        with pytest.raises(ModelError):
+            thermal_density(resistance, 27.0)
+
+
 def noise_deck(folder, extra=()):
     # two dividers of 1 kohm and 4 kohm halves: 2 and 4 nV/rtHz thermal noise at the tap
     (folder / "empty.inc").write_text("")
@@ -161,6 +289,20 @@ def test_noise_plots_as_ngspice_names_them(tmp_path):
     four_k_t = 4 * 1.380649e-23 * 300.15
     assert read_table(tmp_path / "noise_b")[:, 1] == pytest.approx(math.sqrt(four_k_t * 500), rel=1e-3)
     assert read_table(tmp_path / "noise_d")[:, 1] == pytest.approx(math.sqrt(four_k_t * 2000), rel=1e-3)
+
+
+def test_contributions_as_ngspice_prints_them(tmp_path):
+    (tmp_path / "empty.inc").write_text("")
+    lines = ["v1 a 0 1 ac 1", "r1 a b 1k", "r2 b 0 1k"]
+    control = ["option temp=27", *noise_commands(1, "b", "v(b)", "v1", "lin 3 1k 2k 1", "onoise_spectrum", "noise_b",
+                                                 contributions=True)]
+    printed = run(deck(tmp_path, "noise", tmp_path / "empty.inc", tmp_path / "empty.inc", lines, control))
+    check_noise_plots(printed, ["b"])
+    found = points(printed)
+    assert check_contributions(found, "b") == 0.0
+    values = found[("contributions", "b")]
+    assert math.hypot(values["onoise_total_r1"], values["onoise_total_r2"]) == pytest.approx(values["onoise_total"])
+    assert values["onoise_total_r1_thermal"] == pytest.approx(values["onoise_total"] / math.sqrt(2))
 
 
 def test_an_earlier_noise_analysis_shifts_the_numbers_and_fails(tmp_path):
@@ -225,3 +367,40 @@ def test_compare_prints_the_model_level_and_the_error_either_way(capsys, model, 
     assert capsys.readouterr().out == f"level_code5_trim8_10ma_55c_v = {model:g}\nerror_mv = 3.2\n"
     assert driver.asked == [(5, 8, 0.01, 55.0, 3.3)]
     assert predicted.asked == [(5, 8, 1.218, 55.0, 0.01)]
+
+
+class Column:
+    def __init__(self, level):
+        self.level_, self.asked = level, []
+
+    def column(self, code, trim, column, temp, vdd):
+        self.asked.append((code, trim, column, temp, vdd))
+        return self.level_
+
+
+class PredictedColumn:
+    def __init__(self, level):
+        self.level_, self.asked = level, []
+
+    def level(self, trim, vref, temp, load):
+        self.asked.append((trim, vref, temp, load))
+        return self.level_
+
+
+class Record:
+    def __init__(self):
+        self.rows = []
+
+    def writerow(self, row):
+        self.rows.append(row)
+
+
+@pytest.mark.parametrize("model, transistors", [(1.8000047, 1.8), (1.8, 1.8000047)])
+def test_compare_column_prints_the_error_alone_either_way(capsys, model, transistors):
+    from bench import compare_column
+    driver, predicted, record = Column(transistors), PredictedColumn(model), Record()
+    compare_column(driver, predicted, 15, 1.182, 0.0, 0.02, 3.3, record)
+    assert capsys.readouterr().out == "col_error_mv = 0.0047\n"
+    assert driver.asked == [(5, 15, 0.02, 0.0, 3.3)]
+    assert predicted.asked == [(15, 1.182, 0.0, 0.02)]
+    assert record.rows == [[15, "1.182", "0", "0.02", f"{model:.9f}", f"{transistors:.9f}"]]

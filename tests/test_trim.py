@@ -3,7 +3,7 @@ import pytest
 import math
 
 import trim
-from trim import TRIM_STEP, LevelError, bits, nominal, parse_column, parse_level, trim_code
+from trim import COLUMN_GAIN, TRIM_STEP, LevelError, bits, nominal, parse_column, parse_level, parse_node, trim_code
 
 
 def test_parse_level_reads_the_pin():
@@ -141,11 +141,37 @@ def test_parse_column_refuses_garbled_answers(lines):
         parse_column(lines, 0.001)
 
 
-class Die:
-    """A die on target whose column rail sits offset from 1.8 V and moves by slope V/A with its load."""
+def test_parse_node_reads_an_inner_node():
+    lines = ["ngspice 9 -> print v(xdut.xopen.refc)", "v(xdut.xopen.refc) = 1.133500e+00"]
+    assert parse_node(lines, "xdut.xopen.refc") == pytest.approx(1.1335)
 
-    def __init__(self, offset, slope, idle=lambda code: 40e-6):
+
+@pytest.mark.parametrize("lines", [
+    [],
+    ["v(xdut.xopen.tap17) = 1.1335"],
+    ["v(xdut.xopen.refc) = 1.1335", "v(xdut.xopen.refc) = 1.1335"],
+    ["v(xdut.xopen.refc) = nan"],
+    ["v(xdut.xopen.refc) = one"],
+    ["v(xdut.xopen.refc) = -1.1335"],
+    ["Error: no such vector xdut.xopen.refc"],
+])
+def test_parse_node_refuses_garbled_answers(lines):
+    with pytest.raises(LevelError):
+        parse_node(lines, "xdut.xopen.refc")
+
+
+class Die:
+    """A die on target whose column rail sits offset from 1.8 V and moves by slope V/A with its load; inherited of
+    the offset comes with the column amplifier's reference, and the rest from the column rail's own loop."""
+
+    def __init__(self, offset, slope, idle=lambda code: 40e-6, inherited=0.0):
         self.offset, self.slope, self.columns, self.idle, self.code = offset, slope, [], idle, None
+        self.inherited, self.references = inherited, []
+
+    def column_reference(self):
+        trim_code, load, temp, vdd = self.columns[-1]
+        self.references.append(load)
+        return (1.8 + self.inherited) / COLUMN_GAIN
 
     def level(self, code, trim_code, load, temp, vdd):
         self.code = code
@@ -184,6 +210,15 @@ def test_column_before_trim_is_read_at_the_test_floor_and_after_at_the_corner(ca
     assert found["col_pretrim_mv"] == pytest.approx([2.0])
     # 58 C above the test floor moves this die's column by 0.1% a degree
     assert found["col_error_mv"] == pytest.approx([1e3 * (1.802 * 1.058 - 1.8)])
+
+
+@pytest.mark.parametrize("offset, inherited", [(0.003, 0.002), (0.003, -0.002), (-0.001, 0.004)])
+def test_column_error_splits_into_inherited_and_own(capsys, offset, inherited):
+    die = Die(offset, 0.0, inherited=inherited)
+    found = run_figures(die, capsys, vdd=3.3, temp=27.0)
+    assert die.references == [0.001]
+    assert found["col_inherited_mv"] == pytest.approx([1e3 * inherited])
+    assert found["col_own_mv"] == pytest.approx([1e3 * (offset - inherited)])
 
 
 @pytest.mark.parametrize("idle, least", [(lambda code: 30e-6 + 5e-6 * code, 30.0), (lambda code: 65e-6 - 5e-6 * code, 30.0),

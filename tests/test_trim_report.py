@@ -9,9 +9,10 @@ CASE = Path(__file__).parent / "cases" / "trim" / "command.log"
 
 
 def write_part(folder, name, pretrim, trim, shift_mv=0.0, code7_mv=0.0, unclamped=None, column=(-24.05, 0.2),
-               idle=(46.2, 27.5)):
+               idle=(46.2, 27.5), inherited=0.75):
     """A part from the committed case, its levels moved by shift_mv and code 7 by code7_mv more, its column
-    rail's error before trim and at 1 mA after it, and the idle pass currents of both rails."""
+    rail's error before trim and at 1 mA after it with the share inherited from the string, and the idle pass currents
+    of both rails."""
     lines = []
     for line in CASE.read_text().splitlines():
         name_, value = line.split(" = ")
@@ -27,6 +28,10 @@ def write_part(folder, name, pretrim, trim, shift_mv=0.0, code7_mv=0.0, unclampe
             value = f"{column[0]}"
         elif name_ == "col_level_1ma_v":
             value = f"{1.8 + 1e-3 * column[1]:.7f}"
+        elif name_ == "col_inherited_mv":
+            value = f"{inherited * column[1]}"
+        elif name_ == "col_own_mv":
+            value = f"{(1 - inherited) * column[1]}"
         elif name_ == "pass_idle_ua":
             value = f"{idle[0]}"
         elif name_ == "col_pass_idle_ua":
@@ -248,7 +253,11 @@ class Part:
         return (1.0 + 0.1 * code) * (1 + self.error) * (1 + trim.TRIM_STEP) ** (trim_code - trim.CENTRE)
 
     def column(self, code, trim_code, load, temp, vdd):
-        return 1.8 * (1 + self.error) * (1 + trim.TRIM_STEP) ** (trim_code - trim.CENTRE)
+        self.last = 1.8 * (1 + self.error) * (1 + trim.TRIM_STEP) ** (trim_code - trim.CENTRE)
+        return self.last
+
+    def column_reference(self):
+        return self.last / trim.COLUMN_GAIN
 
     def pass_current(self, rail):
         return 46e-6 if rail == "out" else 27e-6
@@ -303,3 +312,25 @@ def test_a_corner_run_without_its_idle_current_fails(tmp_path):
     log.write_text(log.read_text().replace("col_pass_idle_ua = 27.0\n", ""))
     with pytest.raises(ReportError):
         corners(tmp_path)
+
+
+def test_the_column_split_is_reported_and_must_add_up(tmp_path):
+    for first, second in (((-20.0, 4.0), (-30.0, -2.0)), ((-30.0, -2.0), (-20.0, 4.0))):
+        folder = tmp_path / f"{first[0]}"
+        folder.mkdir()
+        write_part(folder, "tt_vref_1.182_sample_1", -10, 11, column=first, inherited=0.75)
+        write_part(folder, "tt_vref_1.182_sample_2", -14, 12, column=second, inherited=0.75)
+        write_group(folder, "1.218")
+        table = report(collect(folder, 2)).splitlines()
+        line = [line for line in table if line.startswith("| tt | 1.182 |")][-1]
+        # total, from the string and own, mean and 3 sigma
+        assert line == "| tt | 1.182 | +1.00 +- 12.73 | +0.75 +- 9.55 | +0.25 +- 3.18 |"
+
+    write_part(tmp_path, "tt_vref_1.218_sample_1", 0, 8, column=(-20.0, 4.0), inherited=0.75)
+    log = tmp_path / "tt_vref_1.218_sample_1" / "command.log"
+    log.write_text(log.read_text().replace("col_own_mv = 1.0", "col_own_mv = -1.0"))
+    with pytest.raises(ReportError, match="add to"):
+        sample(read_log(log), "garbled")
+    log.write_text(log.read_text().replace("col_own_mv = -1.0\n", ""))
+    with pytest.raises(ReportError, match="col_own_mv"):
+        sample(read_log(log), "missing")

@@ -23,6 +23,7 @@ CODES, LEVEL_CODE, LEVEL = range(8), 5, 1.5
 COLUMN_LEVEL = 1.8
 MISMATCH_CORNER, REFERENCES = "tt", (1.182, 1.218)
 IDLE = ("pass_idle_ua", "col_pass_idle_ua")
+SPLIT = ("col_inherited_mv", "col_own_mv")
 
 
 class ReportError(RuntimeError):
@@ -62,7 +63,17 @@ def sample(figures, where):
             "posttrim_mv": 1e3 * (levels[(LEVEL_CODE, 0)] - LEVEL),
             "worst_mv": max(errors, key=abs),
             "col_pretrim_mv": one("col_pretrim_mv"), "col_posttrim_mv": 1e3 * (one("col_level_1ma_v") - COLUMN_LEVEL),
-            **idle(figures, where)}
+            **split(figures, where, one), **idle(figures, where)}
+
+
+def split(figures, where, one):
+    """The column rail's error after trim at 1 mA, as the trimmed string hands it over and as its own loop adds to it."""
+    found = {name: one(name) for name in SPLIT}
+    total = 1e3 * (one("col_level_1ma_v") - COLUMN_LEVEL)
+    # the level is printed to six digits, 10 uV at 1.8 V
+    if abs(sum(found.values()) - total) > 0.02:
+        raise ReportError(f"{where}: the column error's parts add to {sum(found.values()):.4f} mV, not {total:.4f} mV")
+    return found
 
 
 def idle(figures, where):
@@ -167,6 +178,15 @@ def report(groups):
         lines.append(f"| {corner} | {vref:.3f} | {len(parts)} | {before[0]:+.2f} +- {before[1]:.2f} "
                      f"| {after[0]:+.2f} +- {after[1]:.2f} | {worst:+.2f} | {column_before[0]:+.2f} +- {column_before[1]:.2f} "
                      f"| {column_after[0]:+.2f} +- {column_after[1]:.2f} | {histogram} |")
+
+    # the column rail's share of its spread
+    lines += ["", "Column rail after trim at 1 mA, its error split into the trimmed string's tap 17 times 27/17 and what "
+              "its own amplifier and divider add (mV):", "",
+              "| corner | vref (V) | total, mean +- 3 sigma | from the string, mean +- 3 sigma "
+              "| own loop, mean +- 3 sigma |", "|---|---|---|---|---|"]
+    for (corner, vref), parts in sorted(groups.items()):
+        cells = [spread([part[name] for part in parts]) for name in ("col_posttrim_mv", *SPLIT)]
+        lines.append(f"| {corner} | {vref:.3f} | " + " | ".join(f"{mean:+.2f} +- {band:.2f}" for mean, band in cells) + " |")
 
     # parts at the end of the trim range
     held = [part for _, parts in sorted(groups.items()) for part in parts if clamped(part)]

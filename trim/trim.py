@@ -32,6 +32,8 @@ WIRING = 2.0
 COLUMN_LEVEL = 1.8
 COLUMN_IDLE, COLUMN_LOADS = 0.001, (0.001, 0.02)
 COLUMN_WIRING = 1.0
+COLUMN_GAIN = 27 / 17
+COLUMN_REFERENCE = "xdut.xopen.refc"
 
 # each rail's output array below the bench's instance of the driver
 ARRAYS = {"out": ("ssf_array", "xdut.xopen.xarray"), "col": ("col_array", "xdut.xopen.xcolarray")}
@@ -87,6 +89,25 @@ def parse_pin(lines, load, pin, node, wiring):
     return found[pin]
 
 
+def parse_node(lines, node):
+    """The voltage that 'print v(NODE)' gave for one inner node, or LevelError."""
+    try:
+        check(lines)
+    except SimulationError as error:
+        raise LevelError(str(error)) from None
+    values = [line.split("=", 1)[1].strip() for line in lines
+              if line.replace(" ", "").lower().startswith(f"v({node})=")]
+    if len(values) != 1:
+        raise LevelError(f"expected v({node}) once: {' | '.join(lines)[-300:]}")
+    try:
+        value = float(values[0])
+    except ValueError:
+        raise LevelError(f"v({node}) is not a number: {values[0]}") from None
+    if not 0 < value < 5:
+        raise LevelError(f"v({node}) = {value} is no level")
+    return value
+
+
 def parse_level(lines, load):
     return parse_pin(lines, load, "out", "load", WIRING)
 
@@ -120,6 +141,10 @@ class Driver:
     def column(self, code, trim, column, temp, vdd):
         self.set(code, trim, 0.0, temp, vdd, column)
         return parse_column(self.simulator.ask("op\nprint v(col)\nprint v(colload)"), column)
+
+    def column_reference(self):
+        """The column amplifier's reference, tap 17 behind its filter, at the last operating point."""
+        return parse_node(self.simulator.ask(f"print v({COLUMN_REFERENCE})"), COLUMN_REFERENCE)
 
     def pass_current(self, rail):
         """The summed current of the rail's pass devices at the last operating point, in amperes."""
@@ -185,6 +210,12 @@ def run(driver, vdd, temp):
         column = driver.column(TRIM_CODE, trim, load, temp, vdd)
         show(f"col_level_{round(load * 1e3)}ma_v", column)
         errors.append(abs(column - COLUMN_LEVEL))
+
+        # the error split into what the trimmed string hands the column rail and what its own loop adds
+        if load == COLUMN_IDLE:
+            inherited = COLUMN_GAIN * driver.column_reference()
+            show("col_inherited_mv", 1e3 * (inherited - COLUMN_LEVEL))
+            show("col_own_mv", 1e3 * (column - inherited))
     show("col_error_mv", 1e3 * max(errors))
     driver.column(TRIM_CODE, trim, 0.0, temp, vdd)
     show("col_pass_idle_ua", 1e6 * driver.pass_current("col"))

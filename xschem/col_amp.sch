@@ -103,4 +103,4 @@ C {lab_pin.sym} 1280 490 0 0 {name=l56 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1240 520 0 1 {name=l57 sig_type=std_logic lab=ibn}
 C {lab_pin.sym} 1280 550 0 0 {name=l58 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 1280 520 0 0 {name=l59 sig_type=std_logic lab=vss}
-T {gate on the cascode bias, so it holds n1 near 0.75 V at ff_hot, 0.23 V under its working level, and is off while the loop works; a supply ramp that leaves the rail in dropout at 20 mA then cannot turn the second stage off} 1220 570 0 0 0.2 0.2 {}
+T {gate on the cascode bias, so it holds n1 near 0.75 V at ff_hot, 0.23 V under its working level, and a supply ramp that leaves the rail in dropout at 20 mA cannot turn the second stage off; at 85 C it conducts a little in operation, which moves the offset by about -0.3 mV and takes 11 dB off the gain} 1220 570 0 0 0.2 0.2 {}

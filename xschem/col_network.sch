@@ -37,3 +37,9 @@ C {lab_pin.sym} 1660 0 0 1 {name=l13 sig_type=std_logic lab=hold}
 C {lab_pin.sym} 1700 30 0 0 {name=l14 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1700 0 0 0 {name=l15 sig_type=std_logic lab=vss}
 T {follower gates low, so the follower cannot lift the output} 1640 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_05v0_nvt.sym} 2100 0 0 0 {name=Md model=nfet_05v0_nvt W=50 L=2 nf=1 mult=1 spiceprefix=X}
+C {lab_pin.sym} 2120 -30 0 0 {name=l16 sig_type=std_logic lab=vg}
+C {lab_pin.sym} 2080 0 0 1 {name=l17 sig_type=std_logic lab=vg}
+C {lab_pin.sym} 2120 30 0 0 {name=l18 sig_type=std_logic lab=xg}
+C {lab_pin.sym} 2120 0 0 0 {name=l19 sig_type=std_logic lab=vss}
+T {off with the gates below the shunt node in operation; in dropout the shunt node falls to the output and this holds the gates a native gate-source voltage above it, so the amplifier leaves dropout in time on a fast 3.465 V ramp; twice as wide took 3 mV more off the peak for 0.8 dB more of ss_cold's supply rejection} 2060 50 0 0 0.2 0.2 {}

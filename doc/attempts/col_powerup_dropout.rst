@@ -68,3 +68,41 @@ draws 89.9 uA at ff_hot, as before. The sign-off run of ``.ci/run`` at
 commit 792cb55 on 2026-12-25 then met every row at every corner, this one
 with 1.9177 V at ff_hot (100 us, 20 mA), 1.8957 V at tt and 1.8434 V at
 ss_cold.
+
+At the crossings: ss at 3.465 V with low resistors and capacitors
+-----------------------------------------------------------------
+
+The first run of the column rail at the crossings (``signoff sim
+benches/crossings.toml`` on 2026-12-25 at commit 82c611c, schematic with the
+extracted pixel array) met the row at the four crossings, the highest
+1.9399 V at ss_low_rc (ss, 3.135 V, -20 C, low R and C) with the 100 us ramp
+and 20 mA. The same bench at ss, 3.465 V, -20 C, low R and C gave 1.9572 V,
+over the 1.95 V bound. With high resistors and capacitors at the same
+process, supply and temperature it gave 1.8311 V, and at ff_hot 1.9177 V.
+
+Cause, from the probed run: with low resistors the detector lets go at
+2.69 V of supply in place of 2.80 V, so the rail at 20 mA sits in dropout
+from about 90 us. The clamp of attempt 3 holds n1 at 0.58 V at ss and -20 C,
+about 0.5 V under its working level, since the clamp's gate-source voltage
+does not track the second stage's, and the second stage is off. The rail
+reaches its level at 95 us, the amplifier takes about 4 us to recover, and
+on the 3.465 V ramp the supply climbs 35 mV/us through that time.
+
+Each figure below is a scratch ``signoff sim`` at that point (the crossing
+``ss_low_rc_high_vdd``), 100 us ramp, 90 ohm, on a copy of commit 82c611c with
+one edit to ``col_network``.
+
+Attempt 4: attempt 2 beside attempt 3
+-------------------------------------
+
+A nfet_05v0_nvt diode from the follower gates to the shunt node, as in
+attempt 2, beside the first-stage clamp of attempt 3. The shunt node sits
+below the gates only in dropout, where it falls to the output. At W=100 L=2
+the peak was 1.9056 V, with the column supply rejection at ss_cold 43.77 dB
+against 45.50 dB without it. At W=50 L=2 the peak was 1.9088 V, and the
+supply rejection 44.60 dB. At tt and ff_hot the column step (7.19 mV), both
+column loops (85.6 degrees at least for the outer loop), the supply rejection
+(49.09 dB at tt), the noise (41.06 uV at ff_hot) and the release (1.906 V)
+were as before with W=100, and ff_hot's power-up peak at 3.465 V fell to
+1.866 V. Kept at W=50 L=2, since the diode's leakage from the shunt node into
+the gates is what costs the supply rejection, and the row for it is 40 dB.

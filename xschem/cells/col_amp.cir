@@ -26,4 +26,4 @@ R1 nz n1 vss res_high_po W=1.41 L=10.75 mult=1 ; 2.5 kohm nulling resistor, near
 C1 nz vg cap_mim_m3_1 W=31 L=31 MF=20 ; 38 pF Miller, crossover near 0.37 MHz, under the follower's no-load pole
 
 * first-stage clamp against windup in dropout
-Mq vdd ibn n1 vss nfet_g5v0d10v5 W=20 L=1 nf=1 mult=1 ; gate on the cascode bias, so it holds n1 near 0.75 V at ff_hot, 0.23 V under its working level, and is off while the loop works; a supply ramp that leaves the rail in dropout at 20 mA then cannot turn the second stage off
+Mq vdd ibn n1 vss nfet_g5v0d10v5 W=20 L=1 nf=1 mult=1 ; gate on the cascode bias, so it holds n1 near 0.75 V at ff_hot, 0.23 V under its working level, and a supply ramp that leaves the rail in dropout at 20 mA cannot turn the second stage off; at 85 C it conducts a little in operation, which moves the offset by about -0.3 mV and takes 11 dB off the gain

@@ -12,3 +12,6 @@ Cvg vg vss cap_mim_m3_1 W=30 L=30 MF=6 ; 11 pF holds vg through a load step
 * held off until the power-good detector lets go
 Mh xg run vdd vdd pfet_g5v0d10v5 W=2 L=0.5 nf=1 mult=1 ; pass gates to vdd, small for little load on the shunt node
 Mv vg hold vss vss nfet_g5v0d10v5 W=2 L=0.5 nf=1 mult=1 ; follower gates low, so the follower cannot lift the output
+
+* follower gate clamp in dropout
+Md vg vg xg vss nfet_05v0_nvt W=50 L=2 nf=1 mult=1 ; off with the gates below the shunt node in operation; in dropout the shunt node falls to the output and this holds the gates a native gate-source voltage above it, so the amplifier leaves dropout in time on a fast 3.465 V ramp; twice as wide took 3 mV more off the peak for 0.8 dB more of ss_cold's supply rejection
