@@ -285,7 +285,7 @@ hold behaviour that the specification does not name, as a user drives the part.
      - codes 0, 5 and 7, supply ramps of 1, 10 and 100 us, pins following the supply
      - 20 mV (project row)
      - 1.5 mV
-     - 3.3 mV (ff_hot, code 0, 10 us)
+     - 3.4 mV (ff_hot, code 0, 10 us)
      - schematic, extracted array
    * - Settling after the end of the supply ramp to within 5 mV
      - as above
@@ -366,9 +366,9 @@ Column rail
 ~~~~~~~~~~~
 
 Every row of the column rail is the project's own, held at the three corners
-in the same run, with every block of the column rail simulated from its
-schematic. Figures are at the load node behind the 1 ohm wiring unless the
-pin is named.
+in the same sign-off run, with every block of the column rail simulated from
+its schematic. Figures are at the load node behind the 1 ohm wiring unless
+the pin is named. The margin is the worst figure's distance to the limit.
 
 .. list-table::
    :header-rows: 1
@@ -378,93 +378,120 @@ pin is named.
      - Limit
      - Typical
      - Worst
+     - Margin
    * - Level at the pin after the pixel rail's production trim
      - 1 and 20 mA, vref 1.182, 1.2 and 1.218 V
      - 1.800 V +-15 mV
      - 2.99 mV
      - 2.99 mV (tt, vref 1.2 V)
+     - 12.0 mV
+   * - Level at the pin after trim over mismatch
+     - 1 and 20 mA, 40 samples at tt at vref 1.182 and 1.218 V
+     - 1.800 V +-15 mV
+     -
+     - 8.92 mV (vref 1.182 V, sample 38)
+     - 6.08 mV
+   * - Level model against the transistors (*model* against the schematic)
+     - 1 and 20 mA, trim codes 0, 8 and 15, also at 0 and 55 C and at vref 1.182 and 1.218 V
+     - 3 mV
+     - 75 uV
+     - 104 uV (ff_hot, 55 C)
+     - 2.90 mV
    * - Departure on a 2 mA step
-     - 18 to 20 mA and back, 20 ns edges, load node
+     - 18 to 20 mA and back, 20 ns edges
      - 10 mV (stretch 5 mV)
      - 6.28 mV
-     - 7.18 mV (ff_hot)
+     - 7.19 mV (ff_hot)
+     - 2.81 mV (stretch missed by 2.19 mV)
    * - Settling to within 1 mV after that step
      - as above
      - 1000 ns
      - 49 ns
      - 56 ns (ff_hot)
+     - 944 ns
    * - Phase margin, outer loop
      - 0 and 20 mA
      - 45 deg min
      - 90.6 deg
-     - 85.7 deg (ff_hot, no load)
+     - 85.6 deg (ff_hot, no load)
+     - 40.6 deg
    * - Phase margin, shunt loop
      - 0 and 20 mA
      - 45 deg min
      - 70.1 deg
      - 64.3 deg (ss_cold, 20 mA)
+     - 19.3 deg
    * - Supply rejection at 100 kHz
-     - 20 mA, load node
+     - 20 mA
      - 40 dB min (stretch 50 dB)
      - 49.1 dB
-     - 45.5 dB (ss_cold)
+     - 44.6 dB (ss_cold)
+     - 4.6 dB (stretch missed by 5.4 dB)
    * - Noise, 10 Hz to 1 MHz
-     - 20 mA, load node, from .noise
+     - 20 mA, from .noise
      - 50 uV (stretch 30 uV)
      - 35.6 uV
-     - 41.0 uV (ff_hot)
+     - 41.1 uV (ff_hot)
+     - 8.9 uV (stretch missed by 11.1 uV)
    * - Disturbance from the pixel rail
      - 20 mA; the pixel rail's 10 mA step, its release, and a 0 to 7 code change and back
      - 2 mV (stretch 0.5 mV)
      - 0.31 mV
      - 0.35 mV (ff_hot)
+     - 1.65 mV
    * - Pin at power-up
      - supply ramps of 1, 10 and 100 us, 1 and 20 mA at the level
      - 1.95 V
-     - 1.896 V
-     - 1.918 V (ff_hot, 100 us, 20 mA)
+     - 1.897 V
+     - 1.897 V (tt, 100 us, 20 mA)
+     - 53 mV
    * - Settling after the end of the supply ramp to within 5 mV
      - as above
      - 100 us
      - 56.6 us
      - 66.5 us (ss_cold, 1 us, 1 mA)
+     - 33.5 us
    * - Pin on a release
      - 20 mA to 0, 20 ns edge
      - 1.95 V
      - 1.891 V
      - 1.906 V (ff_hot)
+     - 44 mV
    * - Pin through a supply step
      - 3.135 to 3.465 V in 1 us and back, 1 mA
      - 1.95 V
      - 1.808 V
      - 1.808 V (tt)
+     - 142 mV
    * - Pin while the bias is absent, arrives and after
      - pixel codes 0 and 7
      - 1.95 V
      - 1.872 V
      - 1.873 V (ff_hot)
+     - 77 mV
    * - Pin when the reference arrives after the supply
      - 20 us after the supply is up
      - 1.95 V
      - 1.803 V
      - 1.806 V (ss_cold)
+     - 144 mV
    * - Settling after the reference arrives to within 5 mV
      - as above
      - 100 us
      - 6.0 us
      - 6.5 us (ss_cold)
+     - 93.5 us
    * - Supply current of the column output cells
      - col_array and col_network, no load
      - 250 uA
      - 210 uA
      - 217 uA (ff_hot)
+     - 33 uA
 
-The column amplifier draws 88 to 90 uA with no load. Over the 40 mismatch
-samples at each end of the reference spread the column level after trim at
-1 mA is +0.05 +- 10.58 mV (mean and 3 sigma) from 1.800 V at vref 1.182 V and
-+0.08 +- 9.98 mV at 1.218 V, against -23.80 +- 3.80 and +30.27 +- 3.81 mV
-before it. The spread after trim is mostly the pixel rail's own offset, which
-the trim cancels by moving the string that the column rail shares.
+The column amplifier draws 88 to 90 uA with no load. The level model's
+column noise, summed from the blocks' .noise through the loop's closed-loop
+gain, is 38.0 uV at tt and 43.4 uV at ff_hot, 6 to 8% above the transistors'
+figure (Level model, section Column rail).
 
 Production trim
 ---------------
@@ -521,6 +548,36 @@ while the parts lie between -2.51 and +2.48 mV there. The mismatch of the trim
 segments moves each part's step a little, which takes the worst part past the
 nominal half step.
 
+The column rail is set by the same trim and has no trim pins of its own. It
+takes the string's fixed tap 17, so the trim code that puts the 1.5 V code on
+target also sets the column level, and the column pin is not measured on the
+test floor. Its error after trim is what the trimmed string hands it, the
+half step and the pixel rail's own offset that the trim cancels by moving the
+string, and what its own amplifier and divider add. The trim bench prints
+both parts for every part at 1 mA of column load:
+
+.. list-table::
+   :header-rows: 1
+
+   * - vref
+     - Before trim, mean +- 3 sigma
+     - After trim, mean +- 3 sigma
+     - From the trimmed string
+     - Own amplifier and divider
+   * - 1.182 V
+     - -23.80 +- 3.80 mV
+     - +0.05 +- 10.58 mV
+     - -0.19 +- 10.20 mV
+     - +0.25 +- 3.82 mV
+   * - 1.218 V
+     - +30.27 +- 3.81 mV
+     - +0.08 +- 9.98 mV
+     - -0.17 +- 9.78 mV
+     - +0.25 +- 3.82 mV
+
+The worst part over both ends of the spread and both loads lies 8.92 mV from
+1.800 V, against the 15 mV of the column level row over mismatch.
+
 A trim at 27 C leaves little drift. On the transistors at tt with the trim from
 27 C, the worst level error over every code at 0 and 10 mA is 2.74 mV at -20 C
 and 3.01 mV at 85 C at vref 1.2 V, against 2.83 mV at 27 C, and within 0.4 mV
@@ -574,6 +631,27 @@ sign-off run named in its footer.
 
    Level error at the 1.5 V code before and after trim, and the trim codes, over
    the mismatch samples.
+
+.. figure:: curves/col_step.png
+
+   Column load node on the 18 to 20 mA step and its release, measured from
+   its level before the step. After the step the node settles 2 mV lower,
+   the extra 2 mA across the 1 ohm of wiring. The departure that the row
+   judges, 7.19 mV at ff_hot, is the release's peak above the level before
+   the release, 2 mV higher than this figure shows it.
+
+.. figure:: curves/col_powerup.png
+
+   Column pin at power-up, supply ramps of 1, 10 and 100 us with the code
+   and trim pins following the supply, and a column load of 1 or 20 mA at the
+   level. The pin stays below about 0.25 V until the detector lets go. The
+   highest peak, 1.897 V at tt, is on the 100 us ramp with 20 mA, where the
+   rail leaves dropout just after the soft start has ended.
+
+.. figure:: curves/col_noise.png
+
+   Noise density of the column load node at 20 mA, from .noise. ff_hot is
+   the highest corner over the whole band.
 
 Layout
 ------

@@ -317,10 +317,12 @@ come from the runs named in the design notes.
        string unit. The plan's four times the pair's area kicked the
        filtered reference at start-up and lifted the pixel rail past its
        bias-loss row through tap 17 (design notes, the column amplifier).
-     - ``col_level`` at every corner and reference; the trim bench prints
-       the column level over the 40 mismatch samples at both ends of the
-       reference spread, and the trim report gives both rails' spread before
-       and after trim.
+     - ``col_level`` at every corner and reference, and
+       ``col_level_mismatch`` over the 40 mismatch samples at both ends of
+       the reference spread; the trim bench splits each part's column error
+       into the string's share and the column rail's own, and the trim
+       report gives both rails' spread before and after trim (design notes,
+       level over mismatch).
    * - S5
      - CI time once the column array is drawn: 1000 to 1300 extracted
        devices would take today's 779 s of sign-off past 30 minutes.

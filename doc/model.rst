@@ -228,7 +228,23 @@ to its source gave +6 uV at 85 C.
 The column noise density is the root sum of squares of tap 17's noise at refc
 (the string, the trim section, the reference's 1 kohm and col_filter), col_amp's
 input-referred noise with its output at the gate for 20 mA, and col_divider's
-noise at fbc, divided by beta_c. The string and trim switches are driven from
+noise at fbc, divided by beta_c and shaped by the closed column loop at 20 mA:
+
+.. code-block:: text
+
+   density(f) = sqrt(tap^2 + amp^2 + divider^2) / beta_c * |T / (1 + T)|
+
+The loop gain T comes from a block deck of col_amp, col_array, col_network,
+col_divider and bias_mirrors, with the routes' wire loads of the driver's
+netlist and 2 nF behind 1 ohm carrying 20 mA. Its non-inverting input is held at
+refc and the loop sets its own operating point. The loop is broken between
+col_amp's output and the follower gates by double injection (Middlebrook), a
+voltage and then a current injection, each an AC sweep at the noise
+frequencies. The bench fails if the loop's operating point lies more than
+2 mV from the model's level or 50 mV from its gate, if T at 10 Hz is not above
+one with the sign of negative feedback, or if either injection's file does not
+show its own injection across the probe. A second sweep that failed would leave
+the first one's vectors behind. The string and trim switches are driven from
 ideal sources in this deck, because the switch drivers' fully-on
 nfet_g5v0d10v5 devices get negative thermal noise from the PDK, and bias_low is
 held for the same reason in bias_mirrors. Every noise source's integral is printed,
@@ -244,7 +260,8 @@ The model bench prints ``model.col_error_mv`` for every point below, at 1 and
 the run's folder. The points are trim codes 0, 8 and 15 at the corner's
 temperature, trim code 8 at 55 and 0 C, and trim code 8 at both ends of the
 reference spread (1.182 and 1.218 V) at the corner's temperature. The
-specification asks for agreement within 3 mV.
+project row ``col_model_agreement`` holds it within 3 mV, the figure that the
+specification sets for the pixel rail's model.
 
 The figures below come from ``signoff sim signoff/terracerail.toml model
 --corner tt,ss_cold,ff_hot --out build/model-col -j 2`` of 2026-12-25 at commit
@@ -286,34 +303,45 @@ nominal reference, differs by a few microvolts.
 
    * - Corner
      - Model, ``model.col_vn_uvrms``
-     - Model up to 355 kHz
      - Whole driver, ``col_noise.vn_uvrms``
+     - Loop crossover and phase margin, loop deck
    * - tt
-     - 62.7 uV
-     - 33.1 uV
+     - 38.0 uV
      - 35.6 uV
+     - 0.32 MHz, 91 degrees
    * - ss_cold
-     - 56.0 uV
-     - 30.3 uV
+     - 33.6 uV
      - 31.0 uV
+     - 0.31 MHz, 96 degrees
    * - ff_hot
-     - 70.5 uV
-     - 36.6 uV
+     - 43.4 uV
      - 41.0 uV
+     - 0.32 MHz, 87 degrees
 
-The whole driver's figures come from the sign-off run of 2026-12-25 at commit
-792cb55 (schematic with the extracted pixel array), whose netlists are those of
-82c611c. The model's figures up to 355 kHz were integrated from the same run's
-block densities and are not printed by the bench. The model reads 72 to 81%
-high over the full band. It holds the noise gain of 1/beta_c (1.59) up to
-1 MHz, while the column loop crosses over near 0.37 MHz, and col_amp's
-input-referred density rises above 100 kHz (20 to 46 nV/rtHz from 100 kHz to
-1 MHz at tt) as its first stage's gain falls. The whole driver's density falls
-beyond the crossover instead. Of the model's noise at tt, col_amp gives 33.5 uV
-at its input, the divider 17.9 uV and tap 17 through the filter 10.8 uV.
+The model's figures come from ``signoff sim signoff/terracerail.toml model
+--corner tt --out build/model-noise-tt -j 1`` and the same command for ss_cold
+and ff_hot, run on 2026-12-25 at commit cd509f6 with the closed-loop shape in
+the working tree, on the schematic with the extracted pixel array. The loop's
+crossover and phase margin were taken from the same runs' loop deck files and
+are not printed by the bench. The whole driver's figures come from the sign-off
+run of 2026-12-25 at commit 792cb55 (schematic with the extracted pixel array),
+whose column noise bench is unchanged since.
+
+The model reads 6 to 8% high, close to the pixel rail's model at 7 to 15%.
+With the noise gain of 1/beta_c (1.59) held flat to 1 MHz, the same bench at
+cd509f6 as committed read 62.7, 56.0 and 70.5 uV, run on the same date with
+the same command at each corner. Its pixel and level figures were those of the
+runs above. Of the model's noise at tt, referred to the amplifier's input,
+col_amp gives 18.0 uV, the divider 12.0 uV and tap 17 through the filter
+10.3 uV. Part of the difference to the whole driver is that beta_c is held at
+its DC value, while col_divider's 5.8 pF feed-forward capacitor raises the
+divider's ratio toward 1 MHz. An estimate from the cell's nominal resistors and
+capacitors, about 2% at 300 kHz and 10% at 1 MHz, would take some 1 uV off the
+model's figure at tt. It is an estimate and was not simulated.
 
 The column part adds about 25 s of block decks and 14 operating points of the
 whole driver to each corner. Run alone at tt (``--corner tt --out
-build/model-col-check -j 1``, same date and commit), the bench took 333 s
-against 276 s before the column part was added, and printed the same column
-figures as above and the same pixel figures as before.
+build/model-col-check -j 1``, 2026-12-25 at commit 82c611c), the bench took
+333 s against 276 s before the column part was added. The loop deck takes
+under 2 s. The tt run above took 358 s and the bench at cd509f6 as committed
+320 s, both beside other simulations on the same machine.

@@ -112,11 +112,12 @@ def main():
             _, total = output_noise(frequency, tap, amplifier, divider, blocks.beta[code])
             show("vn_uvrms", 1e6 * total)
 
-        # column noise at 20 mA, the amplifier balanced at that load's gate
+        # column noise at 20 mA, the amplifier balanced at that load's gate, shaped by the loop there
         level = column.level(8, vref, temp, COLUMN_LOADS[-1])
         gate = column.gate(level, temp, COLUMN_LOADS[-1])
         noise = bench.column_noise(temp, bench.column_refc[temp], bench.column_balance(temp, gate), gate)
-        _, total = output_noise(*noise, column.beta(column.blocks(temp), level))
+        loop = bench.column_loop(temp, bench.column_refc[temp], level, gate)
+        _, total = output_noise(*noise, column.beta(column.blocks(temp), level), loop=loop)
         show("col_vn_uvrms", 1e6 * total)
     except (ModelError, LevelError, SimulationError) as error:
         raise SystemExit(f"Error: {error}")

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from level import (CODES, COLUMN_CODE, COLUMN_IDLE, COLUMN_LEVEL, COLUMN_LEVELS, COLUMN_LOADS, TRIMS, Blocks,
-                   ColumnBlocks, ModelError, nominal)
+                   ColumnBlocks, ModelError, loop_gain, nominal)
 
 ROOT = Path(__file__).resolve().parent.parent
 FAILURE = re.compile(r"(?i)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|iteration limit|singular matrix"
@@ -522,6 +522,75 @@ class Bench:
             raise ModelError(f"column divider noise at {frequency[0]:g} Hz is {tables[2][0, 1]:.4g} V/rtHz, "
                              f"its resistance's thermal noise {expected:.4g} V/rtHz")
         return frequency, *(table[:, 1] for table in tables)
+
+    def column_loop(self, temp, refc, level, target, load=COLUMN_LOADS[-1]):
+        """Column loop gain at load, from a double injection between col_amp's output and the follower gates.
+
+        The deck holds col_amp, col_array, col_network, col_divider and bias_mirrors with the
+        routes' wire loads and the column load, and the loop sets its own operating point.
+        """
+        lines = [*self.supply(), *self.column_bias({"ibp_col", "ibn_col", "ibp_colamp", "ibn_colamp"}),
+                 f"vinp inp 0 {refc:.9f}", "xamp vdd 0 inp fbc vgc_amp ibp_colamp ibn_colamp vdd col_amp",
+                 *probe("vgc_core", "vgc_amp"),
+                 "xarray vdd 0 vgc_core col xc xc ibp_col ibn_col col_array",
+                 "* running, so neither hold is on", "xnetwork vdd 0 vgc_core xc col vdd 0 col_network",
+                 "xdivider col fbc 0 col_divider",
+                 "* wire loads of the routes, and the load: 2 nF behind 1 ohm",
+                 "cwire_fbc fbc 0 40f", "cwire_vgc_amp vgc_amp 0 60f", "cwire_vgc_core vgc_core 0 100f",
+                 "cwire_xc xc 0 300f", "cwire_col col 0 400f",
+                 "rwiring col colload 1", "cload colload 0 2n", f"icolumn colload 0 {load:g}"]
+        control = [f"option temp={temp:g}", "op", "echo @ column_loop op", "print v(col)", "print v(vgc_core)",
+                   *injection_commands("dec 20 10 1meg", "vgc_core", "vgc_amp", "column_loop")]
+        found = points(run(deck(self.folder, "column_loop", self.header, self.netlist, lines, control)))
+        try:
+            op = found[("column_loop", "op")]
+            col, vgc = op["v(col)"], op["v(vgc_core)"]
+        except KeyError as error:
+            raise ModelError(f"column loop: the operating point lacks {error}") from None
+        if abs(col - level) > 2e-3 or abs(vgc - target) > 0.05:
+            raise ModelError(f"column loop: col sits at {col:.4f} V and vgc at {vgc:.4f} V, "
+                             f"not at {level:.4f} and {target:.4f} V")
+        return read_injections(self.folder, "column_loop")
+
+
+def probe(receiving, driving):
+    """The break of a double injection: a probe source from the receiving to the driving side."""
+    return [f"* the break: {receiving} receives, {driving} drives",
+            f"vprobe {receiving} {driving} dc 0 ac 1", f"iprobe 0 {receiving} dc 0 ac 0"]
+
+
+def injection_commands(sweep, receiving, driving, name):
+    """Control lines for the voltage and then the current injection at the probe, to name_v and name_i."""
+    return [f"ac {sweep}", f"wrdata {name}_v v({receiving}) v({driving})",
+            "alter @vprobe[acmag] = 0", "alter @iprobe[acmag] = 1",
+            f"ac {sweep}", f"wrdata {name}_i v({receiving}) v({driving}) i(vprobe)"]
+
+
+def read_complex(path, count):
+    """A wrdata file of count complex vectors from one AC sweep: the frequencies and each vector."""
+    data = read_table(path, 3 * count)
+    frequency = data[:, 0]
+    if any(not np.array_equal(data[:, 3 * index], frequency) for index in range(count)):
+        raise ModelError(f"{path}: the vectors were swept at different frequencies")
+    return frequency, [data[:, 3 * index + 1] + 1j * data[:, 3 * index + 2] for index in range(count)]
+
+
+def read_injections(folder, name):
+    """The frequencies and the loop gain from the two injections' files.
+
+    Each file holds both sides of the probe, so a sweep that did not run and left the
+    other injection's vectors behind is caught: only the voltage injection puts 1 V
+    across the probe.
+    """
+    frequency, (forward, returned) = read_complex(Path(folder) / f"{name}_v", 2)
+    other, (receiving, driving, current) = read_complex(Path(folder) / f"{name}_i", 3)
+    if other.shape != frequency.shape or not np.allclose(other, frequency, rtol=1e-9, atol=0):
+        raise ModelError(f"{name}: the two injections were swept at different frequencies")
+    if not np.allclose(forward - returned, 1, rtol=0, atol=1e-6):
+        raise ModelError(f"{name}: the voltage injection does not put 1 V across the probe")
+    if not np.allclose(receiving, driving, rtol=1e-6, atol=1e-9):
+        raise ModelError(f"{name}: the current injection leaves a voltage across the probe")
+    return frequency, loop_gain(forward, returned, current)
 
 
 def balanced(data):

@@ -30,7 +30,13 @@ gate at 1.800 V and the idle 1 mA; beta_c is the column divider's ratio.
 
 The output noise density is the sum of the tap's, the amplifier's input-referred
 and the divider's noise, over beta, on either rail. The follower's own noise is
-left out: the outer loop divides it by its gain, above 60 dB up to 100 kHz.
+left out: the outer loop divides it by its gain, above 60 dB up to 100 kHz. On the
+column rail the sum is also shaped by the closed loop,
+
+    density = sqrt(tap^2 + amplifier^2 + divider^2) / beta_c * |T / (1 + T)|
+
+where T is the column loop gain from a block deck of the column loop, broken at
+the follower gates by double injection.
 """
 
 from dataclasses import dataclass, field, fields
@@ -248,8 +254,35 @@ class ColumnModel(Fitted):
         return brentq(balance, low, high, xtol=1e-9)
 
 
-def output_noise(frequency, tap, amplifier, divider, beta):
-    """Output noise density (V/rtHz) and its integral (V rms) from the blocks' densities in V/rtHz."""
+def loop_gain(forward, returned, current):
+    """Loop gain from the two AC runs of a double injection at one break.
+
+    A probe source runs from the receiving to the driving side. Under voltage injection
+    forward and returned are the receiving and driving sides' voltages; under current
+    injection of 1 A into the receiving side, current is the probe source's own current
+    as ngspice gives it, from the receiving side through the probe.
+    """
+    try:
+        forward, returned, current = (np.asarray(value, dtype=complex) for value in (forward, returned, current))
+    except (TypeError, ValueError) as error:
+        raise ModelError(f"an injection's sweep is no set of figures: {error}") from None
+    if forward.ndim != 1 or forward.shape != returned.shape or forward.shape != current.shape:
+        raise ModelError("the injections' sweeps differ in length")
+    if not all(np.all(np.isfinite(value)) for value in (forward, returned, current)):
+        raise ModelError("an injection's sweep holds a figure that is not finite")
+    if np.any(forward == 0) or np.any(current == 1):
+        raise ModelError("an injection's sweep divides by zero")
+    voltage_ratio = -returned / forward
+    current_ratio = current / (1 - current)
+    return (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
+
+
+def output_noise(frequency, tap, amplifier, divider, beta, loop=None):
+    """Output noise density (V/rtHz) and its integral (V rms) from the blocks' densities in V/rtHz.
+
+    With loop, a pair of the loop's frequencies and its complex loop gain T, the density is
+    also shaped by |T / (1 + T)|. T must be swept at the noise frequencies.
+    """
     frequency = np.asarray(frequency, dtype=float)
     densities = [np.asarray(density, dtype=float) for density in (tap, amplifier, divider)]
     if frequency.ndim != 1 or len(frequency) < 2 or np.any(np.diff(frequency) <= 0):
@@ -260,4 +293,24 @@ def output_noise(frequency, tap, amplifier, divider, beta):
     if not 0 < beta < 1:
         raise ModelError(f"divider ratio {beta} is no ratio")
     density = np.sqrt(sum(part ** 2 for part in densities)) / beta
+    if loop is not None:
+        density = density * closed_loop(frequency, *loop)
     return density, np.sqrt(trapezoid(density ** 2, frequency))
+
+
+def closed_loop(frequency, loop_frequency, gain):
+    """|T / (1 + T)| at the noise frequencies, from the loop gain T swept at the same frequencies."""
+    try:
+        loop_frequency, gain = np.asarray(loop_frequency, dtype=float), np.asarray(gain, dtype=complex)
+    except (TypeError, ValueError) as error:
+        raise ModelError(f"the loop gain is no set of figures: {error}") from None
+    if loop_frequency.ndim != 1 or len(loop_frequency) < 2 or np.any(np.diff(loop_frequency) <= 0):
+        raise ModelError("the loop gain's frequencies must rise")
+    if loop_frequency.shape != frequency.shape or not np.allclose(loop_frequency, frequency, rtol=1e-6, atol=0):
+        raise ModelError("the loop gain is not swept at the noise frequencies")
+    if gain.shape != frequency.shape or not np.all(np.isfinite(gain)):
+        raise ModelError("the loop gain is missing, not finite or of another length")
+    # a loop that is open or of the wrong sign at the lowest frequency means a broken deck
+    if abs(gain[0]) <= 1 or gain[0].real <= 0:
+        raise ModelError(f"the loop gain at {frequency[0]:g} Hz is {gain[0]:.4g}, no closed negative feedback loop")
+    return np.abs(gain / (1 + gain))

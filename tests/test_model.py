@@ -3,10 +3,11 @@ import math
 import numpy as np
 import pytest
 
-from blocks import (COL_GRID, OUT_GRID, check_contributions, check_noise_plots, crossing, deck, linear_at,
-                    noise_commands, points, read_table, run, thermal_density)
-from level import (COLUMN_LEVELS, Blocks, ColumnBlocks, ColumnModel, Model, ModelError, fit_in_temperature, nominal,
-                   output_noise)
+from blocks import (COL_GRID, OUT_GRID, check_contributions, check_noise_plots, crossing, deck, injection_commands,
+                    linear_at, noise_commands, points, probe, read_complex, read_injections, read_table, run,
+                    thermal_density)
+from level import (COLUMN_LEVELS, Blocks, ColumnBlocks, ColumnModel, Model, ModelError, fit_in_temperature, loop_gain,
+                   nominal, output_noise)
 
 STEP = 0.00335
 
@@ -80,6 +81,123 @@ def test_output_noise_sums_the_blocks_in_power_over_beta():
         output_noise(frequency, [3e-9], [0, 0], [0, 0], 0.5)
     with pytest.raises(ModelError):
         output_noise(frequency[::-1], [3e-9, 3e-9], [0, 0], [0, 0], 0.5)
+
+
+# closed-loop noise shape
+
+def single_pole(frequency, t0, fc):
+    return t0 / (1 + 1j * frequency / fc)
+
+
+def test_closed_loop_noise_of_a_single_pole_loop():
+    # T/(1+T) is then a single pole of T0/(1+T0) at fc*(1+T0), 300 kHz here
+    t0, fc, beta = 1e4, 30.0, 0.63
+    frequency = np.geomspace(10.0, 1e6, 2001)
+    flat = np.full_like(frequency, 20e-9)
+    density, total = output_noise(frequency, 0.6 * flat, 0.8 * flat, 0 * flat, beta,
+                                  loop=(frequency, single_pole(frequency, t0, fc)))
+    share, pole = t0 / (1 + t0), fc * (1 + t0)
+    expected = 20e-9 / beta * share * math.sqrt(pole * (math.atan(1e6 / pole) - math.atan(10.0 / pole)))
+    assert total == pytest.approx(expected, rel=1e-4)
+    assert density[0] == pytest.approx(20e-9 / beta, rel=1e-4)
+    assert np.interp(pole, frequency, density) == pytest.approx(20e-9 / beta * share / math.sqrt(2), rel=1e-3)
+    _, flat_total = output_noise(frequency, 0.6 * flat, 0.8 * flat, 0 * flat, beta)
+    assert flat_total == pytest.approx(20e-9 / beta * math.sqrt(1e6 - 10.0), rel=1e-9)
+
+
+@pytest.mark.parametrize("garble", ["short", "empty", "nan", "text", "reversed", "folded", "shifted", "open",
+                                    "positive"])
+def test_a_broken_loop_gain_is_refused(garble):
+    frequency = np.geomspace(10.0, 1e6, 101)
+    loop_frequency, gain = frequency.copy(), single_pole(frequency, 1e4, 30.0)
+    if garble == "short":
+        loop_frequency, gain = loop_frequency[:-1], gain[:-1]
+    elif garble == "empty":
+        loop_frequency, gain = [], []
+    elif garble == "nan":
+        gain[40] = complex(math.nan, 0)
+    elif garble == "text":
+        gain = ["one"] * len(frequency)
+    elif garble == "reversed":
+        loop_frequency, gain = loop_frequency[::-1], gain[::-1]
+    elif garble == "folded":
+        loop_frequency[[40, 41]] = loop_frequency[[41, 40]]
+    elif garble == "shifted":
+        loop_frequency = loop_frequency * 1.01
+    elif garble == "open":
+        gain = single_pole(frequency, 0.5, 30.0)
+    elif garble == "positive":
+        gain = -gain
+    flat = np.full_like(frequency, 20e-9)
+    with pytest.raises(ModelError):
+        output_noise(frequency, flat, flat, flat, 0.63, loop=(loop_frequency, gain))
+
+
+def test_noise_frequencies_that_fold_back_are_refused_with_a_loop():
+    frequency = np.array([10.0, 100.0, 50.0])
+    with pytest.raises(ModelError, match="rise"):
+        output_noise(frequency, [1e-9] * 3, [1e-9] * 3, [1e-9] * 3, 0.63,
+                     loop=(frequency, single_pole(frequency, 1e4, 30.0)))
+
+
+def injected(gain, receiving, driving):
+    # the amplifier -gain drives behind driving (ohm) into a receiver of receiving (ohm) at the break
+    total = receiving + driving + gain * receiving
+    forward, returned = receiving / total, -(gain * receiving + driving) / total
+    # 1 A into the receiving side with the probe at 0 V: v/receiving + current = 1, current = v (1 + gain) / driving
+    voltage = 1 / (1 / receiving + (1 + gain) / driving)
+    return forward, returned, voltage * (1 + gain) / driving
+
+
+def test_loop_gain_of_a_known_break():
+    frequency = np.geomspace(10.0, 1e8, 61)
+    gain = 1e4 / (1 + 1j * frequency / 30.0)
+    receiving = 1e6 / (1 + 1j * frequency / 1e6)
+    driving = np.full_like(receiving, 5e3)
+    assert loop_gain(*injected(gain, receiving, driving)) == pytest.approx(gain * receiving / (receiving + driving),
+                                                                            rel=1e-9)
+
+
+def test_loop_gain_refuses_broken_injections():
+    forward, returned, current = injected(np.full(5, 1e3 + 0j), np.full(5, 1e6 + 0j), np.full(5, 1e3 + 0j))
+    with pytest.raises(ModelError):
+        loop_gain(forward[:-1], returned, current)
+    with pytest.raises(ModelError):
+        loop_gain(forward, returned, np.where(np.arange(5) == 2, math.nan, current))
+    with pytest.raises(ModelError):
+        loop_gain(np.zeros(5), returned, current)
+
+
+def loop_deck(folder):
+    # -100 behind 10 kohm into 1 Mohm and 1 nF at the break
+    (folder / "empty.inc").write_text("")
+    lines = ["rin core 0 1meg", "cin core 0 1n", "edrive drive 0 core 0 -100", "rdrive drive amp 10k",
+             *probe("core", "amp")]
+    control = ["op", *injection_commands("dec 5 10 100k", "core", "amp", "loop")]
+    return deck(folder, "loop", folder / "empty.inc", folder / "empty.inc", lines, control)
+
+
+def test_loop_gain_as_ngspice_gives_the_injections(tmp_path):
+    run(loop_deck(tmp_path))
+    frequency, gain = read_injections(tmp_path, "loop")
+    receiving = 1e6 / (1 + 2j * math.pi * frequency * 1e6 * 1e-9)
+    assert len(frequency) == 21
+    assert gain == pytest.approx(100 * receiving / (receiving + 1e4), rel=1e-6)
+
+
+def test_injections_that_did_not_run_are_refused(tmp_path):
+    # the current injection's file written from the voltage injection's sweep, as a failed second sweep leaves it
+    (tmp_path / "empty.inc").write_text("")
+    lines = ["rin core 0 1meg", "edrive drive 0 core 0 -100", "rdrive drive amp 10k", *probe("core", "amp")]
+    control = ["op", *injection_commands("dec 5 10 100k", "core", "amp", "loop")[:2],
+               "wrdata loop_i v(core) v(amp) i(vprobe)"]
+    run(deck(tmp_path, "loop", tmp_path / "empty.inc", tmp_path / "empty.inc", lines, control))
+    assert len(read_complex(tmp_path / "loop_i", 3)[0]) == 21
+    with pytest.raises(ModelError, match="current injection"):
+        read_injections(tmp_path, "loop")
+    (tmp_path / "loop_i").unlink()
+    with pytest.raises(ModelError):
+        read_injections(tmp_path, "loop")
 
 
 # column rail

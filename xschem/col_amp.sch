@@ -97,7 +97,7 @@ T {2.5 kohm nulling resistor, near 1/gm of MN5; larger puts a zero under the cro
 C {sky130_fd_pr/cap_mim_m3_1.sym} 840 520 0 0 {name=C1 W=31 L=31 MF=20 spiceprefix=X}
 C {lab_pin.sym} 840 490 0 0 {name=l54 sig_type=std_logic lab=nz}
 C {lab_pin.sym} 840 550 0 0 {name=l55 sig_type=std_logic lab=vg}
-T {38 pF Miller, crossover near 0.37 MHz, under the follower's no-load pole} 800 570 0 0 0.2 0.2 {}
+T {38 pF Miller, crossover near 0.31 to 0.33 MHz, under the follower's no-load pole} 800 570 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1260 520 0 0 {name=Mq model=nfet_g5v0d10v5 W=20 L=1 nf=1 mult=1 spiceprefix=X}
 C {lab_pin.sym} 1280 490 0 0 {name=l56 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1240 520 0 1 {name=l57 sig_type=std_logic lab=ibn}

@@ -23,7 +23,7 @@ MN4 sb da vss vss nfet_g5v0d10v5 W=24 L=8 nf=1 mult=1 ; mirror
 MP4 vg ibp vdd vdd pfet_g5v0d10v5 W=18 L=3 nf=1 mult=6 ; 60 uA load
 MN5 vg n1 vss vss nfet_g5v0d10v5 W=6 L=2 nf=1 mult=6 ; common source
 R1 nz n1 vss res_high_po W=1.41 L=10.75 mult=1 ; 2.5 kohm nulling resistor, near 1/gm of MN5; larger puts a zero under the crossover
-C1 nz vg cap_mim_m3_1 W=31 L=31 MF=20 ; 38 pF Miller, crossover near 0.37 MHz, under the follower's no-load pole
+C1 nz vg cap_mim_m3_1 W=31 L=31 MF=20 ; 38 pF Miller, crossover near 0.31 to 0.33 MHz, under the follower's no-load pole
 
 * first-stage clamp against windup in dropout
 Mq vdd ibn n1 vss nfet_g5v0d10v5 W=20 L=1 nf=1 mult=1 ; gate on the cascode bias, so it holds n1 near 0.75 V at ff_hot, 0.23 V under its working level, and a supply ramp that leaves the rail in dropout at 20 mA cannot turn the second stage off; at 85 C it conducts a little in operation, which moves the offset by about -0.3 mV and takes 11 dB off the gain
