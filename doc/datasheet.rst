@@ -136,7 +136,7 @@ Electrical characteristics
 
 Every figure in this table comes from one run of the whole sign-off,
 ``signoff run signoff/terracerail.toml``, made by ``.ci/run`` on a clean clone
-on 2026-12-25 at commit 792cb55, which took 1312 s on 8 cores. The output array
+on 2026-12-25 at commit a89212b, which took 1538 s on 8 cores. The output array
 (``ssf_array``) is simulated from its layout as extracted by Magic with wiring
 capacitance (*extracted*), every other block from its schematic with estimated
 wire loads between blocks. The typical figure is the tt corner. The worst

@@ -597,7 +597,9 @@ node stands above the gates. The peak there is 1.9088 V, and the point is
 kept as the crossing ``ss_low_rc_high_vdd`` in ``benches/crossings.toml``.
 The diode's leakage from the shunt node, which follows the supply, into the
 gates costs 0.9 dB of the column supply rejection at ss_cold (44.60 against
-45.50 dB in a scratch run), and nothing measurable at tt or ff_hot.
+45.50 dB in a scratch run), and nothing measurable at tt or ff_hot. In the
+sign-off run at commit a89212b the power-up peak is 1.897 V at tt, 1.843 V at
+ss_cold and 1.872 V at ff_hot, where it was 1.918 V before the diode.
 
 Level over mismatch
 ~~~~~~~~~~~~~~~~~~~

@@ -79,7 +79,7 @@ shows that nothing the equations leave out, such as loading between blocks,
 leakage at the tap or interaction through the bias, moves the level. The temperature
 terms are checked against the whole driver at 0 and 55 C in the sweep below.
 
-In the sign-off run made by ``.ci/run`` on 2026-12-25 at commit 1c233a5 the
+In the sign-off run made by ``.ci/run`` on 2026-12-25 at commit a89212b the
 worst ``model.error_mv`` is 5.7 uV at tt, 5.1 uV at ss_cold and 6.8 uV at
 ff_hot (model against the schematic with the extracted output array). The
 worst points are at the ends of the reference spread; at the fit
@@ -93,15 +93,15 @@ temperatures and at 0 and 55 C the model agrees to under a microvolt.
      - Whole driver, noise bench
    * - tt
      - 86.8 uV
-     - 77.7 uV
+     - 77.4 uV
    * - ss_cold
      - 80.6 uV
-     - 70.2 uV
+     - 70.0 uV
    * - ff_hot
      - 93.9 uV
-     - 87.4 uV
+     - 86.9 uV
 
-The model reads 7 to 15% high, because it holds the mid-band noise gain up to
+The model reads 8 to 15% high, because it holds the mid-band noise gain up to
 1 MHz, where the whole driver's density already falls with the loop gain.
 
 Sweeps
@@ -266,7 +266,8 @@ specification sets for the pixel rail's model.
 The figures below come from ``signoff sim signoff/terracerail.toml model
 --corner tt,ss_cold,ff_hot --out build/model-col -j 2`` of 2026-12-25 at commit
 82c611c, with the column model in the working tree, on the schematic with the
-extracted pixel array.
+extracted pixel array. The sign-off run made by ``.ci/run`` on 2026-12-25 at
+commit a89212b printed the same worst figure at each corner.
 
 .. list-table:: Column level, model against the whole driver, worst of 1 and 20 mA
    :header-rows: 1
@@ -324,10 +325,10 @@ and ff_hot, run on 2026-12-25 at commit cd509f6 with the closed-loop shape in
 the working tree, on the schematic with the extracted pixel array. The loop's
 crossover and phase margin were taken from the same runs' loop deck files and
 are not printed by the bench. The whole driver's figures come from the sign-off
-run of 2026-12-25 at commit 792cb55 (schematic with the extracted pixel array),
-whose column noise bench is unchanged since.
+run made by ``.ci/run`` on 2026-12-25 at commit a89212b (schematic with the
+extracted pixel array), which printed the same model figures.
 
-The model reads 6 to 8% high, close to the pixel rail's model at 7 to 15%.
+The model reads 6 to 8% high, close to the pixel rail's model at 8 to 15%.
 With the noise gain of 1/beta_c (1.59) held flat to 1 MHz, the same bench at
 cd509f6 as committed read 62.7, 56.0 and 70.5 uV, run on the same date with
 the same command at each corner. Its pixel and level figures were those of the

@@ -247,6 +247,29 @@ class Bench:
         except KeyError as error:
             raise ModelError(f"divider: a point is missing, {error}") from None
 
+    def follower_tables(self, name, lines, gate, load, sweep, loads, output, grid, margin, temps):
+        """Gate less output at each level of grid, by temperature and load, from a sweep of the gate at each load."""
+        control = []
+        for temp in temps:
+            control.append(f"option temp={temp:g}")
+            for index, current in enumerate(loads):
+                control += [f"alter {load} dc={current:g}", f"dc {gate} {sweep}",
+                            f"wrdata {name}_{temp:g}_{index} v({output})"]
+        run(deck(self.folder, name, self.header, self.netlist, lines, control))
+        result = {}
+        for temp in temps:
+            tables = {}
+            for index, current in enumerate(loads):
+                data = read_table(self.folder / f"{name}_{temp:g}_{index}")
+                swept, level = data[:, 0], data[:, 1]
+                used = (level > grid[0] - margin) & (level < grid[-1] + margin)
+                try:
+                    tables[current] = np.array([crossing(swept[used], level[used], point) for point in grid]) - grid
+                except ModelError as error:
+                    raise ModelError(f"{name} at {temp:g} C and {current:g} A: {error}") from None
+            result[temp] = tables
+        return result
+
     def follower(self, temps):
         """The follower gate against the output with the shunt loop closed, at each load."""
         lines = [*self.supply(), *self.bias(),
@@ -255,21 +278,10 @@ class Bench:
                  "xarray vdd 0 vg out x x ibp_core ibn_core ssf_array",
                  "* running, so neither hold is on", "xnetwork vdd 0 vg x vdd 0 ssf_network",
                  "xdivider out fb 0 sense_divider", "vgate vg 0 1.6", "iload out 0 0"]
-        control = []
-        for temp in temps:
-            control.append(f"option temp={temp:g}")
-            for index, load in enumerate(LOADS):
-                control += [f"alter iload dc={load:g}", "dc vgate 0.9 3.0 0.03",
-                            f"wrdata follower_{temp:g}_{index} v(out)"]
-        run(deck(self.folder, "follower", self.header, self.netlist, lines, control))
+        found = self.follower_tables("follower", lines, "vgate", "iload", "0.9 3.0 0.03", LOADS, "out", OUT_GRID, 0.05,
+                                     temps)
         result = {}
-        for temp in temps:
-            tables = {}
-            for index, load in enumerate(LOADS):
-                data = read_table(self.folder / f"follower_{temp:g}_{index}")
-                vg, out = data[:, 0], data[:, 1]
-                used = (out > OUT_GRID[0] - 0.05) & (out < OUT_GRID[-1] + 0.05)
-                tables[load] = np.array([crossing(vg[used], out[used], level) for level in OUT_GRID]) - OUT_GRID
+        for temp, tables in found.items():
             vg0 = np.array([nominal(code) + np.interp(nominal(code), OUT_GRID, tables[0.0]) for code in range(CODES)])
             result[temp] = tables, vg0
         return result
@@ -401,28 +413,10 @@ class Bench:
                  "xarray vdd 0 vgc col xc xc ibp_col ibn_col col_array",
                  "* running, so neither hold is on", "xnetwork vdd 0 vgc xc col vdd 0 col_network",
                  "xdivider col fbc 0 col_divider", "vgate vgc 0 2.2", "icolumn col 0 0"]
-        control = []
-        for temp in temps:
-            control.append(f"option temp={temp:g}")
-            for index, load in enumerate(COLUMN_LOADS):
-                control += [f"alter icolumn dc={load:g}", "dc vgate 1.8 2.9 0.02",
-                            f"wrdata column_follower_{temp:g}_{index} v(col)"]
-        run(deck(self.folder, "column_follower", self.header, self.netlist, lines, control))
-        result = {}
-        for temp in temps:
-            tables = {}
-            for index, load in enumerate(COLUMN_LOADS):
-                data = read_table(self.folder / f"column_follower_{temp:g}_{index}")
-                vgc, col = data[:, 0], data[:, 1]
-                used = (col > COL_GRID[0] - 0.02) & (col < COL_GRID[-1] + 0.02)
-                try:
-                    tables[load] = np.array([crossing(vgc[used], col[used], level) for level in COL_GRID]) - COL_GRID
-                except ModelError as error:
-                    raise ModelError(f"column follower at {temp:g} C and {load:g} A: {error}") from None
-            vg0 = COLUMN_LEVEL + np.interp(COLUMN_LEVEL, COL_GRID, tables[COLUMN_IDLE])
-            result[temp] = tables, vg0
-        return result
-
+        found = self.follower_tables("column_follower", lines, "vgate", "icolumn", "1.8 2.9 0.02", COLUMN_LOADS, "col",
+                                     COL_GRID, 0.02, temps)
+        return {temp: (tables, COLUMN_LEVEL + np.interp(COLUMN_LEVEL, COL_GRID, tables[COLUMN_IDLE]))
+                for temp, tables in found.items()}
 
     def column_amplifier(self, temps, refc, centres=None, window=1e-3, step=8e-6, name="column_amplifier"):
         """The inverting input against vgc, swept about refc, or finely about centres."""

@@ -134,23 +134,31 @@ class Fitted:
             self.fitted[temp] = fit_in_temperature(self.points, temp)
         return self.fitted[temp]
 
+    @staticmethod
+    def line(levels, ratios, centre, level):
+        """A divider's ratio at level, from a line through its ratios at the simulated levels."""
+        slope, middle = np.polyfit(np.asarray(levels) - centre, ratios, 1)
+        return middle + slope * (level - centre)
+
+    @staticmethod
+    def table(grid, tables, level, load, what):
+        """Follower gate less level, interpolated in the table at load."""
+        if load not in tables:
+            raise ModelError(f"no {what} table at {load} A; tables at {sorted(tables)}")
+        if not grid[0] <= level <= grid[-1]:
+            raise ModelError(f"{what} level {level:.4f} V lies outside its table, {grid[0]} to {grid[-1]} V")
+        return np.interp(level, grid, tables[load])
+
 
 class Model(Fitted):
     @staticmethod
     def beta(blocks, out):
         """Divider ratio, linear in the output level between the simulated levels."""
-        levels = np.array([nominal(code) for code in range(CODES)])
-        slope, centre = np.polyfit(levels - BETA_CENTRE, blocks.beta, 1)
-        return centre + slope * (out - BETA_CENTRE)
+        return Fitted.line([nominal(code) for code in range(CODES)], blocks.beta, BETA_CENTRE, out)
 
     @staticmethod
     def vgs(blocks, out, load):
-        if load not in blocks.vgs:
-            raise ModelError(f"no follower table at {load} A; tables at {sorted(blocks.vgs)}")
-        grid = blocks.out_grid
-        if not grid[0] <= out <= grid[-1]:
-            raise ModelError(f"output {out:.4f} V lies outside the follower table, {grid[0]} to {grid[-1]} V")
-        return np.interp(out, grid, blocks.vgs[load])
+        return Fitted.table(blocks.out_grid, blocks.vgs, out, load, "follower")
 
     def tap(self, code, trim, vref, temp):
         blocks = self.blocks(temp)
@@ -217,18 +225,11 @@ class ColumnModel(Fitted):
     @staticmethod
     def beta(blocks, col):
         """Column divider ratio, linear in the level between the simulated levels."""
-        levels = np.array(COLUMN_LEVELS)
-        slope, centre = np.polyfit(levels - COLUMN_LEVEL, blocks.beta, 1)
-        return centre + slope * (col - COLUMN_LEVEL)
+        return Fitted.line(COLUMN_LEVELS, blocks.beta, COLUMN_LEVEL, col)
 
     @staticmethod
     def vgs(blocks, col, load):
-        if load not in blocks.vgs:
-            raise ModelError(f"no column follower table at {load} A; tables at {sorted(blocks.vgs)}")
-        grid = blocks.col_grid
-        if not grid[0] <= col <= grid[-1]:
-            raise ModelError(f"column level {col:.4f} V lies outside the follower table, {grid[0]} to {grid[-1]} V")
-        return np.interp(col, grid, blocks.vgs[load])
+        return Fitted.table(blocks.col_grid, blocks.vgs, col, load, "column follower")
 
     def reference(self, trim, vref, temp):
         """The filtered tap 17, refc."""

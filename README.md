@@ -43,7 +43,7 @@ The macro also holds the column amplifiers' rail at transistor level: `col_filte
 
 ## Results
 
-Every figure below comes from one run of the whole sign-off, `signoff run signoff/terracerail.toml`, made by `.ci/run` on a clean clone with an empty HOME on 2026-12-25 at commit 792cb55, which took 1312 s (22 min) of sign-off wall time on 8 cores and ended in SIGNOFF PASS; the drawn array's own row comes from `signoff run signoff/ssf_array.toml` in the same CI run. In it the output array of the pixel rail (`ssf_array`) is simulated from its layout as extracted by Magic with wiring capacitance, and every other block, the column rail's among them, from its schematic, with estimated wire loads on the routes between blocks. So every figure in the tables comes from the schematic with the extracted array in place, except those marked *model*, which come from the level model that the model bench builds from block simulations at each corner. The rows marked *extracted* are the ones that the specification asks on the extracted array. The typical column is the tt corner. The worst column is the worst of tt, ss_cold (ss, 3.135 V, -20 C, high R and C) and ff_hot (ff, 3.465 V, 85 C, low R and C), and the margin is its distance to the limit. Mismatch rows use 40 fixed-seed samples at tt at each end of the reference spread.
+Every figure below comes from one run of the whole sign-off, `signoff run signoff/terracerail.toml`, made by `.ci/run` on a clean clone with an empty HOME on 2026-12-25 at commit a89212b, which took 1538 s (26 min) of sign-off wall time on 8 cores, 1560 s for the whole of `.ci/run`, and ended in SIGNOFF PASS; the drawn array's own row comes from `signoff run signoff/ssf_array.toml` in the same CI run. In it the output array of the pixel rail (`ssf_array`) is simulated from its layout as extracted by Magic with wiring capacitance, and every other block, the column rail's among them, from its schematic, with estimated wire loads on the routes between blocks. So every figure in the tables comes from the schematic with the extracted array in place, except those marked *model*, which come from the level model that the model bench builds from block simulations at each corner. The rows marked *extracted* are the ones that the specification asks on the extracted array. The typical column is the tt corner. The worst column is the worst of tt, ss_cold (ss, 3.135 V, -20 C, high R and C) and ff_hot (ff, 3.465 V, 85 C, low R and C), and the margin is its distance to the limit. Mismatch rows use 40 fixed-seed samples at tt at each end of the reference spread.
 
 | Row | Limit | Typical | Worst | Margin | Bench |
 |---|---|---|---|---|---|
@@ -131,9 +131,9 @@ The drawn array is 367.8 x 65.6 um (`doc/ssf_array.png`, made by `make picture`)
 
 The crossings (slow and cold, fast and hot at low supply, and the resistors and capacitors against the transistors) are run outside CI by `make crossings`; `doc/crossings.rst` records the runs and their results. The pixel rail's are from before the column rail was added. The column rail's benches and the level of both rails were run at five crossings, the fifth (ss, 3.465 V, -20 C, low resistors and capacitors) added where the column pin at power-up first overshot 1.95 V, before the follower gate clamp that mended it.
 
-The level bench is the production trim (`trim/trim.py`): each part is measured once at the 1.5 V code, trim code 8, 27 C and 3.3 V, its trim code is computed from that figure, and every code is then judged at the corner with it. The column rail is then read at its pin with 1 and 20 mA of load; it is not trimmed on its own. Over the mismatch samples the level at the 1.5 V code is -19.95 +- 7.24 mV (mean and 3 sigma) before trim at vref 1.182 V and +25.13 +- 7.29 mV at 1.218 V, and -0.06 +- 4.17 and -0.04 +- 4.14 mV after it; no part's trim code was clamped. The column rail's level is -23.80 +- 3.80 mV and +30.27 +- 3.81 mV from 1.800 V before trim, and +0.05 +- 10.58 and +0.08 +- 9.98 mV after it: the trim that cancels the pixel rail's own offset moves the string, and the column rail carries that move. The trim bench splits each part's column error at 1 mA into the trimmed string's share, -0.19 +- 10.20 mV at vref 1.182 V, and what the column amplifier and divider add, +0.25 +- 3.82 mV. The column level row over the mismatch samples holds every part within 15 mV of 1.800 V at both loads, and the worst lies 8.92 mV off. The datasheet (`doc/datasheet.rst`) gives the procedure, the trim codes, the drift that a trim at 27 C leaves, and the curves. The level model of both rails and its sweeps over every trim code and temperature are described in `doc/model.rst`.
+The level bench is the production trim (`trim/trim.py`): each part is measured once at the 1.5 V code, trim code 8, 27 C and 3.3 V, its trim code is computed from that figure, and every code is then judged at the corner with it. The column rail is then read at its pin with 1 and 20 mA of load; it is not trimmed on its own. Over the mismatch samples the level at the 1.5 V code is -19.95 +- 7.24 mV (mean and 3 sigma) before trim at vref 1.182 V and +25.13 +- 7.29 mV at 1.218 V, and -0.06 +- 4.17 and -0.04 +- 4.14 mV after it; no part's trim code was clamped. The column rail's level is -23.80 +- 3.80 mV and +30.27 +- 3.81 mV from 1.800 V before trim, and +0.05 +- 10.58 and +0.08 +- 9.98 mV after it: the trim that cancels the pixel rail's own offset moves the string, and the column rail carries that move. The trim bench splits each part's column error at 1 mA into the trimmed string's share, -0.19 +- 10.20 mV at vref 1.182 V, and what the column amplifier and divider add, +0.25 +- 3.82 mV. The column level row over the mismatch samples holds every part within 15 mV of 1.800 V at both loads, and the worst lies 8.92 mV off. The datasheet (`doc/datasheet.rst`) gives the procedure, the trim codes, the drift that a trim at 27 C leaves, and the curves. The level model of both rails, and its sweeps of the pixel rail over every trim code and temperature, are described in `doc/model.rst`.
 
-No row is pending: every row of both rails is met at the three corners. `signoff/pending`, which CI prints, holds only the listed miss of the column filter fault above, under which no check fails. The blocks other than the pixel rail's output array, the column rail's among them, are simulated from their schematics with estimated wire loads between blocks; drawing them is later work and no row asks for it yet. The stretch rows missed are the pixel rail's undershoot of 40 mV (by 26.6 mV; the attempts on it are recorded in `doc/attempts`) and the column rail's step of 5 mV, supply rejection of 50 dB and noise of 30 uV; they gate nothing.
+No row is pending: every row of both rails is met at the three corners. `signoff/pending`, which CI prints, holds only the listed miss of the column filter fault (section Sign-off below), under which no check fails. The blocks other than the pixel rail's output array, the column rail's among them, are simulated from their schematics with estimated wire loads between blocks; drawing them is later work and no row asks for it yet. The stretch rows missed are the pixel rail's undershoot of 40 mV (by 26.6 mV; the attempts on it are recorded in `doc/attempts`) and the column rail's step of 5 mV, supply rejection of 50 dB and noise of 30 uV; they gate nothing.
 
 ## Sign-off
 
