@@ -67,9 +67,9 @@ check-schematics:
 levels: setup netlists layout
 	signoff sim signoff/terracerail.toml function --corner tt
 
-# each block's shortest bench and the trim search at the four crossings, once,
+# each block's shortest bench and the trim search at the crossings, once,
 # outside CI; the results are recorded in doc/crossings.rst. The level bench's
-# mismatch samples are left out, because at four corners they would be 320 trim
+# mismatch samples are left out, because at five corners they would be 400 trim
 # searches of about 40 s each.
 CROSSINGS := ss_cold_typ_rc,ff_hot_low_vdd,ss_low_rc,ff_high_rc,ss_low_rc_high_vdd
 crossings: setup netlists layout

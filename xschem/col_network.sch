@@ -42,4 +42,4 @@ C {lab_pin.sym} 2120 -30 0 0 {name=l16 sig_type=std_logic lab=vg}
 C {lab_pin.sym} 2080 0 0 1 {name=l17 sig_type=std_logic lab=vg}
 C {lab_pin.sym} 2120 30 0 0 {name=l18 sig_type=std_logic lab=xg}
 C {lab_pin.sym} 2120 0 0 0 {name=l19 sig_type=std_logic lab=vss}
-T {off with the gates below the shunt node in operation; in dropout the shunt node falls to the output and this holds the gates a native gate-source voltage above it, so the amplifier leaves dropout in time on a fast 3.465 V ramp; twice as wide took 3 mV more off the peak for 0.8 dB more of ss_cold's supply rejection} 2060 50 0 0 0.2 0.2 {}
+T {its gate on its lower terminal with the gates below the shunt node in operation, so it only leaks there; in dropout the shunt node falls to the output and this holds the gates a native gate-source voltage above it, so the amplifier leaves dropout in time on a fast 3.465 V ramp; that leak from the supply-following shunt node costs 0.9 dB of ss_cold's supply rejection, and twice as wide took 3 mV more off the peak for 0.8 dB more} 2060 50 0 0 0.2 0.2 {}

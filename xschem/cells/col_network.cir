@@ -14,4 +14,4 @@ Mh xg run vdd vdd pfet_g5v0d10v5 W=2 L=0.5 nf=1 mult=1 ; pass gates to vdd, smal
 Mv vg hold vss vss nfet_g5v0d10v5 W=2 L=0.5 nf=1 mult=1 ; follower gates low, so the follower cannot lift the output
 
 * follower gate clamp in dropout
-Md vg vg xg vss nfet_05v0_nvt W=50 L=2 nf=1 mult=1 ; off with the gates below the shunt node in operation; in dropout the shunt node falls to the output and this holds the gates a native gate-source voltage above it, so the amplifier leaves dropout in time on a fast 3.465 V ramp; twice as wide took 3 mV more off the peak for 0.8 dB more of ss_cold's supply rejection
+Md vg vg xg vss nfet_05v0_nvt W=50 L=2 nf=1 mult=1 ; its gate on its lower terminal with the gates below the shunt node in operation, so it only leaks there; in dropout the shunt node falls to the output and this holds the gates a native gate-source voltage above it, so the amplifier leaves dropout in time on a fast 3.465 V ramp; that leak from the supply-following shunt node costs 0.9 dB of ss_cold's supply rejection, and twice as wide took 3 mV more off the peak for 0.8 dB more
