@@ -1,4 +1,4 @@
-TYPED_CELLS := ssf_slice ssf_array ssf_network string_dac gain_trim power_good col_slice col_array col_network col_filter col_divider col_amp
+TYPED_CELLS := ssf_slice ssf_array ssf_network string_segment string_dac gain_trim power_good col_slice col_array col_network col_filter col_divider col_amp
 WIRED_CELLS := error_amp sense_divider bias_mirrors switch_driver
 CELLS := $(TYPED_CELLS) $(WIRED_CELLS)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
@@ -32,18 +32,20 @@ build/%.spice: xschem/%.sch
 	@echo "netlisting $<"
 	@$(call logged,xschem -n -s -q -x --tcl 'set undo_type memory; append XSCHEM_LIBRARY_PATH :[file normalize xschem]' --rcfile $(XSCHEMRC) -o build -N $*.spice $< && test -s $@,build/xschem/$*.log)
 
-# the drawn output array; Magic reads the script in batch, and stdin is closed so
-# that an error in the script ends Magic instead of leaving it at its prompt
-layout: build/layout/ssf_array.gds
+# the drawn blocks; Magic reads each script in batch, and stdin is closed so
+# that an error in a script ends Magic instead of leaving it at its prompt
+DRAWN := ssf_array string_dac gain_trim sense_divider col_divider col_filter bias_mirrors switch_driver
+LAYOUTS := $(sort $(DRAWN:%=build/layout/%.gds))
+layout: $(LAYOUTS)
 
-build/layout/ssf_array.gds: layout/ssf_array.tcl
+build/layout/%.gds: layout/%.tcl layout/common.tcl $(wildcard layout/*_unit.tcl)
 	@rm -f $@
 	@mkdir -p build/layout
-	@echo "drawing the output array in Magic"
-	@$(call logged,magic -dnull -noconsole -rcfile $(MAGICRC) layout/ssf_array.tcl < /dev/null && test -s $@,build/layout/magic.log)
+	@echo "drawing $* in Magic"
+	@$(call logged,magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null && test -s $@,build/layout/$*.log)
 
-# the committed picture of the array
-picture: build/layout/ssf_array.gds
+# the committed picture of the drawn blocks
+picture: $(LAYOUTS)
 	$(PYTHON_EXE) layout/render.py
 
 # the datasheet's curves, drawn into doc/curves from the last sign-off run; RUN names that run in each footer
@@ -98,14 +100,15 @@ pytest: netlists
 	$(PYTHON) -m pytest -q tests
 
 # each configuration's report is printed and kept in build/signoff-NAME.log
+CONFIGS := ssf_array string dividers bias terracerail
 signoff: netlists layout
 	@start=$$(date +%s); status=0; set -o pipefail; \
-	for config in ssf_array terracerail; do \
+	for config in $(CONFIGS); do \
 		signoff run signoff/$$config.toml 2>&1 | tee build/signoff-$$config.log || status=$$?; \
 	done; \
 	echo "production trim over the mismatch samples:"; $(PYTHON) trim/report.py build/signoff/terracerail/spec/level || status=$$?; \
 	seconds=$$(( $$(date +%s) - start )); \
-	for config in ssf_array terracerail; do echo "$$config: $$(tail -n 1 build/signoff-$$config.log)"; done; \
+	for config in $(CONFIGS); do echo "$$config: $$(tail -n 1 build/signoff-$$config.log)"; done; \
 	echo "open items (signoff/pending):"; cat signoff/pending; \
 	echo "signoff wall time: $$seconds s"; \
 	exit $$status

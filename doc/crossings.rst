@@ -306,3 +306,30 @@ now the settled level at every corner and crossing (1.7037 V at worst, at
 ff_high_rc). At the 1.0 V code the output rose to 1.18 to 1.22 V before it
 settled until the power-good soft start of this release; it now peaks at
 1.002 V.
+
+Drawn leaves
+------------
+
+The rows of the drawn string, trim, dividers, column filter, bias mirrors and
+pin drivers were run at the five crossings on their extracted layouts, from
+scratch copies of ``signoff/string.toml``, ``signoff/dividers.toml`` and
+``signoff/bias.toml`` with the five corners of ``benches/crossings.toml``
+added (``signoff sim`` of each copy, 2026-12-25, on the working tree of the
+commit that drew them). The crossings of the whole driver above were not
+rerun with these leaves extracted.
+
+=====================  ================  ===========  ===================  ====================
+row                    limit             worst        at                   least
+=====================  ================  ===========  ===================  ====================
+tap_ratio_error        at most 100 ppm   3.50 ppm     ff_high_rc           2.13 ppm
+trim_dnl               at most 0.1 step  0.0026 step  ff_hot_low_vdd       0.0012 step
+sense_divider_ratio    at most 100 ppm   0.29 ppm     every crossing       0.29 ppm
+col_divider_ratio      at most 100 ppm   0.39 ppm     ff_hot_low_vdd       0.10 ppm
+col_filter_corner      4.5 to 10 kHz     4.98 kHz     ff_high_rc           highest 8.94 kHz
+                                                                           (ss_low_rc)
+mirror_error           at most 5%        2.55%        ff_high_rc           1.25%
+driver_edge            at most 10 ns     3.45 ns      ff_hot_low_vdd       3.26 ns
+=====================  ================  ===========  ===================  ====================
+
+Every row is met. The filter's corner comes closest to its bound, 0.48 kHz
+above 4.5 kHz with high resistors and capacitors.

@@ -24,8 +24,8 @@ holds no logic, and every pin is static.
   trim0..3  -/4--|                             |
                  +-----------------------------+
 
-The reference feeds a res_high_po string of 18 units through the trim
-section. A tree of transmission gates takes the tap of the selected code to the
+The reference feeds a res_high_po string of 298 equal units, seventeen a code
+step and nine above tap 17, through a trim section of fifteen more. A tree of transmission gates takes the tap of the selected code to the
 amplifier, and a 2/3 divider at the output pin closes the loop, so the level is
 1.5 times the tap. The follower's shunt loop through a PMOS pass device gives a
 few ohms of output impedance up to tens of megahertz. Class-AB sinks at the
@@ -33,8 +33,7 @@ output bias it at 30 uA a slice. Their gates are coupled from the shunt node,
 so when the load is released or the code falls they pull the output down with
 milliamperes until the follower takes its current back.
 
-The column rail takes the string's fixed tap 17, 17/18 of the trimmed
-reference, through a 550 kohm, 40 pF low-pass filter whose capacitor is split
+The column rail takes the string's fixed tap 17, 289/298 of the string's top, through a 550 kohm, 40 pF low-pass filter whose capacitor is split
 between the reference pin and vss, and holds 27/17 of it at its pin, 1.800 V,
 with an amplifier of its own and a super source follower of twenty slices for
 1 to 20 mA. The production trim of the pixel-reset rail therefore sets the
@@ -85,8 +84,8 @@ Pins
    * - trim0 .. trim3
      - input
      - vss or vdd
-     - gain trim, trim0 the least significant bit; the level rises by about 0.335%
-       a code, and the untrimmed level lies midway between trim codes 7 and 8
+     - gain trim, trim0 the least significant bit; the level rises by about 0.323%
+       a code, and the untrimmed level lies a quarter step below trim code 8
    * - out
      - output
      - 1.0 to 1.7 V
@@ -134,16 +133,18 @@ against the level before the step. The level is taken at the pin.
 Electrical characteristics
 --------------------------
 
-Every figure in this table comes from one run of the whole sign-off,
-``signoff run signoff/terracerail.toml``, made by ``.ci/run`` on a clean clone
-on 2026-12-25 at commit a89212b, which took 1538 s on 8 cores. The output array
-(``ssf_array``) is simulated from its layout as extracted by Magic with wiring
-capacitance (*extracted*), every other block from its schematic with estimated
-wire loads between blocks. The typical figure is the tt corner. The worst
-figure is the worst of tt, ss_cold (ss, 3.135 V, -20 C, high R and C) and
-ff_hot (ff, 3.465 V, 85 C, low R and C). Mismatch rows use 40 fixed-seed
-samples at tt at each end of the reference spread. Rows marked as project rows
-hold behaviour that the specification does not name, as a user drives the part.
+Every figure in this table comes from one run of the whole sign-off, ``make
+signoff``, on the working tree of the commit that drew the reference path and
+bias, on 2026-12-25, which took 1635 s on 8 cores. The output array, the string
+and its gain trim, both dividers, the column filter, the bias mirrors and the
+pin drivers are simulated from their layouts as extracted by Magic with wiring
+capacitance (*extracted leaves*), every other block from its schematic, with
+estimated wire loads on the routes between blocks. The rows marked *extracted*
+are those that the specification asks on the extracted array. The typical
+figure is the tt corner. The worst figure is the worst of tt, ss_cold (ss,
+3.135 V, -20 C, high R and C) and ff_hot (ff, 3.465 V, 85 C, low R and C).
+Mismatch rows use 40 fixed-seed samples at tt at each end of the reference
+spread. Rows marked as project rows hold behaviour that the specification does not name, as a user drives the part.
 
 .. list-table::
    :header-rows: 1
@@ -157,39 +158,39 @@ hold behaviour that the specification does not name, as a user drives the part.
    * - Level error after trim
      - every code, 0 and 10 mA, vref 1.182, 1.2 and 1.218 V
      - +-10 mV
-     - 2.83 mV
-     - 2.83 mV (tt, vref 1.2 V, code 7)
-     - schematic, extracted array
+     - 2.24 mV
+     - 2.53 mV (ff_hot, vref 1.182 V)
+     - extracted leaves
    * - Level error after trim, mismatch
      - as above, 40 samples at each end of the reference spread
      - +-10 mV
-     - 3.05 mV
-     - 3.05 mV (vref 1.218 V)
-     - schematic, extracted array
+     - 4.18 mV
+     - 4.18 mV (vref 1.182 V)
+     - extracted leaves
    * - Level before trim at the 1.5 V code, mean and 3 sigma
      - 40 samples, trim code 8
      - none (stretch)
-     - -19.95 +- 7.24 mV at vref 1.182 V, +25.13 +- 7.29 mV at vref 1.218 V
+     - -21.35 +- 7.85 mV at vref 1.182 V, +23.67 +- 7.92 mV at vref 1.218 V
      -
-     - schematic, extracted array
+     - extracted leaves
    * - Model against transistors on level
      - every code, trim codes 0, 8 and 15, and trim code 8 at 0 and 55 C and at vref 1.182 and 1.218 V
      - 3 mV
-     - 5.7 uV
-     - 6.8 uV (ff_hot)
-     - model and schematic
+     - 5.5 uV
+     - 6.5 uV (ff_hot)
+     - model and extracted leaves
    * - Codes held through power-up, code walk and row-reset pulses
      - trim code 8, vref 1.2 V
      - 8 codes
      - 8
      - 8
-     - schematic, extracted array
+     - extracted leaves
    * - Start-up from the supply ramp to within 5 mV
      - 10 us ramp
      - 20 us
      - 11.2 us
      - 12.3 us (ss_cold)
-     - schematic, extracted array
+     - extracted leaves
    * - Undershoot on the 0 to 10 mA step
      - codes 0 and 7
      - 80 mV
@@ -205,130 +206,130 @@ hold behaviour that the specification does not name, as a user drives the part.
    * - Recovery to within 5 mV of final
      - codes 0 and 7
      - 500 ns
-     - 92 ns
-     - 123 ns (ff_hot, code 0)
+     - 93 ns
+     - 127 ns (ff_hot, code 0)
      - extracted
    * - Adjacent-code change from settled to within 5 mV
      - no load, every change up and down
      - 1000 ns
-     - 602 ns
-     - 688 ns (ss_cold)
-     - schematic, extracted array
+     - 601 ns
+     - 686 ns (ss_cold)
+     - extracted leaves
    * - Phase margin, outer loop
      - every code, 0 and 10 mA
      - 45 deg min
-     - 95.8 deg
-     - 84.2 deg (ff_hot, no load)
-     - schematic, extracted array
+     - 96.8 deg
+     - 84.8 deg (ff_hot, no load)
+     - extracted leaves
    * - Crossover, outer loop
      - every code, 0 and 10 mA
      - 1 to 3 MHz
-     - 1.28 to 1.59 MHz
-     - 1.16 to 2.57 MHz
-     - schematic, extracted array
+     - 1.25 to 1.59 MHz
+     - 1.14 to 2.56 MHz
+     - extracted leaves
    * - Phase margin, shunt loop
      - every code, 0 and 10 mA
      - 45 deg min
      - 49.5 deg
      - 48.7 deg (ff_hot, 10 mA)
-     - schematic, extracted array
+     - extracted leaves
    * - Supply rejection at 100 kHz
      - 10 mA, every code
      - 30 dB min
-     - 37.0 dB
-     - 36.2 dB (ss_cold)
-     - schematic, extracted array
+     - 36.5 dB
+     - 35.7 dB (ss_cold)
+     - extracted leaves
    * - Quiescent current
      - both rails, no load, worst code, tt only
      - 1.6 mA
      - 857 uA
      -
-     - schematic, extracted array
+     - extracted leaves
    * - Output noise, 10 Hz to 1 MHz
      - from .noise, every code
      - 150 uV (stretch)
-     - 77.4 uV
-     - 86.9 uV (ff_hot)
-     - schematic, extracted array
+     - 77.9 uV
+     - 87.4 uV (ff_hot)
+     - extracted leaves
    * - Output noise, 10 Hz to 1 MHz, model
      - from .noise of the blocks, every code; the model holds its mid-band gain to
        1 MHz, where the loop already rolls the density off
      - none
-     - 86.8 uV
-     - 93.9 uV (ff_hot)
+     - 87.4 uV
+     - 94.5 uV (ff_hot)
      - model
    * - Release overshoot, 10 mA to 0
      - codes 0 and 7
      - 40 mV (project row)
      - 27.1 mV
-     - 37.6 mV (ff_hot, code 0)
+     - 37.5 mV (ff_hot, code 0)
      - extracted
    * - Settling after the release to within 5 mV
      - codes 0 and 7
      - 300 ns (project row)
-     - 62 ns
-     - 83 ns (ff_hot, code 0)
+     - 61 ns
+     - 82 ns (ff_hot, code 0)
      - extracted
    * - Code change between 0 and 7 to within 5 mV
      - no load, both ways
      - 1500 ns (project row)
-     - 1115 ns
-     - 1287 ns (ss_cold)
-     - schematic, extracted array
+     - 1112 ns
+     - 1285 ns (ss_cold)
+     - extracted leaves
    * - Excursion past the new level on that change
      - no load, both ways
      - 20 mV (project row)
-     - 0.02 mV
-     - 0.07 mV (ff_hot)
-     - schematic, extracted array
+     - 0.01 mV
+     - 0.06 mV (ff_hot)
+     - extracted leaves
    * - Output above its level at power-up
      - codes 0, 5 and 7, supply ramps of 1, 10 and 100 us, pins following the supply
      - 20 mV (project row)
-     - 1.5 mV
-     - 3.4 mV (ff_hot, code 0, 10 us)
-     - schematic, extracted array
+     - 1.6 mV
+     - 3.9 mV (ff_hot, code 0, 10 us)
+     - extracted leaves
    * - Settling after the end of the supply ramp to within 5 mV
      - as above
      - 20 us (project row)
      - 4.7 us
      - 5.0 us (ss_cold, code 7, 1 us)
-     - schematic, extracted array
+     - extracted leaves
    * - Output above its level when the reference arrives after the supply
      - reference arriving 20 us after the supply is up, codes 0 and 7
      - 20 mV (project row)
-     - 0.04 mV
-     - 0.11 mV (ss_cold, code 7)
-     - schematic, extracted array
+     - 0.01 mV
+     - 0.07 mV (ss_cold, code 7)
+     - extracted leaves
    * - Settling after the reference arrives to within 5 mV
      - as above
      - 20 us (project row)
      - 2.0 us
      - 2.3 us (ss_cold, code 7)
-     - schematic, extracted array
+     - extracted leaves
    * - Current into vref with the supply at 0 V
      - vref 1.2 V behind 1 kohm, codes 0 and 7, pins high
      - 5 uA (project row)
-     - 2.61 uA
-     - 2.94 uA (ff_hot)
-     - schematic, extracted array
+     - 2.51 uA
+     - 2.83 uA (ff_hot)
+     - extracted leaves
    * - Supply current of the output cells
      - no load, worst code
      - 400 uA (project row)
      - 363 uA
-     - 372 uA (ff_hot)
-     - schematic, extracted array
+     - 371 uA (ff_hot)
+     - extracted leaves
    * - Output while the bias is absent, arrives and after
      - codes 0 and 7
      - 1.71 V (project row)
-     - 1.7054 V
-     - 1.7058 V (ss_cold, code 7)
-     - schematic, extracted array
+     - 1.7039 V
+     - 1.7043 V (ss_cold, code 7)
+     - extracted leaves
    * - Settling after the bias arrives, to within 5 mV
      - codes 0 and 7
      - 20 us (project row)
      - 6.4 us
      - 6.6 us (ss_cold, code 7)
-     - schematic, extracted array
+     - extracted leaves
 
 Figures with no limit, from the same run:
 
@@ -341,7 +342,7 @@ Figures with no limit, from the same run:
      - ff_hot
    * - Release overshoot after each 1 us row-reset pulse, worst code (extracted)
      - 28.5 mV
-     - 21.3 mV
+     - 21.2 mV
      - 38.4 mV
    * - Follower drain-source voltage at 10 mA, 1.7 V code
      - 0.51 V
@@ -366,8 +367,8 @@ Column rail
 ~~~~~~~~~~~
 
 Every row of the column rail is the project's own, held at the three corners
-in the same sign-off run, with every block of the column rail simulated from
-its schematic. Figures are at the load node behind the 1 ohm wiring unless
+in the same sign-off run, with the column filter and divider extracted and the
+other blocks of the column rail simulated from their schematics. Figures are at the load node behind the 1 ohm wiring unless
 the pin is named. The margin is the worst figure's distance to the limit.
 
 .. list-table::
@@ -382,20 +383,20 @@ the pin is named. The margin is the worst figure's distance to the limit.
    * - Level at the pin after the pixel rail's production trim
      - 1 and 20 mA, vref 1.182, 1.2 and 1.218 V
      - 1.800 V +-15 mV
-     - 2.99 mV
-     - 2.99 mV (tt, vref 1.2 V)
-     - 12.0 mV
+     - 2.38 mV
+     - 2.38 mV (tt, vref 1.182 V)
+     - 12.6 mV
    * - Level at the pin after trim over mismatch
      - 1 and 20 mA, 40 samples at tt at vref 1.182 and 1.218 V
      - 1.800 V +-15 mV
      -
-     - 8.92 mV (vref 1.182 V, sample 38)
-     - 6.08 mV
-   * - Level model against the transistors (*model* against the schematic)
+     - 8.26 mV (vref 1.182 V, sample 8)
+     - 6.74 mV
+   * - Level model against the transistors (*model* against the extracted leaves)
      - 1 and 20 mA, trim codes 0, 8 and 15, also at 0 and 55 C and at vref 1.182 and 1.218 V
      - 3 mV
      - 75 uV
-     - 104 uV (ff_hot, 55 C)
+     - 103 uV (ff_hot, 55 C)
      - 2.90 mV
    * - Departure on a 2 mA step
      - 18 to 20 mA and back, 20 ns edges
@@ -412,75 +413,75 @@ the pin is named. The margin is the worst figure's distance to the limit.
    * - Phase margin, outer loop
      - 0 and 20 mA
      - 45 deg min
-     - 90.6 deg
-     - 85.6 deg (ff_hot, no load)
-     - 40.6 deg
+     - 90.1 deg
+     - 85.3 deg (ff_hot, no load)
+     - 40.3 deg
    * - Phase margin, shunt loop
      - 0 and 20 mA
      - 45 deg min
      - 70.1 deg
-     - 64.3 deg (ss_cold, 20 mA)
-     - 19.3 deg
+     - 64.2 deg (ss_cold, 20 mA)
+     - 19.2 deg
    * - Supply rejection at 100 kHz
      - 20 mA
      - 40 dB min (stretch 50 dB)
-     - 49.1 dB
-     - 44.6 dB (ss_cold)
-     - 4.6 dB (stretch missed by 5.4 dB)
+     - 49.0 dB
+     - 44.7 dB (ss_cold)
+     - 4.7 dB (stretch missed by 5.3 dB)
    * - Noise, 10 Hz to 1 MHz
      - 20 mA, from .noise
      - 50 uV (stretch 30 uV)
-     - 35.6 uV
-     - 41.1 uV (ff_hot)
-     - 8.9 uV (stretch missed by 11.1 uV)
+     - 35.5 uV
+     - 40.9 uV (ff_hot)
+     - 9.1 uV (stretch missed by 10.9 uV)
    * - Disturbance from the pixel rail
      - 20 mA; the pixel rail's 10 mA step, its release, and a 0 to 7 code change and back
      - 2 mV (stretch 0.5 mV)
-     - 0.31 mV
-     - 0.35 mV (ff_hot)
-     - 1.65 mV
+     - 0.26 mV
+     - 0.29 mV (ff_hot)
+     - 1.71 mV
    * - Pin at power-up
      - supply ramps of 1, 10 and 100 us, 1 and 20 mA at the level
      - 1.95 V
-     - 1.897 V
-     - 1.897 V (tt, 100 us, 20 mA)
-     - 53 mV
+     - 1.895 V
+     - 1.895 V (tt, 100 us, 20 mA)
+     - 55 mV
    * - Settling after the end of the supply ramp to within 5 mV
      - as above
      - 100 us
-     - 56.6 us
-     - 66.5 us (ss_cold, 1 us, 1 mA)
-     - 33.5 us
+     - 57.9 us
+     - 67.7 us (ss_cold, 1 us, 1 mA)
+     - 32.3 us
    * - Pin on a release
      - 20 mA to 0, 20 ns edge
      - 1.95 V
-     - 1.891 V
-     - 1.906 V (ff_hot)
-     - 44 mV
+     - 1.890 V
+     - 1.905 V (ff_hot)
+     - 45 mV
    * - Pin through a supply step
      - 3.135 to 3.465 V in 1 us and back, 1 mA
      - 1.95 V
-     - 1.808 V
-     - 1.808 V (tt)
-     - 142 mV
+     - 1.806 V
+     - 1.806 V (tt)
+     - 144 mV
    * - Pin while the bias is absent, arrives and after
      - pixel codes 0 and 7
      - 1.95 V
-     - 1.872 V
-     - 1.873 V (ff_hot)
-     - 77 mV
+     - 1.868 V
+     - 1.868 V (ff_hot)
+     - 82 mV
    * - Pin when the reference arrives after the supply
      - 20 us after the supply is up
      - 1.95 V
-     - 1.803 V
-     - 1.806 V (ss_cold)
-     - 144 mV
+     - 1.801 V
+     - 1.803 V (ss_cold)
+     - 147 mV
    * - Settling after the reference arrives to within 5 mV
      - as above
      - 100 us
-     - 6.0 us
-     - 6.5 us (ss_cold)
-     - 93.5 us
+     - 6.2 us
+     - 9.1 us (ff_hot)
+     - 90.9 us
    * - Supply current of the column output cells
      - col_array and col_network, no load
      - 250 uA
@@ -498,7 +499,7 @@ Production trim
 
 The trim is a gain trim. A set trim bit shorts its group of 1, 2, 4 or 8 unit
 segments of a series section between vref and the string, so every level moves
-by the same fraction, about 0.335% a trim code. One measurement at one code
+by the same fraction, about 0.323% a trim code. One measurement at one code
 therefore sets all eight levels. Each part is trimmed as follows.
 
 1. Power the part at 3.3 V and 27 C with 10 uA into ibias, its reference at
@@ -506,22 +507,23 @@ therefore sets all eight levels. Each part is trimmed as follows.
 2. Set code 5 (1.5 V) and trim code 8 (trim3 high, trim0 to trim2 low), and wait
    at least 20 us for the level to settle.
 3. Measure the level at the out pin, V8, to within 0.2 mV.
-4. Compute the trim code as 8 + floor(ln(1.5 V / V8) / ln(1.00335) + 0.5), and
+4. Compute the trim code as 8 + floor(ln(1.5 V / V8) / ln(1.00323) + 0.5), and
    clamp it to 0 to 15.
 5. Store the code and drive it on trim0 to trim3 in operation.
 
-The trim leaves at most half a step, about 2.5 mV at the 1.5 V code and 2.9 mV
+The trim leaves at most half a step, about 2.4 mV at the 1.5 V code and 2.7 mV
 at 1.7 V, plus the mismatch between codes. The trim range is -2.45% to +2.57%
-at the 1.5 V code (``make model-sweep``, model, tt), which covers the
+at the 1.5 V code (``make model-sweep``, model, tt, run before the string's
+units were made equal and not run since), which covers the
 reference's +-1.5% and more than 3 sigma of the macro's own spread. The step
-grows from 0.328% at trim code 0 to 0.343% at code 15, which the formula's
+grew from 0.328% at trim code 0 to 0.343% at code 15 in that run, which the formula's
 constant step leaves inside the half-step bound. ``trim/trim.py`` holds the
 computation, and the level bench of the sign-off runs this procedure on each
 part before it judges every code at the corner.
 
 Spread before and after trim, over 40 fixed-seed mismatch samples at tt at each
 end of the reference spread (``make trim-report`` on the sign-off run named
-above, schematic with the extracted array):
+above, extracted leaves):
 
 .. list-table::
    :header-rows: 1
@@ -532,19 +534,19 @@ above, schematic with the extracted array):
      - After trim, worst over every code, 0 and 10 mA
      - Trim codes (code: parts)
    * - 1.182 V
-     - -19.95 +- 7.24 mV
-     - -0.06 +- 4.17 mV
-     - +3.04 mV
-     - 11: 7, 12: 28, 13: 5
+     - -21.35 +- 7.85 mV
+     - +0.30 +- 4.47 mV
+     - +4.18 mV
+     - 11: 2, 12: 18, 13: 19, 14: 1
    * - 1.218 V
-     - +25.13 +- 7.29 mV
-     - -0.04 +- 4.14 mV
-     - +3.05 mV
-     - 2: 6, 3: 28, 4: 6
+     - +23.67 +- 7.92 mV
+     - +0.08 +- 4.43 mV
+     - -3.41 mV
+     - 2: 4, 3: 27, 4: 9
 
 After trim the spread at the 1.5 V code is mostly that of the half-step
-quantisation, uniform over about +-2.5 mV, so its 3 sigma is close to 4.2 mV
-while the parts lie between -2.51 and +2.48 mV there. The mismatch of the trim
+quantisation, uniform over about +-2.4 mV, so its 3 sigma is close to 4.2 mV
+while the parts lie between -2.31 and +2.75 mV there. The mismatch of the trim
 segments moves each part's step a little, which takes the worst part past the
 nominal half step.
 
@@ -565,24 +567,25 @@ both parts for every part at 1 mA of column load:
      - From the trimmed string
      - Own amplifier and divider
    * - 1.182 V
-     - -23.80 +- 3.80 mV
-     - +0.05 +- 10.58 mV
-     - -0.19 +- 10.20 mV
-     - +0.25 +- 3.82 mV
+     - -25.26 +- 3.94 mV
+     - +0.73 +- 11.37 mV
+     - +0.39 +- 11.25 mV
+     - +0.34 +- 3.80 mV
    * - 1.218 V
-     - +30.27 +- 3.81 mV
-     - +0.08 +- 9.98 mV
-     - -0.17 +- 9.78 mV
-     - +0.25 +- 3.82 mV
+     - +28.77 +- 3.96 mV
+     - +0.46 +- 9.46 mV
+     - +0.13 +- 9.74 mV
+     - +0.34 +- 3.80 mV
 
-The worst part over both ends of the spread and both loads lies 8.92 mV from
+The worst part over both ends of the spread and both loads lies 8.26 mV from
 1.800 V, against the 15 mV of the column level row over mismatch.
 
 A trim at 27 C leaves little drift. On the transistors at tt with the trim from
 27 C, the worst level error over every code at 0 and 10 mA is 2.74 mV at -20 C
 and 3.01 mV at 85 C at vref 1.2 V, against 2.83 mV at 27 C, and within 0.4 mV
 at both ends of the reference spread (``make trim-drift`` of 2026-12-25 at
-commit a53dbae, schematic with the extracted array). The model gives a drift of
+commit a53dbae, schematic with the extracted array, before the reference path
+was drawn and its units made equal; not run since). The model gives a drift of
 the 1.5 V level of 0.03 to 0.8 mV over -20 to 85 C across all trim codes
 (Level model, section Sweeps).
 
@@ -656,16 +659,65 @@ sign-off run named in its footer.
 Layout
 ------
 
-The output array is drawn in Magic by ``layout/ssf_array.tcl`` from the kit's
-device generators: eight slices of follower, pass device, bias source, class-A
-sink and class-AB sink with its coupling capacitor, each mirror reference split
-in halves between slices 2 and 3 and between slices 6 and 7, the class-AB
-sinks' reference, bias source and resistor in a column between slices 4 and 5,
-and dummies at both ends of every row. It measures 367.8 x 65.6 um (LVS area
-0.0241 mm2), passes DRC in Magic and KLayout and LVS, and its extracted netlist
-is what the sign-off simulates. The other blocks are not drawn yet, so the
+Eight leaf blocks are drawn in Magic by the scripts in ``layout/`` from the
+kit's device generators, and the sign-off simulates their extracted netlists
+with wiring capacitance. Each passes DRC in Magic and KLayout and LVS in its own
+configuration, which also holds one row on that block alone. The amplifiers,
+the shunt-node networks, the power-good detector and the column array are not
+drawn yet, and the routes between blocks keep estimated wire loads, so the
 macro as a whole has no area yet.
 
-.. figure:: ssf_array.png
+.. list-table::
+   :header-rows: 1
 
-   The drawn output array (``make picture``).
+   * - Block
+     - Size
+     - Area
+     - Drawn as
+   * - ssf_array
+     - 367.7 x 65.6 um
+     - 24105 um2
+     - eight slices, each mirror reference split in halves between slices 2
+       and 3 and between slices 6 and 7, the class-AB sinks' reference in a
+       column at the centre, dummies at both ends of every row
+   * - string_dac
+     - 63.3 x 192.0 um
+     - 12150 um2
+     - 298 units of res_high_po W 1.41 L 5.4 in rows of one code step, with
+       a dummy at both ends of every row and a dummy row below, the tree's
+       switches beside taps 10 to 17, and tap 17 led out past a vss dummy
+       column away from the tree
+   * - gain_trim
+     - 55.4 x 130.9 um
+     - 7246 um2
+     - its 15 units as the last row of the string's array, which it closes
+       with a dummy row, and its four native switches in 24 um fingers
+   * - sense_divider
+     - 45.5 x 126.8 um
+     - 5767 um2
+     - three units of W 1.41 L 115, the lower arm either side of the upper
+       one, dummies at both ends, and the feed-forward MIM
+   * - col_divider
+     - 243.2 x 78.4 um
+     - 19071 um2
+     - 27 units of W 5.73 L 64.7, the upper ten in mirror pairs through the
+       row so both arms share one centroid, dummies, and the feed-forward MIM
+   * - col_filter
+     - 314.6 x 118.7 um
+     - 37336 um2
+     - 22 string-width units of L 107 in a row with dummies, the 38 pF and
+       2.1 pF MIM arrays, and the filtered node run between vss metal lines
+   * - bias_mirrors
+     - 103.6 x 21.1 um
+     - 2185 um2
+     - each reference diode at the centre of its row with the two halves of
+       every copy placed about it, dummies, a guard ring a row
+   * - switch_driver
+     - 5.1 x 9.1 um
+     - 47 um2
+     - two inverters
+
+.. figure:: layout.png
+
+   Every drawn block at one scale, the string and its gain trim abutted as
+   drawn (``make picture``).

@@ -741,3 +741,163 @@ the mismatch spread was not traced. The column amplifier's loop kept 84 to 95 de
 57 uA in the scratch decks of "Column rail"; the column loops are not yet run
 over the mismatch samples, so that margin at the least sample (25.3 uA) is
 inferred from those decks and not simulated.
+
+Reference path and bias as drawn
+--------------------------------
+
+The string, its gain trim, both dividers, the column filter, the bias mirrors
+and the pin drivers are drawn by the scripts in ``layout/`` and simulated from
+their extracted layouts (capacitance only) in every bench of the driver. Each
+block has its own row in ``signoff/string.toml``, ``signoff/dividers.toml`` or
+``signoff/bias.toml``. The entries below are the failures met while drawing
+them.
+
+One resistor unit for the string and its trim
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The string was seventeen units of W 1.41 L 107 and a fixed top of L 52.5,
+and the trim fifteen units of L 5.4. About 221 ohm of every unit is its
+two heads, whose sheet resistance, temperature coefficient and spread are
+not the body's, so a long unit and a short one do not track and the trim
+step drifts against the string. Every resistor of both blocks is now one
+unit of W 1.41 L 5.4 (1.49 kohm): seventeen a code step, nine in the fixed
+top and one a trim segment, 313 in one array. On the schematic at tt the
+tap at code 3 and trim 8 moved by -0.096%, a third of a trim step, and the
+mean trim step fell from 0.336% to 0.324% (operating points of the string
+and trim alone). The model bench gives 0.323% on the drawn trim at tt, and
+the production trim's step constant was set to it. The extra resistors
+cost about 6% of the step bench's time on the schematic (41.3 s against
+38.9 s at tt).
+
+Trim switch fingers and latch-up spacing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The trim switches (768, 384, 192 and 96 um of native device at L 3) were
+first drawn in 48 um fingers. Magic reported seven LU.2 errors, parts of
+the diffusion more than 15 um from a substrate tap. They are drawn in
+24 um fingers with a tap on both sides, 60 fingers in all, and the
+schematic's nf and mult follow the drawing with the total widths
+unchanged. A first version with the switches turned a quarter turn and
+vias placed on computed finger positions extracted 26 devices against 4
+and was replaced by upright devices under metal2 straps, which matched.
+
+Guard rings with no contacts
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The switch driver's first LVS found its substrate and well untied. The
+kit's guard-ring procedure measures in internal units, so called under
+``units microns`` it refused its contact size and drew the ring without
+contacts. The scripts switch to internal units around the call.
+
+MIM units over the generator's limit and an undrawable resistor width
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The kit's MIM generator draws at most 30 x 30 um, and its res_high_po
+generators come in fixed widths. The sense divider's feed-forward
+capacitor (W 31 L 31) became two units of W 30 L 16 (1.95 pF, +0.4%), the
+column divider's (three of W 31 L 31) four of W 27 L 27 (5.90 pF, +1.3%),
+and the column filter's Cgnd (W 32 L 32) two of W 30 L 17 (2.07 pF). The
+column divider's units were W 3.8, which no generator draws, and are now
+W 5.73 L 64.7 at the same 3.74 kohm, 371 um2 each in place of 161 um2.
+
+Column filter capacitor spacing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The vss metal3 shield strip under the filter's out bar first sat 0.6 um
+from the MIM plates (capm.2b_a, capm.11), and a via2 on Cgnd's plate sat
+under the MIM (capm.8, via2.4). The strip moved to 1.4 um from the plate
+and the via2 to a metal3 tab below it.
+
+Bias mirror outputs over mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The mirror row holds each output within 5% of the current into ibias at
+every corner (worst 2.55% at ff_hot). A scratch run of 20 mismatch samples
+at tt gave errors from 1.3 to 5.4%, about 1% sigma an output, one sample
+past 5%, so the row judges the systematic error only. Each half of every
+mirror device is now its own draw, where the schematic's m=2 shared one.
+
+Level model and a large amplifier offset
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model found each amplifier balance with a sweep of 1 mV either side
+of the tap. With the error amplifier's mirror planted 2 um narrow
+(``tests/faults/mirror_width.patch``) the balance lies 16 mV away, and
+the model bench stopped with an error in place of moving its figures. A
+wide sweep of 40 mV either side in 0.25 mV steps now brackets each
+balance of both amplifiers before the coarse and fine sweeps. With the
+fault the model bench at tt then gives offsets of -16.2 mV at every code
+(8.2 uV without it) and still agrees with the transistors within 75 uV.
+
+Column filter corner
+~~~~~~~~~~~~~~~~~~~~
+
+The filter's own row bounds its corner to 4.5 to 10 kHz around the
+6.6 kHz that the drawn filter gives at tt (5.33 kHz at ss_cold, 8.34 kHz
+at ff_hot), with tap 17 driven through the string's 22 kohm and the
+reference pin through 1 kohm. That is the design of "The filter" in "Column rail" above, below the
+plan's 11.5 to 17.5 kHz.
+
+Figures that moved with the drawn leaves
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Five rows moved by more than a tenth of their margin between the sign-off run
+at commit dd64ba0 (old string units, only the output array drawn) and the run
+of ``make signoff`` on the drawn leaves. Scratch runs of single benches with
+only the output array drawn (a copy of the driver's configuration without the
+other leaves' layouts) split each move into what the string's new units did on
+the schematic and what the extraction did:
+
+===========================  ===========  ================  ===========  ====================
+row (worst corner)           dd64ba0      new units,        extracted    limit
+                                          array drawn only
+===========================  ===========  ================  ===========  ====================
+level_error_mismatch         3.05 mV      3.63 mV (1)       4.18 mV      at most 10 mV
+crossover_outer (ff_hot)     1.160 MHz    1.153 MHz         1.143 MHz    1 to 3 MHz
+bias_loss_peak (ss_cold)     1.7058 V     1.7045 V          1.7043 V     at most 1.71 V
+col_disturbance (ff_hot)     0.347 mV     0.347 mV          0.288 mV     at most 2 mV
+col_level_mismatch           8.92 mV      not run           8.26 mV      at most 15 mV
+===========================  ===========  ================  ===========  ====================
+
+(1) with every block a schematic (``--schematic``), the 40 samples at tt.
+
+The mismatch rows moved because every part is a different draw: the netlist
+now holds 313 string and trim units and every finger of the drawn devices,
+each with its own draw, so the fixed seed lands on other values. The worst
+part after trim went from 3.05 to 4.18 mV on the pixel rail and from 8.92 to
+8.26 mV on the column rail, and the pre-trim spread is compared below. The
+crossover fell by 0.6% with the string's new units, whose tap is the
+amplifier's reference input, and by 0.9% more with the leaves extracted. The
+drawn sense divider is not the cause: with it alone left as a schematic the
+crossover was 1.141 MHz, so its own wiring (87 fF across the upper arm) lifts
+the crossover a little. Which leaf's wiring lowers it was not traced further.
+The bias-loss peak moved with the string's units, whose tap 17 drains the
+charge that the column amplifier couples in at start-up. The column
+disturbance fell with the extraction alone, as the drawn filter's and string's
+wiring adds capacitance on the filtered node and tap 17.
+
+Pre-trim spread, schematic and extracted
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The level before trim over the same 40 samples at tt, mean and 3 sigma in mV,
+from ``trim/report.py`` on the run of ``make signoff`` (extracted) and on
+``signoff sim signoff/terracerail.toml level --corner tt --schematic`` of the
+same design (schematic), both outside CI:
+
+==========  =================  =================  =================  =================
+vref (V)    1.5 V code,        1.5 V code,        column rail,       column rail,
+            schematic          extracted          schematic          extracted
+==========  =================  =================  =================  =================
+1.182       -21.42 +- 7.00     -21.35 +- 7.85     -25.79 +- 4.10     -25.26 +- 3.94
+1.218       +23.61 +- 7.04     +23.67 +- 7.92     +28.24 +- 4.11     +28.77 +- 3.96
+==========  =================  =================  =================  =================
+
+The means agree within 0.6 mV. The pixel rail's spread is 12% wider as drawn
+and the column rail's 4% narrower, against the roughly 11% to which 40 samples
+fix a sigma. The extracted netlist gives every unit, every finger and both
+halves of every mirror device its own draw where the schematic's m=2 and
+multi-finger devices share one, so it does not understate the spread. Before
+the string's units changed (run at commit dd64ba0, schematic string) the pixel
+rail read -19.95 +- 7.24 and +25.13 +- 7.29 mV, and the column rail -23.80 +-
+3.80 and +30.27 +- 3.81 mV; the mean moved by the tap shift above, 1.4 mV at
+1.5 V.

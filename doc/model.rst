@@ -28,28 +28,33 @@ At level code *c*, trim code *t*, reference *vref* and load current *i* the leve
    * - gain[t]
      - top of the string over vref, with the trim section and the drop across the
        reference's 1 kohm source
-     - gain_trim, string_dac and the seven switch drivers, an operating point at
-       each trim code
+     - gain_trim, string_dac and the seven switch drivers (all extracted), an
+       operating point at each trim code
    * - ratio[c]
      - tap over the top of the string
      - the same deck, an operating point at each level code
    * - beta(out)
      - sense divider ratio, a line through its ratio at the eight nominal levels
-     - sense_divider with its input held at each level
+     - sense_divider (extracted) with its input held at each level
    * - vgs(out, i)
      - follower gate less output with the shunt loop closed, at 0 and 10 mA
      - ssf_array (extracted), ssf_network, bias_mirrors and the sense divider as the
        output's load, the follower gate swept
    * - offset[c], a[c]
      - the amplifier's input offset with its output at vg0[c], and its gain there
-     - error_amp and bias_mirrors, the inverting input swept around each tap in
-       8 uV steps and then in 0.05 uV steps about the balance
+     - error_amp and bias_mirrors, the inverting input swept 40 mV either side of
+       each tap in 0.25 mV steps to bracket the balance, then 1 mV either side of
+       it in 8 uV steps and 6 uV either side in 0.05 uV steps
    * - vg0[c]
      - the follower gate at the nominal level of code *c* and no load
      - from vgs
 
 The amplifier's gain is above 98 dB at every corner, so the load term moves the
-level by microvolts. The blocks are simulated at -20, 27 and 85 C. Between those
+level by microvolts. The wide first sweep finds a balance that an offset of tens of millivolts
+puts outside 1 mV of the tap. With the error amplifier's mirror device planted
+at W 10 in place of 12 (``tests/faults/mirror_width.patch``) the model bench at
+tt gave an offset of -16.2 mV at every code, against 8.2 uV without it, and
+agreed with the transistors within 75 uV (scratch run on the drawn leaves). The blocks are simulated at -20, 27 and 85 C. Between those
 points every term is a quadratic in temperature through them. The model has no
 supply term, and its blocks are simulated at the corner's own supply.
 
@@ -193,10 +198,11 @@ load current *i* the level *col* solves
      - the same deck, which also reads tap 17, at trim code 8 and level code 5
    * - filter
      - refc over tap 17 at DC, one but for leakage
-     - col_filter with tap 17 held at its level and the reference pin at vref
+     - col_filter (extracted) with tap 17 held at its level and the reference
+       pin at vref
    * - beta_c(col)
      - column divider ratio, a line through its ratio at 1.7, 1.8 and 1.9 V
-     - col_divider with its input held at each level
+     - col_divider (extracted) with its input held at each level
    * - vgs_col(col, i)
      - column follower gate less col with the shunt loop closed, at 1 and 20 mA,
        tabulated from 1.65 to 1.90 V
@@ -205,8 +211,9 @@ load current *i* the level *col* solves
    * - offset_c, a_c
      - the column amplifier's input offset with its output at vgc0, and its gain
        there
-     - col_amp and bias_mirrors, the inverting input swept 1 mV either side of
-       refc in 8 uV steps and then in 0.05 uV steps about the balance
+     - col_amp and bias_mirrors, the inverting input swept 40 mV either side of
+       refc in 0.25 mV steps to bracket the balance, then 1 mV either side of it
+       in 8 uV steps and 6 uV either side in 0.05 uV steps
    * - vgc0
      - the column follower gate at 1.800 V and the idle 1 mA
      - from vgs_col

@@ -21,6 +21,7 @@ SPECTRUM, INTEGRATED = "Noise Spectral Density Curves", "Integrated Noise"
 OUT_GRID = np.round(np.arange(0.85, 1.8501, 0.005), 6)
 LOADS = (0.0, 0.01)
 COL_GRID = np.round(np.arange(1.65, 1.9001, 0.005), 6)
+WIDE_WINDOW, WIDE_STEP = 40e-3, 0.25e-3
 BOLTZMANN = 1.380649e-23
 
 DRIVERS = [f"xdrive_{pin} vdd 0 {pin.replace('c', 'code').replace('t', 'trim')} {pin} {pin}b switch_driver"
@@ -179,6 +180,19 @@ def crossing(x, y, target):
         raise ModelError(f"{target:.6g} lies outside the sweep, {y[0]:.6g} to {y[-1]:.6g}")
     order = np.argsort(y)
     return float(np.interp(target, y[order], x[order]))
+
+
+def bracket(x, y, target):
+    """The middle of the one sweep step over which y falls through target, rails allowed on both sides."""
+    x, y = np.asarray(x, dtype=float), np.asarray(y, dtype=float)
+    if len(x) < 2 or len(x) != len(y) or not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise ModelError("the wide sweep is empty or holds a value that is no number")
+    below = y < target
+    falls = np.flatnonzero(~below[:-1] & below[1:])
+    if len(falls) != 1 or np.count_nonzero(below[:-1] & ~below[1:]):
+        raise ModelError(f"the wide sweep does not fall through {target:.6g} exactly once")
+    index = falls[0]
+    return float((x[index] + x[index + 1]) / 2)
 
 
 def linear_at(x, y, at, span):
@@ -346,8 +360,12 @@ class Bench:
         taps = {temp: reference[temp][2] for temp in temps}
         vg0 = {temp: follower[temp][1] for temp in temps}
 
-        # coarse sweep to find each balance, then a fine one around it
-        coarse = self.amplifier(temps, taps, vg0)
+        # A wide sweep brackets each balance, then a coarse and a fine one close in. The
+        # wide one spans 40 mV so that an amplifier offset of tens of millivolts is found too.
+        wide = self.amplifier(temps, taps, vg0, window=WIDE_WINDOW, step=WIDE_STEP, name="amplifier_wide")
+        near = {temp: [bracket(data[:, 0], data[:, 1], vg0[temp][code]) for code, data in enumerate(wide[temp])]
+                for temp in temps}
+        coarse = self.amplifier(temps, taps, vg0, window=near)
         centres = {temp: [crossing(*balanced(data), vg0[temp][code]) for code, data in enumerate(coarse[temp])]
                    for temp in temps}
         fine = self.amplifier(temps, taps, vg0, window=centres, step=0.05e-6, name="amplifier_fine")
@@ -443,8 +461,10 @@ class Bench:
         refc = {temp: tap17[temp] * filter_ratio[temp] for temp in temps}
         vg0 = {temp: follower[temp][1] for temp in temps}
 
-        # coarse sweep to find the balance, then a fine one around it
-        coarse = self.column_amplifier(temps, refc)
+        # wide, coarse and fine sweeps, as for the pixel rail's amplifier
+        wide = self.column_amplifier(temps, refc, window=WIDE_WINDOW, step=WIDE_STEP, name="column_amplifier_wide")
+        near = {temp: bracket(wide[temp][:, 0], wide[temp][:, 1], vg0[temp]) for temp in temps}
+        coarse = self.column_amplifier(temps, refc, near)
         centres = {temp: crossing(*balanced(coarse[temp]), vg0[temp]) for temp in temps}
         fine = self.column_amplifier(temps, refc, centres, step=0.05e-6, name="column_amplifier_fine")
 

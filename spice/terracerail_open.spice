@@ -31,9 +31,10 @@ xcolamp vdd_col_amp vss refc fbc vgc_amp ibp_colamp ibn_colamp ramp col_amp
 xcolarray vdd_col_cells vss vgc_core col xdc xgc ibp_col ibn_col col_array
 xcolnetwork vdd_col_cells vss vgc_core xgc col run hold col_network
 
-* estimated wire loads of the routes between blocks; the output array's own
-* wiring comes from its extracted layout (xd 0.35 pF, xg 0.73 pF), so only the
-* routes from its ports are estimated here
+* estimated wire loads of the routes between blocks; the drawn leaves carry their
+* own wiring from their extracted layouts (the output array's xd 0.35 pF and xg
+* 0.73 pF among it), so only the routes from their ports are estimated here. The
+* string and its gain trim abut as one array, so top has no route of its own.
 cwire_tap tap vss 30f
 cwire_fb fb vss 40f
 cwire_vg_amp vg_amp vss 40f
@@ -43,7 +44,6 @@ cwire_xd xd vss 50f
 cwire_xg xg vss 100f
 * out from the array's port to the pin
 cwire_out out vss 300f
-cwire_top top vss 20f
 * power-good detector beside the amplifier: its ramp to the amplifier, its holds to the network
 cwire_ramp ramp vss 30f
 cwire_run run vss 60f

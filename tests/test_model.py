@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from blocks import (COL_GRID, OUT_GRID, check_contributions, check_noise_plots, crossing, deck, injection_commands,
+from blocks import (COL_GRID, OUT_GRID, bracket, check_contributions, check_noise_plots, crossing, deck, injection_commands,
                     linear_at, noise_commands, points, probe, read_complex, read_injections, read_table, run,
                     thermal_density)
 from level import (COLUMN_LEVELS, Blocks, ColumnBlocks, ColumnModel, Model, ModelError, fit_in_temperature, loop_gain,
@@ -522,3 +522,27 @@ def test_compare_column_prints_the_error_alone_either_way(capsys, model, transis
     assert driver.asked == [(5, 15, 0.02, 0.0, 3.3)]
     assert predicted.asked == [(15, 1.182, 0.0, 0.02)]
     assert record.rows == [[15, "1.182", "0", "0.02", f"{model:.9f}", f"{transistors:.9f}"]]
+
+
+def test_bracket_finds_a_fall_between_rails():
+    inn = np.arange(-0.04, 0.04001, 0.00025)
+    vg = 1.65 - 1.5 * np.tanh((inn + 0.0152) / 2e-5)
+    found = bracket(inn, vg, 1.6)
+    assert abs(found + 0.0152) <= 0.000125 + 1e-9
+    assert abs(bracket(inn, 1.65 - 1.5 * np.tanh((inn - 0.0152) / 2e-5), 1.6) - 0.0152) <= 0.000125 + 1e-9
+
+
+def test_bracket_refuses_a_rise_no_crossing_and_garbled_sweeps():
+    inn = np.linspace(-0.04, 0.04, 321)
+    with pytest.raises(ModelError):
+        bracket(inn, 1.65 + 1.5 * np.tanh(inn / 2e-5), 1.6)
+    with pytest.raises(ModelError):
+        bracket(inn, np.full_like(inn, 3.2), 1.6)
+    with pytest.raises(ModelError):
+        bracket(inn, 1.65 - 1.5 * np.cos(inn * 200), 1.6)
+    garbled = 1.65 - 1.5 * np.tanh(inn / 2e-5)
+    garbled[100] = np.nan
+    with pytest.raises(ModelError):
+        bracket(inn, garbled, 1.6)
+    with pytest.raises(ModelError):
+        bracket(inn[:1], garbled[:1], 1.6)

@@ -263,8 +263,8 @@ class Part:
         return 46e-6 if rail == "out" else 27e-6
 
 
-# 5% low needs 15.3 steps up, 4% high 11.7 steps down, 1.2% low 3.6 steps up
-@pytest.mark.parametrize("error, code, unclamped", [(-0.05, 15, 23), (0.04, 0, -4), (-0.012, 12, 12)])
+# 5% low needs 15.9 steps up, 4% high 12.2 steps down, 1.2% low 3.7 steps up
+@pytest.mark.parametrize("error, code, unclamped", [(-0.05, 15, 24), (0.04, 0, -4), (-0.012, 12, 12)])
 def test_the_trim_bench_prints_the_unclamped_code(tmp_path, capsys, error, code, unclamped):
     trim.run(Part(error), 3.3, 27.0)
     path = tmp_path / "command.log"

@@ -20,9 +20,9 @@ TRIM_CODE, TRIM_LEVEL = 5, 1.5
 TRIM_TEMP, TRIM_VDD = 27.0, 3.3
 CENTRE = 8
 
-# mean step of the gain trim in the schematic at 27 C, from the model bench's
-# trim gains; the section is a series resistance, so the step is nearly geometric
-TRIM_STEP = 0.00335
+# mean step of the drawn gain trim at 27 C, from the model bench's trim gains at
+# tt; the section is a series resistance, so the step is nearly geometric
+TRIM_STEP = 0.00323
 
 LOADS = (0.0, 0.01)
 VALUE = re.compile(r"^v\((\w+)\)\s*=\s*(\S+)\s*$")

@@ -102,7 +102,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 780 0 0 {name=Cref W=30 L=30 MF=21 spicep
 C {lab_pin.sym} 1680 750 0 0 {name=l67 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1680 810 0 0 {name=l68 sig_type=std_logic lab=ref}
 T {38 pF to the reference pin, so a reference that arrives late charges the filter through the pin and not through the string} 1640 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 780 0 0 {name=Cgnd W=32 L=32 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 780 0 0 {name=Cgnd W=30 L=17 MF=2 spiceprefix=X}
 C {lab_pin.sym} 2100 750 0 0 {name=l69 sig_type=std_logic lab=out}
 C {lab_pin.sym} 2100 810 0 0 {name=l70 sig_type=std_logic lab=vss}
-T {2.1 pF, the rest of 0.948 of tap 17's share; together 10 uV rms of kT/C and a corner near 7 kHz, so the charge the column amplifier's tail couples in at start-up drains slowly into tap 17} 2060 830 0 0 0.2 0.2 {}
+T {2.1 pF in two units, the rest of 0.948 of tap 17's share; together 10 uV rms of kT/C and a corner near 7 kHz, so the charge the column amplifier's tail couples in at start-up drains slowly into tap 17} 2060 830 0 0 0.2 0.2 {}

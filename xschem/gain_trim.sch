@@ -17,7 +17,7 @@ C {lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=g0}
 C {lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=vref}
 C {lab_pin.sym} -20 0 0 1 {name=l3 sig_type=std_logic lab=vss}
 T {trim segment, 0.33% of the string} -40 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_05v0_nvt.sym} 420 0 0 0 {name=M1 model=nfet_05v0_nvt W=96 L=3 nf=8 mult=8 spiceprefix=X}
+C {sky130_fd_pr/nfet_05v0_nvt.sym} 420 0 0 0 {name=M1 model=nfet_05v0_nvt W=768 L=3 nf=32 mult=1 spiceprefix=X}
 C {lab_pin.sym} 440 -30 0 0 {name=l4 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 400 0 0 1 {name=l5 sig_type=std_logic lab=t0}
 C {lab_pin.sym} 440 30 0 0 {name=l6 sig_type=std_logic lab=g0}
@@ -33,7 +33,7 @@ C {lab_pin.sym} 1260 -30 0 0 {name=l11 sig_type=std_logic lab=g1}
 C {lab_pin.sym} 1260 30 0 0 {name=l12 sig_type=std_logic lab=s2}
 C {lab_pin.sym} 1240 0 0 1 {name=l13 sig_type=std_logic lab=vss}
 T {trim segment, 0.33% of the string} 1220 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_05v0_nvt.sym} 1680 0 0 0 {name=M3 model=nfet_05v0_nvt W=96 L=3 nf=8 mult=4 spiceprefix=X}
+C {sky130_fd_pr/nfet_05v0_nvt.sym} 1680 0 0 0 {name=M3 model=nfet_05v0_nvt W=384 L=3 nf=16 mult=1 spiceprefix=X}
 C {lab_pin.sym} 1700 -30 0 0 {name=l14 sig_type=std_logic lab=g0}
 C {lab_pin.sym} 1660 0 0 1 {name=l15 sig_type=std_logic lab=t1}
 C {lab_pin.sym} 1700 30 0 0 {name=l16 sig_type=std_logic lab=g1}
@@ -59,7 +59,7 @@ C {lab_pin.sym} 840 230 0 0 {name=l27 sig_type=std_logic lab=g2}
 C {lab_pin.sym} 840 290 0 0 {name=l28 sig_type=std_logic lab=s6}
 C {lab_pin.sym} 820 260 0 1 {name=l29 sig_type=std_logic lab=vss}
 T {trim segment, 0.33% of the string} 800 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_05v0_nvt.sym} 1260 260 0 0 {name=M5 model=nfet_05v0_nvt W=96 L=3 nf=8 mult=2 spiceprefix=X}
+C {sky130_fd_pr/nfet_05v0_nvt.sym} 1260 260 0 0 {name=M5 model=nfet_05v0_nvt W=192 L=3 nf=8 mult=1 spiceprefix=X}
 C {lab_pin.sym} 1280 230 0 0 {name=l30 sig_type=std_logic lab=g1}
 C {lab_pin.sym} 1240 260 0 1 {name=l31 sig_type=std_logic lab=t2}
 C {lab_pin.sym} 1280 290 0 0 {name=l32 sig_type=std_logic lab=g2}
@@ -105,7 +105,7 @@ C {lab_pin.sym} 2100 490 0 0 {name=l55 sig_type=std_logic lab=top}
 C {lab_pin.sym} 2100 550 0 0 {name=l56 sig_type=std_logic lab=s14}
 C {lab_pin.sym} 2080 520 0 1 {name=l57 sig_type=std_logic lab=vss}
 T {trim segment, 0.33% of the string} 2060 570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_05v0_nvt.sym} 0 780 0 0 {name=M7 model=nfet_05v0_nvt W=96 L=3 nf=8 mult=1 spiceprefix=X}
+C {sky130_fd_pr/nfet_05v0_nvt.sym} 0 780 0 0 {name=M7 model=nfet_05v0_nvt W=96 L=3 nf=4 mult=1 spiceprefix=X}
 C {lab_pin.sym} 20 750 0 0 {name=l58 sig_type=std_logic lab=g2}
 C {lab_pin.sym} -20 780 0 1 {name=l59 sig_type=std_logic lab=t3}
 C {lab_pin.sym} 20 810 0 0 {name=l60 sig_type=std_logic lab=top}

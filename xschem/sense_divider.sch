@@ -20,9 +20,9 @@ second unit} 410 -140 0 0 0.2 0.2 {}
 C {lab_pin.sym} 300 -190 0 0 {name=l1 sig_type=std_logic lab=mid}
 B 4 660 -460 1080 -240 {dash=5 fill=false}
 T {feed-forward} 675 -450 0 0 0.35 0.35 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 840 -400 0 0 {name=C1 W=31 L=31 MF=1 spiceprefix=X}
-T {1.9 pF, lead near
-the crossover} 950 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 840 -400 0 0 {name=C1 W=30 L=16 MF=2 spiceprefix=X}
+T {1.9 pF in two units,
+lead near the crossover} 950 -420 0 0 0.2 0.2 {}
 N 40 -480 300 -480 {lab=out}
 N 300 -480 300 -430 {lab=out}
 N 300 -370 300 -330 {lab=fb}

@@ -26,4 +26,4 @@ R22 out r21 vss res_high_po W=1.41 L=107 mult=1
 
 * 40 pF in two parts, split as tap 17 divides the reference pin at trim code 8
 Cref out ref cap_mim_m3_1 W=30 L=30 MF=21 ; 38 pF to the reference pin, so a reference that arrives late charges the filter through the pin and not through the string
-Cgnd out vss cap_mim_m3_1 W=32 L=32 MF=1 ; 2.1 pF, the rest of 0.948 of tap 17's share; together 10 uV rms of kT/C and a corner near 7 kHz, so the charge the column amplifier's tail couples in at start-up drains slowly into tap 17
+Cgnd out vss cap_mim_m3_1 W=30 L=17 MF=2 ; 2.1 pF in two units, the rest of 0.948 of tap 17's share; together 10 uV rms of kT/C and a corner near 7 kHz, so the charge the column amplifier's tail couples in at start-up drains slowly into tap 17
