@@ -38,7 +38,10 @@ DRAWN := ssf_array string_dac gain_trim sense_divider col_divider col_filter bia
 LAYOUTS := $(sort $(DRAWN:%=build/layout/%.gds))
 layout: $(LAYOUTS)
 
-build/layout/%.gds: layout/%.tcl layout/common.tcl $(wildcard layout/*_unit.tcl)
+# the helpers that the scripts share
+SHARED_TCL := layout/common.tcl layout/string_unit.tcl layout/divider_tracks.tcl
+
+build/layout/%.gds: layout/%.tcl $(SHARED_TCL)
 	@rm -f $@
 	@mkdir -p build/layout
 	@echo "drawing $* in Magic"

@@ -133,9 +133,9 @@ against the level before the step. The level is taken at the pin.
 Electrical characteristics
 --------------------------
 
-Every figure in this table comes from one run of the whole sign-off, ``make
-signoff``, on the working tree of the commit that drew the reference path and
-bias, on 2026-12-25, which took 1635 s on 8 cores. The output array, the string
+Every figure in this table comes from one run of the whole sign-off, made by
+``.ci/run`` on a clean clone on 2026-12-25 at commit 90d5b69, which took 1577 s
+on 8 cores. The output array, the string
 and its gain trim, both dividers, the column filter, the bias mirrors and the
 pin drivers are simulated from their layouts as extracted by Magic with wiring
 capacitance (*extracted leaves*), every other block from its schematic, with

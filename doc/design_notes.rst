@@ -842,8 +842,8 @@ Figures that moved with the drawn leaves
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Five rows moved by more than a tenth of their margin between the sign-off run
-at commit dd64ba0 (old string units, only the output array drawn) and the run
-of ``make signoff`` on the drawn leaves. Scratch runs of single benches with
+at commit dd64ba0 (old string units, only the output array drawn) and the CI
+run at commit 90d5b69 on the drawn leaves. Scratch runs of single benches with
 only the output array drawn (a copy of the driver's configuration without the
 other leaves' layouts) split each move into what the string's new units did on
 the schematic and what the extraction did:
@@ -880,9 +880,9 @@ Pre-trim spread, schematic and extracted
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The level before trim over the same 40 samples at tt, mean and 3 sigma in mV,
-from ``trim/report.py`` on the run of ``make signoff`` (extracted) and on
+from ``trim/report.py`` on the CI run at commit 90d5b69 (extracted) and on
 ``signoff sim signoff/terracerail.toml level --corner tt --schematic`` of the
-same design (schematic), both outside CI:
+same design (schematic), the latter outside CI:
 
 ==========  =================  =================  =================  =================
 vref (V)    1.5 V code,        1.5 V code,        column rail,       column rail,

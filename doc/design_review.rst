@@ -329,7 +329,10 @@ come from the runs named in the design notes.
      - medium
      - The column array is a schematic for now (twenty slices of five
        devices); each new bench's run time is recorded in the design notes.
-       Drawing the column array is later work.
+       Drawing the column array is later work. With the string, trim,
+       dividers, filter, mirrors and drivers drawn (619 extracted
+       devices, 399 of them the string's and trim's resistor units with
+       their dummies) the sign-off took 1577 s in CI at commit 90d5b69.
      - ``.ci/run`` prints the sign-off wall time.
 
 What the review checked and found in order: the hold while the bias is

@@ -88,7 +88,10 @@ In the sign-off run made by ``.ci/run`` on 2026-12-25 at commit a89212b the
 worst ``model.error_mv`` is 5.7 uV at tt, 5.1 uV at ss_cold and 6.8 uV at
 ff_hot (model against the schematic with the extracted output array). The
 worst points are at the ends of the reference spread; at the fit
-temperatures and at 0 and 55 C the model agrees to under a microvolt.
+temperatures and at 0 and 55 C the model agrees to under a microvolt. In the
+run at commit 90d5b69, with the string, trim, dividers, filter, bias mirrors
+and pin drivers extracted in the blocks and in the whole driver alike, it is
+5.5, 4.9 and 6.5 uV, and the column model's 75, 55 and 103 uV.
 
 .. list-table:: Output noise from 10 Hz to 1 MHz, worst code, same run
    :header-rows: 1

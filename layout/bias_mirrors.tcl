@@ -26,29 +26,6 @@ set logic_gap 1.5    ;# around the bias detector's devices
 set ring_gap 1.2     ;# from the nfet ring to the nwell of the pfet ring
 set port_reach 1.5   ;# tracks run this far out of the ring for their ports
 
-# the kit's guard ring around an area, as the device generators draw it
-proc ring {family x0 y0 x1 y1 args} {
-    if {$family eq "n"} {
-        set kind {plus_diff_type mvpsd plus_contact_type mvpsc sub_type psub}
-    } else {
-        set kind {plus_diff_type mvnsd plus_contact_type mvnsc sub_type nwell guard_sub_surround 0.33}
-    }
-    set p [dict merge $sky130::ruleset $kind \
-        {diff_spacing 0.31 diff_tap_space 0.38 diff_gate_space 0.38 full_metal 1} $args]
-    set inset [expr {0.38 + 0.06 + 0.085}]
-    set gw [expr {$x1 - $x0 + 2 * $inset}]
-    set gh [expr {$y1 - $y0 + 2 * $inset}]
-    box [q [mid $x0 $x1]] [q [mid $y0 $y1]] [q [mid $x0 $x1]] [q [mid $y0 $y1]]
-    # the ring's via rows measure the box in internal units
-    set snap [snap]
-    snap internal
-    units internal
-    sky130::guard_ring $gw $gh $p
-    units microns
-    snap $snap
-    return [list [expr {$x0 - $inset}] [expr {$y0 - $inset}] [expr {$x1 + $inset}] [expr {$y1 + $inset}]]
-}
-
 # measured geometry of a one-finger device
 proc devinfo {name chan diffc} {
     lassign [inst_bbox $name] x0 y0 x1 y1

@@ -1,4 +1,4 @@
-# helpers shared by the leaf scripts; ssf_array.tcl keeps its own copies
+# helpers shared by the layout scripts
 
 proc q {x} { return [format %.3f [expr {round($x / 0.005) * 0.005}]] }
 
@@ -68,6 +68,29 @@ proc via34 {x y} {
     rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
     rect metal4 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
     rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
+# the kit's guard ring around an area, as the device generators draw it
+proc ring {family x0 y0 x1 y1 args} {
+    if {$family eq "n"} {
+        set kind {plus_diff_type mvpsd plus_contact_type mvpsc sub_type psub}
+    } else {
+        set kind {plus_diff_type mvnsd plus_contact_type mvnsc sub_type nwell guard_sub_surround 0.33}
+    }
+    set p [dict merge $sky130::ruleset $kind \
+        {diff_spacing 0.31 diff_tap_space 0.38 diff_gate_space 0.38 full_metal 1} $args]
+    set inset [expr {0.38 + 0.06 + 0.085}]
+    set gw [expr {$x1 - $x0 + 2 * $inset}]
+    set gh [expr {$y1 - $y0 + 2 * $inset}]
+    box [q [mid $x0 $x1]] [q [mid $y0 $y1]] [q [mid $x0 $x1]] [q [mid $y0 $y1]]
+    # the ring's via rows measure the box in internal units
+    set snap [snap]
+    snap internal
+    units internal
+    sky130::guard_ring $gw $gh $p
+    units microns
+    snap $snap
+    return [list [expr {$x0 - $inset}] [expr {$y0 - $inset}] [expr {$x1 + $inset}] [expr {$y1 + $inset}]]
 }
 
 # a labelled port on metal, in the order of the calls

@@ -51,43 +51,17 @@ foreach {ref dev} {mbr mb msr ms mkb mb} {
 }
 
 # helpers
-proc q {x} { return [format %.3f [expr {round($x / 0.005) * 0.005}]] }
-proc rect {layer x0 y0 x1 y1} {
-    box [q $x0] [q $y0] [q $x1] [q $y1]
-    paint $layer
+source layout/common.tcl
+
+# the array's via2 bars carry a slice's current, so this via23 takes a bar height
+# a via2 of one cut, or a bar of h um for more
+proc via23 {x y {h 0.3}} {
+    set hh [expr {$h / 2.0}]
+    rect metal2 [expr {$x - 0.2}] [expr {$y - $hh - 0.05}] [expr {$x + 0.2}] [expr {$y + $hh + 0.05}]
+    rect metal3 [expr {$x - 0.25}] [expr {$y - $hh - 0.1}] [expr {$x + 0.25}] [expr {$y + $hh + 0.1}]
+    rect via2 [expr {$x - 0.15}] [expr {$y - $hh}] [expr {$x + 0.15}] [expr {$y + $hh}]
 }
-proc inst_bbox {name} {
-    select clear
-    select cell $name
-    set b [select bbox]
-    select clear
-    return $b
-}
-proc layer_bbox {layer x0 y0 x1 y1} {
-    select clear
-    box [q $x0] [q $y0] [q $x1] [q $y1]
-    select area $layer
-    set b [select bbox]
-    select clear
-    return $b
-}
-# move an instance so that its bounding box starts at (x, y)
-proc place_at {name x y} {
-    lassign [inst_bbox $name] x0 y0
-    set dx [q [expr {$x - $x0}]]
-    set dy [q [expr {$y - $y0}]]
-    select cell $name
-    if {$dx > 0} {move e ${dx}um} elseif {$dx < 0} {move w [q [expr {-$dx}]]um}
-    if {$dy > 0} {move n ${dy}um} elseif {$dy < 0} {move s [q [expr {-$dy}]]um}
-    select clear
-}
-# Each device is generated at its own spot below the array, since the generator
-# does not place a second use of a cell where an equal one already sits.
-set ::spot 0
-proc next_spot {} {
-    incr ::spot
-    box 0 [expr {-100 * $::spot}] 0 [expr {-100 * $::spot}]
-}
+
 # a generated transistor; flip 1 puts the gate contacts at the bottom
 proc device {gen name w l nf flip {tie 0}} {
     next_spot
@@ -187,24 +161,6 @@ proc sd_strap {info parity x0 y0 x1 y1} {
         incr i
     }
 }
-proc via12 {x y} {
-    rect metal1 [expr {$x - 0.18}] [expr {$y - 0.15}] [expr {$x + 0.18}] [expr {$y + 0.15}]
-    rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect via1 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-}
-# a via2 of one cut, or a bar of h um for more
-proc via23 {x y {h 0.3}} {
-    set hh [expr {$h / 2.0}]
-    rect metal2 [expr {$x - 0.2}] [expr {$y - $hh - 0.05}] [expr {$x + 0.2}] [expr {$y + $hh + 0.05}]
-    rect metal3 [expr {$x - 0.25}] [expr {$y - $hh - 0.1}] [expr {$x + 0.25}] [expr {$y + $hh + 0.1}]
-    rect via2 [expr {$x - 0.15}] [expr {$y - $hh}] [expr {$x + 0.15}] [expr {$y + $hh}]
-}
-proc via34 {x y} {
-    rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    rect metal4 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-}
-proc mid {a b} { return [expr {($a + $b) / 2.0}] }
 proc yrail {info} { lassign [dict get $info rail] a b c d; return [mid $b $d] }
 proc pad_y {info} { lassign [dict get $info pad] a b c d; return [mid $b $d] }
 proc m3_line {x ya yb} {
@@ -532,11 +488,6 @@ lassign [layer_bbox nwell -1000 -1000 2000 1000] nx0 ny0 nx1 ny1
 rect nwell $nx0 $ny0 $nx1 $ny1
 
 # ports, in the order of the schematic, on the bridges of the first reference column
-proc port_label {name layer x0 y0 x1 y1} {
-    rect $layer $x0 $y0 $x1 $y1
-    label $name c $layer
-    port make
-}
 set mx0 $cx0(1)
 set lx0 [expr {$mx0 + 0.5}]
 set lx1 [expr {$mx0 + 1.5}]
