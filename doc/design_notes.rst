@@ -824,7 +824,7 @@ The model found each amplifier balance with a sweep of 1 mV either side
 of the tap. With the error amplifier's mirror planted 2 um narrow
 (``tests/faults/mirror_width.patch``) the balance lies 16 mV away, and
 the model bench stopped with an error in place of moving its figures. A
-wide sweep of 40 mV either side in 0.25 mV steps now brackets each
+wide sweep of 40 mV either side in 1 mV steps now brackets each
 balance of both amplifiers before the coarse and fine sweeps. With the
 fault the model bench at tt then gives offsets of -16.2 mV at every code
 (8.2 uV without it) and still agrees with the transistors within 75 uV.
@@ -901,3 +901,20 @@ the string's units changed (run at commit dd64ba0, schematic string) the pixel
 rail read -19.95 +- 7.24 and +25.13 +- 7.29 mV, and the column rail -23.80 +-
 3.80 and +30.27 +- 3.81 mV; the mean moved by the tap shift above, 1.4 mV at
 1.5 V.
+
+Sign-off time
+~~~~~~~~~~~~~
+
+With the leaves drawn, the CI run at commit 90d5b69 took 1577 s of sign-off
+wall time and 1601 s in all. The next commit, whose drawn GDS and figures were
+the same, took 1830 s and 1855 s on the same machine, past the 30 minutes that
+CI aims at. Every operating point of the trim bench went through dynamic gmin
+stepping, and the level bench was half of the sign-off's processor time (89
+trim searches of about 56 s each), the model bench another sixth. The trim
+bench's deck (which the model bench's comparison with the whole driver also
+uses) now selects ngspice's KLU solver, which gave the same levels within a
+nanovolt and took the level bench at tt with two mismatch samples from 118.6 s
+to 95.8 s in scratch runs, and the model's wide amplifier sweep steps 1 mV in
+place of 0.25 mV (the coarse sweep spans 0.96 mV either side of the bracket,
+so a 1 mV bracket still holds the balance). The model bench's figures moved by
+at most 1.2 nV. No deck with .noise uses KLU.

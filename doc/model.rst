@@ -43,7 +43,7 @@ At level code *c*, trim code *t*, reference *vref* and load current *i* the leve
    * - offset[c], a[c]
      - the amplifier's input offset with its output at vg0[c], and its gain there
      - error_amp and bias_mirrors, the inverting input swept 40 mV either side of
-       each tap in 0.25 mV steps to bracket the balance, then 1 mV either side of
+       each tap in 1 mV steps to bracket the balance, then 1 mV either side of
        it in 8 uV steps and 6 uV either side in 0.05 uV steps
    * - vg0[c]
      - the follower gate at the nominal level of code *c* and no load
@@ -215,7 +215,7 @@ load current *i* the level *col* solves
      - the column amplifier's input offset with its output at vgc0, and its gain
        there
      - col_amp and bias_mirrors, the inverting input swept 40 mV either side of
-       refc in 0.25 mV steps to bracket the balance, then 1 mV either side of it
+       refc in 1 mV steps to bracket the balance, then 1 mV either side of it
        in 8 uV steps and 6 uV either side in 0.05 uV steps
    * - vgc0
      - the column follower gate at 1.800 V and the idle 1 mA

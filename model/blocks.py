@@ -21,7 +21,7 @@ SPECTRUM, INTEGRATED = "Noise Spectral Density Curves", "Integrated Noise"
 OUT_GRID = np.round(np.arange(0.85, 1.8501, 0.005), 6)
 LOADS = (0.0, 0.01)
 COL_GRID = np.round(np.arange(1.65, 1.9001, 0.005), 6)
-WIDE_WINDOW, WIDE_STEP = 40e-3, 0.25e-3
+WIDE_WINDOW, WIDE_STEP = 40e-3, 1e-3
 BOLTZMANN = 1.380649e-23
 
 DRIVERS = [f"xdrive_{pin} vdd 0 {pin.replace('c', 'code').replace('t', 'trim')} {pin} {pin}b switch_driver"
