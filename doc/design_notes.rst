@@ -917,4 +917,6 @@ nanovolt and took the level bench at tt with two mismatch samples from 118.6 s
 to 95.8 s in scratch runs, and the model's wide amplifier sweep steps 1 mV in
 place of 0.25 mV (the coarse sweep spans 0.96 mV either side of the bracket,
 so a 1 mV bracket still holds the balance). The model bench's figures moved by
-at most 1.2 nV. No deck with .noise uses KLU.
+at most 1.2 nV. No deck with .noise uses KLU. The CI run at commit b5121e2
+then took 1468 s of sign-off wall time and 1496 s in all, and its figures
+differ from those at 90d5b69 by at most 10 nV.

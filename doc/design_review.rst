@@ -332,7 +332,8 @@ come from the runs named in the design notes.
        Drawing the column array is later work. With the string, trim,
        dividers, filter, mirrors and drivers drawn (619 extracted
        devices, 399 of them the string's and trim's resistor units with
-       their dummies) the sign-off took 1577 s in CI at commit 90d5b69.
+       their dummies) the sign-off took 1577 s in CI at commit 90d5b69, and
+       1468 s at b5121e2 with the trim bench on the KLU solver.
      - ``.ci/run`` prints the sign-off wall time.
 
 What the review checked and found in order: the hold while the bias is

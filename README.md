@@ -60,7 +60,7 @@ Sizes are the bounding boxes that the scripts print, and the drawn blocks add up
 
 ## Results
 
-Every figure below comes from one run of the whole sign-off, made by `.ci/run` on a clean clone with an empty HOME on 2026-12-25 at commit 90d5b69, which took 1577 s (26 min) of sign-off wall time on 8 cores, 1601 s for the whole of `.ci/run`, and ended in SIGNOFF PASS for every configuration; the drawn blocks' own rows come from their configurations in the same run. In it the pixel rail's output array, the string and its gain trim, both dividers, the column filter, the bias mirrors and the pin drivers are simulated from their layouts as extracted by Magic with wiring capacitance, and every other block from its schematic, with estimated wire loads on the routes between blocks. Every figure in the tables therefore comes from those extracted leaves with the rest schematic, except those marked *model*, which come from the level model that the model bench builds from block simulations of the same netlists at each corner. The rows marked *extracted* are the ones that the specification asks on the extracted array. The typical column is the tt corner. The worst column is the worst of tt, ss_cold (ss, 3.135 V, -20 C, high R and C) and ff_hot (ff, 3.465 V, 85 C, low R and C), and the margin is its distance to the limit. Mismatch rows use 40 fixed-seed samples at tt at each end of the reference spread, with every unit of the string, trim and dividers and every finger of the drawn devices its own draw.
+Every figure below comes from one run of the whole sign-off, made by `.ci/run` on a clean clone with an empty HOME on 2026-12-25 at commit 90d5b69, which took 1577 s (26 min) of sign-off wall time on 8 cores, 1601 s for the whole of `.ci/run`, and ended in SIGNOFF PASS for every configuration. The CI run at commit b5121e2, with the trim bench on ngspice's KLU solver, printed the same figures within 10 nV and took 1468 s of sign-off wall time and 1496 s in all. The drawn blocks' own rows come from their configurations in the run at 90d5b69 and were the same at b5121e2. In both runs the pixel rail's output array, the string and its gain trim, both dividers, the column filter, the bias mirrors and the pin drivers are simulated from their layouts as extracted by Magic with wiring capacitance, and every other block from its schematic, with estimated wire loads on the routes between blocks. Every figure in the tables therefore comes from those extracted leaves with the rest schematic, except those marked *model*, which come from the level model that the model bench builds from block simulations of the same netlists at each corner. The rows marked *extracted* are the ones that the specification asks on the extracted array. The typical column is the tt corner. The worst column is the worst of tt, ss_cold (ss, 3.135 V, -20 C, high R and C) and ff_hot (ff, 3.465 V, 85 C, low R and C), and the margin is its distance to the limit. Mismatch rows use 40 fixed-seed samples at tt at each end of the reference spread, with every unit of the string, trim and dividers and every finger of the drawn devices its own draw.
 
 | Row | Limit | Typical | Worst | Margin | Bench |
 |---|---|---|---|---|---|
