@@ -826,8 +826,9 @@ of the tap. With the error amplifier's mirror planted 2 um narrow
 the model bench stopped with an error in place of moving its figures. A
 wide sweep of 40 mV either side in 1 mV steps now brackets each
 balance of both amplifiers before the coarse and fine sweeps. With the
-fault the model bench at tt then gives offsets of -16.2 mV at every code
-(8.2 uV without it) and still agrees with the transistors within 75 uV.
+fault the model bench at tt then gives offsets of -16.20 to -16.08 mV over
+the codes (8.2 to 2.7 uV without it) and still agrees with the transistors
+within 75 uV.
 
 Column filter corner
 ~~~~~~~~~~~~~~~~~~~~

@@ -53,8 +53,11 @@ The amplifier's gain is above 98 dB at every corner, so the load term moves the
 level by microvolts. The wide first sweep finds a balance that an offset of tens of millivolts
 puts outside 1 mV of the tap. With the error amplifier's mirror device planted
 at W 10 in place of 12 (``tests/faults/mirror_width.patch``) the model bench at
-tt gave an offset of -16.2 mV at every code, against 8.2 uV without it, and
-agreed with the transistors within 75 uV (scratch run on the drawn leaves). The blocks are simulated at -20, 27 and 85 C. Between those
+tt gave offsets of -16.20 to -16.08 mV over the codes, against 8.2 to 2.7 uV
+without it, and agreed with the transistors within 75 uV (scratch run on the
+drawn leaves).
+
+The blocks are simulated at -20, 27 and 85 C. Between those
 points every term is a quadratic in temperature through them. The model has no
 supply term, and its blocks are simulated at the corner's own supply.
 

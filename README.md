@@ -163,7 +163,7 @@ The planted faults are patches in `tests/faults` that the sign-off applies to a 
 | `sink_coupling` | every slice's coupling capacitor taken from out instead of the shunt node in the drawn array | `release_settle` |
 | `swapped_trim_weights` | the gate drives of the trim groups of 4 and 8 swapped in the drawn trim | `level_error` |
 | `shifted_divider_tap` | the drawn column divider tapped one unit too near the pin, nine units over eighteen in place of ten over seventeen | `col_level` |
-| `mirror_width` | the error amplifier's output-side mirror device at W 10 in place of 12 (schematic), which also moves the level model's offsets from 8 uV to -16.2 mV at tt | `function_typical` |
+| `mirror_width` | the error amplifier's output-side mirror device at W 10 in place of 12 (schematic), which also moves the level model's offsets from 2.7 to 8.2 uV to -16.1 to -16.2 mV at tt | `function_typical` |
 | `miswired_slice` | slice 7 placed over the second halves of the mirror references in the drawn array | LVS of `ssf_array` |
 | `tied_sense_dummy` | a dummy of the drawn sense divider tied in parallel with its lower arm | `sense_divider_ratio` of `dividers` |
 | `swapped_filter_caps` | the drawn column filter's 38 pF returned to vss and its 2.1 pF to the reference pin | LVS of `dividers` |
