@@ -28,8 +28,9 @@ The reference feeds a res_high_po string of 298 equal units, seventeen a code
 step and nine above tap 17, through a trim section of fifteen more. A tree of transmission gates takes the tap of the selected code to the
 amplifier, and a 2/3 divider at the output pin closes the loop, so the level is
 1.5 times the tap. The follower's shunt loop through a PMOS pass device gives a
-few ohms of output impedance up to tens of megahertz. Class-AB sinks at the
-output bias it at 30 uA a slice. Their gates are coupled from the shunt node,
+few ohms of output impedance up to tens of megahertz at 10 mA of load. With no
+load the impedance is well above a few ohms from about 1 MHz up. Class-AB
+sinks at the output bias it at 30 uA a slice. Their gates are coupled from the shunt node,
 so when the load is released or the code falls they pull the output down with
 milliamperes until the follower takes its current back.
 
@@ -45,9 +46,11 @@ gates at vss, until the bias current is present and a replica of the
 amplifier's input stage shows that the supply leaves headroom for the
 level at tap 17, which is the top code's and the column rail's. A soft-start
 ramp on a third input of both amplifiers then brings both rails up from below,
-the pixel rail at about 0.37 V/us, so at any code and supply ramp the output
-passes its level by a few millivolts at most. The same hold acts on both rails
-when the bias current is lost.
+the pixel rail at about 0.37 V/us, so at any code and supply ramp, with no
+load on out, the output passes its level by a few millivolts at most. With
+10 mA drawn at the 1.7 V code, on supply ramps of about 100 us, the output
+passes its level by more than the power-up row's 20 mV. The same hold acts on
+both rails when the bias current is lost.
 
 Pins
 ----
@@ -283,13 +286,17 @@ spread. Rows marked as project rows hold behaviour that the specification does n
      - 0.06 mV (ff_hot)
      - extracted leaves
    * - Output above its level at power-up
-     - codes 0, 5 and 7, supply ramps of 1, 10 and 100 us, pins following the supply
+     - no load on out, codes 0, 5 and 7, supply ramps of 1, 10 and 100 us, pins
+       following the supply; with 10 mA drawn at code 7, on supply ramps of about
+       100 us, the output passes its level by more than 20 mV, which fails this
+       limit
      - 20 mV (project row)
      - 1.6 mV
      - 3.9 mV (ff_hot, code 0, 10 us)
      - extracted leaves
    * - Settling after the end of the supply ramp to within 5 mV
-     - as above
+     - no load on out, codes 0, 5 and 7, supply ramps of 1, 10 and 100 us, pins
+       following the supply
      - 20 us (project row)
      - 4.7 us
      - 5.0 us (ss_cold, code 7, 1 us)
@@ -399,7 +406,8 @@ the pin is named. The margin is the worst figure's distance to the limit.
      - 103 uV (ff_hot, 55 C)
      - 2.90 mV
    * - Departure on a 2 mA step
-     - 18 to 20 mA and back, 20 ns edges
+     - 18 to 20 mA and back, 20 ns edges; near the light end of the load range
+       a 2 mA step departs by more than 10 mV, which fails this limit
      - 10 mV (stretch 5 mV)
      - 6.28 mV
      - 7.19 mV (ff_hot)
@@ -417,7 +425,10 @@ the pin is named. The margin is the worst figure's distance to the limit.
      - 85.3 deg (ff_hot, no load)
      - 40.3 deg
    * - Phase margin, shunt loop
-     - 0 and 20 mA
+     - column follower gates held at AC, 0 and 20 mA, at the first 0 dB
+       crossing; at 1 mA of column load, and at no load with the column
+       amplifier's loop closed, the shunt loop keeps less than 45 deg and fails
+       this limit
      - 45 deg min
      - 70.1 deg
      - 64.2 deg (ss_cold, 20 mA)

@@ -335,6 +335,13 @@ come from the runs named in the design notes.
        their dummies) the sign-off took 1577 s in CI at commit 90d5b69, and
        1468 s at b5121e2 with the trim bench on the KLU solver.
      - ``.ci/run`` prints the sign-off wall time.
+   * - S6
+     - Light load leaves the column shunt loop under 45 degrees and 2 mA steps
+       over 10 mV, and the pixel rail's impedance high at no load; power-up
+       with 10 mA overshoots.
+     - medium
+     - None; the datasheet states each.
+     - No row.
 
 What the review checked and found in order: the hold while the bias is
 absent (at most 0.16 V), the quiescent current (560 to 570 uA), and the

@@ -90,7 +90,7 @@ Project rows of the pixel rail, each the project's own, at the three corners:
 | Settling to within 5 mV after that release, *extracted* | 300 ns | 61 ns | 82 ns (ff_hot, 1.0 V code) | 218 ns | step |
 | Code change between 0 and 7, both ways, no load, to within 5 mV | 1500 ns | 1112 ns | 1285 ns (ss_cold) | 215 ns | fullscale |
 | Excursion past the new level on that change | 20 mV | 0.01 mV | 0.06 mV (ff_hot) | 19.9 mV | fullscale |
-| Output above its level at power-up, codes 0, 5 and 7, ramps of 1, 10 and 100 us | 20 mV | 1.6 mV | 3.9 mV (ff_hot, 1.0 V code, 10 us) | 16.1 mV | powerup |
+| Output above its level at power-up, no load on out, codes 0, 5 and 7, ramps of 1, 10 and 100 us; with 10 mA drawn at the 1.7 V code, on supply ramps of about 100 us, the output passes its level by more than 20 mV, which fails this limit | 20 mV | 1.6 mV | 3.9 mV (ff_hot, 1.0 V code, 10 us) | 16.1 mV | powerup |
 | Settling to within 5 mV after the end of that ramp | 20 us | 4.7 us | 5.0 us (ss_cold, 1.7 V code, 1 us) | 15.0 us | powerup |
 | Output above its level when the reference arrives 20 us after the supply, codes 0 and 7 | 20 mV | 0.01 mV | 0.07 mV (ss_cold, 1.7 V code) | 19.9 mV | latevref |
 | Settling to within 5 mV after that reference arrives | 20 us | 2.0 us | 2.3 us (ss_cold, 1.7 V code) | 17.7 us | latevref |
@@ -107,11 +107,11 @@ Rows of the column rail, each the project's own, at the three corners, at the lo
 | Level at the pin at 1 and 20 mA after the pixel rail's production trim, vref 1.182 to 1.218 V | 15 mV | 2.38 mV | 2.38 mV (tt, 1.182 V) | 12.6 mV | level |
 | Level at the pin after trim, 40 mismatch samples at each end of the reference spread | 15 mV | | 8.26 mV (vref 1.182 V) | 6.74 mV | level |
 | Column level model against transistors, 1 and 20 mA, trim codes 0, 8 and 15, also at 0 and 55 C and at both ends of the reference spread (*model* against the transistors) | 3 mV | 75 uV | 103 uV (ff_hot, 55 C) | 2.90 mV | model |
-| Departure on the 18 to 20 mA step and back, 20 ns edges | 10 mV | 6.28 mV | 7.19 mV (ff_hot) | 2.81 mV | col_step |
+| Departure on the 18 to 20 mA step and back, 20 ns edges; near the light end of the load range a 2 mA step departs by more than 10 mV, which fails this limit | 10 mV | 6.28 mV | 7.19 mV (ff_hot) | 2.81 mV | col_step |
 | Departure on that step, stretch | 5 mV | 6.28 mV | 7.19 mV | missed by 2.19 mV | col_step |
 | Settling to within 1 mV after that step | 1000 ns | 49 ns | 56 ns (ff_hot) | 944 ns | col_step |
 | Phase margin of the outer loop, 0 and 20 mA | 45 deg | 90.1 deg | 85.3 deg (ff_hot, no load) | 40.3 deg | col_loop_outer |
-| Phase margin of the shunt loop, 0 and 20 mA | 45 deg | 70.1 deg | 64.2 deg (ss_cold, 20 mA) | 19.2 deg | col_loop_inner |
+| Phase margin of the shunt loop, column follower gates held at AC, 0 and 20 mA, at the first 0 dB crossing; at 1 mA of column load, and at no load with the column amplifier's loop closed, the shunt loop keeps less than 45 deg and fails this limit | 45 deg | 70.1 deg | 64.2 deg (ss_cold, 20 mA) | 19.2 deg | col_loop_inner |
 | Supply rejection at 100 kHz, 20 mA | 40 dB | 49.0 dB | 44.7 dB (ss_cold) | 4.7 dB | col_psrr |
 | Supply rejection, stretch | 50 dB | 49.0 dB | 44.7 dB | missed by 5.3 dB | col_psrr |
 | Noise 10 Hz to 1 MHz from .noise, 20 mA | 50 uV | 35.5 uV | 40.9 uV (ff_hot) | 9.1 uV | col_noise |
