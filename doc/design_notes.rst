@@ -921,3 +921,10 @@ so a 1 mV bracket still holds the balance). The model bench's figures moved by
 at most 1.2 nV. No deck with .noise uses KLU. The CI run at commit b5121e2
 then took 1468 s of sign-off wall time and 1496 s in all, and its figures
 differ from those at 90d5b69 by at most 10 nV.
+
+The CI run of 2026-12-26 at commit aaafe7e stopped the model bench at its
+10 minutes at every corner, so both model rows gave no value and the sign-off
+failed; the other 42 rows passed. In that run the output array's follower
+sweeps of the bench's block decks went through dynamic gmin stepping at 332 of
+their 426 points at ff_hot and took 4.7 minutes there, and the whole driver's
+operating points took 4.1 minutes at tt. The bench now has 20 minutes.
