@@ -928,3 +928,29 @@ failed; the other 42 rows passed. In that run the output array's follower
 sweeps of the bench's block decks went through dynamic gmin stepping at 332 of
 their 426 points at ff_hot and took 4.7 minutes there, and the whole driver's
 operating points took 4.1 minutes at tt. The bench now has 20 minutes.
+
+Light load and a loaded power-up
+--------------------------------
+
+Four cases that no row holds fall short of what the README and the datasheet
+once said; the circuit stands, and both documents now state each beside its
+row.
+
+- Column shunt loop at 1 mA, and at no load with the column amplifier's loop
+  closed, under 45 degrees; a 2 mA step near 1 mA over 10 mV. Cause: at light
+  load the pass devices idle at tens of microamperes, so the shunt loop
+  crosses over below the outer loop and leaves a poorly damped pair near the
+  outer crossover. Fix: none yet.
+- Pixel rail output impedance with no load well above a few ohms from about
+  1 MHz up. Cause: the same idle pass current puts the shunt loop's crossover
+  far below 1 MHz. Fix: none; the datasheet's figure is for 10 mA of load.
+- Pixel rail past its level by more than 20 mV at power-up with 10 mA drawn
+  at the 1.7 V code on supply ramps of about 100 us. Cause: the power-good
+  detector judges only the amplifier's input headroom at tap 17, so it lets go
+  while the pass devices are still in dropout at that load, the amplifier
+  winds the follower gate up, and the output runs past its level once the
+  supply clears the dropout. Fix: none yet; the powerup bench has no load on
+  out.
+
+These cases come from scratch runs outside the sign-off; no bench of the
+project drives them.
